@@ -1,0 +1,21 @@
+.DEFAULT_GOAL := all
+
+.PHONY: all setup test signoff check
+all: cosim
+
+include make/cosim.mk
+
+setup:
+	bash scripts/setup.sh
+
+test: all
+	python3 -m pytest -q tests
+
+# only SIGNOFF PASS is signed off; OPEN means every miss is in signoff/pending
+signoff: all
+	signoff run signoff/hanzet.toml
+
+check: setup test
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	signoff run signoff/hanzet.toml

@@ -1,0 +1,168 @@
+Design failures
+===============
+
+Each entry is a failure met while the blocks were designed, with its cause
+and the fix that is in the design now. The run that showed it is named where
+it was kept.
+
+Ring and bias
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The operating point failed at tt with band capacitors behind nmos
+       switches.
+     - The node between a switch and its capacitor floats while the switch
+       is off.
+     - Line-biased MOS capacitors: the channel side sits on a line driven
+       from vdda by an inverter of the band bit, so no node floats.
+   * - The first vctrl-to-current converter was linear at tt, but its gain
+       varied from 0.5 to 1.6 times across corners.
+     - A single transconductor sets the ring current from vctrl with a
+       process-dependent gain.
+     - Eight differential pairs with Iref tails steer part of the current
+       from divider taps toward vctrl, so the tuning range is about 39% of
+       the ring current at every corner.
+   * - The control devices went into triode.
+     - The summing node sat too low for them.
+     - A low-density summing diode (96 fins) raises the node.
+   * - With Iref set by half of vdda over Rb, the ring current moved about
+       2% per 10 mV of supply. The Vgs reference that replaced it fed itself
+       and lost its operating point at ff.
+     - Iref followed the supply, and the self-biased replacement had a
+       second stable state.
+     - The reference diode is fed from a copy of Iref plus a small current
+       from a divider tap.
+   * - The transistor ladder for the presets was off by up to 5% across
+       corners, and an slvt diode string lost the operating point.
+     - Unequal diodes, and slvt leakage at the string's low current.
+     - A string of ten lvt diodes, exact to 0.1 mV.
+   * - f_low was 3.05 GHz at tt with a 12-fin unit capacitor at l = 40 nm.
+     - The bank was too small for the low band.
+     - Larger capacitors at l = 80 nm.
+   * - Bands 0 and 1 overlapped by only 5.8% at the fast corner.
+     - Binary weights with no offset leave the fast bands narrow.
+     - A smaller unit capacitor and a fixed capacitor of the same kind.
+   * - A 1.0 ns window saw only two edges of band 7 at tt.
+     - The window was too short for the slowest band.
+     - The window is 1.3 ns.
+   * - The ring bench's tuning curves and the loop's band fit disagreed with
+       the settling run by about 0.15 V of vctrl at tt (band 4 fitted to lock
+       at 0.29 V, and settled at 0.17 V). Run: the loop bench's settling run
+       at tt, with the bias taps recorded.
+     - The benches started from uic with the bias's divider taps set by hand.
+       The taps carry nanoamps, so the supply's step at time zero kicked them
+       up by about 90 mV and they took tens of nanoseconds to return, while
+       the tuning curve was measured in the first 15 ns.
+     - Every bench starts the bias from its operating point. At fast that
+       operating point is found only with 1 GOhm on every node (rshunt),
+       which pulls the taps down by up to 3%, measured at slow.
+   * - With the bias started from its operating point, the lowest band's
+       lowest frequency at fast was 2.827 GHz, over the 2.8 GHz row. Run: the
+       ring bench at fast.
+     - The bank's range was set from the uic runs above, whose taps sat high.
+     - The bank's capacitors grew from 9, 18 and 36 fins to 10, 20 and 40.
+
+Phase detector, pump, filter and divider
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The pfd had no operating point at tt with en high and both inputs
+       static.
+     - Its reset loop has only an unstable mid-rail DC solution.
+     - Keepers on qu and qd, and every deck starts with en low.
+   * - The divider's operating point sat at mid-rail at tt.
+     - The TSPC qb nodes float while clk is low.
+     - A weak keeper on each qb.
+   * - Plain Johnson feedback did not start itself. Divide by 9 through
+       NOR(q4, q5) has a three-state lock-up, and divide by 8 through not q4
+       has a second eight-state cycle with two fb edges.
+     - Unused states of the five-flop counter.
+     - The feedback d1 = not(q4 or q3 t9 or q5 t78), checked by listing every
+       state at N = 7, 8 and 9.
+   * - Trim 15 gave 83 uA instead of about 100 uA.
+     - Binary-weighted coarse segments added up to 64 fins instead of 80.
+     - Thermometer segments.
+   * - The replica amplifier's offset of 15 to 30 mV at the top of the window
+       at slow gave 3 to 7.5% up-down mismatch.
+     - The mirrors' drain voltages differ where only one input pair
+       conducts.
+     - Output cascodes biased from the opposite diodes, and the diode
+       density retuned.
+   * - The up source had about 50 mV across it (triode) at tt and fast.
+     - The vbpc diode's current density.
+     - A cascode bias branch that follows Icp.
+   * - Operating points of NaN and "timestep too small" at kit-buffer inputs
+       in the divider at tt and in the pump's pfd run.
+     - The kit cells' sub-ohm resistors and the default tolerances.
+     - KLU, abstol = 1e-10 and chgtol = 1e-16 in those benches, a 1 ps
+       maximum step in the pfd run, and the divider's clock through its own
+       inverter pair.
+   * - The pfd's shortest pulse was 53.3 ps at slow, over the 50 ps that the
+       plan allows.
+     - The reset path's delay spreads over the corners.
+     - An slvt reset path with the delay inverters resized.
+   * - The filter leaked 32 nA (2 ps of locked phase) at slow.
+     - slvt preset switches of 128 fins.
+     - rvt switches of 384 fins, now 4.3 nA, which still settle in 4.5 ns.
+
+Loop bench
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The settling run stopped with "timestep too small" at the moment the
+       preset was released, on a node of a kit buffer.
+     - The trapezoidal rule rings on the nodes that the kit's 10 uOhm
+       resistors make stiff.
+     - Kit cells are flattened with those resistors merged, and the settling
+       run, which has no transistor oscillator, integrates with gear.
+
+Accumulator and its fixture
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A deck with the kit's buffer cells lost its operating point, and its
+       transient crawled at steps near 0.3 fs.
+     - The kit's extraction puts resistors of 10 uOhm between pins and
+       gates, and the default current tolerance of 1 pA is tight against
+       the cells' femtofarad nodes.
+     - The benches flatten each kit cell and merge the nodes joined by a
+       resistor under 1 Ohm, and the timing decks use abstol = 1e-10.
+   * - ngspice hung once bit 31 of a 55-bit d_cosim input was set.
+     - Icarus's d_cosim bridge carries at most 32 bits a port.
+     - The word program is read from a file inside the wrapper, so the
+       bridge carries 4 bits in and 8 out.
+   * - The fixture's first run kept its outputs frozen with no error.
+     - ngspice lowers the case of the paths given to d_cosim, so the program
+       file was not found.
+     - Paths are relative to the run folder, and the wrapper prints an error
+       line that the bench's log check catches.
+   * - ngspice stopped on the d_cosim model line.
+     - An = inside a d_cosim string is read as a parameter expression.
+     - The program is passed as the plusarg +program<path>.
+   * - The reset test never reset the accumulator.
+     - en started low, so the testbench gave no falling edge.
+     - The testbench starts with en high.

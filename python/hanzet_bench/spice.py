@@ -1,0 +1,265 @@
+"""Running ngspice decks for the benches, one thread a run."""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+
+from .waves import WaveError, read_wrdata
+
+
+class SimulationError(Exception):
+    pass
+
+
+KIT_LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.sp"
+
+# ngspice writes these when a run fails but still exits 0
+FAILURE_PATTERNS = [
+    r"timestep too small",
+    r"simulation interrupted",
+    r"simulation\(s\) aborted",
+    r"error on line",
+    r"^[ \t]*error",
+    r"no such vector",
+    r"unknown subckt",
+    r"could not find",
+    r"measure .* failed",
+]
+
+
+class Corner:
+    """The corner that signoff set in the environment."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.header = environ["SIGNOFF_HEADER"]
+            self.netlist = environ["SIGNOFF_NETLIST"]
+            self.folder = environ["SIGNOFF_DIR"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.vddd = float(environ["SIGNOFF_VDDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.cwire = float(environ["SIGNOFF_CWIRE"])
+            self.rfilter_scale = float(environ["SIGNOFF_RFILTER_SCALE"])
+            self.cfilter_scale = float(environ["SIGNOFF_CFILTER_SCALE"])
+        except KeyError as missing:
+            raise SimulationError(f"{missing.args[0]} is not set: run the bench through signoff") from None
+        except ValueError as error:
+            raise SimulationError(f"bad corner value: {error}") from None
+        self.process = environ.get("SIGNOFF_PROCESS", "")
+        # signoff starts every bench and corner at once, so each bench keeps
+        # to a few runs of its own
+        try:
+            self.jobs = max(1, int(environ.get("HANZET_JOBS", "2")))
+        except ValueError:
+            raise SimulationError("HANZET_JOBS must be a whole number") from None
+        self.root = os.getcwd()
+
+
+def spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set")
+    osdi = os.path.join(pdk, "asap7/models/osdi/bsimcmg.osdi")
+    if not os.path.exists(osdi):
+        raise SimulationError(f"missing {osdi}")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(f"osdi {osdi}\nset num_threads=1\nset ngbehavior=hsa\n")
+
+
+SHORT_OHMS = 1.0
+
+
+def parse_subcircuits(lines):
+    """Subcircuits of a netlist as name: (ports, element field lists)."""
+    found, name = {}, None
+    for line in lines:
+        if line.startswith("+") and name is not None:
+            more = line[1:].split("$")[0].split()
+            if found[name][1]:
+                found[name][1][-1] += more
+            else:
+                found[name][0].extend(more)
+            continue
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            name = fields[1]
+            found[name] = (fields[2:], [])
+        elif fields[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            found[name][1].append(fields)
+    return found
+
+
+def node_slice(fields):
+    kind = fields[0][0].upper()
+    if kind in "RC":
+        return slice(1, 3)
+    if kind in "MN":
+        return slice(1, 5)
+    if kind == "X":
+        last = max(index for index, field in enumerate(fields) if "=" not in field)
+        return slice(1, last)
+    raise SimulationError(f"unknown element {fields[0]} in a kit cell")
+
+
+def flatten_cell(cell, subcircuits):
+    """The cell with its parasitic subcircuits expanded and its short resistors merged.
+
+    The kit's extraction leaves resistors of 10 uOhm between pins and gates.
+    With femtofarads on their nodes they make time constants near 1e-19 s,
+    which the trapezoidal rule rings on until the step collapses, so nodes
+    joined by a resistor under SHORT_OHMS are merged.
+    """
+    ports, body = subcircuits[cell]
+    flat = []
+    for fields in body:
+        if fields[0][0] in "Xx":
+            nodes = node_slice(fields)
+            inner_ports, inner_body = subcircuits[fields[nodes.stop]]
+            mapping = dict(zip(inner_ports, fields[nodes]))
+            for inner in inner_body:
+                copy = list(inner)
+                copy[0] = f"{copy[0]}_{fields[0]}"
+                span = node_slice(copy)
+                copy[span] = [mapping.get(node, f"{fields[0]}_{node}") for node in copy[span]]
+                flat.append(copy)
+        else:
+            flat.append(list(fields))
+
+    parent = {}
+
+    def find(node):
+        while parent.get(node, node) != node:
+            node = parent[node]
+        return node
+
+    kept = []
+    for fields in flat:
+        if fields[0][0] in "Rr" and float(fields[3]) < SHORT_OHMS:
+            first, second = find(fields[1]), find(fields[2])
+            if first != second:
+                if first in ports and second in ports:
+                    raise SimulationError(f"{cell}: a short resistor joins ports {first} and {second}")
+                if first in ports:
+                    parent[second] = first
+                else:
+                    parent[first] = second
+            continue
+        kept.append(fields)
+
+    out = [f".subckt {cell} {' '.join(ports)}\n"]
+    for fields in kept:
+        if fields[0][0] in "Mm":
+            fields[0] = "N" + fields[0]
+            fields = [field for field in fields if not field.lower().startswith("w=")]
+        span = node_slice(fields)
+        fields[span] = [find(node) for node in fields[span]]
+        if fields[0][0] in "Cc" and fields[1] == fields[2]:
+            continue
+        out.append(" ".join(fields) + "\n")
+    out.append(f".ends {cell}\n")
+    return out
+
+
+def kit_cells(names, path):
+    """Write the kit's extracted netlists of the named cells to path, flattened.
+
+    The kit writes its devices as M instances with a W that the compiled
+    model does not take. ngspice wants N instances, so each device is renamed
+    and its W dropped (nfin sets the width).
+    """
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set")
+    library = os.path.join(pdk, KIT_LIBRARY)
+    wanted = set(names)
+    keep, lines = False, []
+    with open(library) as handle:
+        for line in handle:
+            if line.lower().startswith(".subckt"):
+                cell = line.split()[1]
+                base = cell[3:].split("%")[0] if cell.startswith("PM_") else cell
+                keep = base in wanted
+            if keep:
+                lines.append(line)
+    subcircuits = parse_subcircuits(lines)
+    missing = sorted(wanted - set(subcircuits))
+    if missing:
+        raise SimulationError(f"kit cells not found: {missing}")
+    out = []
+    for name in names:
+        out += flatten_cell(name, subcircuits)
+    with open(path, "w") as handle:
+        handle.writelines(out)
+    return path
+
+
+def check_log(text):
+    for pattern in FAILURE_PATTERNS:
+        match = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+        if match:
+            line = text[:match.start()].count("\n") + 1
+            raise SimulationError(f"ngspice log line {line}: {text.splitlines()[line - 1].strip()}")
+
+
+def run(folder, deck, name="deck"):
+    """Run one deck in folder and return its log, failing on any ngspice error."""
+    os.makedirs(folder, exist_ok=True)
+    spiceinit(folder)
+    deck_path = os.path.join(folder, name + ".sp")
+    log_path = os.path.join(folder, name + ".log")
+    with open(deck_path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            stdin=subprocess.DEVNULL, text=True, errors="replace")
+    with open(log_path, "w") as handle:
+        handle.write(result.stdout)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exit {result.returncode} in {log_path}")
+    check_log(result.stdout)
+    return result.stdout
+
+
+def run_many(jobs, workers):
+    """Run (folder, deck, name) jobs side by side; the first failure is raised."""
+    workers = max(1, min(workers, len(jobs)))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, *job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def waves(path, names, tstop):
+    """Read a wrdata file and require that the run reached tstop."""
+    data = read_wrdata(path, names)
+    if data["time"][-1] < tstop * (1 - 1e-6):
+        raise SimulationError(f"{path} ends at {data['time'][-1]:.4g} s, before {tstop:.4g} s")
+    return data
+
+
+def measures(log, names):
+    """Values of .meas results in an ngspice log; a missing or failed one is an error."""
+    found = {}
+    for name in names:
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise SimulationError(f"measure {name} is missing from the log")
+        found[name] = float(match.group(1))
+    return found
+
+
+def figure(name, value, digits=4):
+    """Print one figure for signoff."""
+    if value != value:
+        raise SimulationError(f"figure {name} is not a number")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+__all__ = ["Corner", "SimulationError", "WaveError", "check_log", "figure", "kit_cells",
+           "measures", "run", "run_many", "spiceinit", "waves"]

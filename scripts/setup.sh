@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# Installs what the build, the tests and the benches use. Tools that the
+# machine image carries (ngspice, Icarus, Verilator, Yosys, OpenROAD, signoff
+# and the kit under PDK_ROOT) are checked, not installed.
+set -euo pipefail
+
+packages=(make g++ python3 python3-pip)
+missing=()
+for package in "${packages[@]}"; do
+    dpkg -s "$package" >/dev/null 2>&1 || missing+=("$package")
+done
+if [ ${#missing[@]} -gt 0 ]; then
+    export DEBIAN_FRONTEND=noninteractive
+    apt-get update -qq
+    apt-get install -y -qq "${missing[@]}"
+fi
+
+python3 -c "import pytest" 2>/dev/null || python3 -m pip install -q pytest
+
+status=0
+for tool in ngspice iverilog verilator signoff; do
+    if ! command -v "$tool" >/dev/null; then
+        echo "setup: $tool is not on PATH" >&2
+        status=1
+    fi
+done
+if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/asap7" ]; then
+    echo "setup: the ASAP7 kit is not under PDK_ROOT" >&2
+    status=1
+fi
+exit $status

@@ -1,0 +1,95 @@
+import os
+
+import pytest
+
+from hanzet_bench import spice
+from hanzet_bench.spice import SimulationError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_clean_log_passes():
+    spice.check_log("Circuit: ring\nDoing analysis at TEMP = 25\nNo. of Data Rows : 1201\n")
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09",
+    "Error on line 12 or its substitute:",
+    "ERROR: fatal error in ngspice",
+    "simulation(s) aborted",
+])
+def test_failed_log_fails(line):
+    with pytest.raises(SimulationError):
+        spice.check_log("Circuit: ring\n" + line + "\n")
+
+
+def test_measures_read_and_missing():
+    log = "td                  =  1.131989e-11 targ=  2.38e-11\nperiod = 3.125e-10\n"
+    assert spice.measures(log, ["td", "period"]) == {"td": 1.131989e-11, "period": 3.125e-10}
+    with pytest.raises(SimulationError):
+        spice.measures(log, ["tdelay"])
+
+
+def test_failed_measure_is_not_read_as_a_value():
+    with pytest.raises(SimulationError):
+        spice.measures("td = failed\n", ["td"])
+
+
+def test_corner_needs_signoff_environment():
+    with pytest.raises(SimulationError):
+        spice.Corner({"SIGNOFF_CORNER": "tt"})
+
+
+def test_corner_garbled_value_fails():
+    environ = {name: "1" for name in ["SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                      "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_TEMP",
+                                      "SIGNOFF_CWIRE", "SIGNOFF_RFILTER_SCALE",
+                                      "SIGNOFF_CFILTER_SCALE"]}
+    assert spice.Corner(environ).vdd == 1.0
+    environ["SIGNOFF_VDD"] = "0.7V"
+    with pytest.raises(SimulationError):
+        spice.Corner(environ)
+
+
+def test_kit_cell_of_unknown_name_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.kit_cells(["nokit_BUFx2"], str(tmp_path / "kit.sp"))
+
+
+def test_kit_buffer_devices_are_renamed(tmp_path):
+    path = spice.kit_cells(["BUFx2_ASAP7_75t_R"], str(tmp_path / "kit.sp"))
+    text = open(path).read()
+    assert ".subckt BUFx2_ASAP7_75t_R VSS VDD A Y" in text
+    devices = [line for line in text.splitlines() if line[:2] in ("NM", "Nm")]
+    assert len(devices) == 6
+    assert not any(" W=" in line for line in devices)
+
+
+def test_waves_must_reach_the_end():
+    path = os.path.join(CASES, "wrdata_two.txt")
+    assert spice.waves(path, ["a", "b"], 2e-12)["a"][-1] == 0.7
+    with pytest.raises(SimulationError):
+        spice.waves(path, ["a", "b"], 3e-12)
+
+
+def test_kit_buffer_has_no_short_resistor(tmp_path):
+    path = spice.kit_cells(["BUFx2_ASAP7_75t_R"], str(tmp_path / "kit.sp"))
+    lines = open(path).read().splitlines()
+    resistors = [float(line.split()[3]) for line in lines if line[:1] in "Rr"]
+    assert resistors and min(resistors) >= spice.SHORT_OHMS
+    assert not any(line.startswith("x") for line in lines)
+
+
+def test_short_resistor_between_ports_fails():
+    subcircuits = spice.parse_subcircuits([".subckt nokit_cell a b\n", "r1 a b 1e-5\n", ".ends\n"])
+    with pytest.raises(SimulationError):
+        spice.flatten_cell("nokit_cell", subcircuits)
+
+
+def test_short_resistor_merges_into_the_port():
+    subcircuits = spice.parse_subcircuits([".subckt nokit_cell a y\n", "r1 a g 1e-5\n",
+                                           "c1 g 0 1f\n", "r2 g y 100\n", ".ends\n"])
+    text = "".join(spice.flatten_cell("nokit_cell", subcircuits))
+    assert "c1 a 0 1f" in text
+    assert "r2 a y 100" in text
+    assert "r1" not in text
