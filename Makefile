@@ -1,6 +1,6 @@
 .DEFAULT_GOAL := all
 
-.PHONY: all setup test signoff check
+.PHONY: all setup test signoff check loop-corners
 all: cosim
 
 include make/cosim.mk
@@ -19,3 +19,12 @@ check: setup test
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run signoff/hanzet.toml
+
+# the ten-cycle transistor runs at slow and fast, which CI leaves out for time;
+# each report is kept under runs/, a failed one too
+loop-corners: all
+	mkdir -p runs
+	for corner in slow fast; do \
+		HANZET_TEN_CYCLE_CORNERS=$$corner signoff sim signoff/hanzet.toml loop --corner $$corner \
+			> runs/loop-$$corner.txt 2>&1; echo "$$corner: exit $$?" >> runs/loop-$$corner.txt; \
+	done

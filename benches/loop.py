@@ -29,8 +29,9 @@ TIMING_STEP = 2e-12
 OPTIONS = ".options method=trap abstol=1e-10 rshunt=1e9"
 
 # the settling run holds no oscillator of transistors, and trap rings at the
-# release of the loop until its step collapses, so it integrates with gear
-SETTLE_OPTIONS = ".options method=gear abstol=1e-10 rshunt=1e9"
+# release of the loop until its step collapses, so it integrates with gear;
+# at the default reltol gear's step also collapsed at fast, 48 ns into the run
+SETTLE_OPTIONS = ".options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-10 rshunt=1e9"
 
 # band fit: a vctrl staircase through the bias into the ring
 FIT_POINTS = 5
@@ -54,10 +55,12 @@ LOCK_SETTLING = 5
 LOCK_ERROR = 25e-12
 FB_SHARPNESS = 40
 
-# ten-cycle runs
+# ten-cycle runs; about 25 CPU minutes each, so CI makes them at tt only and
+# the other corners wait for `make loop-corners`
+TEN_CYCLE_CORNERS = os.environ.get("HANZET_TEN_CYCLE_CORNERS", "tt").split(",")
 TEN_CYCLES = 10
-OUT_ENABLE = 1.5e-9
-PFD_ENABLE = 4.0e-9
+OUT_ENABLE = 1.0e-9
+PFD_ENABLE = 2.5e-9
 PRERUN_STOP = PFD_ENABLE + 3.2e-9
 
 RING_OUTPUTS = [f"p{k}" for k in range(16)] + ["pdiv", "pc0", "pc8"]
@@ -500,7 +503,8 @@ def main():
     spice.figure("settled", 1 if held else 0)
     spice.figure("settle_phase_error_ps", state["phase_error"] * 1e12)
     spice.figure("settle_vctrl_v", state["vctrl"])
-    if options.stage == "settle":
+    if options.stage == "settle" or corner.name not in TEN_CYCLE_CORNERS:
+        print(f"loop bench: {time.time() - started:.0f} s, no ten-cycle runs at {corner.name}", file=sys.stderr)
         return
 
     # ten reference cycles on transistors

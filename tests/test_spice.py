@@ -76,7 +76,8 @@ def test_kit_buffer_has_no_short_resistor(tmp_path):
     path = spice.kit_cells(["BUFx2_ASAP7_75t_R"], str(tmp_path / "kit.sp"))
     lines = open(path).read().splitlines()
     resistors = [float(line.split()[3]) for line in lines if line[:1] in "Rr"]
-    assert resistors and min(resistors) >= spice.SHORT_OHMS
+    assert all(value >= spice.SHORT_OHMS for value in resistors)
+    assert sum(1 for line in lines if line[:1] in "Cc") > 10
     assert not any(line.startswith("x") for line in lines)
 
 

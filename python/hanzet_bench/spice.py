@@ -69,7 +69,7 @@ def spiceinit(folder):
         handle.write(f"osdi {osdi}\nset num_threads=1\nset ngbehavior=hsa\n")
 
 
-SHORT_OHMS = 1.0
+SHORT_OHMS = 100.0
 
 
 def parse_subcircuits(lines):
@@ -111,10 +111,10 @@ def node_slice(fields):
 def flatten_cell(cell, subcircuits):
     """The cell with its parasitic subcircuits expanded and its short resistors merged.
 
-    The kit's extraction leaves resistors of 10 uOhm between pins and gates.
-    With femtofarads on their nodes they make time constants near 1e-19 s,
-    which the trapezoidal rule rings on until the step collapses, so nodes
-    joined by a resistor under SHORT_OHMS are merged.
+    The kit's extraction leaves resistors of 10 uOhm to 20 Ohm inside each
+    net. With femtofarads on their nodes they make time constants of 1e-19
+    to 1e-16 s, far below any edge here, on which the time step collapses,
+    so nodes joined by a resistor under SHORT_OHMS are merged.
     """
     ports, body = subcircuits[cell]
     flat = []
