@@ -408,7 +408,8 @@ def ten_cycles(corner, kit, band, trim, state):
     if not feedback:
         raise spice.SimulationError("no divider edge after the pfd is enabled in the prerun")
     first = feedback[0]
-    stop = first + TEN_CYCLES * PERIOD + 0.3e-9
+    # rounded as the deck prints it, so the check of the run's end agrees with the deck
+    stop = float(f"{first + TEN_CYCLES * PERIOD + 0.3e-9:.6g}")
 
     jobs = []
     for name, shift in (("nostep", 0.0), ("step", STEP)):

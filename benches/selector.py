@@ -32,14 +32,14 @@ SEARCH_MEASURE = 0.8e-9
 SLOPE_STEP = 0.08
 MIDDLE = 0.5
 
-# the ring settles from its initial state in one cycle before en rises, and the last high time
-# and the bus after the last edge are still recorded
+# The ring settles from its initial state within a cycle, so en rises at 0.6 ns. Each run ends
+# 0.75 ns after the last scheduled edge, which covers its high time and the bus read at its fall.
 EN_TIME = 0.6e-9
 TAIL = 0.75e-9
 FREQUENCY_MARGIN = 0.98
 WORD_NSEL = 1
 
-# whole repeats of M are measured, and every phase is passed at K = 65
+# one whole repeat of M from phase 0, and all 16 phases with the wrap back to phase 0
 CASES = {
     "fraction": {"word": (170, 2, 3), "periods": 3},
     "stepping": {"word": (65, 0, 1), "periods": 16},

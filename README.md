@@ -24,11 +24,11 @@ Figures are from the schematic (SPICE netlists with 0.15 fF of wire on every net
 | pump_mismatch (the project's own), up against down at trim 7 | at most 3% | 0.053 | 0.266 | 0.067 | pump bench |
 | divider_errors (the project's own), wrong divide periods at 4.2 GHz | 0 | 0 | 0 | 0 | divider bench |
 | lock_settles_tt and lock_settles, settling run holds lock | 1 | 1 | 1 | see CI | loop bench, settling run (behavioural ring and divider fitted at the corner, the rest on transistors) |
-| lock_count_tt, ring cycles per divider cycle against N | 0 | see CI | not run | not run | loop bench, ten-cycle runs (every block on transistors) |
-| lock_correction_tt, share of a 20 ps reference step removed in ten cycles | at least 10% | see CI | not run | not run | loop bench, ten-cycle runs |
-| lock_output_period, mean output period at 64 + 1/3 against the word | at most 2 ps | see CI | not run | not run | loop bench, ten-cycle runs |
+| lock_count_tt, ring cycles per divider cycle against N | 0 | 0 | not run | not run | loop bench, ten-cycle runs (every block on transistors) |
+| lock_correction_tt, share of a 20 ps reference step removed in ten cycles | at least 10% | 70.1 | not run | not run | loop bench, ten-cycle runs (the divider edge moved 14.0 ps) |
+| lock_output_period, mean output period at 64 + 1/3 against the word | at most 2 ps | 0.008 | not run | not run | loop bench, ten-cycle runs |
 
-The ring, pump and divider figures come from runs of those benches on this commit's netlists made before the CI run, and the CI run repeats them, since every run is deterministic. The settling figures at tt and slow come from the loop bench's settling stage run the same way. "see CI" marks figures that only the CI run of this commit makes. The selector bench's own rows are listed in `signoff/hanzet.toml`, and its figures are in the CI report.
+The ring, pump and divider figures come from runs of those benches on this commit's netlists made before the CI run, and the CI run repeats them, since every run is deterministic. The settling figures at tt and slow come from the loop bench's settling stage run the same way, and the ten-cycle figures at tt from its ten-cycle stage (band 4, trim 0, started from the settled vctrl of 0.228 V). "see CI" marks figures that only the CI run of this commit makes. The selector bench's own rows are listed in `signoff/hanzet.toml`, and its figures are in the CI report.
 
 The settling run counts as holding lock when, over its last 20 reference cycles, every phase error between the reference and the divider output at the pfd is under 25 ps and the mean error of the last five cycles is no larger than that of the first five. It starts from the lock voltage that the band fit predicts, released with a 300 ps phase error, and runs for 300 ns. The loop's zero sits near a fifth of the crossover, so the last part of the settling is a slow tail with a time constant near R C1 (130 ns at tt).
 
