@@ -51,7 +51,8 @@ SETTLE_RELEASE = 3e-9
 SETTLE_PHASE_ERROR = 300e-12
 SETTLE_STEP = 5e-12
 LOCK_CYCLES = 20
-LOCK_SETTLING = 5
+LOCK_GROUP = 5
+LOCK_STILL = 0.5e-12
 LOCK_ERROR = 25e-12
 FB_SHARPNESS = 40
 
@@ -353,7 +354,7 @@ def settle(corner, kit, ring_fit, fit_range, start, start_frequency, divider_del
     feedbacks = waves.crossings(data["time"], data["fb"], half, "rise", SETTLE_RELEASE)
     errors = loopfit.edge_errors(references, feedbacks)
     last = errors[-LOCK_CYCLES:]
-    held = loopfit.holds_lock(last, LOCK_ERROR, LOCK_SETTLING)
+    held = loopfit.holds_lock(last, LOCK_ERROR, LOCK_GROUP, LOCK_STILL)
     end = data["time"][-1]
     state = {
         "vctrl": waves.mean_over(data["time"], data["vctrl"], end - 5 * PERIOD, end),

@@ -36,9 +36,9 @@ PRESET_WAIT = 5e-9
 LEAK_STEP = 0.05
 
 # klu finds the operating point with kit buffers in the deck where sparse 1.3 does not; the looser
-# current and tighter charge tolerances and a 1 Tohm shunt on every node keep the kit buffers'
+# current and tighter charge tolerances and a 100 MOhm shunt on every node keep the kit buffers'
 # inputs from stalling the time step
-OPTIONS = ".options method=trap klu abstol=1e-10 chgtol=1e-16 rshunt=1e12"
+OPTIONS = ".options method=trap klu abstol=1e-10 chgtol=1e-16 rshunt=1e8"
 
 
 def window(corner):
@@ -297,7 +297,7 @@ Xlf vctrl vint preset0 preset1 vpreset_low vpreset_mid vpreset_high vdda 0 lf
 Vhold vctrl 0 {corner.vdd / 2:.4g}
 Vtie vint vctrl 0
 
-.options klu
+.options klu abstol=1e-10 rshunt=1e12
 .control
 dc Vhold {low:.4g} {high + LEAK_STEP / 10:.4g} {LEAK_STEP:.4g}
 wrdata leak.txt i(Vhold)

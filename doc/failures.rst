@@ -133,6 +133,72 @@ Loop bench
        resistors make stiff.
      - Kit cells are flattened with those resistors merged, and the settling
        run, which has no transistor oscillator, integrates with gear.
+   * - The settling run at fast was judged out of lock although its phase
+       error stayed under 5 ps. Run: the loop bench in the CI run of the
+       first loop.
+     - The lock test asked that the error's magnitude shrink, which assumes
+       it settles to zero. The pfd and pump leave a static offset of about
+       5 ps, and the error crossed zero on its way there.
+     - The test now asks that the error come to rest: its change from the
+       middle five cycles of the window to the last five must be smaller
+       than from the first five to the middle, or under 0.5 ps.
+   * - The loop bench failed after its ten-cycle runs had finished, saying the
+       run ended before its stop time. Run: a ten-cycle run at tt.
+     - The stop time was printed into the deck to six digits and checked
+       against its unrounded value.
+     - The stop time is rounded as the deck prints it before either use.
+   * - The pump bench lost its filter preset run's operating point at tt
+       and fast in the CI run after the kit cells were flattened, and at slow
+       once the shunt was made 1 GOhm.
+     - The operating point of the bias's nanoamp divider taps with the kit
+       buffers converges or not with the shunt value in no simple order
+       (1 TOhm failed at tt, 1 GOhm and 10 GOhm at slow).
+     - 100 MOhm on every node, as in the selector bench, which found all
+       three corners' operating points. The leakage run keeps 1 TOhm,
+       because its figure is nanoamps. The shunts raise the measured up-down
+       mismatch at trim 7 from 0.06, 0.27 and 0.07% to 0.34, 0.89 and 0.26%
+       at tt, slow and fast, still inside the 3% row.
+
+Selector and output buffer
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The phase-4 edge came 16 ring cycles (5.0 ns) late at tt with ideal
+       phases.
+     - The low phases' terminal count was sampled at pc0 only 9 steps after
+       the falling edge, before the mask over the capture of the new sel and
+       cyc had lifted, so the counter wrapped.
+     - The low phases compare the current count at pc8 with a second
+       comparator, so both groups sample at least 17 steps after the
+       capture.
+   * - Delays spread by 1.7 ps across the phases.
+     - The stack position of each phase in the four-input OR gates.
+     - Two-input mirrored gates and an eight-input parallel set and reset
+       gate whose pull-up is gated by the pulse detector. The spread is now
+       0.12 ps at tt.
+   * - A spurious enable at the start of the first full run at tt, with
+       garbage pulses and an early first edge.
+     - The en retiming flip-flops came up from the operating point in a
+       state that fired one enable cycle.
+     - The bench starts the en chain in the state it holds after a long time
+       with en low.
+   * - The operating point failed at slow.
+     - The selector's dynamic nodes at 100 C left the matrix near singular
+       with 1 GOhm shunts.
+     - The selector bench uses 100 MOhm shunts and source stepping only.
+   * - The output edge into 20 fF was 24 ps at tt and 37 ps at slow.
+     - The output buffer (6 and 24 fins) was too small.
+     - 12/10 and 56/40 fins, now 19 ps at slow.
+   * - The band search saw only two edges, and a stop time printed to six
+       digits fell 1 ps short of the requested end.
+     - Short windows, and rounding in the deck.
+     - Both fixed in the selector bench.
 
 Accumulator and its fixture
 ---------------------------

@@ -118,12 +118,21 @@ def interpolate_log(codes, currents, code):
     return math.exp(math.log(low_current) + share * (math.log(high_current) - math.log(low_current)))
 
 
-def holds_lock(errors, bound, cycles):
-    """Lock over a window of phase errors: every error inside the bound, and the
-    mean magnitude of the last few cycles no larger than that of the first few."""
-    if len(errors) < 2 * cycles:
-        raise WaveError(f"{len(errors)} phase errors, at least {2 * cycles} are needed")
+def holds_lock(errors, bound, cycles, still):
+    """Lock over a window of phase errors.
+
+    Every error must lie inside the bound, and the error must be coming to
+    rest: the change of its mean from the middle group of cycles to the last
+    is smaller than the change from the first group to the middle, or under
+    still. A static phase offset is allowed, and a steady drift (a frequency
+    error) is not.
+    """
+    if len(errors) < 3 * cycles:
+        raise WaveError(f"{len(errors)} phase errors, at least {3 * cycles} are needed")
+    middle = (len(errors) - cycles) // 2
+    first = sum(errors[:cycles]) / cycles
+    centre = sum(errors[middle:middle + cycles]) / cycles
+    last = sum(errors[-cycles:]) / cycles
     inside = max(abs(error) for error in errors) < bound
-    early = abs(sum(errors[:cycles]) / cycles)
-    late = abs(sum(errors[-cycles:]) / cycles)
-    return inside and late <= early
+    resting = abs(last - centre) < abs(centre - first) or abs(last - centre) < still
+    return inside and resting

@@ -21,14 +21,14 @@ Figures are from the schematic (SPICE netlists with 0.15 fF of wire on every net
 | ring_low, lowest band's lowest frequency in the window | at most 2.8 GHz | 2.553 | 2.280 | 2.676 | ring bench |
 | ring_high, highest band's highest frequency in the window | at least 3.6 GHz | 4.790 | 3.825 | 5.693 | ring bench |
 | ring_overlap, least overlap of adjacent bands | at least 10% | 44.6 | 37.7 | 41.1 | ring bench |
-| pump_mismatch (the project's own), up against down at trim 7 | at most 3% | 0.053 | 0.266 | 0.067 | pump bench |
+| pump_mismatch (the project's own), up against down at trim 7 | at most 3% | 0.34 | 0.89 | 0.26 | pump bench (the 100 MOhm shunts that its operating point needs raise this figure from under 0.3% with 1 GOhm) |
 | divider_errors (the project's own), wrong divide periods at 4.2 GHz | 0 | 0 | 0 | 0 | divider bench |
-| lock_settles_tt and lock_settles, settling run holds lock | 1 | 1 | 1 | see CI | loop bench, settling run (behavioural ring and divider fitted at the corner, the rest on transistors) |
+| lock_settles_tt and lock_settles, settling run holds lock | 1 | 1 | 1 | 1 | loop bench, settling run (behavioural ring and divider fitted at the corner, the rest on transistors); last 20 phase errors within 11.8, 20.0 and 4.8 ps |
 | lock_count_tt, ring cycles per divider cycle against N | 0 | 0 | not run | not run | loop bench, ten-cycle runs (every block on transistors) |
 | lock_correction_tt, share of a 20 ps reference step removed in ten cycles | at least 10% | 70.1 | not run | not run | loop bench, ten-cycle runs (the divider edge moved 14.0 ps) |
 | lock_output_period, mean output period at 64 + 1/3 against the word | at most 2 ps | 0.008 | not run | not run | loop bench, ten-cycle runs |
 
-The ring, pump and divider figures come from runs of those benches on this commit's netlists made before the CI run, and the CI run repeats them, since every run is deterministic. The settling figures at tt and slow come from the loop bench's settling stage run the same way, and the ten-cycle figures at tt from its ten-cycle stage (band 4, trim 0, started from the settled vctrl of 0.228 V). "see CI" marks figures that only the CI run of this commit makes. The selector bench's own rows are listed in `signoff/hanzet.toml`, and its figures are in the CI report.
+The ring, pump and divider figures come from runs of those benches on this commit's netlists made before the CI run, and the CI run repeats them, since every run is deterministic. The settling figures come from the settling runs of the CI run of the previous commit, judged by the present lock test, and the ten-cycle figures at tt from its ten-cycle stage (band 4, trim 0, started from the settled vctrl of 0.228 V). "see CI" marks figures that only the CI run of this commit makes. The selector bench's eleven rows of the project's own (listed in `signoff/hanzet.toml`) all passed at the three corners in that CI run, for example a worst period error against the schedule of 0.064, 0.093 and 0.099 ps at tt, slow and fast.
 
 The settling run counts as holding lock when, over its last 20 reference cycles, every phase error between the reference and the divider output at the pfd is under 25 ps and the mean error of the last five cycles is no larger than that of the first five. It starts from the lock voltage that the band fit predicts, released with a 300 ps phase error, and runs for 300 ns. The loop's zero sits near a fifth of the crossover, so the last part of the settling is a slow tail with a time constant near R C1 (130 ns at tt).
 
@@ -58,11 +58,11 @@ Measured with `/usr/bin/time` on this machine, one bench at one corner, two ngsp
 | ring | tt, slow, fast | 4.8 to 5.2 | eight bands, one staircase run each |
 | pump | tt, slow, fast | about 5 | 16 trim codes, the pfd transient, the preset and the leakage |
 | divider | tt, slow, fast | about 2.7 | N = 7, 8 and 9 at 4.2 GHz |
-| selector | tt, slow, fast | about 2 | two cases with the accumulator in d_cosim |
-| loop, fits and settling run | tt, slow, fast | about 10 | band search, pump trim, divider delay, 300 ns settling run |
+| selector | tt, slow, fast | about 19 | two cases with the accumulator in d_cosim, about 1300 devices, 36 ns in all |
+| loop, fits and settling run | tt, slow, fast | about 15 | band search, pump trim, divider delay, 300 ns settling run |
 | loop, ten-cycle runs | tt | about 60 | prerun and the two runs with and without the step, about 55 CPU seconds a simulated nanosecond |
 
-The sum is near 140 CPU minutes, and CI takes about an hour on eight cores, because the ten-cycle runs at tt follow the settling run. The ten-cycle runs at slow and fast (another 120 CPU minutes) are the make target `loop-corners`.
+The sum is near 200 CPU minutes, and CI takes about an hour on eight cores, because the ten-cycle runs at tt follow the settling run. The ten-cycle runs at slow and fast (another 120 CPU minutes) are the make target `loop-corners`.
 
 ## Layout of the repository
 
