@@ -84,10 +84,10 @@ def bus(name, value, width):
     return "\n".join(driver(f"{name}{index}", level((value >> index) & 1)) for index in range(width))
 
 
-def switched(moments, start=0):
-    """PWL of a logic level from a start level, set to each (time, bit) with 20 ps edges."""
-    points = [f"0 {level(start)}"]
-    current = start
+def switched(moments):
+    """PWL of a logic level starting low and set to each (time, bit) with 20 ps edges."""
+    points = ["0 0"]
+    current = 0
     for moment, bit in moments:
         points.append(f"{moment:.6e} {level(current)}")
         points.append(f"{moment + 20e-12:.6e} {level(bit)}")
