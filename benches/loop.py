@@ -360,8 +360,6 @@ def settle(corner, kit, ring_fit, fit_range, start, start_frequency, divider_del
         "vctrl": waves.mean_over(data["time"], data["vctrl"], end - 5 * PERIOD, end),
         "vint": waves.mean_over(data["time"], data["vint"], end - 5 * PERIOD, end),
         "phase_error": sum(last) / len(last),
-        "errors": errors,
-        "references": references,
     }
     return held, state
 
