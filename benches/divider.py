@@ -8,6 +8,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from hanzet_bench import counting, spice, waves  # noqa: E402
 
+spice.report_cpu()
+
 CLOCK_HZ = 4.2e9
 EDGE = 20e-12
 SOURCE_OHMS = 100

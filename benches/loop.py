@@ -11,6 +11,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from hanzet_bench import logic, loopfit, spice, waves  # noqa: E402
 
+spice.report_cpu()
+
 REFERENCE = 400e6
 PERIOD = 1 / REFERENCE
 N = 8

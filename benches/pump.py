@@ -8,6 +8,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from hanzet_bench import pump, spice, waves  # noqa: E402
 
+spice.report_cpu()
+
 KIT = ["BUFx2_ASAP7_75t_R"]
 CODES = list(range(16))
 LOOP_TRIM = 7

@@ -10,6 +10,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from hanzet_bench import spice, tuning, waves  # noqa: E402
 
+spice.report_cpu()
+
 BANDS = list(range(8))
 POINTS = 4
 WINDOW_MARGIN = 0.15

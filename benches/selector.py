@@ -10,6 +10,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from hanzet_bench import logic, selection, spice, waves  # noqa: E402
 
+spice.report_cpu()
+
 TARGET = 3.2e9
 BUFFER = "BUFx2_ASAP7_75t_R"
 MAX_STEP = 2e-12

@@ -94,3 +94,27 @@ def test_short_resistor_merges_into_the_port():
     assert "c1 a 0 1f" in text
     assert "r2 a y 100" in text
     assert "r1" not in text
+
+
+def test_load_deck_replaces_defaults(monkeypatch, tmp_path):
+    (tmp_path / "probe.cir").write_text("probe\n.param band = 3\n.param vctrl=0.3\nr1 a 0 {band}\n.end\n")
+    monkeypatch.setattr(spice, "DECKS", str(tmp_path))
+    text = spice.load_deck("probe", {"band": 5})
+    assert ".param band = 5" in text
+    assert ".param vctrl=0.3" in text
+
+
+def test_load_deck_unknown_parameter_or_deck_fails(monkeypatch, tmp_path):
+    (tmp_path / "probe.cir").write_text("probe\n.param band = 3\n.end\n")
+    monkeypatch.setattr(spice, "DECKS", str(tmp_path))
+    with pytest.raises(SimulationError):
+        spice.load_deck("probe", {"bands": 5})
+    with pytest.raises(SimulationError):
+        spice.load_deck("missing", {})
+
+
+def test_cpu_minutes_grows():
+    before = spice.cpu_minutes()
+    total = sum(index * index for index in range(200000))
+    assert total > 0
+    assert spice.cpu_minutes() >= before

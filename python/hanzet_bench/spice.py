@@ -1,8 +1,10 @@
 """Running ngspice decks for the benches, one thread a run."""
 
+import atexit
 import concurrent.futures
 import os
 import re
+import resource
 import subprocess
 
 from .waves import WaveError, read_wrdata
@@ -254,6 +256,60 @@ def measures(log, names):
     return found
 
 
+DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "benches", "decks")
+PARAM_LINE = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def load_deck(name, values=None):
+    """Text of the plain deck benches/decks/NAME.cir with some of its .param defaults replaced.
+
+    A deck names its parameters one to a line (.param name = default), so it
+    runs by hand as it stands. values replaces those defaults; a value that
+    names no .param line of the deck is an error, so a renamed parameter
+    cannot be dropped silently. A deck opens with .include header.sp,
+    netlist.sp and kit.sp, which write_includes puts in its run folder.
+    """
+    path = os.path.join(DECKS, name + ".cir")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise SimulationError(f"cannot read deck {name}: {error}") from None
+    values = dict(values or {})
+    used = set()
+    for index, line in enumerate(lines):
+        match = PARAM_LINE.match(line)
+        if match and match.group(1) in values:
+            lines[index] = f".param {match.group(1)} = {values[match.group(1)]}"
+            used.add(match.group(1))
+    unknown = sorted(set(values) - used)
+    if unknown:
+        raise SimulationError(f"deck {name} has no .param line for {unknown}")
+    return "\n".join(lines) + "\n"
+
+
+def write_includes(folder, corner, kit):
+    """The three include files that a plain deck opens with, in its run folder."""
+    os.makedirs(folder, exist_ok=True)
+    for file_name, target in (("header.sp", corner.header), ("netlist.sp", corner.netlist), ("kit.sp", kit)):
+        with open(os.path.join(folder, file_name), "w") as handle:
+            handle.write(f".include {os.path.abspath(target)}\n")
+
+
+def cpu_minutes():
+    """CPU minutes of this process and every simulation it has waited for."""
+    used = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        used += usage.ru_utime + usage.ru_stime
+    return used / 60
+
+
+def report_cpu():
+    """Print the bench's CPU minutes as a figure when the script ends, failed or not."""
+    atexit.register(lambda: print(f"cpu_minutes = {cpu_minutes():.3g}", flush=True))
+
+
 def figure(name, value, digits=4):
     """Print one figure for signoff."""
     if value != value:
@@ -261,5 +317,5 @@ def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-__all__ = ["Corner", "SimulationError", "WaveError", "check_log", "figure", "kit_cells",
-           "measures", "run", "run_many", "spiceinit", "waves"]
+__all__ = ["Corner", "SimulationError", "WaveError", "check_log", "cpu_minutes", "figure", "kit_cells",
+           "load_deck", "measures", "report_cpu", "run", "run_many", "spiceinit", "waves", "write_includes"]
