@@ -73,6 +73,9 @@ def spiceinit(folder):
 
 SHORT_OHMS = 100.0
 
+# ngspice options of every deck, written to options.sp in each run folder
+OPTIONS = ".options method=trap abstol=1e-10 rshunt=1e9"
+
 
 def parse_subcircuits(lines):
     """Subcircuits of a netlist as name: (ports, element field lists)."""
@@ -267,7 +270,8 @@ def load_deck(name, values=None):
     runs by hand as it stands. values replaces those defaults; a value that
     names no .param line of the deck is an error, so a renamed parameter
     cannot be dropped silently. A deck opens with .include header.sp,
-    netlist.sp and kit.sp, which write_includes puts in its run folder.
+    netlist.sp, kit.sp and options.sp, which write_includes puts in its run
+    folder.
     """
     path = os.path.join(DECKS, name + ".cir")
     try:
@@ -289,11 +293,13 @@ def load_deck(name, values=None):
 
 
 def write_includes(folder, corner, kit):
-    """The three include files that a plain deck opens with, in its run folder."""
+    """The include files that a plain deck opens with, in its run folder."""
     os.makedirs(folder, exist_ok=True)
     for file_name, target in (("header.sp", corner.header), ("netlist.sp", corner.netlist), ("kit.sp", kit)):
         with open(os.path.join(folder, file_name), "w") as handle:
             handle.write(f".include {os.path.abspath(target)}\n")
+    with open(os.path.join(folder, "options.sp"), "w") as handle:
+        handle.write(OPTIONS + "\n")
 
 
 def cpu_minutes():
