@@ -1,9 +1,10 @@
 .DEFAULT_GOAL := all
 
 .PHONY: all setup test signoff check loop-corners
-all: cosim
+all: cosim model
 
 include make/cosim.mk
+include make/model.mk
 
 setup:
 	bash scripts/setup.sh

@@ -1,0 +1,352 @@
+import cmath
+import math
+import os
+import re
+import subprocess
+
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+BINARY = os.path.join(ROOT, "build", "hanzet_model")
+CASES = os.path.join(ROOT, "tests", "cases")
+TYPICAL = os.path.join(CASES, "model_tt.params")
+LINEAR = os.path.join(CASES, "model_linear.params")
+
+
+@pytest.fixture(scope="module")
+def model():
+    assert os.path.isfile(BINARY), f"{BINARY} is not built (run make model)"
+    return BINARY
+
+
+def run(binary, *arguments, check=True):
+    result = subprocess.run([binary, *map(str, arguments)], capture_output=True, text=True, timeout=120)
+    if check:
+        assert result.returncode == 0, result.stderr
+    return result
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def cases(text):
+    found = []
+    for line in text.splitlines():
+        if line.startswith("case "):
+            fields = dict(item.split("=") for item in line.split()[1:])
+            found.append({key: float(value) for key, value in fields.items()})
+    return found
+
+
+def case_of(text, n, band):
+    matches = [c for c in cases(text) if c["n"] == n and c["band"] == band]
+    assert len(matches) == 1, text
+    return matches[0]
+
+
+def cycles(text):
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        assert fields[0] == "cycle" and len(fields) == 6, line
+        rows.append([float(x) for x in fields[2:]])
+    return rows
+
+
+def read_params(path):
+    values = {}
+    with open(path) as file:
+        for line in file:
+            fields = line.split("#")[0].split()
+            if fields and fields[0] not in ("band", "trim", "corner"):
+                values[fields[0]] = [float(x) for x in fields[1:]]
+    return values
+
+
+def trim_line(path, code):
+    with open(path) as file:
+        for line in file:
+            fields = line.split()
+            if fields[:2] == ["trim", str(code)]:
+                return [float(x) for x in fields[2:]]
+    raise AssertionError(f"no trim {code} in {path}")
+
+
+def variant(tmp_path, source, changes, name="case.params"):
+    """A copy of a case with whole lines replaced (None drops the line)."""
+    lines = []
+    with open(source) as file:
+        for line in file:
+            key = line.split()[0] if line.split() else ""
+            if key in changes:
+                if changes[key] is not None:
+                    lines.append(changes[key] + "\n")
+            else:
+                lines.append(line)
+    for key, text in changes.items():
+        if text is not None and not any(line.split()[:1] == [key] for line in lines):
+            lines.append(text + "\n")
+    path = tmp_path / name
+    path.write_text("".join(lines))
+    return str(path)
+
+
+class LinearLoop:
+    """Open-loop gain of the linear case, written out from the filter's impedance."""
+
+    def __init__(self, params, n, icp, kvco):
+        self.r, self.c1, self.c2 = params["filter"]
+        self.reference = params["reference_hz"][0]
+        self.bias = params["bias_pole_hz"][0]
+        self.n, self.icp, self.kvco = n, icp, kvco
+
+    def impedance(self, f):
+        s = 2j * math.pi * f
+        series = self.c1 * self.c2 / (self.c1 + self.c2)
+        return (1 + s * self.r * self.c1) / (s * (self.c1 + self.c2) * (1 + s * self.r * series))
+
+    def gain(self, f):
+        s = 2j * math.pi * f
+        delay = cmath.exp(-s / (2 * self.reference))
+        return self.icp * self.kvco * self.impedance(f) * delay / (self.n * s * (1 + 1j * f / self.bias))
+
+    def tracking(self, f):
+        g = self.gain(f)
+        return abs(g / (1 + g))
+
+
+def test_binary_is_built(model):
+    assert os.access(model, os.X_OK)
+
+
+def test_crossover_and_margin_closed_form(model):
+    params = read_params(LINEAR)
+    r, c1, c2 = params["filter"]
+    reference = params["reference_hz"][0]
+    c = case_of(run(model, "analyse", LINEAR).stdout, 8, 5)
+
+    assert c["kvco"] == pytest.approx(1.5e9, rel=1e-3)
+    crossover = c["icp"] * r * c["kvco"] / (2 * math.pi * 8)
+    assert c["fc"] == pytest.approx(crossover, rel=0.01)
+
+    zero = 1 / (2 * math.pi * r * c1)
+    pole = 1 / (2 * math.pi * r * c1 * c2 / (c1 + c2))
+    sampling = 180 * c["fc"] / reference
+    margin = math.degrees(math.atan(c["fc"] / zero) - math.atan(c["fc"] / pole)) - sampling
+    assert c["pm"] == pytest.approx(margin, abs=0.3)
+
+
+def test_bandwidth_is_the_closed_loop_half_power_point(model):
+    params = read_params(LINEAR)
+    c = case_of(run(model, "analyse", LINEAR).stdout, 8, 5)
+    loop = LinearLoop(params, 8, c["icp"], c["kvco"])
+    assert loop.tracking(c["bw"]) == pytest.approx(1 / math.sqrt(2), abs=0.01)
+    assert loop.tracking(0.9 * c["bw"]) > 1 / math.sqrt(2)
+    assert c["bw"] > c["fc"]
+
+
+def test_summary_takes_the_extremes_of_the_cases(model):
+    result = run(model, "analyse", TYPICAL).stdout
+    found = figures(result)
+    listed = cases(result)
+    assert {c["n"] for c in listed} == {7, 8, 9}
+    assert found["bw_min_mhz"] == pytest.approx(min(c["bw"] for c in listed) / 1e6, rel=1e-3)
+    assert found["bw_max_mhz"] == pytest.approx(max(c["bw"] for c in listed) / 1e6, rel=1e-3)
+    assert found["pm_min_deg"] == pytest.approx(min(c["pm"] for c in listed), abs=0.01)
+    shares = [found[f"jitter_share_{s}_pct"] for s in ("ring", "pump", "bias", "filter", "reference")]
+    assert sum(shares) == pytest.approx(100, abs=0.01)
+
+
+def test_kvco_error_widens_the_trim_choice(model):
+    listed = [c for c in cases(run(model, "analyse", TYPICAL).stdout) if c["n"] == 8 and c["band"] == 4]
+    assert len(listed) >= 2
+    assert max(c["trim"] for c in listed) - min(c["trim"] for c in listed) == len(listed) - 1
+
+
+@pytest.mark.parametrize("share, expected", [(0.3, 7), (0.7, 8)])
+def test_trim_rule_picks_the_nearer_code(model, tmp_path, share, expected):
+    # the case's target lies 0.3 of the way from code 7 to code 8 on a log scale, in steps of 6%
+    crossover = 6e6 * 1.06 ** (share - 0.3)
+    path = variant(tmp_path, LINEAR, {"target_crossover_hz": f"target_crossover_hz {crossover!r}"})
+    c = case_of(run(model, "analyse", path).stdout, 8, 5)
+    assert c["trim"] == expected
+
+
+def test_filter_follows_its_exact_solution(model):
+    params = read_params(LINEAR)
+    r, c1, c2 = params["filter"]
+    current = trim_line(LINEAR, 7)[2]
+    period = 1 / params["reference_hz"][0]
+    vctrl, vint, pulse = 0.30, 0.27, 1e-9
+
+    rows = cycles(run(model, "step", LINEAR, "--n", 8, "--band", 5, "--trim", 7, "--vctrl", vctrl, "--vint", vint,
+                      "--phase-error", pulse, "--step", 0, "--cycles", 2).stdout)
+    assert rows[0][3] == pytest.approx(vctrl, abs=1e-9)
+
+    # up alone for the pulse, then nothing net until the next reference edge
+    total = c1 + c2
+    tau = r * c1 * c2 / total
+    settled = current * r * c1 / total
+    difference = settled + (vctrl - vint - settled) * math.exp(-pulse / tau)
+    difference *= math.exp(-(period - pulse) / tau)
+    charge = c1 * vint + c2 * vctrl + current * pulse
+    expected = (charge + c1 * difference) / total
+    assert rows[1][0] < rows[1][1]
+    assert rows[1][3] == pytest.approx(expected, abs=1e-6)
+    assert abs(rows[1][3] - vctrl) > 0.005
+
+
+def linear_step_share(params, n, icp, kvco, cycles, points=200):
+    """Share of a reference step followed by the fb edge in the continuous linear loop."""
+    r, c1, c2 = params["filter"]
+    reference = params["reference_hz"][0]
+    bias = 2 * math.pi * params["bias_pole_hz"][0]
+    period = 1 / reference
+    dt = period / points
+    lag = points // 2
+    vctrl = vint = vbias = moved = 0.0
+    errors = [0.0] * lag
+    for _ in range(cycles * points):
+        errors.append(moved - 1.0)
+        current = icp * errors[-1 - lag] / period
+        flow = (vctrl - vint) / r
+        vctrl += dt * (current - flow) / c2
+        vint += dt * flow / c1
+        vbias += dt * min(bias, 0.5 / dt) * (vctrl - vbias)
+        moved -= dt * kvco * vbias / (n * reference)
+    return moved
+
+
+def test_step_matches_the_linear_loop(model):
+    params = read_params(LINEAR)
+    analysis = run(model, "analyse", LINEAR).stdout
+    c = case_of(analysis, 8, 5)
+    start = ["step", LINEAR, "--n", 8, "--band", 5, "--trim", int(c["trim"]), "--vctrl", 0.15 + 0.2 / 1.5,
+             "--vint", 0.15 + 0.2 / 1.5, "--phase-error", 0, "--cycles", 12]
+    still = cycles(run(model, *start, "--step", 0).stdout)
+    stepped = cycles(run(model, *start, "--step", 20e-12).stdout)
+
+    assert all(abs(row[2]) < 0.05e-12 for row in still)
+    assert stepped[0][2] == pytest.approx(-20e-12, abs=0.05e-12)
+    share = (stepped[10][1] - still[10][1]) / 20e-12
+    expected = linear_step_share(params, 8, c["icp"], c["kvco"], 10)
+    assert 0.1 < expected < 0.9
+    assert share == pytest.approx(expected, rel=0.1)
+
+
+def test_step_settles_a_large_error(model):
+    result = run(model, "step", TYPICAL, "--n", 8, "--band", 5, "--trim", 10, "--vctrl", 0.418, "--vint", 0.418,
+                 "--phase-error", 300e-12, "--step", 0, "--cycles", 400)
+    rows = cycles(result.stdout)
+    assert len(rows) == 400
+    assert rows[0][2] == pytest.approx(300e-12, abs=1e-15)
+
+    # the pfd's charge and the leak balance at a static skew
+    params = read_params(TYPICAL)
+    period = 1 / params["reference_hz"][0]
+    excess = params["pfd_charge_c"][0] + params["leak_a"][0] * period
+    points = trim_line(TYPICAL, 10)
+    vctrl = rows[-1][3]
+    share = (vctrl - points[3]) / (points[6] - points[3])
+    down = points[5] + share * (points[8] - points[5])
+    errors = [row[2] for row in rows[-40:]]
+    assert max(errors) - min(errors) < 0.1e-12
+    assert errors[-1] == pytest.approx(-excess / down, rel=0.02)
+
+
+def test_output_edges_follow_the_word(model, tmp_path):
+    edges = tmp_path / "edges.txt"
+    run(model, "step", LINEAR, "--n", 8, "--band", 5, "--trim", 7, "--vctrl", 0.15 + 0.2 / 1.5, "--vint",
+        0.15 + 0.2 / 1.5, "--phase-error", 0, "--step", 0, "--cycles", 20, "--word", 64, 1, 3, "--edges", edges)
+    rows = [line.split() for line in edges.read_text().splitlines()]
+    positions = [int(row[3]) for row in rows]
+    times = [float(row[2]) for row in rows]
+    assert positions[0] == 32
+    assert [b - a for a, b in zip(positions, positions[1:])][:6] == [64, 64, 65, 64, 64, 65]
+
+    # locked at 3.2 GHz, a step is 1/16 of a ring period
+    step = 1 / 3.2e9 / 16
+    for (t0, p0), (t1, p1) in zip(zip(times, positions), list(zip(times, positions))[1:]):
+        assert t1 - t0 == pytest.approx((p1 - p0) * step, abs=0.01e-12)
+
+
+def test_flat_reference_noise_integral(model, tmp_path):
+    quiet = {"ring_noise": "ring_noise 0 0", "pump_noise": "pump_noise 0 0", "bias_noise": "bias_noise 0 0",
+             "temperature_c": "temperature_c -273.15", "reference_noise": "reference_noise 1e-14"}
+    path = variant(tmp_path, LINEAR, quiet)
+    params = read_params(path)
+    result = run(model, "analyse", path).stdout
+    found = figures(result)
+    assert found["jitter_share_reference_pct"] == pytest.approx(100)
+
+    c = case_of(result, 8, 5)
+    loop = LinearLoop(params, 8, c["icp"], c["kvco"])
+    steps = 20000
+    low, high = 1e5, 2e8
+    total = 0.0
+    for i in range(steps):
+        f0 = low * (high / low) ** (i / steps)
+        f1 = low * (high / low) ** ((i + 1) / steps)
+        total += 0.5 * (loop.tracking(f0) ** 2 + loop.tracking(f1) ** 2) * (f1 - f0)
+    jitter = math.sqrt(1e-14 * 64 * total) / (2 * math.pi * 3.2e9) * 1e12
+    assert found["jitter_rms_ps"] == pytest.approx(jitter, rel=0.01)
+
+    # in band the divider multiplies the reference's phase by N
+    lines = [line.split() for line in run(model, "noise", path, "--n", 8).stdout.splitlines()]
+    first = lines[0]
+    assert first[0] == "noise" and float(first[1]) == pytest.approx(1e5)
+    assert float(first[6]) == pytest.approx(10 * math.log10(1e-14 * 64 / 2), abs=0.05)
+    assert float(first[7]) == pytest.approx(float(first[6]), abs=0.01)
+
+
+def test_ring_noise_passes_outside_the_loop(model):
+    lines = [line.split() for line in run(model, "noise", LINEAR, "--n", 8).stdout.splitlines()]
+    last = lines[-1]
+    f = float(last[1])
+    assert f == pytest.approx(2e8)
+    assert float(last[2]) == pytest.approx(10 * math.log10((200 / f ** 2 + 2e8 / f ** 3) / 2), abs=0.1)
+
+
+def test_spur_from_leakage(model, tmp_path):
+    path = variant(tmp_path, LINEAR, {"leak_a": "leak_a 1e-9"})
+    params = read_params(path)
+    found = figures(run(model, "analyse", path).stdout)
+    c = case_of(run(model, "analyse", path).stdout, 8, 5)
+    reference = params["reference_hz"][0]
+    loop = LinearLoop(params, 8, c["icp"], c["kvco"])
+    ripple = 2 * 1e-9 * abs(loop.impedance(reference))
+    index = c["kvco"] * ripple / reference
+    assert found["spur_dbc"] == pytest.approx(20 * math.log10(index / 2), abs=0.3)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"leak_a": None}, "missing key 'leak_a'"),
+    ({"filter": "filter 10e3 53e-12"}, "filter takes 3 numbers, got 2"),
+    ({"vdd": "vdd 0.7x"}, "'0.7x' is not a finite number"),
+    ({"vdd": "vdd nan"}, "'nan' is not a finite number"),
+    ({"colour": "colour 3"}, "unknown key 'colour'"),
+])
+def test_bad_parameter_file_fails(model, tmp_path, changes, message):
+    path = variant(tmp_path, LINEAR, changes)
+    for command in (["analyse", path], ["noise", path, "--n", 8]):
+        result = run(model, *command, check=False)
+        assert result.returncode != 0
+        assert message in result.stderr
+        assert result.stdout == ""
+
+
+def test_bad_command_line_fails(model):
+    for arguments in (["analyse", os.path.join(CASES, "model_absent.params")],
+                      ["step", LINEAR, "--n", 8],
+                      ["step", LINEAR, "--n", 10, "--band", 5, "--trim", 7, "--vctrl", 0.3, "--vint", 0.3,
+                       "--phase-error", 0, "--step", 0, "--cycles", 3],
+                      ["noise", LINEAR, "--n", 8, "--colour", 3]):
+        result = run(model, *arguments, check=False)
+        assert result.returncode != 0
+        assert result.stderr.startswith("hanzet_model: ")
