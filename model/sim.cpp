@@ -232,7 +232,9 @@ StepResult run_step(const Params &params, const StepSettings &settings)
         vctrl = segment.vctrl(advance);
         vint = segment.vint(advance);
         vbias = segment.vbias(advance);
-        t += advance;
+
+        // land on a timed event exactly, so that the matching below cannot miss it
+        t = cross <= span ? t + advance : next;
 
         if (cross <= span) {
             if (divider_cross == cross) {

@@ -142,6 +142,20 @@ def test_crossover_and_margin_closed_form(model):
     assert c["pm"] == pytest.approx(margin, abs=0.3)
 
 
+def test_bias_pole_takes_its_phase(model, tmp_path):
+    path = variant(tmp_path, LINEAR, {"bias_pole_hz": "bias_pole_hz 30e6"})
+    params = read_params(path)
+    r, c1, c2 = params["filter"]
+    c = case_of(run(model, "analyse", path).stdout, 8, 5)
+    wide = case_of(run(model, "analyse", LINEAR).stdout, 8, 5)
+    assert c["fc"] < wide["fc"]
+    zero = 1 / (2 * math.pi * r * c1)
+    pole = 1 / (2 * math.pi * r * c1 * c2 / (c1 + c2))
+    margin = math.degrees(math.atan(c["fc"] / zero) - math.atan(c["fc"] / pole) - math.atan(c["fc"] / 30e6))
+    margin -= 180 * c["fc"] / params["reference_hz"][0]
+    assert c["pm"] == pytest.approx(margin, abs=0.3)
+
+
 def test_bandwidth_is_the_closed_loop_half_power_point(model):
     params = read_params(LINEAR)
     c = case_of(run(model, "analyse", LINEAR).stdout, 8, 5)
@@ -202,19 +216,16 @@ def test_filter_follows_its_exact_solution(model):
     assert abs(rows[1][3] - vctrl) > 0.005
 
 
-def linear_step_share(params, n, icp, kvco, cycles, points=200):
+def linear_step_share(params, n, icp, kvco, time, points=400):
     """Share of a reference step followed by the fb edge in the continuous linear loop."""
     r, c1, c2 = params["filter"]
     reference = params["reference_hz"][0]
     bias = 2 * math.pi * params["bias_pole_hz"][0]
     period = 1 / reference
     dt = period / points
-    lag = points // 2
     vctrl = vint = vbias = moved = 0.0
-    errors = [0.0] * lag
-    for _ in range(cycles * points):
-        errors.append(moved - 1.0)
-        current = icp * errors[-1 - lag] / period
+    for _ in range(round(time / dt)):
+        current = icp * (moved - 1.0) / period
         flow = (vctrl - vint) / r
         vctrl += dt * (current - flow) / c2
         vint += dt * flow / c1
@@ -223,11 +234,13 @@ def linear_step_share(params, n, icp, kvco, cycles, points=200):
     return moved
 
 
-def test_step_matches_the_linear_loop(model):
-    params = read_params(LINEAR)
-    analysis = run(model, "analyse", LINEAR).stdout
+@pytest.mark.parametrize("pole", [1e13, 20e6])
+def test_step_matches_the_linear_loop(model, tmp_path, pole):
+    path = variant(tmp_path, LINEAR, {"bias_pole_hz": f"bias_pole_hz {pole!r}"})
+    params = read_params(path)
+    analysis = run(model, "analyse", path).stdout
     c = case_of(analysis, 8, 5)
-    start = ["step", LINEAR, "--n", 8, "--band", 5, "--trim", int(c["trim"]), "--vctrl", 0.15 + 0.2 / 1.5,
+    start = ["step", path, "--n", 8, "--band", 5, "--trim", int(c["trim"]), "--vctrl", 0.15 + 0.2 / 1.5,
              "--vint", 0.15 + 0.2 / 1.5, "--phase-error", 0, "--cycles", 12]
     still = cycles(run(model, *start, "--step", 0).stdout)
     stepped = cycles(run(model, *start, "--step", 20e-12).stdout)
@@ -235,9 +248,12 @@ def test_step_matches_the_linear_loop(model):
     assert all(abs(row[2]) < 0.05e-12 for row in still)
     assert stepped[0][2] == pytest.approx(-20e-12, abs=0.05e-12)
     share = (stepped[10][1] - still[10][1]) / 20e-12
-    expected = linear_step_share(params, 8, c["icp"], c["kvco"], 10)
+
+    # the pump delivers a cycle's charge at its edges, half a period ahead of
+    # the linear loop's mean current, so the linear loop is read half a period on
+    expected = linear_step_share(params, 8, c["icp"], c["kvco"], 10.5 / params["reference_hz"][0])
     assert 0.1 < expected < 0.9
-    assert share == pytest.approx(expected, rel=0.1)
+    assert share == pytest.approx(expected, rel=0.02)
 
 
 def test_step_settles_a_large_error(model):
