@@ -45,7 +45,7 @@ Bias and ring
 ~~~~~~~~~~~~~
 
 The ring is tuned by vbias, which follows vctrl through one pole at
-``bias_pole_hz`` (fb):
+``bias_pole_hz`` (f_b):
 
 .. math::
 
@@ -55,8 +55,8 @@ Within an interval vctrl is a constant, a ramp and one exponential, so vbias
 is also solved in closed form. The ring frequency is the band's tuning curve
 at vbias. The curve is a monotone cubic (Fritsch and Butland slopes) through
 the measured points, continued as a straight line beyond the ends and held at
-zero if it would go negative. Note that this curve passes through every
-point, so a curve of collinear points is a straight line. The ring phase is
+zero if it would go negative. Collinear points give a straight line. The
+ring phase is
 the integral of the frequency, taken by adaptive Gauss-Legendre quadrature to
 1e-11 cycles.
 
@@ -66,7 +66,8 @@ Divider and pfd
 A divider edge falls ``divider_delay_s`` after the ring phase reaches the next
 multiple of N cycles. The pfd is a tristate pfd: up is set by a reference
 edge and down by a divider edge, and both are cleared ``pfd_reset_s`` after
-the later one. The pump current is
+the later one. An edge that comes while its own side is set, or while the
+reset is pending, is lost, as in the circuit. The pump current is
 
 .. math::
 
@@ -115,7 +116,10 @@ estimate in that range is analysed.
 Open loop
 ~~~~~~~~~
 
-The pfd sampling is taken as a delay of half a reference period (T), so
+The pfd's sampling is taken as a delay of half a reference period (T). That
+is the lag which sampling gives the proportional path, the larger part of
+the gain at crossover, while the integral path has none, so the margin is
+slightly pessimistic. The open-loop gain is
 
 .. math::
 
@@ -310,7 +314,11 @@ where the k-th reference edge is paired with the k-th divider edge and vctrl is
 taken just before the earlier of the two. ``--word K B M --edges FILE`` also
 runs the output clock with that word (64 1 3 if ``--word`` is left out) and
 writes ``edge j time_s position`` lines to FILE, position being the
-unwrapped step count. The run fails if the K-th divider edge has not come
+unwrapped step count.
+
+Note that the pump answers a reference step at once, with the charge of a
+whole cycle at the shifted edge, so the fb edges of a step run lead the continuous
+linear loop by about half a period. The run fails if the K-th divider edge has not come
 64 reference periods after the K-th reference edge.
 
 noise

@@ -190,6 +190,17 @@ def test_trim_rule_picks_the_nearer_code(model, tmp_path, share, expected):
     path = variant(tmp_path, LINEAR, {"target_crossover_hz": f"target_crossover_hz {crossover!r}"})
     c = case_of(run(model, "analyse", path).stdout, 8, 5)
     assert c["trim"] == expected
+    assert c["icp"] == pytest.approx(trim_line(LINEAR, 7)[1] * 1.06 ** (expected - 7), rel=1e-3)
+
+
+def test_lock_voltage_and_kvco_of_a_curved_band(model):
+    # band 5 of the typical case is 2.8 GHz + 1.6 GHz/V x - 0.4 GHz/V^2 x^2, x = vctrl - 0.15 V
+    listed = [c for c in cases(run(model, "analyse", TYPICAL).stdout) if c["n"] == 8 and c["band"] == 5]
+    assert listed
+    x = 2 - math.sqrt(3)
+    for c in listed:
+        assert c["vlock"] == pytest.approx(0.15 + x, abs=1e-3)
+        assert c["kvco"] == pytest.approx(1.6e9 - 0.8e9 * x, rel=0.01)
 
 
 def test_filter_follows_its_exact_solution(model):
