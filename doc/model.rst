@@ -317,9 +317,9 @@ writes ``edge j time_s position`` lines to FILE, position being the
 unwrapped step count.
 
 Note that the pump answers a reference step at once, with the charge of a
-whole cycle at the shifted edge, so the fb edges of a step run lead the continuous
-linear loop by about half a period. The run fails if the K-th divider edge has not come
-64 reference periods after the K-th reference edge.
+whole cycle at the shifted edge, so the fb edges of a step run lead the
+continuous linear loop by about half a period. The run fails if the K-th
+divider edge has not come 64 reference periods after the K-th reference edge.
 
 noise
 ~~~~~

@@ -21,7 +21,7 @@ private:
 
 class Pump {
 public:
-    Pump(const Params &params);
+    explicit Pump(const Params &params);
     double up(int code, double vctrl) const;
     double down(int code, double vctrl) const;
     double mean(int code, double vctrl) const { return 0.5 * (up(code, vctrl) + down(code, vctrl)); }

@@ -11,12 +11,12 @@ const double pi = 3.14159265358979323846;
 const double boltzmann = 1.380649e-23;
 const double ring_noise_hz = 3.2e9;
 
-double band_vlock_limit_low(const Params &p)
+double lowest_lock(const Params &p)
 {
     return p.window_low + p.drift_v;
 }
 
-double band_vlock_limit_high(const Params &p)
+double highest_lock(const Params &p)
 {
     return p.window_high - p.drift_v;
 }
@@ -158,7 +158,7 @@ std::vector<LoopCase> loop_cases(const Params &params, int n)
     for (int band = 0; band < 8; ++band) {
         Tuning tuning(params.bands[band]);
         auto vlock = tuning.vctrl_at(n * params.reference_hz);
-        if (!vlock || *vlock < band_vlock_limit_low(params) || *vlock > band_vlock_limit_high(params))
+        if (!vlock || *vlock < lowest_lock(params) || *vlock > highest_lock(params))
             continue;
         double kvco = tuning.slope(*vlock);
         if (!(kvco > 0))
