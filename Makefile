@@ -4,6 +4,7 @@
 all: cosim
 
 include make/cosim.mk
+include make/acc_timing.mk
 
 setup:
 	bash scripts/setup.sh

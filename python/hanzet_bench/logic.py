@@ -20,6 +20,11 @@ OUTPUTS = ["sel3", "sel2", "sel1", "sel0", "cyc3", "cyc2", "cyc1", "cyc0"]
 
 WIDTHS = (("K", 8), ("B", 8), ("M", 9))
 
+# no legal word is shorter than 8N steps, which is 1.25 ns at every N
+SHORTEST_PERIOD = 1.25e-9
+
+TIMING_FIGURES = ("period_ps", "worst_slack_ps", "used_ps", "path_gates", "register_used_ps", "register_path_gates")
+
 
 def program_lines(program):
     """Lines of the word program file, one "time_ps k b m" a write, idle word first."""
@@ -44,6 +49,9 @@ def program_lines(program):
             raise SimulationError(f"the idle word is present from time 0, not {moment}")
         if last is not None and picoseconds <= last:
             raise SimulationError(f"word program entry {number} at {moment} s is not after the one before")
+        if number >= 2 and picoseconds - last < round(SHORTEST_PERIOD * 1e12):
+            raise SimulationError(f"word program entry {number} at {moment} s comes less than "
+                                  f"{SHORTEST_PERIOD * 1e9:g} ns after the write before it, inside one output period")
         last = picoseconds
         lines.append(f"{picoseconds} {word[0]} {word[1]} {word[2]}")
     return lines
@@ -55,7 +63,10 @@ def acc_subcircuit(program, folder, root=None, delay=400e-12, edge=20e-12):
     program is a list of (time in s, K, B, M). The first entry is the idle
     word, which the accumulator uses while en is low. Each later entry is a
     write on the word port, sampled at the first clk rising edge after its
-    time, so writes must be at least one output period apart. delay is the
+    time, so writes must be at least one output period apart. Writes closer
+    than SHORTEST_PERIOD are refused here, and the logic stops the run with
+    an error line in the log if a write comes before the one ahead of it has
+    been sampled, because the two would cancel. delay is the
     time from a clk edge at the logic to its new sel and cyc, and edge is the
     rise and fall time of the bridges that drive the output buffers. The
     deck must run with folder as its working directory, as spice.run does.
@@ -105,3 +116,41 @@ def acc_subcircuit(program, folder, root=None, delay=400e-12, edge=20e-12):
         lines.append(f"c{name} {name} vss {{cwire}}")
     lines.append(".ends acc")
     return "\n".join(lines) + "\n"
+
+
+def timing_report(path):
+    """Figures that make acc-timing prints at the end of its report, in ps.
+
+    used_ps is the period less the worst slack of every timed path, and
+    register_used_ps the same for paths from register to register.
+    """
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SimulationError(f"no timing report: {error}") from None
+
+    figures = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" ")
+        if name not in TIMING_FIGURES:
+            continue
+        if name in figures:
+            raise SimulationError(f"{path}: {name} is given twice")
+        try:
+            figures[name] = int(value) if name.endswith("_gates") else float(value)
+        except ValueError:
+            raise SimulationError(f"{path}: {name} is not a number: {line!r}") from None
+        if not math.isfinite(figures[name]):
+            raise SimulationError(f"{path}: {name} is not finite: {line!r}")
+    missing = [name for name in TIMING_FIGURES if name not in figures]
+    if missing:
+        raise SimulationError(f"{path}: no {', '.join(missing)}")
+
+    if figures["period_ps"] <= 0 or figures["path_gates"] <= 0 or figures["register_path_gates"] <= 0:
+        raise SimulationError(f"{path}: the period and the gate counts must be positive")
+    if abs(figures["period_ps"] - figures["worst_slack_ps"] - figures["used_ps"]) > 0.15:
+        raise SimulationError(f"{path}: used_ps is not the period less the worst slack")
+    if figures["register_used_ps"] > figures["used_ps"] + 0.15:
+        raise SimulationError(f"{path}: a register path uses more than the worst path")
+    return figures

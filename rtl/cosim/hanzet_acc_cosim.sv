@@ -24,6 +24,7 @@ module hanzet_acc_cosim (
     logic [7:0] idle_b = '0;
     logic [8:0] idle_m = '0;
     logic       request = 1'b0;
+    logic       served = 1'b0;
 
     string  path;
     integer file;
@@ -33,6 +34,7 @@ module hanzet_acc_cosim (
     integer word_b;
     integer word_m;
     integer line;
+    integer written;
 
     initial begin
         // ngspice goes on after a $fatal here, so each failure also prints
@@ -63,10 +65,19 @@ module hanzet_acc_cosim (
             end else begin
                 if (moment > $time)
                     #(moment - $time);
+
+                // a second toggle before the clk edge would cancel both writes
+                if (request != served) begin
+                    $display("error: word program %s line %0d comes before the write on line %0d is sampled",
+                             path, line + 1, written);
+                    $fatal(1);
+                end
+
                 k = word_k[7:0];
                 b = word_b[7:0];
                 m = word_m[8:0];
                 request = ~request;
+                written = line + 1;
             end
         end
         $fclose(file);
@@ -75,7 +86,6 @@ module hanzet_acc_cosim (
     // write strobe
     // each write toggles request, and we then stays high until the next clk
     // edge, so the accumulator samples every write exactly once
-    logic served = 1'b0;
     logic we;
 
     assign we = request ^ served;
