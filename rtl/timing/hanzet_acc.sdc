@@ -1,7 +1,7 @@
 create_clock -name clk -period 1250 [get_ports clk]
 
 # the word port comes from tile registers on the same clock, and the idle
-# word is still while clk is stopped. en is released while clk is stopped,
+# word is static while clk is stopped. en is released while clk is stopped,
 # so it is not timed.
 set word_inputs [get_ports {nsel* k* b* m* we idle_*}]
 set_input_delay 0 -clock clk $word_inputs
