@@ -425,3 +425,11 @@ def test_next_state_path_fits():
     assert figures["period_ps"] == 1250.0
     assert figures["used_ps"] <= 0.7 * figures["period_ps"], (
         f"{figures['used_ps']} ps of the {figures['period_ps']} ps period, over 70%")
+
+
+def test_write_on_the_first_edge_after_a_refused_idle_word(testbench):
+    case = Case((100, 3, 0), nsel=0)
+    case.edges(4, write=(170, 2, 3))
+    rows = check(testbench, case, "idle_refused_first_write")
+    assert [row[2] for row in rows] == [0, 1, 1, 1, 1]
+    assert periods([32] + case.positions[1:]) == [64, 170, 171, 171]
