@@ -5,6 +5,7 @@ all: cosim model
 
 include make/cosim.mk
 include make/model.mk
+include make/acc_timing.mk
 
 setup:
 	bash scripts/setup.sh
