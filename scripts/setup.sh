@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Installs what the build, the tests and the benches use. Tools that the
-# machine image carries (ngspice, Icarus, Verilator, Yosys, OpenROAD, signoff
-# and the kit under PDK_ROOT) are checked, not installed.
+# machine image carries (ngspice, Icarus, Verilator, Yosys, OpenSTA, signoff,
+# the flow scripts under FLOW_HOME and the kit under PDK_ROOT) are checked, not installed.
 set -euo pipefail
 
 packages=(make g++ python3 python3-pip)
@@ -18,7 +18,7 @@ fi
 python3 -c "import pytest" 2>/dev/null || python3 -m pip install -q pytest
 
 status=0
-for tool in ngspice iverilog verilator signoff; do
+for tool in ngspice iverilog verilator yosys sta signoff; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is not on PATH" >&2
         status=1
@@ -26,6 +26,10 @@ for tool in ngspice iverilog verilator signoff; do
 done
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/asap7" ]; then
     echo "setup: the ASAP7 kit is not under PDK_ROOT" >&2
+    status=1
+fi
+if [ -z "${FLOW_HOME:-}" ] || [ ! -d "$FLOW_HOME/platforms/asap7" ]; then
+    echo "setup: the OpenROAD flow scripts are not under FLOW_HOME" >&2
     status=1
 fi
 exit $status
