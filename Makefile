@@ -6,6 +6,7 @@ all: cosim model
 include make/cosim.mk
 include make/model.mk
 include make/acc_timing.mk
+include make/plots.mk
 
 setup:
 	bash scripts/setup.sh
