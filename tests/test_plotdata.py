@@ -95,6 +95,14 @@ def test_settling_needs_the_release(tmp_path):
         plotdata.read_settling(str(tmp_path / "loop"))
 
 
+def test_settling_fails_on_a_run_that_stopped_short(tmp_path):
+    shutil.copytree(case("loop_tt"), tmp_path / "loop")
+    deck = tmp_path / "loop" / "settle" / "settle.sp"
+    deck.write_text(deck.read_text().replace(".param tstop = 14n", ".param tstop = 300n"))
+    with pytest.raises(PlotDataError, match="before"):
+        plotdata.read_settling(str(tmp_path / "loop"))
+
+
 def test_spice_numbers():
     assert plotdata.spice_number("1n", "x") == pytest.approx(1e-9)
     assert plotdata.spice_number("12.5e-9", "x") == pytest.approx(12.5e-9)

@@ -110,35 +110,43 @@ def control_windows(limits_path):
 
 # loop bench, settling run
 
-def settle_release(deck_path):
-    """Release time of the settling run, from the deck's .param release line."""
+def deck_parameters(deck_path, names):
+    """Values of a deck's .param lines for the given names; each must be there."""
     try:
         with open(deck_path) as handle:
             text = handle.read()
     except OSError as error:
         raise PlotDataError(f"cannot read {deck_path}: {error}") from None
-    match = re.search(r"^\.param\s+release\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise PlotDataError(f"{deck_path}: no .param release line")
-    return spice_number(match.group(1), deck_path)
+    values = {}
+    for name in names:
+        match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise PlotDataError(f"{deck_path}: no .param {name} line")
+        values[name] = spice_number(match.group(1), deck_path)
+    return values
 
 
 def read_settling(corner_folder):
     """Phase errors per reference cycle and the vctrl trace of the loop bench's settling run.
 
-    Each reference edge after release is paired with the nearest divider
-    edge, and the error is divider minus reference (positive when the divider
-    is late). Edges are taken at the middle of the reference's swing. The last
-    reference edge is left out when no divider edge follows it within the run.
-    vctrl_means holds the mean vctrl over each reference period between those
-    edges.
+    The run must reach the deck's tstop. Each reference edge after release is
+    paired with the nearest divider edge, and the error is divider minus
+    reference (positive when the divider is late). Edges are taken at the
+    middle of the reference's swing. The last reference edge is left out when
+    no divider edge follows it within the run. vctrl_means holds the mean
+    vctrl over each reference period between those edges.
     """
     folder = os.path.join(corner_folder, SETTLE_RUN["folder"])
-    release = settle_release(os.path.join(folder, SETTLE_RUN["deck"]))
+    deck = deck_parameters(os.path.join(folder, SETTLE_RUN["deck"]), ["release", "tstop"])
+    release = deck["release"]
     try:
         data = waves.read_wrdata(os.path.join(folder, SETTLE_RUN["waves"]), SETTLE_RUN["vectors"])
     except WaveError as error:
         raise PlotDataError(str(error)) from None
+
+    # ngspice can stop short of tstop and still exit 0
+    if data["time"][-1] < deck["tstop"] * (1 - 1e-6):
+        raise PlotDataError(f"{folder}: the run ends at {data['time'][-1]:.4g} s, before {deck['tstop']:.4g} s")
 
     low, high = min(data["ref"]), max(data["ref"])
     if high - low < 0.1:
