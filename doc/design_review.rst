@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and were given only the
-specification and the plan. They worked concrete cases through it by reading
-and arithmetic, without simulation, and reported only faults that they could
-show. Each fault below was fixed in the plan before design work on its part
-began. "Covered by" names the bench or case that exercises the fix, and says
-so where that part is not built yet.
+Each review was given only the specification and the plan (or the changed
+part of it). Concrete cases were worked through the plan by reading and
+arithmetic, without simulation, and only faults that could be shown with a
+failing case were reported. Each fault below was fixed in the plan before
+design work on its part began. "Covered by" names the bench or case that
+exercises the fix, and says so where that part is not built yet.
 
 Plan review
 -----------
@@ -105,8 +105,8 @@ Plan review
        choice keeps the lock voltage away from the window ends.
      - Pump bench at every corner (mismatch and droop).
 
-A reviewer's estimate that 40 uA and 10 kOhm imply about 130 MHz/V did not
-hold. With fc = Icp R Kvco / (2 pi N) those values give a 6.2 MHz crossover at
+An estimate in that review, that 40 uA and 10 kOhm imply about 130 MHz/V,
+did not hold. With fc = Icp R Kvco / (2 pi N) those values give a 6.2 MHz crossover at
 0.78 GHz/V, as planned.
 
 Second review of the plan
@@ -143,8 +143,8 @@ counter runs freely and the accumulator gives an absolute cycle number (the
 8-bit position of the next edge modulo 256), because a counter reset at an
 output edge fired by phase 13 to 15 arrives after the next p0 edge once the
 selector path delay is added, and loses a count. The word also gained the
-ref-domain registers of S1. A reviewer with only the specification and the
-changed plan worked cases through it, and found the faults below. The
+ref-domain registers of S1. The review, given only the specification and the
+changed plan, worked cases through it and found the faults below. The
 absolute-cycle match itself held for every old phase, every K + carry from 64
 to 206, path delays of 20 to 80 ps, N = 7, 8 and 9, and both wraps.
 
