@@ -1,0 +1,313 @@
+#!/usr/bin/env python3
+"""Block measurements at the corner, the loop model's parameter file, and the model's figures."""
+
+import copy
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
+
+from hanzet_bench import blockfit, counting, modelfile, noise, sensitivity, spice, tuning, waves  # noqa: E402
+from hanzet_bench import pump as pumpcheck  # noqa: E402
+
+spice.report_cpu()
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+MODEL = os.path.join(HERE, "..", "build", "hanzet_model")
+KIT = ["BUFx2_ASAP7_75t_R"]
+
+REFERENCE = 400e6
+N = 8
+TARGET = N * REFERENCE
+CROSSOVER = 6.2e6
+KVCO_ERROR = 0.045
+FILTER_R = 10e3
+FILTER_C1 = 13e-12
+FILTER_C2 = 0.52e-12
+WINDOW_MARGIN = 0.15
+TRIM_CODES = 16
+MEASURED_CODES = [3, 7, 11]
+DIVIDER_NSEL = N - 7
+TEMPERATURE_RANGE = (0.0, 100.0)
+
+# bias step
+STEP_VOLTS = 0.01
+STEP_AT = 1e-9
+STEP_STOP = 4e-9
+STEP_MAX = 1e-12
+
+# impulse sensitivity: kicks two cycles apart walk once through the cycle; 0.5 fC is a few
+# percent of a ring node's charge, small enough for a linear response
+KICKS = 32
+KICK_CYCLES = 2
+KICK_START = 2.5e-9
+KICK_WIDTH = 10e-12
+KICK_CHARGE = 0.5e-15
+KICK_STEP = 2e-12
+RING_NODES = 16
+
+# device noise: the fit stops below the pump's and the bias's high-frequency peaking
+NOISE_BAND = (1e3, 1e8)
+
+
+def bench(name):
+    """Another bench script, loaded as a module for its decks and measurements."""
+    path = os.path.join(HERE, name + ".py")
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def other_end(corner):
+    """The end of the temperature range farther from the corner's own temperature."""
+    return max(TEMPERATURE_RANGE, key=lambda temperature: abs(temperature - corner.temp))
+
+
+def at_temperature(corner, temperature):
+    """A copy of the corner whose header sets another temperature (ngspice keeps the last .temp)."""
+    shifted = copy.copy(corner)
+    shifted.header = os.path.join(corner.folder, f"header_{temperature:g}c.spice")
+    with open(shifted.header, "w") as handle:
+        handle.write(f".include {os.path.abspath(corner.header)}\n.temp {temperature:g}\n")
+    shifted.temp = temperature
+    return shifted
+
+
+def band_levels(band):
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    return {"band0": bits[0], "band1": bits[1], "band2": bits[2]}
+
+
+def line_levels(corner, band):
+    """Band lines of a bare ring stage, which the ring drives inverted."""
+    return {f"line{bit}": f"{corner.vdd * (1 - level):.4g}" for bit, level in enumerate(band_levels(band).values())}
+
+
+def plain_job(corner, kit, folder, deck, values, extra=None):
+    folder = os.path.join(corner.folder, folder)
+    spice.write_includes(folder, corner, kit)
+    for name, text in (extra or {}).items():
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(text)
+    return folder, spice.load_deck(deck, values), deck
+
+
+def kick_plan():
+    times = sensitivity.kick_times(KICK_START, 1 / TARGET, KICKS, KICK_CYCLES)
+    return times, times[-1] + (KICK_CYCLES + 1) / TARGET
+
+
+def isf_jobs(corner, kit, band, vctrl):
+    times, stop = kick_plan()
+    shape = {"kicks.sp": sensitivity.kick_source(times, KICK_WIDTH)}
+    values = {"vlock": f"{vctrl:.5f}", "kick_width": KICK_WIDTH, "tstop": f"{stop:.6g}", "maxstep": KICK_STEP,
+              **band_levels(band)}
+    return [plain_job(corner, kit, "isf_quiet", "model_isf", {**values, "kick": 0}, shape),
+            plain_job(corner, kit, "isf_kicked", "model_isf", {**values, "kick": KICK_CHARGE}, shape)]
+
+
+def measure_isf(corner):
+    times, stop = kick_plan()
+    half = corner.vdd / 2
+    edges = []
+    for folder in ("isf_quiet", "isf_kicked"):
+        data = spice.waves(os.path.join(corner.folder, folder, "isf.txt"), ["p0", "n0"], stop)
+        edges.append(waves.crossings(data["time"], data["p0"], half, "rise"))
+    rows = sensitivity.phase_shifts(edges[0], edges[1], times, KICK_CHARGE)
+    mean, rms = sensitivity.periodic_moments(rows)
+    return mean, rms, rows
+
+
+def measure_step(corner):
+    data = spice.waves(os.path.join(corner.folder, "bias_step", "bias_step.txt"), ["vctrl", "vbn", "vbp"], STEP_STOP)
+    tau = blockfit.single_pole(data["time"], data["vbn"], STEP_AT)
+    return 1 / (2 * math.pi * tau)
+
+
+def measure_noise(corner):
+    found = {}
+    for name in ("ring", "pump", "bias"):
+        frequencies, densities = noise.input_density(os.path.join(corner.folder, "noise", f"noise_{name}.raw"))
+        found[name] = noise.fit_flicker(frequencies, densities, *NOISE_BAND)
+    return found
+
+
+def measure_reset(pump, corner):
+    """Mean overlap of the up and down pulses over the pfd run's zero-skew cycles."""
+    if pump.SKEWS[0] != 0:
+        raise spice.SimulationError("the pfd run does not open with zero skew")
+    data = spice.waves(os.path.join(corner.folder, "pfd", "pfd.txt"),
+                       ["isense", "up", "dn", "ipfd", "icp", "ibias"], pump.pfd_stop())
+    edges = pump.reference_edges()
+    start, stop = edges[0] - 0.5e-9, edges[pump.CYCLES] - 0.5e-9
+    half = corner.vdd / 2
+    found = {name: (waves.crossings(data["time"], data[name], half, "rise", start, stop),
+                    waves.crossings(data["time"], data[name], half, "fall", start, stop)) for name in ("up", "dn")}
+    widths = blockfit.overlaps(*found["up"], *found["dn"])
+    return sum(widths) / len(widths)
+
+
+def measure_leak(corner, vctrl):
+    data = waves.read_wrdata(os.path.join(corner.folder, "leak", "leak.txt"), ["ihold"])
+    if len(data["ihold"]) < 5:
+        raise spice.SimulationError(f"the leak sweep has {len(data['ihold'])} points")
+    # vhold absorbs what the filter's switches and the bias push into vctrl
+    return blockfit.interpolate(list(zip(data["time"], data["ihold"])), vctrl)
+
+
+def reference_estimate(corner, divider_delay, reset):
+    """Flat phase noise at the pfd from kT/C jitter of the divider's and pfd's switching nodes.
+
+    Each node is given only its wire load, the least capacitance that it can
+    have, so the estimate errs high. The number of stages is the divider's
+    delay plus the pfd's reset, counted in fb edge times.
+    """
+    data = spice.waves(os.path.join(corner.folder, "divider", "divider.txt"), ["clk", "fb"], 0)
+    rises = waves.crossings(data["time"], data["fb"], 0.2 * corner.vdd, "rise")
+    tops = waves.crossings(data["time"], data["fb"], 0.8 * corner.vdd, "rise")
+    transitions = [top - rise for rise, top in zip(rises, tops) if top > rise]
+    if not transitions:
+        raise spice.SimulationError("no fb edge in the divider run")
+    transition = sum(transitions) / len(transitions)
+    stages = max(1.0, (divider_delay + reset) / transition)
+    jitter = noise.edge_jitter(corner.temp, corner.cwire, 0.6 * corner.vdd / transition, stages)
+    return noise.sampled_phase_noise(jitter, REFERENCE), jitter
+
+
+def run_model(path):
+    if not os.path.exists(MODEL):
+        raise spice.SimulationError(f"{MODEL} is missing: run make model")
+    result = subprocess.run([MODEL, "analyse", path], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            text=True, errors="replace")
+    with open(os.path.join(os.path.dirname(path), "model.log"), "w") as handle:
+        handle.write(result.stdout)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"the model exited with {result.returncode}: {result.stdout.strip()[-300:]}")
+    return modelfile.analysis(result.stdout)
+
+
+def main():
+    try:
+        corner = spice.Corner()
+        kit = spice.kit_cells(KIT, os.path.join(corner.folder, "kit_cells.sp"))
+        ring, pump, divider = bench("ring"), bench("pump"), bench("divider")
+
+        def ring_step(band):
+            return 1 / (50 * ring.expected_frequency(corner, band))
+
+        results = ring.run_bands(corner, list(range(modelfile.BANDS)), ring_step)
+        curves = {band: [(row["vctrl"], row["frequency"]) for row in rows] for band, rows in results.items()}
+        point = tuning.operating_point(curves, TARGET)
+        if point is None:
+            raise spice.SimulationError(f"no band reaches {TARGET / 1e9:.2f} GHz inside the window")
+        band, vlock, kvco = point
+
+        other = other_end(corner)
+        shifted = ring.run_bands(at_temperature(corner, other), [band], ring_step, "_drift")[band]
+        drift = blockfit.lock_drift(curves[band], corner.temp, [(row["vctrl"], row["frequency"]) for row in shifted],
+                                    other, TARGET)
+
+        # the two impulse runs are the longest, so they start first
+        jobs = isf_jobs(corner, kit, band, vlock)
+        jobs.append(plain_job(corner, kit, "noise", "model_noise",
+                              {"vlock": f"{vlock:.5f}", **line_levels(corner, band)}))
+        jobs.append(plain_job(corner, kit, "bias_step", "model_bias_step",
+                              {"vstart": f"{vlock:.5f}", "vstep": STEP_VOLTS, "tstep": STEP_AT, "tstop": STEP_STOP,
+                               "maxstep": STEP_MAX, **line_levels(corner, band)}))
+        jobs += [(os.path.join(corner.folder, f"trim{code}"), pump.current_deck(corner, code, kit), "pump")
+                 for code in MEASURED_CODES]
+        jobs.append((os.path.join(corner.folder, "pfd"), pump.pfd_deck(corner, kit), "pfd"))
+        jobs.append((os.path.join(corner.folder, "leak"), pump.leak_deck(corner, kit), "leak"))
+        jobs.append((os.path.join(corner.folder, "divider"), divider.deck(corner, DIVIDER_NSEL, kit), "divider"))
+        spice.run_many(jobs, corner.jobs)
+
+        trims = {}
+        for code in MEASURED_CODES:
+            rows, _ = pump.measure_currents(corner, os.path.join(corner.folder, f"trim{code}"))
+            trims[code] = [(level, up, down) for level, (up, down) in zip(pump.window(corner), rows)]
+        charges, _, _ = pump.measure_pfd(corner, os.path.join(corner.folder, "pfd"))
+        reset = measure_reset(pump, corner)
+        leak = measure_leak(corner, vlock)
+        errors, divider_delay = divider.measure(corner, os.path.join(corner.folder, "divider"), DIVIDER_NSEL)
+        if errors:
+            raise spice.SimulationError(f"the divider miscounts {errors} times at N = {N}")
+        pole = measure_step(corner)
+        noises = measure_noise(corner)
+        isf_dc, isf_rms, _ = measure_isf(corner)
+        a2, a3 = sensitivity.ring_noise(isf_rms, isf_dc, *noises["ring"], RING_NODES)
+        reference_noise, reference_jitter = reference_estimate(corner, divider_delay, reset)
+
+        values = {
+            "corner": corner.name,
+            "temperature_c": corner.temp,
+            "vdd": corner.vdd,
+            "reference_hz": REFERENCE,
+            "window_v": (WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN),
+            "drift_v": drift,
+            "filter": (FILTER_R * corner.rfilter_scale, FILTER_C1 * corner.cfilter_scale,
+                       FILTER_C2 * corner.cfilter_scale),
+            "bias_pole_hz": pole,
+            "bands": curves,
+            "trims": trims,
+            "trim_codes": TRIM_CODES,
+            "divider_delay_s": divider_delay,
+            "pfd_reset_s": reset,
+            "pfd_charge_c": charges[0],
+            "leak_a": leak,
+            "target_crossover_hz": CROSSOVER,
+            "kvco_error": KVCO_ERROR,
+            "ring_noise": (a2, a3),
+            "pump_noise": noises["pump"],
+            "bias_noise": noises["bias"],
+            "reference_noise": reference_noise,
+        }
+        comments = [
+            f"{corner.name} corner, written by benches/model.py from transistor benches of the schematic",
+            f"band {band} reaches {TARGET / 1e9:.2f} GHz at {vlock:.4f} V; drift from a second staircase at {other:g} C",
+            "ring_noise, pump_noise, bias_noise and reference_noise are estimates from .noise, the ring's impulse "
+            "sensitivity and kT/C",
+        ]
+        path = os.path.join(corner.folder, "model.params")
+        with open(path, "w") as handle:
+            handle.write(modelfile.parameter_text(values, comments))
+        figures, cases = run_model(path)
+    except (spice.SimulationError, waves.WaveError, tuning.TuningError, blockfit.BlockError, noise.NoiseError,
+            sensitivity.SensitivityError, modelfile.ModelFileError, pumpcheck.PumpError, counting.CountError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    # block figures
+    spice.figure("band_3g2", band)
+    spice.figure("vlock_3g2_v", vlock)
+    spice.figure("kvco_3g2_ghz_per_v", kvco / 1e9)
+    spice.figure("drift_mv", drift * 1e3)
+    spice.figure("bias_pole_mhz", pole / 1e6)
+    spice.figure("divider_delay_ps", divider_delay * 1e12)
+    spice.figure("pfd_reset_ps", reset * 1e12)
+    spice.figure("pfd_charge_fc", charges[0] * 1e15)
+    spice.figure("leak_na", leak * 1e9)
+    spice.figure("isf_rms_rad_per_fc", isf_rms * 1e-15)
+    spice.figure("isf_dc_rad_per_fc", isf_dc * 1e-15)
+    spice.figure("ring_node_noise_a2_per_hz", noises["ring"][0])
+    spice.figure("ring_node_flicker_corner_khz", noises["ring"][1] / 1e3)
+    spice.figure("pump_noise_a2_per_hz", noises["pump"][0])
+    spice.figure("pump_flicker_corner_khz", noises["pump"][1] / 1e3)
+    spice.figure("bias_noise_v2_per_hz", noises["bias"][0])
+    spice.figure("bias_flicker_corner_khz", noises["bias"][1] / 1e3)
+    spice.figure("reference_jitter_estimate_ps", reference_jitter * 1e12)
+
+    # model figures; jitter is an estimate from .noise and the impulse sensitivity
+    print(f"model: {cases} cases; jitter is an estimate from .noise and the ring's impulse sensitivity", flush=True)
+    for name in modelfile.ANALYSIS:
+        spice.figure(name, figures[name])
+    for source in modelfile.SOURCES:
+        spice.figure(f"jitter_share_{source}_pct", figures[f"jitter_share_{source}_pct"])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

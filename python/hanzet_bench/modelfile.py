@@ -1,0 +1,103 @@
+"""The loop model's parameter file, and the figures that its analyse command prints."""
+
+import math
+import re
+
+SCALARS = ["temperature_c", "vdd", "reference_hz", "drift_v", "bias_pole_hz", "trim_codes", "divider_delay_s",
+           "pfd_reset_s", "pfd_charge_c", "leak_a", "target_crossover_hz", "kvco_error"]
+PAIRS = ["window_v", "ring_noise", "pump_noise", "bias_noise"]
+BANDS = 8
+SOURCES = ["ring", "pump", "bias", "filter", "reference"]
+ANALYSIS = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_rms_ps", "spur_dbc"]
+
+
+class ModelFileError(Exception):
+    pass
+
+
+def number(value, key):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ModelFileError(f"{key}: {value!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ModelFileError(f"{key}: {value} is not finite")
+    return f"{value:.6g}"
+
+
+def parameter_text(values, comments=()):
+    """Text of a parameter file from a dict of entries, checked as the model checks it.
+
+    values holds corner (a word), the scalars, the pairs, filter (r, c1, c2),
+    bands {band: [(vctrl, frequency), ...]}, trims {code: [(vctrl, up, down), ...]},
+    reference_noise and optionally selector_delay_s.
+    """
+    lines = [f"# {comment}" for comment in comments]
+    corner = values.get("corner")
+    if not isinstance(corner, str) or not re.fullmatch(r"\w+", corner):
+        raise ModelFileError(f"corner: {corner!r} is not one word")
+    lines.append(f"corner {corner}")
+    for key in SCALARS:
+        if key not in values:
+            raise ModelFileError(f"{key} is missing")
+        lines.append(f"{key} {number(values[key], key)}")
+    for key in PAIRS + ["filter"]:
+        entry = values.get(key)
+        size = 3 if key == "filter" else 2
+        if entry is None or len(entry) != size:
+            raise ModelFileError(f"{key} needs {size} numbers")
+        lines.append(f"{key} " + " ".join(number(item, key) for item in entry))
+    low, high = values["window_v"]
+    if not 0 < low < high < values["vdd"]:
+        raise ModelFileError(f"window_v {low} to {high} does not lie inside the rail")
+    if "reference_noise" not in values:
+        raise ModelFileError("reference_noise is missing")
+    lines.append(f"reference_noise {number(values['reference_noise'], 'reference_noise')}")
+    if "selector_delay_s" in values:
+        lines.append(f"selector_delay_s {number(values['selector_delay_s'], 'selector_delay_s')}")
+
+    bands = values.get("bands", {})
+    if sorted(bands) != list(range(BANDS)):
+        raise ModelFileError(f"bands {sorted(bands)} are not 0 to {BANDS - 1}")
+    for band in range(BANDS):
+        points = sorted(bands[band])
+        if len(points) < 4:
+            raise ModelFileError(f"band {band} has {len(points)} points, at least 4 needed")
+        if any(not f > 0 for _, f in points):
+            raise ModelFileError(f"band {band} has a frequency that is not positive")
+        lines.append(f"band {band} " + " ".join(f"{number(v, 'band')} {number(f, 'band')}" for v, f in points))
+
+    trims = values.get("trims", {})
+    if len(trims) < 3:
+        raise ModelFileError(f"{len(trims)} trim codes, at least 3 needed")
+    for code in sorted(trims):
+        if not 0 <= code < values["trim_codes"]:
+            raise ModelFileError(f"trim code {code} is outside 0 to {values['trim_codes'] - 1}")
+        points = sorted(trims[code])
+        if any(not up > 0 or not down > 0 for _, up, down in points):
+            raise ModelFileError(f"trim {code} has a current that is not positive")
+        lines.append(f"trim {code} " + " ".join(
+            f"{number(v, 'trim')} {number(up, 'trim')} {number(down, 'trim')}" for v, up, down in points))
+    return "\n".join(lines) + "\n"
+
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def analysis(text):
+    """Figures of the model's analyse output, with every required one present and finite."""
+    found, cases = {}, 0
+    for line in text.splitlines():
+        if line.startswith("case "):
+            cases += 1
+            continue
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = number(match.group(2), match.group(1))
+    wanted = ANALYSIS + [f"jitter_share_{source}_pct" for source in SOURCES]
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise ModelFileError(f"the model printed no {', '.join(missing)}")
+    if not cases:
+        raise ModelFileError("the model printed no case")
+    return {name: float(found[name]) for name in wanted}, cases
