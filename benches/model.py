@@ -58,7 +58,13 @@ def bench(name):
     path = os.path.join(HERE, name + ".py")
     spec = importlib.util.spec_from_file_location(f"{name}_bench", path)
     module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    # each bench registers its own CPU figure on loading, and this bench prints one for all
+    report = spice.report_cpu
+    spice.report_cpu = lambda: None
+    try:
+        spec.loader.exec_module(module)
+    finally:
+        spice.report_cpu = report
     return module
 
 
@@ -98,7 +104,8 @@ def plain_job(corner, kit, folder, deck, values, extra=None):
 
 def kick_plan():
     times = sensitivity.kick_times(KICK_START, 1 / TARGET, KICKS, KICK_CYCLES)
-    return times, times[-1] + (KICK_CYCLES + 1) / TARGET
+    # the stop time as the deck prints it, so the run's end can be checked against it
+    return times, float(f"{times[-1] + (KICK_CYCLES + 1) / TARGET:.6g}")
 
 
 def isf_jobs(corner, kit, band, vctrl):
@@ -274,34 +281,35 @@ def main():
         path = os.path.join(corner.folder, "model.params")
         with open(path, "w") as handle:
             handle.write(modelfile.parameter_text(values, comments))
+
+        # block figures, printed before the model runs so that a model failure still shows them
+        spice.figure("band_3g2", band)
+        spice.figure("vlock_3g2_v", vlock)
+        spice.figure("kvco_3g2_ghz_per_v", kvco / 1e9)
+        spice.figure("drift_mv", drift * 1e3)
+        spice.figure("bias_pole_mhz", pole / 1e6)
+        spice.figure("divider_delay_ps", divider_delay * 1e12)
+        spice.figure("pfd_reset_ps", reset * 1e12)
+        spice.figure("pfd_charge_fc", charges[0] * 1e15)
+        spice.figure("leak_na", leak * 1e9)
+        spice.figure("isf_rms_rad_per_fc", isf_rms * 1e-15)
+        spice.figure("isf_dc_rad_per_fc", isf_dc * 1e-15)
+        spice.figure("ring_node_noise_a2_per_hz", noises["ring"][0])
+        spice.figure("ring_node_flicker_corner_khz", noises["ring"][1] / 1e3)
+        spice.figure("pump_noise_a2_per_hz", noises["pump"][0])
+        spice.figure("pump_flicker_corner_khz", noises["pump"][1] / 1e3)
+        spice.figure("bias_noise_v2_per_hz", noises["bias"][0])
+        spice.figure("bias_flicker_corner_khz", noises["bias"][1] / 1e3)
+        spice.figure("reference_jitter_estimate_ps", reference_jitter * 1e12)
+
         figures, cases = run_model(path)
     except (spice.SimulationError, waves.WaveError, tuning.TuningError, blockfit.BlockError, noise.NoiseError,
             sensitivity.SensitivityError, modelfile.ModelFileError, pumpcheck.PumpError, counting.CountError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    # block figures
-    spice.figure("band_3g2", band)
-    spice.figure("vlock_3g2_v", vlock)
-    spice.figure("kvco_3g2_ghz_per_v", kvco / 1e9)
-    spice.figure("drift_mv", drift * 1e3)
-    spice.figure("bias_pole_mhz", pole / 1e6)
-    spice.figure("divider_delay_ps", divider_delay * 1e12)
-    spice.figure("pfd_reset_ps", reset * 1e12)
-    spice.figure("pfd_charge_fc", charges[0] * 1e15)
-    spice.figure("leak_na", leak * 1e9)
-    spice.figure("isf_rms_rad_per_fc", isf_rms * 1e-15)
-    spice.figure("isf_dc_rad_per_fc", isf_dc * 1e-15)
-    spice.figure("ring_node_noise_a2_per_hz", noises["ring"][0])
-    spice.figure("ring_node_flicker_corner_khz", noises["ring"][1] / 1e3)
-    spice.figure("pump_noise_a2_per_hz", noises["pump"][0])
-    spice.figure("pump_flicker_corner_khz", noises["pump"][1] / 1e3)
-    spice.figure("bias_noise_v2_per_hz", noises["bias"][0])
-    spice.figure("bias_flicker_corner_khz", noises["bias"][1] / 1e3)
-    spice.figure("reference_jitter_estimate_ps", reference_jitter * 1e12)
-
-    # model figures; jitter is an estimate from .noise and the impulse sensitivity
-    print(f"model: {cases} cases; jitter is an estimate from .noise and the ring's impulse sensitivity", flush=True)
+    print(f"model: {cases} cases; jitter_rms_ps is an estimate from .noise and the ring's impulse sensitivity",
+          flush=True)
     for name in modelfile.ANALYSIS:
         spice.figure(name, figures[name])
     for source in modelfile.SOURCES:

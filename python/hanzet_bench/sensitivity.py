@@ -50,11 +50,14 @@ def phase_shifts(reference, kicked, kicks, charge, settle=2):
         raise SensitivityError("the kick charge is zero")
     if len(reference) < 3 or len(kicked) < 3:
         raise SensitivityError("too few edges")
-    period = (reference[-1] - reference[0]) / (len(reference) - 1)
     count = min(len(reference), len(kicked))
     first = last_before(kicked, kicks[0])
     if first is None:
         raise SensitivityError("no edge before the first kick")
+    if len(reference) - 1 - first < 2:
+        raise SensitivityError("too few edges after the first kick")
+    # the period once the ring has settled from its start
+    period = (reference[-1] - reference[first]) / (len(reference) - 1 - first)
     for index in range(first + 1):
         if abs(reference[index] - kicked[index]) > 1e-3 * period:
             raise SensitivityError(f"the runs differ at edge {index}, before any kick")
