@@ -131,8 +131,7 @@ def measure_isf(corner):
 
 def measure_step(corner):
     data = spice.waves(os.path.join(corner.folder, "bias_step", "bias_step.txt"), ["vctrl", "vbn", "vbp"], STEP_STOP)
-    tau = blockfit.single_pole(data["time"], data["vbn"], STEP_AT)
-    return 1 / (2 * math.pi * tau)
+    return [1 / (2 * math.pi * blockfit.single_pole(data["time"], data[name], STEP_AT)) for name in ("vbn", "vbp")]
 
 
 def measure_noise(corner):
@@ -242,7 +241,7 @@ def main():
         errors, divider_delay = divider.measure(corner, os.path.join(corner.folder, "divider"), DIVIDER_NSEL)
         if errors:
             raise spice.SimulationError(f"the divider miscounts {errors} times at N = {N}")
-        pole = measure_step(corner)
+        pole, pole_vbp = measure_step(corner)
         noises = measure_noise(corner)
         isf_dc, isf_rms, _ = measure_isf(corner)
         a2, a3 = sensitivity.ring_noise(isf_rms, isf_dc, *noises["ring"], RING_NODES)
@@ -288,6 +287,7 @@ def main():
         spice.figure("kvco_3g2_ghz_per_v", kvco / 1e9)
         spice.figure("drift_mv", drift * 1e3)
         spice.figure("bias_pole_mhz", pole / 1e6)
+        spice.figure("bias_pole_vbp_mhz", pole_vbp / 1e6)
         spice.figure("divider_delay_ps", divider_delay * 1e12)
         spice.figure("pfd_reset_ps", reset * 1e12)
         spice.figure("pfd_charge_fc", charges[0] * 1e15)
