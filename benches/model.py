@@ -39,8 +39,8 @@ STEP_AT = 1e-9
 STEP_STOP = 4e-9
 STEP_MAX = 1e-12
 
-# impulse sensitivity: kicks two cycles apart walk once through the cycle; 0.5 fC is a few
-# percent of a ring node's charge, small enough for a linear response
+# impulse sensitivity: kicks two cycles apart walk once through the cycle; 0.5 fC moves the
+# ring's phase by a few hundredths of a radian at most, well inside the linear range
 KICKS = 32
 KICK_CYCLES = 2
 KICK_START = 2.5e-9
@@ -175,7 +175,7 @@ def reference_estimate(corner, divider_delay, reset):
     data = spice.waves(os.path.join(corner.folder, "divider", "divider.txt"), ["clk", "fb"], 0)
     rises = waves.crossings(data["time"], data["fb"], 0.2 * corner.vdd, "rise")
     tops = waves.crossings(data["time"], data["fb"], 0.8 * corner.vdd, "rise")
-    transitions = [top - rise for rise, top in zip(rises, tops) if top > rise]
+    transitions = [min(top for top in tops if top > rise) - rise for rise in rises if tops[-1] > rise]
     if not transitions:
         raise spice.SimulationError("no fb edge in the divider run")
     transition = sum(transitions) / len(transitions)
