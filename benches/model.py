@@ -214,8 +214,8 @@ def main():
 
         other = other_end(corner)
         shifted = ring.run_bands(at_temperature(corner, other), [band], ring_step, "_drift")[band]
-        drift = blockfit.lock_drift(curves[band], corner.temp, [(row["vctrl"], row["frequency"]) for row in shifted],
-                                    other, TARGET)
+        drift = blockfit.lock_room(curves[band], corner.temp, [(row["vctrl"], row["frequency"]) for row in shifted],
+                                   other, TARGET)
 
         # the two impulse runs are the longest, so they start first
         jobs = isf_jobs(corner, kit, band, vlock)
@@ -285,7 +285,8 @@ def main():
         spice.figure("band_3g2", band)
         spice.figure("vlock_3g2_v", vlock)
         spice.figure("kvco_3g2_ghz_per_v", kvco / 1e9)
-        spice.figure("drift_mv", drift * 1e3)
+        spice.figure("drift_low_mv", drift[0] * 1e3)
+        spice.figure("drift_high_mv", drift[1] * 1e3)
         spice.figure("bias_pole_mhz", pole / 1e6)
         spice.figure("bias_pole_vbp_mhz", pole_vbp / 1e6)
         spice.figure("divider_delay_ps", divider_delay * 1e12)

@@ -100,7 +100,8 @@ Lock voltage and trim
 
 For each N, the lock voltage of a band is where its tuning curve reaches
 N times ``reference_hz``. A band is used if its lock voltage lies inside
-``window_v`` with ``drift_v`` of room at each end. Kvco is the curve's slope
+``window_v`` with the room that ``drift_v`` gives at each end, so that it
+stays inside the window from 0 to 100 C. Kvco is the curve's slope
 there. The sequencer aims at
 
 .. math::
@@ -209,8 +210,10 @@ a number that is not finite is an error.
      - low high
      - the pump's usable vctrl window
    * - drift_v
-     - d
-     - room kept at each window end for the lock voltage's drift from 0 to 100 C
+     - low high
+     - room kept above the window's low end and below its high end, the lock
+       voltage's move from the corner's temperature to the end of 0 to 100 C
+       that takes it that way
    * - filter
      - r c1 c2
      - loop filter at the corner, with the passive scales applied

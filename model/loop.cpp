@@ -13,12 +13,12 @@ const double ring_noise_hz = 3.2e9;
 
 double lowest_lock(const Params &p)
 {
-    return p.window_low + p.drift_v;
+    return p.window_low + p.drift_low;
 }
 
 double highest_lock(const Params &p)
 {
-    return p.window_high - p.drift_v;
+    return p.window_high - p.drift_high;
 }
 
 } // namespace

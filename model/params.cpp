@@ -130,10 +130,11 @@ Params read_params(const std::string &path)
             params.window_low = x[0];
             params.window_high = x[1];
         } else if (key == "drift_v") {
-            expect_count(entry, 1);
-            if (x[0] < 0)
-                throw InputError(entry.where + ": drift_v must not be negative");
-            params.drift_v = x[0];
+            expect_count(entry, 2);
+            if (x[0] < 0 || x[1] < 0)
+                throw InputError(entry.where + ": drift_v rooms must not be negative");
+            params.drift_low = x[0];
+            params.drift_high = x[1];
         } else if (key == "filter") {
             expect_count(entry, 3);
             expect_positive(entry, x[0], "filter r");

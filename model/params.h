@@ -28,7 +28,8 @@ struct Params {
     double reference_hz = 0;
     double window_low = 0;
     double window_high = 0;
-    double drift_v = 0;
+    double drift_low = 0;
+    double drift_high = 0;
     double r = 0;
     double c1 = 0;
     double c2 = 0;

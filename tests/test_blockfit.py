@@ -58,13 +58,19 @@ def test_lock_voltage_inside_and_past_the_curve():
         blockfit.lock_voltage([(0.15, 3.3e9), (0.25, 3.1e9)], 3.2e9)
 
 
-def test_lock_drift_is_scaled_to_the_whole_range_in_either_order():
+def test_lock_room_splits_the_drift_by_temperature_in_either_order():
+    # hot runs 40 MHz slow, so the lock voltage rises 0.04 V from cold to hot
     cold = [(0.15, 3.0e9), (0.55, 3.4e9)]
     hot = [(0.15, 2.96e9), (0.55, 3.36e9)]
-    assert blockfit.lock_drift(cold, 25, hot, 100, 3.2e9) == pytest.approx(0.04 * 100 / 75)
-    assert blockfit.lock_drift(hot, 100, cold, 0, 3.2e9) == pytest.approx(0.04)
+    below, above = blockfit.lock_room(cold, 25, hot, 100, 3.2e9)
+    assert below == pytest.approx(0.04 * 25 / 75)
+    assert above == pytest.approx(0.04)
+    assert blockfit.lock_room(hot, 100, cold, 0, 3.2e9) == pytest.approx((0.04, 0.0))
+    assert blockfit.lock_room(cold, 0, hot, 100, 3.2e9) == pytest.approx((0.0, 0.04))
+    # a ring that speeds up when hot needs its room the other way
+    assert blockfit.lock_room(hot, 0, cold, 100, 3.2e9) == pytest.approx((0.04, 0.0))
     with pytest.raises(BlockError):
-        blockfit.lock_drift(cold, 25, hot, 25, 3.2e9)
+        blockfit.lock_room(cold, 25, hot, 25, 3.2e9)
 
 
 def test_interpolate_holds_the_ends():

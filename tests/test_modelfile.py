@@ -9,7 +9,7 @@ from hanzet_bench.modelfile import ModelFileError
 def entries():
     return {
         "corner": "tt", "temperature_c": 25, "vdd": 0.7, "reference_hz": 4e8, "window_v": (0.15, 0.55),
-        "drift_v": 0.03, "filter": (1e4, 13e-12, 0.52e-12), "bias_pole_hz": 2e9, "trim_codes": 16,
+        "drift_v": (0.03, 0.05), "filter": (1e4, 13e-12, 0.52e-12), "bias_pole_hz": 2e9, "trim_codes": 16,
         "divider_delay_s": 40e-12, "pfd_reset_s": 35e-12, "pfd_charge_c": -2e-17, "leak_a": 1e-10,
         "target_crossover_hz": 6.2e6, "kvco_error": 0.045, "ring_noise": (500.0, 1e8),
         "pump_noise": (7e-23, 1e5), "bias_noise": (1e-13, 2e5), "reference_noise": 4e-15,

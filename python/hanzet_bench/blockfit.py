@@ -86,12 +86,18 @@ def lock_voltage(curve, target):
     return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
 
 
-def lock_drift(curve, temperature, other_curve, other_temperature, target, span=100.0):
-    """Lock voltage change over span degrees, scaled from two temperatures."""
+def lock_room(curve, temperature, other_curve, other_temperature, target, span=(0.0, 100.0)):
+    """Room that the lock voltage needs below and above itself to stay locked over span.
+
+    The lock voltage is taken as straight in temperature through the two
+    curves, and moved from the corner's temperature to each end of span.
+    """
     if temperature == other_temperature:
         raise BlockError("the two curves are at one temperature")
-    change = lock_voltage(other_curve, target) - lock_voltage(curve, target)
-    return abs(change) * span / abs(other_temperature - temperature)
+    here = lock_voltage(curve, target)
+    slope = (lock_voltage(other_curve, target) - here) / (other_temperature - temperature)
+    ends = [here + slope * (end - temperature) for end in span]
+    return here - min([here] + ends), max([here] + ends) - here
 
 
 def interpolate(points, x):

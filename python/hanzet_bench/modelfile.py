@@ -3,9 +3,9 @@
 import math
 import re
 
-SCALARS = ["temperature_c", "vdd", "reference_hz", "drift_v", "bias_pole_hz", "trim_codes", "divider_delay_s",
+SCALARS = ["temperature_c", "vdd", "reference_hz", "bias_pole_hz", "trim_codes", "divider_delay_s",
            "pfd_reset_s", "pfd_charge_c", "leak_a", "target_crossover_hz", "kvco_error"]
-PAIRS = ["window_v", "ring_noise", "pump_noise", "bias_noise"]
+PAIRS = ["window_v", "drift_v", "ring_noise", "pump_noise", "bias_noise"]
 BANDS = 8
 SOURCES = ["ring", "pump", "bias", "filter", "reference"]
 ANALYSIS = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_rms_ps", "spur_dbc"]
