@@ -12,7 +12,7 @@ test: all
 	python3 -m pytest -q tests
 
 # only SIGNOFF PASS is signed off; OPEN means every miss is in signoff/pending
-signoff: all
+signoff: setup all
 	signoff run signoff/hanzet.toml
 
 check: setup test
