@@ -62,8 +62,8 @@ Vhold vctrl 0 pwl(0 {vdd/2} {off1} {vdd/2} {off1+10*edge} {margin} {off2} {margi
 Xbias vctrl en vbn vbp ibias vpreset_low vpreset_mid vpreset_high vdda 0 bias
 Xcp up upb dn dnb trim0 trim1 trim2 trim3 ibias vctrl vdda 0 cp
 
-* klu finds the operating point with the kit buffers where sparse 1.3 does not, and the tighter
-* charge tolerance and a 100 MOhm shunt keep the buffers' inputs from stalling the time step
+* a tighter charge tolerance and 100 MOhm on every node keep the kit buffers' inputs from
+* stalling the time step
 .options klu chgtol=1e-16 rshunt=1e8
 
 .tran {max_step} {off3} 0 {max_step}

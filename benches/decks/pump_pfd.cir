@@ -62,8 +62,8 @@ Xbias vctrl bias_en vbn vbp ibias vpreset_low vpreset_mid vpreset_high vdda_bias
 
 .ic v(vctrl)={vdd/2} v(vint)={vdd/2}
 
-* klu finds the operating point with the kit buffers where sparse 1.3 does not, and the tighter
-* charge tolerance and a 100 MOhm shunt keep the buffers' inputs from stalling the time step
+* a tighter charge tolerance and 100 MOhm on every node keep the kit buffers' inputs from
+* stalling the time step
 .options klu chgtol=1e-16 rshunt=1e8
 
 .tran {max_step} {stop} 0 {max_step}

@@ -23,8 +23,8 @@ Xbias vctrl en vbn vbp ibias vpreset_low vpreset_mid vpreset_high vdda 0 bias
 Nibias ibias ibias 0 0 nmos_lvt nfin=8 l=40n
 Xlf vctrl vint preset0 preset1 vpreset_low vpreset_mid vpreset_high vdda 0 lf
 
-* klu finds the operating point with the kit buffers where sparse 1.3 does not, and the tighter
-* charge tolerance and a 100 MOhm shunt keep the buffers' inputs from stalling the time step
+* a tighter charge tolerance and 100 MOhm on every node keep the kit buffers' inputs from
+* stalling the time step
 .options klu chgtol=1e-16 rshunt=1e8
 
 .tran {max_step} {change+wait} 0 {max_step}
