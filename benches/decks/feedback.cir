@@ -1,0 +1,78 @@
+feedback: ring, bias and divider at one band and control voltage
+.include header.sp
+.include netlist.sp
+.include kit.sp
+.include options.sp
+
+.param band = 4
+.param vctrl = 0.35
+.param nsel = 1
+.param tstop = 4n
+.param max_step = 2p
+.param source_ohms = 200
+.param c2 = 0.52p
+
+.csparam tstop = {tstop}
+.csparam max_step = {max_step}
+
+Vvdda vdda 0 {vdd}
+Vvddd vddd 0 {vddd}
+
+* control bits through kit buffers
+Vset_bias_en set_bias_en 0 {vddd}
+Xbuffer_bias_en 0 vddd set_bias_en bias_en BUFx2_ASAP7_75t_R
+Vset_band0 set_band0 0 {vddd*(band-2*floor(band/2))}
+Xbuffer_band0 0 vddd set_band0 band0 BUFx2_ASAP7_75t_R
+Vset_band1 set_band1 0 {vddd*(floor(band/2)-2*floor(band/4))}
+Xbuffer_band1 0 vddd set_band1 band1 BUFx2_ASAP7_75t_R
+Vset_band2 set_band2 0 {vddd*floor(band/4)}
+Xbuffer_band2 0 vddd set_band2 band2 BUFx2_ASAP7_75t_R
+Vset_nsel0 set_nsel0 0 {vddd*(nsel-2*floor(nsel/2))}
+Xbuffer_nsel0 0 vddd set_nsel0 nsel0 BUFx2_ASAP7_75t_R
+Vset_nsel1 set_nsel1 0 {vddd*floor(nsel/2)}
+Xbuffer_nsel1 0 vddd set_nsel1 nsel1 BUFx2_ASAP7_75t_R
+
+* control voltage on the filter's C2, fed from a source resistance
+Vsource source 0 {vctrl}
+Rsource source vctrl {source_ohms}
+C2 vctrl 0 {c2*cfilter_scale}
+
+* ring, bias and divider
+Xbias vctrl bias_en vbn vbp ibias vpreset_low vpreset_mid vpreset_high vdda 0 bias
+* the pump's input diode stands in for the pump
+Nibias ibias ibias 0 0 nmos_rvt nfin=4 l=40n
+Xring vbn vbp band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
++ pdiv pc0 pc8 vdda 0 ring
+Xdiv pdiv nsel0 nsel1 fb vdda 0 div
+Cfb fb 0 {cwire}
+
+* a selector input on every phase and counter clock: 1 fF of gate and a wire
+Cload_p0 p0 0 {1f+cwire}
+Cload_p1 p1 0 {1f+cwire}
+Cload_p2 p2 0 {1f+cwire}
+Cload_p3 p3 0 {1f+cwire}
+Cload_p4 p4 0 {1f+cwire}
+Cload_p5 p5 0 {1f+cwire}
+Cload_p6 p6 0 {1f+cwire}
+Cload_p7 p7 0 {1f+cwire}
+Cload_p8 p8 0 {1f+cwire}
+Cload_p9 p9 0 {1f+cwire}
+Cload_p10 p10 0 {1f+cwire}
+Cload_p11 p11 0 {1f+cwire}
+Cload_p12 p12 0 {1f+cwire}
+Cload_p13 p13 0 {1f+cwire}
+Cload_p14 p14 0 {1f+cwire}
+Cload_p15 p15 0 {1f+cwire}
+Cload_pc0 pc0 0 {1f+cwire}
+Cload_pc8 pc8 0 {1f+cwire}
+
+* the ring starts from a kick into its 16-phase mode, as in the power deck
+.ic v(xring.n0)={vdd} v(xring.n1)=0 v(xring.n2)=0 v(xring.n3)=0 v(xring.n4)=0 v(xring.n5)=0
++ v(xring.n6)=0 v(xring.n7)=0 v(xring.n8)={vdd} v(xring.n9)={vdd} v(xring.n10)={vdd}
++ v(xring.n11)={vdd} v(xring.n12)={vdd} v(xring.n13)={vdd} v(xring.n14)={vdd} v(xring.n15)={vdd}
+
+.control
+tran $&max_step $&tstop 0 $&max_step
+wrdata feedback.txt v(fb) v(p0)
+.endc
+.end

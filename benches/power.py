@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+"""Power of the analog blocks, selector and output buffer in lock at 3.2 GHz with K = 64 (800 MHz)
+into 20 fF, each block on its own supply source."""
+
+import importlib.util
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
+
+from hanzet_bench import logic, operating, spice, supply, tuning, waves  # noqa: E402
+
+spice.report_cpu()
+
+BUFFER = "BUFx2_ASAP7_75t_R"
+MAX_STEP = 2e-12
+REFERENCE_PERIOD = 2.5e-9
+N = 8
+WORD = (64, 0, 1)
+
+# the trim range is laid out so that the loop's current sits near its middle code
+TRIM = 7
+
+# The reference's first edge is put on a divider edge found by a run of ring, bias and divider
+# alone, so the pump starts in lock and leaves vctrl where the ring fit put it.
+ALIGN_AFTER = 1.0e-9
+FEEDBACK_STOP = 4.0e-9
+PFD_LEAD = 0.5e-9
+EN_TIME = 0.6e-9
+
+# 8 output periods are 4 reference periods, so the window spans whole periods of every clock
+PERIODS = 8
+FREQUENCY_MARGIN = 0.98
+TAIL = 50e-12
+
+VDDA_BLOCKS = ["ring", "bias", "pump", "pfd", "divider", "filter"]
+VDDD_BLOCKS = ["selector", "outbuf"]
+NAMES = ["ref", "fb", "out", "p0", "en", "enable", "vctrl"] + [f"i_{block}" for block in VDDA_BLOCKS + VDDD_BLOCKS]
+
+
+def ripple_bench():
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ripple.py")
+    spec = importlib.util.spec_from_file_location("ripple_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    # the ripple bench registers its own CPU figure when loaded, which would print it a second time
+    report, spice.report_cpu = spice.report_cpu, lambda: None
+    try:
+        spec.loader.exec_module(module)
+    finally:
+        spice.report_cpu = report
+    return module
+
+
+def first_feedback(corner, kit, band, vctrl):
+    """First divider edge after ALIGN_AFTER in a run of ring, bias and divider."""
+    folder = os.path.join(corner.folder, "feedback")
+    spice.write_includes(folder, corner, kit)
+    deck = spice.load_deck("feedback", {"band": band, "vctrl": f"{vctrl:.6g}", "nsel": N - 7,
+                                        "tstop": f"{FEEDBACK_STOP:.6g}", "max_step": f"{MAX_STEP:.3g}"})
+    spice.run(folder, deck, "feedback")
+    data = spice.waves(os.path.join(folder, "feedback.txt"), ["fb", "p0"], FEEDBACK_STOP)
+    rises = waves.crossings(data["time"], data["fb"], corner.vdd / 2, "rise", ALIGN_AFTER)
+    if not rises:
+        raise waves.WaveError(f"no divider edge between {ALIGN_AFTER:.3g} and {FEEDBACK_STOP:.3g} s")
+    return rises[0]
+
+
+def main():
+    try:
+        corner = spice.Corner()
+        kit = spice.kit_cells([BUFFER], os.path.join(corner.folder, "kit_cells.sp"))
+        band, vctrl, fitted = ripple_bench().lock_point(corner, kit)
+        aligned = first_feedback(corner, kit, band, vctrl)
+
+        # the window opens at the first output edge after the reference starts
+        tstop = aligned + (PERIODS + 1) * WORD[0] / (16 * N / REFERENCE_PERIOD * FREQUENCY_MARGIN) + TAIL
+        tstop = round(tstop * 1e12) * 1e-12
+        folder = os.path.join(corner.folder, "power")
+        spice.write_includes(folder, corner, kit)
+        with open(os.path.join(folder, "acc.sp"), "w") as handle:
+            handle.write(logic.acc_subcircuit([(0.0, *WORD)], folder, corner.root))
+        values = {"band": band, "vctrl": f"{vctrl:.6g}", "trim": TRIM, "nsel": N - 7,
+                  "ref_delay": f"{aligned:.6g}", "ref_period": f"{REFERENCE_PERIOD:.6g}",
+                  "pfd_enable": f"{aligned - PFD_LEAD:.6g}", "en_time": f"{EN_TIME:.6g}",
+                  "tstop": f"{tstop:.6g}", "max_step": f"{MAX_STEP:.3g}"}
+        spice.run(folder, spice.load_deck("power", values), "power")
+        data = spice.waves(os.path.join(folder, "power.txt"), NAMES, tstop)
+
+        half = corner.vddd / 2
+        outputs = waves.crossings(data["time"], data["out"], half, "rise", aligned)
+        if len(outputs) < PERIODS + 1:
+            raise waves.WaveError(f"{len(outputs)} output edges after the reference starts, {PERIODS + 1} wanted")
+        window = outputs[:PERIODS + 1]
+        powers = {}
+        for block in VDDA_BLOCKS:
+            powers[block] = supply.mean_power(data["time"], data[f"i_{block}"], corner.vdd, window, PERIODS)
+        for block in VDDD_BLOCKS:
+            powers[block] = supply.mean_power(data["time"], data[f"i_{block}"], corner.vddd, window, PERIODS)
+
+        ring = waves.crossings(data["time"], data["p0"], corner.vdd / 2, "rise", window[0], window[-1])
+        references = waves.crossings(data["time"], data["ref"], corner.vdd / 2, "rise", window[0], window[-1])
+        feedbacks = waves.crossings(data["time"], data["fb"], corner.vdd / 2, "rise", window[0] - REFERENCE_PERIOD / 2)
+        errors = [min(feedbacks, key=lambda edge: abs(edge - moment)) - moment for moment in references]
+        if not errors:
+            raise waves.WaveError("no reference edge inside the window")
+        shares = supply.shares(powers)
+    except (spice.SimulationError, waves.WaveError, tuning.TuningError, operating.OperatingError) as error:
+        print(f"power bench failed: {error}", file=sys.stderr)
+        return 1
+
+    spice.figure("band", band)
+    spice.figure("fit_vctrl_v", fitted)
+    spice.figure("vctrl_v", vctrl)
+    spice.figure("trim", TRIM)
+    spice.figure("ring_ghz", 1 / waves.mean_period(ring) / 1e9)
+    spice.figure("out_mhz", 1 / waves.mean_period(window) / 1e6)
+    spice.figure("phase_error_ps", max(errors, key=abs) * 1e12)
+    for block, value in powers.items():
+        spice.figure(f"{block}_mw", value * 1e3)
+    spice.figure("analog_mw", sum(powers.values()) * 1e3)
+    print("power bench: shares " + ", ".join(f"{block} {100 * share:.1f}%" for block, share in shares.items()),
+          file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

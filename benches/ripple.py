@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""Period jitter added by supply ripple: ring, bias, selector and output buffer at the locked
+control voltage, each rippled run against the same run without ripple."""
+
+import importlib.util
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
+
+from hanzet_bench import jitter, operating, spice, synthesis, tuning, waves  # noqa: E402
+
+spice.report_cpu()
+
+TARGET = 3.2e9
+BUFFER = "BUFx2_ASAP7_75t_R"
+MAX_STEP = 2e-12
+WORD = (64, 1, 3)
+NSEL = 1
+
+# 8 periods span 514.7 steps, about one whole cycle of the ripple (512 steps at 3.2 GHz)
+PERIODS = 8
+EN_TIME = 0.6e-9
+FIRST_EDGE_CYCLES = 4.5
+FREQUENCY_MARGIN = 0.98
+TAIL = 50e-12
+
+# runs at a fixed control voltage, as in the selector bench's band search
+FIXED_SETTLE = 0.3e-9
+FIXED_MEASURE = 1.0e-9
+
+RIPPLE_FREQUENCY = 100e6
+ANALOG_PP = 10e-3
+DIGITAL_PP = 35e-3
+RUNS = {
+    "clean": {"ripple_analog": 0, "ripple_digital": 0, "ripple_digital_phase": 0},
+    "phase": {"ripple_analog": ANALOG_PP, "ripple_digital": DIGITAL_PP, "ripple_digital_phase": 0},
+    "opposed": {"ripple_analog": ANALOG_PP, "ripple_digital": DIGITAL_PP, "ripple_digital_phase": 180},
+}
+
+
+def ring_bench():
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ring.py")
+    spec = importlib.util.spec_from_file_location("ring_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    # the ring bench registers its own CPU figure when loaded, which would print it a second time
+    report, spice.report_cpu = spice.report_cpu, lambda: None
+    try:
+        spec.loader.exec_module(module)
+    finally:
+        spice.report_cpu = report
+    return module
+
+
+def fixed_frequencies(corner, kit, band, vctrls):
+    """Ring frequency at each fixed control voltage, one short run each."""
+    tstop = FIXED_SETTLE + FIXED_MEASURE
+    jobs = []
+    for index, vctrl in enumerate(vctrls):
+        folder = os.path.join(corner.folder, f"fixed{index}")
+        spice.write_includes(folder, corner, kit)
+        values = {"band": band, "vctrl": f"{vctrl:.6g}", "tstop": f"{tstop:.6g}", "max_step": f"{MAX_STEP:.3g}"}
+        jobs.append((folder, spice.load_deck("band_search", values), "ring"))
+    spice.run_many(jobs, corner.jobs)
+    frequencies = []
+    for folder, _, _ in jobs:
+        data = spice.waves(os.path.join(folder, "ring.txt"), ["p0"], tstop)
+        frequencies.append(waves.frequency(data["time"], data["p0"], corner.vdd / 2, FIXED_SETTLE, tstop))
+    return frequencies
+
+
+def lock_point(corner, kit):
+    """Band for the target nearest mid-window from the ring bench's staircase runs, then its vctrl
+    from two runs at fixed control voltages around the staircase's answer."""
+    bench = ring_bench()
+
+    def measure(bands):
+        rows = bench.run_bands(corner, bands, lambda band: 1 / (50 * bench.expected_frequency(corner, band)), "_fit")
+        return {band: [(row["vctrl"], row["frequency"]) for row in rows[band]] for band in rows}
+
+    (band, fitted), _ = operating.search(measure, TARGET)
+    vctrl = operating.refine(lambda points: fixed_frequencies(corner, kit, band, points), fitted, TARGET)
+    return band, vctrl, fitted
+
+
+def stop_time(frequency):
+    """En, the wait for the first edge, and the periods, with the ring up to 2% slow."""
+    steps = FIRST_EDGE_CYCLES * 16 + PERIODS * WORD[0] + (PERIODS * WORD[1]) // WORD[2] + 1
+    end = EN_TIME + steps / (16 * frequency * FREQUENCY_MARGIN) + TAIL
+    return round(end * 1e12) * 1e-12
+
+
+def main():
+    try:
+        corner = spice.Corner()
+        kit = spice.kit_cells([BUFFER], os.path.join(corner.folder, "kit_cells.sp"))
+        band, vctrl, fitted = lock_point(corner, kit)
+        tstop = stop_time(TARGET)
+
+        jobs = []
+        for name, ripple in RUNS.items():
+            folder = os.path.join(corner.folder, name)
+            values = {"band": band, "vctrl": f"{vctrl:.6g}", "nsel": NSEL, "en_time": f"{EN_TIME:.6g}",
+                      "tstop": f"{tstop:.6g}", "max_step": f"{MAX_STEP:.3g}",
+                      "ripple_frequency": f"{RIPPLE_FREQUENCY:.6g}"}
+            values.update({key: f"{value:.6g}" for key, value in ripple.items()})
+            jobs.append((folder, synthesis.prepare(folder, corner, kit, [(0.0, *WORD)], values), "timing"))
+        spice.run_many(jobs, corner.jobs)
+
+        periods, step = {}, None
+        for (folder, _, _), name in zip(jobs, RUNS):
+            data = spice.waves(os.path.join(folder, synthesis.WAVES), synthesis.PROBES, tstop)
+            rises = synthesis.output_rises(data, corner.vddd, PERIODS + 1)
+            if len(rises) < PERIODS + 1:
+                raise waves.WaveError(f"{name} run: {len(rises)} output edges, {PERIODS + 1} wanted")
+            periods[name] = waves.differences(rises)
+            if name == "clean":
+                ring = waves.crossings(data["time"], data["p0"], corner.vdd / 2, "rise", rises[0], rises[-1])
+                step = waves.mean_period(ring) / 16
+        rippled = {name: periods[name] for name in RUNS if name != "clean"}
+        added, worst = jitter.worst_added(periods["clean"], rippled, step)
+        spreads = {name: jitter.peak_to_peak(jitter.added_periods(periods["clean"], run, step))
+                   for name, run in rippled.items()}
+    except (spice.SimulationError, waves.WaveError, tuning.TuningError, operating.OperatingError) as error:
+        print(f"ripple bench failed: {error}", file=sys.stderr)
+        return 1
+
+    spice.figure("band", band)
+    spice.figure("fit_vctrl_v", fitted)
+    spice.figure("vctrl_v", vctrl)
+    spice.figure("ring_ghz", 1 / (16 * step) / 1e9)
+    spice.figure("step_ps", step * 1e12)
+    spice.figure("periods", min(len(run) for run in periods.values()))
+    spice.figure("clean_pp_ps", jitter.peak_to_peak(periods["clean"]) * 1e12)
+    spice.figure("added_pp_phase_ps", spreads["phase"] * 1e12)
+    spice.figure("added_pp_opposed_ps", spreads["opposed"] * 1e12)
+    spice.figure("added_pp_ps", added * 1e12)
+    print(f"ripple bench: worst run {worst}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

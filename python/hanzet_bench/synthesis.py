@@ -1,0 +1,117 @@
+"""Runs of the timing deck: its files, and the output periods against the accumulator's schedule."""
+
+import os
+
+from . import selection, waves
+from .logic import acc_subcircuit
+from .spice import load_deck, write_includes
+from .waves import WaveError
+
+DECK = "timing"
+WAVES = "timing.txt"
+PHASES = [f"p{k}" for k in range(16)]
+BUS = ["sel0", "sel1", "sel2", "sel3", "cyc0", "cyc1", "cyc2", "cyc3"]
+
+# the columns of the deck's wrdata line, in order
+PROBES = ["clkout", "out", "en", "pc0", "enable"] + PHASES + BUS + ["i_selector", "i_outbuf"]
+
+IDLE_POSITION = 32
+
+
+def prepare(folder, corner, kit, program, values):
+    """Deck text for one run in folder, with its include files and the accumulator written there."""
+    write_includes(folder, corner, kit)
+    with open(os.path.join(folder, "acc.sp"), "w") as handle:
+        handle.write(acc_subcircuit(program, folder, corner.root))
+    return load_deck(DECK, values)
+
+
+def enable_time(data, supply):
+    """First rise of the selector's retimed enable after en rises."""
+    half = supply / 2
+    en = waves.crossings(data["time"], data["en"], half, "rise")
+    if not en:
+        raise WaveError("en never rises")
+    enable = waves.crossings(data["time"], data["enable"], half, "rise", start=en[0])
+    if not enable:
+        raise WaveError("the retimed enable never rises")
+    return enable[0]
+
+
+def output_rises(data, supply, count, node="out"):
+    """Up to count rising edges of the output from the retimed enable on."""
+    start = enable_time(data, supply)
+    return waves.crossings(data["time"], data[node], supply / 2, "rise", start=start)[:count]
+
+
+def measure(data, supply, word, wanted):
+    """Figures of up to wanted output periods of one run.
+
+    Every period that the run holds is measured, up to wanted, so a run that
+    ends early or drops edges shows as fewer periods, not as a failure.
+    """
+    time, half = data["time"], supply / 2
+    word_k, word_b, word_m = word
+    start = enable_time(data, supply)
+    rises = waves.crossings(time, data["out"], half, "rise", start=start)
+    falls = waves.crossings(time, data["out"], half, "fall", start=start)
+    selector_rises = waves.crossings(time, data["clkout"], half, "rise", start=start)
+    selector_falls = waves.crossings(time, data["clkout"], half, "fall", start=start)
+
+    # a period counts once its closing edge and the bus read at its opening fall are there
+    count = min(len(rises), len(selector_rises)) - 1
+    count = min(count, wanted)
+    while count > 0 and not any(fall > selector_rises[count - 1] for fall in selector_falls):
+        count -= 1
+    if count < 2:
+        raise WaveError(f"{count} output periods after the enable, at least two are needed")
+    rises = rises[:count + 1]
+    selector_rises = selector_rises[:count + 1]
+
+    # the ring's own step over the measured span
+    p0_rises = waves.crossings(time, data["p0"], half, "rise", start=start, stop=rises[-1])
+    ring_period = waves.mean_period(p0_rises)
+    step = ring_period / 16
+
+    # schedule as the accumulator presented it at each falling edge
+    bits = [data[name] for name in BUS]
+    idle = selection.bus_value(time, bits, start, supply)
+    if selection.position(idle & 15, idle >> 4) != IDLE_POSITION:
+        raise WaveError(f"the accumulator presents position {selection.position(idle & 15, idle >> 4)} "
+                        f"while idle")
+    positions = [IDLE_POSITION]
+    for rise in selector_rises[:-1]:
+        fall = next(moment for moment in selector_falls if moment > rise)
+        code = selection.bus_value(time, bits, fall, supply)
+        positions.append(selection.position(code & 15, code >> 4))
+    lengths = selection.scheduled_lengths(positions)
+    if any(length not in (word_k, word_k + 1) for length in lengths):
+        raise WaveError(f"scheduled lengths {lengths} do not follow the word {word_k} + {word_b}/{word_m}")
+
+    periods = waves.differences(rises)
+    errors = selection.period_errors(rises, lengths, step)
+    mean_error = selection.repeat_mean_error(periods, word_k + word_b / word_m, word_m, step)
+
+    # the first edge falls on p0 as the counter reaches 2
+    pc0_rises = waves.crossings(time, data["pc0"], half, "rise", start=start, stop=selector_rises[0])
+    phase_rises = {k: waves.crossings(time, data[f"p{k}"], half, "rise") for k in range(16)}
+    delays = selection.phase_delays(selector_rises, [position % 16 for position in positions],
+                                    phase_rises, ring_period)
+
+    highs = waves.pulse_widths(rises, falls)
+    lows = waves.pulse_widths(falls, rises[1:])
+    low, high = 0.1 * supply, 0.9 * supply
+    first, last = rises[0] - step, rises[-1]
+    out_time = [t for t in time if first <= t <= last]
+    out_value = [v for t, v in zip(time, data["out"]) if first <= t <= last]
+    edges = (selection.transition_times(out_time, out_value, low, high, "rise")
+             + selection.transition_times(out_time, out_value, low, high, "fall"))
+    if len(edges) < 2 * count:
+        raise WaveError(f"{len(edges)} timed output edges for {count} periods")
+
+    return {
+        "ring_period": ring_period, "step": step, "periods": periods, "errors": errors,
+        "mean_error": mean_error, "delays": delays, "first_cycle": len(pc0_rises),
+        "highs": highs, "lows": lows, "edges": edges, "rises": rises,
+        "frequency": 1 / waves.mean_period(rises),
+    }

@@ -1,0 +1,91 @@
+import pytest
+
+from hanzet_bench import operating
+
+TARGET = 3.2e9
+VCTRLS = [0.15, 0.28, 0.42, 0.55]
+
+
+def bank(top=5.6e9, ratio=0.88, span=0.25):
+    """Eight linear bands, band 0 fastest, each spanning span of its top frequency."""
+    curves = {}
+    for band in range(8):
+        high = top * ratio ** band
+        low = high * (1 - span)
+        curves[band] = [(v, low + (high - low) * (v - VCTRLS[0]) / (VCTRLS[-1] - VCTRLS[0])) for v in VCTRLS]
+    return curves
+
+
+def test_search_starts_in_the_middle_of_the_bank():
+    assert operating.next_bands({}, TARGET) == [3, 4]
+
+
+def test_search_extends_to_both_sides_while_bands_reach():
+    curves = bank()
+    assert operating.next_bands({3: curves[3], 4: curves[4]}, TARGET) == [2, 5]
+
+
+def test_search_moves_toward_slower_bands_only():
+    curves = bank(top=7.5e9)
+    assert operating.next_bands({3: curves[3], 4: curves[4]}, TARGET) == [5]
+
+
+def test_search_moves_toward_faster_bands_only():
+    curves = bank(top=4.0e9)
+    assert operating.next_bands({3: curves[3], 4: curves[4]}, TARGET) == [2]
+
+
+def test_search_stops_at_the_end_of_the_bank():
+    curves = bank(top=2.0e9)
+    assert operating.next_bands({0: curves[0], 1: curves[1]}, TARGET) == []
+
+
+def test_search_refuses_gaps():
+    curves = bank()
+    with pytest.raises(operating.OperatingError):
+        operating.next_bands({2: curves[2], 4: curves[4]}, TARGET)
+
+
+def test_lock_point_nearest_the_middle():
+    curves = bank()
+    (band, vctrl), measured = operating.search(lambda bands: {b: curves[b] for b in bands}, TARGET)
+    middle = (VCTRLS[0] + VCTRLS[-1]) / 2
+    crossings = {}
+    for candidate, curve in curves.items():
+        low, high = curve[0][1], curve[-1][1]
+        if low <= TARGET <= high:
+            crossings[candidate] = VCTRLS[0] + (TARGET - low) / (high - low) * (VCTRLS[-1] - VCTRLS[0])
+    best = min(crossings, key=lambda key: abs(crossings[key] - middle))
+    assert band == best
+    assert vctrl == pytest.approx(crossings[best], abs=1e-6)
+    assert set(measured) >= set(crossings)
+
+
+def test_lock_point_uses_the_curvature():
+    curve = [(v, 2.5e9 + 2e9 * (v - 0.15) + 3e9 * (v - 0.15) ** 2) for v in VCTRLS]
+    band, vctrl = operating.lock_point({4: curve}, TARGET)
+    assert band == 4
+    assert 2.5e9 + 2e9 * (vctrl - 0.15) + 3e9 * (vctrl - 0.15) ** 2 == pytest.approx(TARGET, rel=1e-6)
+
+
+def test_no_band_reaching_fails():
+    curves = bank(top=2.0e9)
+    with pytest.raises(operating.OperatingError):
+        operating.search(lambda bands: {b: curves[b] for b in bands}, TARGET)
+
+
+def test_a_band_left_unmeasured_fails():
+    with pytest.raises(operating.OperatingError):
+        operating.search(lambda bands: {}, TARGET)
+
+
+def test_refine_lands_on_the_target():
+    def measure(points):
+        return [2.6e9 + 1.5e9 * v for v in points]
+    assert operating.refine(measure, 0.45, TARGET) == pytest.approx(0.4, abs=1e-9)
+    assert operating.refine(measure, 0.35, TARGET) == pytest.approx(0.4, abs=1e-9)
+
+
+def test_refine_refuses_a_falling_curve():
+    with pytest.raises(operating.OperatingError):
+        operating.refine(lambda points: [4e9 - 1e9 * v for v in points], 0.4, TARGET)

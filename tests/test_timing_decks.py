@@ -1,0 +1,41 @@
+import re
+
+import pytest
+
+from hanzet_bench import spice
+
+INCLUDES = [".include header.sp", ".include netlist.sp", ".include kit.sp", ".include options.sp"]
+
+
+@pytest.mark.parametrize("name", ["timing", "band_search", "feedback", "power"])
+def test_deck_opens_with_the_four_includes(name):
+    lines = spice.load_deck(name).splitlines()
+    assert lines[0] and not lines[0].startswith(".")
+    assert lines[1:5] == INCLUDES
+    assert not any(re.match(r"\.options.*rshunt", line, re.IGNORECASE) for line in lines)
+
+
+@pytest.mark.parametrize("name", ["timing", "band_search", "feedback", "power"])
+def test_deck_takes_band_and_vctrl(name):
+    text = spice.load_deck(name, {"band": 6, "vctrl": 0.31})
+    assert ".param band = 6" in text
+    assert ".param vctrl = 0.31" in text
+
+
+def bits(expression, value):
+    """Evaluate a band or trim bit expression of a deck for one code."""
+    return eval(expression.replace("floor", "__import__('math').floor"), {}, {"band": value, "trim": value,
+                                                                             "nsel": value})
+
+
+@pytest.mark.parametrize("name, width", [("band", 3), ("trim", 4)])
+def test_bit_expressions_decode_every_code(name, width):
+    lines = spice.load_deck("power").splitlines()
+    expressions = {}
+    for line in lines:
+        match = re.match(rf"Vset_{name}(\d) \S+ 0 \{{vddd\*(.*)\}}$", line)
+        if match:
+            expressions[int(match.group(1))] = match.group(2)
+    assert sorted(expressions) == list(range(width))
+    for code in range(1 << width):
+        assert [bits(expressions[bit], code) for bit in range(width)] == [(code >> bit) & 1 for bit in range(width)]
