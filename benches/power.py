@@ -21,8 +21,8 @@ WORD = (64, 0, 1)
 # the trim range is laid out so that the loop's current sits near its middle code
 TRIM = 7
 
-# The reference's first edge is put on a divider edge found by a run of ring, bias and divider
-# alone, so the pump starts in lock and leaves vctrl where the ring fit put it.
+# the reference's first edge is put on a divider edge found by a run of ring, bias and divider
+# alone, so the pump starts in lock and vctrl stays near its start
 ALIGN_AFTER = 1.0e-9
 FEEDBACK_STOP = 4.0e-9
 PFD_LEAD = 0.5e-9

@@ -84,8 +84,8 @@ Xoutbuf clkout out vddd_outbuf 0 outbuf
 Cload out 0 {load}
 Xacc out en nsel0 nsel1 sel0 sel1 sel2 sel3 cyc0 cyc1 cyc2 cyc3 vddd 0 acc
 
-* The filter starts at the control voltage, the ring from a kick into its 16-phase mode, and the
-* selector's enable chain as after a long time with en low.
+* the filter starts at the control voltage, the ring from a kick into its 16-phase mode, and the
+* selector's enable chain as after a long time with en low
 .ic v(vctrl)={vctrl} v(vint)={vctrl}
 .ic v(xring.n0)={vdd} v(xring.n1)=0 v(xring.n2)=0 v(xring.n3)=0 v(xring.n4)=0 v(xring.n5)=0
 + v(xring.n6)=0 v(xring.n7)=0 v(xring.n8)={vdd} v(xring.n9)={vdd} v(xring.n10)={vdd}

@@ -72,8 +72,8 @@ Xselector p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 pc0 pc8
 Xoutbuf clkout out vddd_outbuf 0 outbuf
 Cload out 0 {load}
 
-* The ring starts from a kick into its 16-phase mode, and the enable chain as after a long time
-* with en low, so the selector is idle from the first step.
+* the ring starts from a kick into its 16-phase mode, and the enable chain as after a long time
+* with en low, so the selector is idle from the first step
 .ic v(xring.n0)={vdd} v(xring.n1)=0 v(xring.n2)=0 v(xring.n3)=0 v(xring.n4)=0 v(xring.n5)=0
 + v(xring.n6)=0 v(xring.n7)=0 v(xring.n8)={vdd} v(xring.n9)={vdd} v(xring.n10)={vdd}
 + v(xring.n11)={vdd} v(xring.n12)={vdd} v(xring.n13)={vdd} v(xring.n14)={vdd} v(xring.n15)={vdd}
