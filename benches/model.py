@@ -2,7 +2,6 @@
 """Block measurements at the corner, the loop model's parameter file, and the model's figures."""
 
 import copy
-import importlib.util
 import math
 import os
 import subprocess
@@ -53,19 +52,6 @@ RING_NODES = 16
 NOISE_BAND = (1e3, 1e8)
 
 
-def bench(name):
-    """Another bench script, loaded as a module for its decks and measurements."""
-    path = os.path.join(HERE, name + ".py")
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    # each bench registers its own CPU figure on loading, and this bench prints one for all
-    report = spice.report_cpu
-    spice.report_cpu = lambda: None
-    try:
-        spec.loader.exec_module(module)
-    finally:
-        spice.report_cpu = report
-    return module
 
 
 def other_end(corner):
@@ -200,7 +186,7 @@ def main():
     try:
         corner = spice.Corner()
         kit = spice.kit_cells(KIT, os.path.join(corner.folder, "kit_cells.sp"))
-        ring, pump, divider = bench("ring"), bench("pump"), bench("divider")
+        ring, pump, divider = spice.bench_module("ring"), spice.bench_module("pump"), spice.bench_module("divider")
 
         def ring_step(band):
             return 1 / (50 * ring.expected_frequency(corner, band))

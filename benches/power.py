@@ -2,7 +2,6 @@
 """Power of the analog blocks, selector and output buffer in lock at 3.2 GHz with K = 64 (800 MHz)
 into 20 fF, each block on its own supply source."""
 
-import importlib.util
 import os
 import sys
 
@@ -39,16 +38,7 @@ NAMES = ["ref", "fb", "out", "p0", "en", "enable", "vctrl"] + [f"i_{block}" for 
 
 
 def ripple_bench():
-    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ripple.py")
-    spec = importlib.util.spec_from_file_location("ripple_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    # the ripple bench registers its own CPU figure when loaded, which would print it a second time
-    report, spice.report_cpu = spice.report_cpu, lambda: None
-    try:
-        spec.loader.exec_module(module)
-    finally:
-        spice.report_cpu = report
-    return module
+    return spice.bench_module("ripple")
 
 
 def first_feedback(corner, kit, band, vctrl):

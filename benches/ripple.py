@@ -2,7 +2,6 @@
 """Period jitter added by supply ripple: ring, bias, selector and output buffer at the locked
 control voltage, each rippled run against the same run without ripple."""
 
-import importlib.util
 import os
 import sys
 
@@ -40,16 +39,7 @@ RUNS = {
 
 
 def ring_bench():
-    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ring.py")
-    spec = importlib.util.spec_from_file_location("ring_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    # the ring bench registers its own CPU figure when loaded, which would print it a second time
-    report, spice.report_cpu = spice.report_cpu, lambda: None
-    try:
-        spec.loader.exec_module(module)
-    finally:
-        spice.report_cpu = report
-    return module
+    return spice.bench_module("ring")
 
 
 def fixed_frequencies(corner, kit, band, vctrls):

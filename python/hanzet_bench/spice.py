@@ -2,6 +2,7 @@
 
 import atexit
 import concurrent.futures
+import importlib.util
 import os
 import re
 import resource
@@ -311,9 +312,31 @@ def cpu_minutes():
     return used / 60
 
 
+_cpu_reported = []
+
+
 def report_cpu():
-    """Print the bench's CPU minutes as a figure when the script ends, failed or not."""
-    atexit.register(lambda: print(f"cpu_minutes = {cpu_minutes():.3g}", flush=True))
+    """Print the bench's CPU minutes as a figure when the script ends, failed or not.
+
+    A bench that loads another bench's script registers once only.
+    """
+    if not _cpu_reported:
+        _cpu_reported.append(True)
+        atexit.register(lambda: print(f"cpu_minutes = {cpu_minutes():.3g}", flush=True))
+
+
+BENCHES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "benches")
+
+
+def bench_module(name):
+    """Another bench script, loaded as a module for its decks and measurements."""
+    path = os.path.join(BENCHES, name + ".py")
+    if not os.path.exists(path):
+        raise SimulationError(f"no bench script {name}")
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def figure(name, value, digits=4):
@@ -324,4 +347,4 @@ def figure(name, value, digits=4):
 
 
 __all__ = ["Corner", "SimulationError", "WaveError", "check_log", "cpu_minutes", "figure", "kit_cells",
-           "load_deck", "measures", "report_cpu", "run", "run_many", "spiceinit", "waves", "write_includes"]
+           "bench_module", "load_deck", "measures", "report_cpu", "run", "run_many", "spiceinit", "waves", "write_includes"]
