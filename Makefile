@@ -1,6 +1,6 @@
 .DEFAULT_GOAL := all
 
-.PHONY: all setup test signoff check loop-corners
+.PHONY: all setup test signoff check
 all: cosim
 
 include make/cosim.mk
@@ -20,11 +20,3 @@ check: setup test
 	@cat signoff/pending
 	signoff run signoff/hanzet.toml
 
-# the ten-cycle transistor runs at slow and fast, which CI leaves out for time;
-# each report is kept under runs/, a failed one too
-loop-corners: all
-	mkdir -p runs
-	for corner in slow fast; do \
-		HANZET_TEN_CYCLE_CORNERS=$$corner signoff sim signoff/hanzet.toml loop --corner $$corner \
-			> runs/loop-$$corner.txt 2>&1; echo "$$corner: exit $$?" >> runs/loop-$$corner.txt; \
-	done

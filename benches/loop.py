@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
-"""Closed loop at one corner: block measurements, the settling run and the two ten-cycle runs."""
+"""Closed loop at one corner: band, trim and preset as the sequencer chooses them, the settling run,
+the ten-cycle runs on transistors and the model's agreement with both."""
 
 import argparse
 import importlib.util
+import math
 import os
+import subprocess
 import sys
-import time
+import threading
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from hanzet_bench import logic, loopfit, spice, waves  # noqa: E402
+from hanzet_bench import agreement, bandfit, lock, logic, loopfit, spice, waves  # noqa: E402
 
 spice.report_cpu()
 
@@ -19,244 +22,135 @@ N = 8
 TARGET = N * REFERENCE
 CROSSOVER = 6.2e6
 FILTER_R = 10e3
+FILTER_C1 = 13e-12
 STEP = 20e-12
 WORD = (64, 1, 3)
 KIT = "BUFx2_ASAP7_75t_R"
 WINDOW_MARGIN = 0.15
-TIMING_STEP = 2e-12
-
-# the kit cells need a looser current tolerance, or the transient crawls at
-# femtosecond steps, and the operating point at fast is found only with
-# 1 GOhm on every node (it pulls the bias's nanoamp taps down by up to 3%)
-OPTIONS = ".options method=trap abstol=1e-10 rshunt=1e9"
-
-# the settling run holds no oscillator of transistors, and trap rings at the
-# release of the loop until its step collapses, so it integrates with gear;
-# at the default reltol gear's step also collapsed at fast, 48 ns into the run
-SETTLE_OPTIONS = ".options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-10 rshunt=1e9"
+TEMPERATURES = (0.0, 100.0)
+PRESET_CODES = {"low": 1, "mid": 2, "high": 3}
 
 # band fit: a vctrl staircase through the bias into the ring
 FIT_POINTS = 5
 FIT_FIRST = 1.5e-9
 FIT_SETTLE = 1.0e-9
 FIT_MEASURE = 1.3e-9
-FIT_SOURCE_OHMS = 200
-FIRST_BAND = 3
+FIT_STEP = 1 / (50 * 6e9)
+
+# pump currents at these codes, interpolated on a log scale between them
+TRIM_CODES = [0, 5, 10, 15]
 
 # gate capacitance of the ring's starving inputs
 STAGES = 8
-GATE_FREQUENCY = 100e6
 
 # settling run
-SETTLE_STOP = 300e-9
-SETTLE_RELEASE = 3e-9
-SETTLE_PHASE_ERROR = 300e-12
-SETTLE_STEP = 5e-12
-LOCK_CYCLES = 20
-LOCK_GROUP = 5
-LOCK_STILL = 0.5e-12
-LOCK_ERROR = 25e-12
-FB_SHARPNESS = 40
+SETTLE_RELEASE = 10e-9
+SETTLE_LEAD = 0.3e-9
+SETTLE_PHASE_ERROR = 0.45 * PERIOD
+ACQUISITION = 150e-9
+ZERO_SPANS = 5
+ACQUIRED_WITHIN = PERIOD / 8
+CAPPED_STEP = 2e-12
+# with a cap of 10 ps or more the step collapses to 1e-23 s on the inner node of a kit buffer
+# within 2 ns of release (trap or gear alike), so the run keeps 5 ps; the 2 ps run at tt covers it
+LOOSE_STEP = 5e-12
 
-# ten-cycle runs; about 25 CPU minutes each, so CI makes them at tt only and
-# the other corners wait for `make loop-corners`
-TEN_CYCLE_CORNERS = os.environ.get("HANZET_TEN_CYCLE_CORNERS", "tt").split(",")
+# ten-cycle runs
 TEN_CYCLES = 10
+TIMING_STEP = 2e-12
 OUT_ENABLE = 1.0e-9
 PFD_ENABLE = 2.5e-9
 PRERUN_STOP = PFD_ENABLE + 3.2e-9
-
-RING_OUTPUTS = [f"p{k}" for k in range(16)] + ["pdiv", "pc0", "pc8"]
-
-
-def level(bit):
-    return "{vddd}" if bit else "0"
-
-
-def driver(net, source):
-    """A logic bit into the IP through a kit buffer, from a DC level or a PWL."""
-    return "\n".join([
-        f"v{net}_in {net}_in 0 {source}",
-        f"x{net}_buf 0 vddd {net}_in {net} {KIT}",
-        f"c{net} {net} 0 {{cwire}}",
-    ])
-
-
-def bus(name, value, width):
-    return "\n".join(driver(f"{name}{index}", level((value >> index) & 1)) for index in range(width))
-
-
-def switched(moments):
-    """PWL of a logic level starting low and set to each (time, bit) with 20 ps edges."""
-    points = ["0 0"]
-    current = 0
-    for moment, bit in moments:
-        points.append(f"{moment:.6e} {level(current)}")
-        points.append(f"{moment + 20e-12:.6e} {level(bit)}")
-        current = bit
-    return "pwl(" + " ".join(points) + ")"
-
-
-def reference(edges, stop):
-    """The reference from 50 ohm with 20 ps edges, rising at the given times and then every period."""
-    rises = list(edges)
-    while rises[-1] + PERIOD < stop:
-        rises.append(rises[-1] + PERIOD)
-    points = ["0 0"]
-    for rise in rises:
-        points += [f"{rise - 10e-12:.6e} 0", f"{rise + 10e-12:.6e} {{vdd}}",
-                   f"{rise + PERIOD / 2 - 10e-12:.6e} {{vdd}}", f"{rise + PERIOD / 2 + 10e-12:.6e} 0"]
-    lines = ["vref_src ref_src 0 pwl("]
-    for index in range(0, len(points), 8):
-        lines.append("+ " + " ".join(points[index:index + 8]))
-    lines += ["+ )", "rref ref_src ref 50"]
-    return "\n".join(lines)
-
-
-def opening(corner, title, kit):
-    return "\n".join([
-        title,
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {kit}",
-        "vvdda vdda 0 {vdd}",
-        "vvddd vddd 0 {vddd}",
-        "",
-    ])
-
-
-def ring_kick(corner, prefix):
-    """Initial node voltages that start the ring in its 16-phase mode."""
-    return ".ic " + " ".join(f"v({prefix}n{k})={0 if 1 <= k <= 7 else corner.vdd:.4g}" for k in range(16))
+TEN_TAIL = 0.5e-9
 
 
 def window(corner):
     return WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN
 
 
+def zero_span(corner):
+    return FILTER_R * corner.rfilter_scale * FILTER_C1 * corner.cfilter_scale
+
+
+def prepare(folder, corner, kit, **generated):
+    """Run folder with the plain deck's includes and any generated include files."""
+    spice.write_includes(folder, corner, kit)
+    for name, text in generated.items():
+        with open(os.path.join(folder, name + ".sp"), "w") as handle:
+            handle.write(text)
+    return folder
+
+
+def load_bench(name):
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), name + ".py")
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 # block measurements
 
-def fit_schedule():
-    windows, start = [], FIT_FIRST
-    for _ in range(FIT_POINTS):
-        windows.append((start, start + FIT_MEASURE))
-        start += FIT_MEASURE + FIT_SETTLE
-    return windows
+class Fits:
+    """Staircase fits of the ring and bias, each made once per band and temperature."""
+
+    def __init__(self, corner, kit):
+        self.corner, self.kit, self.done = corner, kit, {}
+        self.windows = bandfit.schedule(FIT_FIRST, FIT_SETTLE, FIT_MEASURE, FIT_POINTS)
+
+    def __call__(self, band, temperature=None):
+        temperature = self.corner.temp if temperature is None else temperature
+        if (band, temperature) not in self.done:
+            self.done[band, temperature] = self.run(band, temperature)
+        return self.done[band, temperature]
+
+    def run(self, band, temperature):
+        corner, tstop = self.corner, self.windows[-1][1]
+        folder = os.path.join(corner.folder, f"fit{band}_{temperature:g}c")
+        staircase = bandfit.staircase(bandfit.levels(*window(corner), FIT_POINTS), self.windows)
+        prepare(folder, corner, self.kit, staircase=staircase)
+        deck = spice.load_deck("ring", {"band": band, "temp_c": f"{temperature:g}",
+                                        "max_step": f"{FIT_STEP:.4g}", "tstop": f"{tstop:.6g}"})
+        spice.run(folder, deck, "ring")
+        ring = spice.waves(os.path.join(folder, "ring.txt"), ["p0", "p1", "p8", "vctrl", "iring"], tstop)
+        bias = spice.waves(os.path.join(folder, "bias.txt"),
+                           ["vbn", "vbp", "preset_low", "preset_mid", "preset_high"], tstop)
+        return bandfit.measure(ring, bias, self.windows, corner.vdd / 2)
 
 
-def fit_deck(corner, kit, band):
-    low, high = window(corner)
-    values = [low + (high - low) * k / (FIT_POINTS - 1) for k in range(FIT_POINTS)]
-    points = [f"0 {values[0]:.5g}"]
-    for (start, stop), value, following in zip(fit_schedule(), values, values[1:]):
-        points += [f"{stop:.6g} {value:.5g}", f"{stop + 20e-12:.6g} {following:.5g}"]
-    tstop = fit_schedule()[-1][1]
-    loads = "\n".join(f"cload_{name} {name} 0 {{1f+cwire}}" for name in RING_OUTPUTS)
-    return "\n".join([
-        opening(corner, f"ring fit, band {band}", kit),
-        driver("en", level(1)),
-        bus("band", band, 3),
-        f"vsource source 0 pwl({' '.join(points)})",
-        f"rsource source vctrl {FIT_SOURCE_OHMS}",
-        "c2 vctrl 0 {0.52p*cfilter_scale}",
-        "xbias vctrl en vbn vbp ibias vpreset_low vpreset_mid vpreset_high vdda 0 bias",
-        "nibias ibias ibias 0 0 nmos_rvt nfin=4 l=40n",
-        f"xring vbn vbp band0 band1 band2 {' '.join(RING_OUTPUTS)} vdda 0 ring",
-        loads,
-        ring_kick(corner, "xring."),
-        OPTIONS,
-        ".control",
-        f"tran {1 / (50 * 6e9):.4g} {tstop:.6g} 0 {1 / (50 * 6e9):.4g}",
-        "wrdata fit.txt v(p0) v(vctrl) v(vbn) v(vbp)",
-        ".endc",
-        ".end",
-    ])
+def choose_band(corner, fits):
+    """Band as the sequencer finds and keeps it, with the lock voltage's drift from its own fits."""
+    def at_mid(band):
+        points, levels = fits(band)
+        return loopfit.polyval(bandfit.tuning(points), levels["mid"])
+
+    found, trials = bandfit.search(at_mid, TARGET)
+    other = max(TEMPERATURES, key=lambda temperature: abs(temperature - corner.temp))
+
+    def lock_at(band):
+        return bandfit.lock_voltage(fits(band)[0], TARGET)
+
+    def drift_of(band):
+        return bandfit.drift(lock_at(band), bandfit.lock_voltage(fits(band, other)[0], TARGET, extend=True),
+                             corner.temp, other, TEMPERATURES[1] - TEMPERATURES[0])
+
+    kept = bandfit.keep_band(found, lock_at, drift_of, window(corner))
+    if not kept["fits"]:
+        print(f"loop bench: the sequencer would fail its calibration ({bandfit.describe(kept['tried'])}), "
+              f"so the runs use band {kept['band']} and lock is not declared", file=sys.stderr)
+    return dict(kept, found=found, trials=trials)
 
 
-def fit_band(corner, kit, band):
-    folder = os.path.join(corner.folder, f"fit{band}")
-    spice.run(folder, fit_deck(corner, kit, band), "fit")
-    data = spice.waves(os.path.join(folder, "fit.txt"), ["p0", "vctrl", "vbn", "vbp"], fit_schedule()[-1][1])
-    time_axis, half = data["time"], corner.vdd / 2
-    points = []
-    for start, stop in fit_schedule():
-        rises = waves.crossings(time_axis, data["p0"], half, "rise", start, stop)
-        if len(rises) < 3:
-            raise spice.SimulationError(f"band {band}: ring stopped near {start:.3g} s")
-        points.append({
-            "frequency": 1 / waves.mean_period(rises),
-            "vctrl": waves.mean_over(time_axis, data["vctrl"], rises[0], rises[-1]),
-            "vbn": waves.mean_over(time_axis, data["vbn"], rises[0], rises[-1]),
-            "vbp": waves.mean_over(time_axis, data["vbp"], rises[0], rises[-1]),
-        })
-    return points
+def gate_capacitance(corner, kit, band, vbn, vbp):
+    """Gate capacitance of the ring's eight stages on vbn and vbp at the locked bias.
 
-
-def choose_band(corner, kit):
-    """Band whose lock voltage lies inside the window, nearest its middle, found by stepping."""
-    low, high = window(corner)
-    middle = (low + high) / 2
-    tried = {}
-    band = FIRST_BAND
-    while 0 <= band <= 7 and band not in tried:
-        points = fit_band(corner, kit, band)
-        tried[band] = points
-        frequencies = [point["frequency"] for point in points]
-        if TARGET > max(frequencies):
-            band -= 1
-        elif TARGET < min(frequencies):
-            band += 1
-        else:
-            break
-    fitting = {}
-    for candidate, points in tried.items():
-        frequencies = [point["frequency"] for point in points]
-        if min(frequencies) <= TARGET <= max(frequencies):
-            vctrls = [point["vctrl"] for point in points]
-            lock = loopfit.solve_rising(loopfit.polyfit(vctrls, frequencies, 2), TARGET, vctrls[0], vctrls[-1])
-            fitting[candidate] = (abs(lock - middle), lock)
-    if not fitting:
-        raise loopfit.FitError(f"no band reaches {TARGET / 1e9:.2f} GHz inside the window (tried {sorted(tried)})")
-    band = min(fitting, key=lambda candidate: fitting[candidate][0])
-    return band, tried[band], fitting[band][1]
-
-
-def gate_deck(corner, band, vbn, vbp):
-    lines = [f"vline{bit} line{bit} 0 {corner.vdd * (1 - ((band >> bit) & 1)):.4g}" for bit in range(3)]
-    return "\n".join([
-        f"ring gate capacitance, band {band}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        "vvdda vdda 0 {vdd}",
-        *lines,
-        f"vvbn vbn 0 {vbn:.6g} ac 1",
-        f"vvbp vbp 0 {vbp:.6g} ac 0",
-        "xstage 0 vdda outa outb vbn vbp line0 line1 line2 vdda 0 ring_stage",
-        OPTIONS,
-        ".control",
-        f"ac lin 1 {GATE_FREQUENCY:.4g} {GATE_FREQUENCY:.4g}",
-        "let cvbn = -imag(i(vvbn)) / (2 * pi * frequency)",
-        "print cvbn",
-        "alter vvbn ac = 0",
-        "alter vvbp ac = 1",
-        f"ac lin 1 {GATE_FREQUENCY:.4g} {GATE_FREQUENCY:.4g}",
-        "let cvbp = -imag(i(vvbp)) / (2 * pi * frequency)",
-        "print cvbp",
-        ".endc",
-        ".end",
-    ])
-
-
-def gate_capacitance(corner, band, vbn, vbp):
-    """Gate capacitance that the ring's eight stages put on vbn and vbp.
-
-    A running ring cannot be given an AC analysis, so one stage is held
-    still with its inputs at the rails, and its small-signal capacitance at
-    the locked bias is taken eight times. This is an estimate: the stage's
+    One stage is held still with its inputs at the rails and its small-signal
+    capacitance taken eight times, so this is an estimate: the stage's
     internal nodes sit at rail values instead of moving through a cycle.
     """
-    folder = os.path.join(corner.folder, "gate")
-    log = spice.run(folder, gate_deck(corner, band, vbn, vbp), "gate")
+    folder = prepare(os.path.join(corner.folder, "gate"), corner, kit)
+    deck = spice.load_deck("ring_gate", {"band": band, "vbn": f"{vbn:.6g}", "vbp": f"{vbp:.6g}"})
+    log = spice.run(folder, deck, "gate")
     values = spice.measures(log, ["cvbn", "cvbp"])
     capacitances = [STAGES * values["cvbn"], STAGES * values["cvbp"]]
     if min(capacitances) <= 0:
@@ -264,204 +158,25 @@ def gate_capacitance(corner, band, vbn, vbp):
     return capacitances
 
 
-def pump_bench():
-    """The pump bench's own current run, which the loop reuses to choose its trim."""
-    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "pump.py")
-    spec = importlib.util.spec_from_file_location("pump_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def choose_trim(corner, kit, kvco):
-    """Trim whose pump current sets the planned crossover with the measured Kvco.
-
-    Three codes are measured at the window's middle, and the code nearest the
-    target is picked on a log scale between them.
-    """
-    bench = pump_bench()
-    codes = [3, 7, 11]
+    """Trim whose pump current, measured at the window's middle, sets the planned crossover."""
+    bench = load_bench("pump")
     jobs = [(os.path.join(corner.folder, f"trim{code}"), bench.current_deck(corner, code, kit), "pump")
-            for code in codes]
+            for code in TRIM_CODES]
     spice.run_many(jobs, corner.jobs)
     currents = []
-    for code, job in zip(codes, jobs):
+    for job in jobs:
         rows, _ = bench.measure_currents(corner, job[0])
         currents.append(sum(rows[0]) / 2)
     target = loopfit.pump_target(N, CROSSOVER, FILTER_R * corner.rfilter_scale, kvco)
-    estimates = [loopfit.interpolate_log(codes, currents, code) for code in range(16)]
+    estimates = [loopfit.interpolate_log(TRIM_CODES, currents, code) for code in range(16)]
     trim = loopfit.choose_trim(estimates, target)
     return trim, estimates[trim], target
 
 
-def settle_deck(corner, kit, ring_fit, fit_range, start, start_frequency, divider_delay, cvbn, cvbp, trim):
-    """Transistor pfd, pump, filter and bias around a behavioural ring and divider.
-
-    The ring's frequency is its fit against vbn, held inside the fitted range
-    of vbn so that the bias's start-up does not drive the fit far outside it.
-    """
-    clamped = f"min(max(v(vbn),{fit_range[0]:.6f}),{fit_range[1]:.6f})"
-    stop = SETTLE_STOP
-    # the first divider edge after release, with the ring at its starting frequency
-    offset = TARGET * divider_delay
-    cycle = 0
-    while (cycle * N + offset) / start_frequency <= SETTLE_RELEASE:
-        cycle += 1
-    first = (cycle * N + offset) / start_frequency - SETTLE_PHASE_ERROR
-    phase = f"({TARGET:.9e}*time+v(phase)-{TARGET * divider_delay:.9e})"
-    return "\n".join([
-        opening(corner, "loop settling, behavioural ring and divider", kit),
-        driver("en", level(1)),
-        driver("pfd_en", switched([(SETTLE_RELEASE, 1)])),
-        bus("preset", 0, 2),
-        bus("trim", trim, 4),
-        reference([first], stop),
-        "xpfd ref fb pfd_en up upb dn dnb vdda 0 pfd",
-        "xcp up upb dn dnb trim0 trim1 trim2 trim3 ibias vctrl vdda 0 cp",
-        "xlf vctrl vint preset0 preset1 vpreset_low vpreset_mid vpreset_high vdda 0 lf",
-        "xbias vctrl en vbn vbp ibias vpreset_low vpreset_mid vpreset_high vdda 0 bias",
-        "",
-        "* the ring's gate load on the bias",
-        f"cgate_vbn vbn 0 {cvbn:.4e}",
-        f"cgate_vbp vbp 0 {cvbp:.4e}",
-        "",
-        "* ring phase against the target, in cycles",
-        f"bphase 0 phase i={loopfit.spice_poly(ring_fit, clamped)}-{TARGET:.9e}",
-        "cphase phase 0 1",
-        "rphase phase 0 1e15",
-        "",
-        "* divider output, rising as the ring's phase passes a multiple of N",
-        f"bfb fb_src 0 v={{vdd}}/2*(1+tanh({FB_SHARPNESS}*sin(2*pi*{phase}/{N})))",
-        "rfb fb_src fb 50",
-        "cfb fb 0 {cwire}",
-        "",
-        f".ic v(phase)=0 v(vctrl)={start:.5f} v(vint)={start:.5f}",
-        SETTLE_OPTIONS,
-        ".control",
-        f"tran {SETTLE_STEP:.4g} {stop:.6g} 0 {SETTLE_STEP:.4g}",
-        "wrdata settle.txt v(ref) v(fb) v(vctrl) v(vint) v(phase) v(vbn)",
-        ".endc",
-        ".end",
-    ])
-
-
-def settle(corner, kit, ring_fit, fit_range, start, start_frequency, divider_delay, cvbn, cvbp, trim):
-    """The settling run from the predicted lock voltage, released with a phase error."""
-    folder = os.path.join(corner.folder, "settle")
-    deck = settle_deck(corner, kit, ring_fit, fit_range, start, start_frequency, divider_delay, cvbn, cvbp, trim)
-    spice.run(folder, deck, "settle")
-    data = spice.waves(os.path.join(folder, "settle.txt"), ["ref", "fb", "vctrl", "vint", "phase", "vbn"], SETTLE_STOP)
-    half = corner.vdd / 2
-    references = waves.crossings(data["time"], data["ref"], half, "rise", SETTLE_RELEASE)
-    feedbacks = waves.crossings(data["time"], data["fb"], half, "rise", SETTLE_RELEASE)
-    errors = loopfit.edge_errors(references, feedbacks)
-    last = errors[-LOCK_CYCLES:]
-    held = loopfit.holds_lock(last, LOCK_ERROR, LOCK_GROUP, LOCK_STILL)
-    end = data["time"][-1]
-    state = {
-        "vctrl": waves.mean_over(data["time"], data["vctrl"], end - 5 * PERIOD, end),
-        "vint": waves.mean_over(data["time"], data["vint"], end - 5 * PERIOD, end),
-        "phase_error": sum(last) / len(last),
-    }
-    return held, state
-
-
-def ten_deck(corner, kit, acc, band, trim, state, edges, stop, pfd_enable):
-    root = corner.root
-    return "\n".join([
-        opening(corner, "loop, every block on transistors", kit),
-        f".include {os.path.join(root, 'spice', 'hanzet.sp')}",
-        acc,
-        driver("bias_en", level(1)),
-        driver("pfd_en", switched([(pfd_enable, 1)]) if pfd_enable else "0"),
-        driver("out_en", switched([(OUT_ENABLE, 1)])),
-        bus("band", band, 3),
-        bus("trim", trim, 4),
-        bus("preset", 0, 2),
-        bus("nsel", N - 7, 2),
-        reference(edges, stop),
-        "xdut ref fb pfd_en bias_en band0 band1 band2 trim0 trim1 trim2 trim3 preset0 preset1",
-        "+ nsel0 nsel1 sel0 sel1 sel2 sel3 cyc0 cyc1 cyc2 cyc3 out_en clk vdda vddd 0 hanzet",
-        "xacc clk out_en nsel0 nsel1 sel0 sel1 sel2 sel3 cyc0 cyc1 cyc2 cyc3 vddd 0 acc",
-        "cfb fb 0 {cwire}",
-        "ctile clk 0 20f",
-        f".ic v(xdut.vctrl)={state['vctrl']:.6f} v(xdut.vint)={state['vint']:.6f}",
-        ring_kick(corner, "xdut.xring."),
-        OPTIONS,
-        ".control",
-        f"tran {TIMING_STEP:.4g} {stop:.6g} 0 {TIMING_STEP:.4g}",
-        "wrdata ten.txt v(ref) v(fb) v(xdut.pc0) v(clk) v(xdut.vctrl)",
-        ".endc",
-        ".end",
-    ])
-
-
-def ten_cycles(corner, kit, band, trim, state):
-    """The prerun that finds the divider's phase, then the runs with and without the step."""
-    names = ["ref", "fb", "pc0", "clk", "vctrl"]
-    program = [(0.0,) + WORD]
-    folder = os.path.join(corner.folder, "prerun")
-    acc = logic.acc_subcircuit(program, folder, corner.root)
-    spice.run(folder, ten_deck(corner, kit, acc, band, trim, state, [PRERUN_STOP + PERIOD], PRERUN_STOP, None),
-              "ten")
-    data = spice.waves(os.path.join(folder, "ten.txt"), names, PRERUN_STOP)
-    feedback = waves.crossings(data["time"], data["fb"], corner.vdd / 2, "rise", PFD_ENABLE + 0.1e-9)
-    if not feedback:
-        raise spice.SimulationError("no divider edge after the pfd is enabled in the prerun")
-    first = feedback[0]
-    # rounded as the deck prints it, so the check of the run's end agrees with the deck
-    stop = float(f"{first + TEN_CYCLES * PERIOD + 0.3e-9:.6g}")
-
-    jobs = []
-    for name, shift in (("nostep", 0.0), ("step", STEP)):
-        folder = os.path.join(corner.folder, name)
-        acc = logic.acc_subcircuit(program, folder, corner.root)
-        jobs.append((folder, ten_deck(corner, kit, acc, band, trim, state, [first + shift], stop, PFD_ENABLE),
-                     "ten"))
-    spice.run_many(jobs, corner.jobs)
-    runs = [spice.waves(os.path.join(job[0], "ten.txt"), names, stop) for job in jobs]
-    return first, stop, runs
-
-
-def ten_figures(corner, first, stop, runs):
-    half = corner.vdd / 2
-    figures = {"count_error": 0, "out_period_error_ps": 0.0}
-    feedback = []
-    for data in runs:
-        fb = waves.crossings(data["time"], data["fb"], half, "rise", first - 0.5 * PERIOD)
-        clock = waves.crossings(data["time"], data["pc0"], half, "rise")
-        counts = loopfit.cycle_counts(clock, fb)
-        if len(counts) < TEN_CYCLES - 1:
-            raise spice.SimulationError(f"{len(counts)} divider cycles in the ten-cycle run")
-        figures["count_error"] = max(figures["count_error"], max(abs(count - N) for count in counts))
-        feedback.append(fb)
-
-        outputs = waves.crossings(data["time"], data["clk"], half, "rise")[2:]
-        groups = (len(outputs) - 1) // WORD[2]
-        if groups < 3:
-            raise spice.SimulationError(f"{len(outputs)} output edges in the ten-cycle run")
-        span = outputs[:groups * WORD[2] + 1]
-        ring = [edge for edge in clock if span[0] <= edge <= span[-1]]
-        step = waves.mean_period(ring) / 16
-        word = WORD[0] + WORD[1] / WORD[2]
-        error = abs(waves.mean_period(span) - word * step)
-        figures["out_period_error_ps"] = max(figures["out_period_error_ps"], error * 1e12)
-
-    last = TEN_CYCLES
-    if min(len(edges) for edges in feedback) <= last:
-        raise spice.SimulationError("the runs end before the tenth divider edge")
-    moved = feedback[1][last] - feedback[0][last]
-    figures["correction_pct"] = 100 * moved / STEP
-    figures["moved_ps"] = moved * 1e12
-    return figures
-
-
 def divider_delay(corner, kit):
     """Clock-to-fb delay of the transistor divider at N, from the divider bench's own run."""
-    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "divider.py")
-    spec = importlib.util.spec_from_file_location("divider_bench", path)
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
+    bench = load_bench("divider")
     folder = os.path.join(corner.folder, "divider")
     spice.run(folder, bench.deck(corner, N - 7, kit), "divider")
     errors, delay = bench.measure(corner, folder, N - 7)
@@ -470,58 +185,319 @@ def divider_delay(corner, kit):
     return delay
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stage", choices=["settle", "all"], default="all",
-                        help="stop after the settling run")
-    options = parser.parse_args()
-    corner = spice.Corner()
-    started = time.time()
-    kit = spice.kit_cells([KIT], os.path.join(corner.folder, "kit.sp"))
+def plan_loop(corner, kit):
+    """Everything the runs start from, chosen from this corner's own measurements."""
+    fits = Fits(corner, kit)
+    choice = choose_band(corner, fits)
+    points, presets = fits(choice["band"])
+    tuning = bandfit.tuning(points)
+    kvco = bandfit.secant_gain(points, presets["low"], presets["high"])
+    trim, icp, target = choose_trim(corner, kit, kvco)
+    preset = bandfit.nearest_preset(presets, choice["lock"])
 
-    # block measurements
-    band, points, lock = choose_band(corner, kit)
-    vctrls = [point["vctrl"] for point in points]
     vbns = [point["vbn"] for point in points]
     frequencies = [point["frequency"] for point in points]
-    tuning = loopfit.polyfit(vctrls, frequencies, 2)
-    kvco = tuning[1] + 2 * tuning[2] * lock
     ring_fit = loopfit.polyfit(vbns, frequencies, 2)
     vbn_lock = loopfit.solve_rising(ring_fit, TARGET, min(vbns), max(vbns))
     vbp_lock = loopfit.polyval(loopfit.polyfit(vbns, [point["vbp"] for point in points], 2), vbn_lock)
-    cvbn, cvbp = gate_capacitance(corner, band, vbn_lock, vbp_lock)
-    trim, icp, target = choose_trim(corner, kit, kvco)
-    delay = divider_delay(corner, kit)
-    start_frequency = loopfit.polyval(tuning, lock)
-    for name, value in [("band", band), ("lock_vctrl_v", lock), ("kvco_ghz_per_v", kvco / 1e9),
-                        ("trim", trim), ("icp_ua", icp * 1e6), ("icp_target_ua", target * 1e6),
-                        ("divider_delay_ps", delay * 1e12), ("ring_cvbn_ff", cvbn * 1e15),
-                        ("ring_cvbp_ff", cvbp * 1e15)]:
+    cvbn, cvbp = gate_capacitance(corner, kit, choice["band"], vbn_lock, vbp_lock)
+    return dict(choice, trim=trim, icp=icp, icp_target=target, kvco=kvco, preset=preset,
+                preset_level=presets[preset], presets=presets, tuning=tuning, ring_fit=ring_fit,
+                vbn_range=(min(vbns), max(vbns)), cvbn=cvbn, cvbp=cvbp, delay=divider_delay(corner, kit))
+
+
+# settling run
+
+def settle_reference(plan):
+    """Release time and reference edges that meet the divider near half a period off.
+
+    The divider's edges before release follow from the ring's fitted
+    frequency at the preset level. The phase error is taken in the direction
+    that the frequency error will push it, and release falls just before the
+    leading edge of a pair, so the pfd starts on that pair.
+    """
+    start_frequency = loopfit.polyval(plan["tuning"], plan["preset_level"])
+    sign = 1 if plan["preset_level"] <= plan["lock"] else -1
+    error = sign * SETTLE_PHASE_ERROR
+    earliest = SETTLE_RELEASE + SETTLE_LEAD + max(error, 0)
+    cycle = math.ceil((earliest * start_frequency - TARGET * plan["delay"]) / N)
+    feedback = (cycle * N + TARGET * plan["delay"]) / start_frequency
+    release = feedback - max(error, 0) - SETTLE_LEAD
+    first = feedback - error
+    first -= math.floor((first - 1e-9) / PERIOD) * PERIOD
+    return [first], error, release
+
+
+def settle_job(corner, kit, plan, max_step, tag=""):
+    edges, error, release = settle_reference(plan)
+    stop = release + ACQUISITION + ZERO_SPANS * zero_span(corner)
+    folder = prepare(os.path.join(corner.folder, "settle" + tag), corner, kit,
+                     reference=lock.reference_source(edges, PERIOD, stop))
+    coefficients = plan["ring_fit"]
+    deck = spice.load_deck("loop_settle", {
+        "trim": plan["trim"], "preset": PRESET_CODES[plan["preset"]],
+        "release": f"{release:.6g}", "tstop": f"{stop:.6g}", "max_step": f"{max_step:.4g}",
+        "target": f"{TARGET:.9g}", "divide": N, "divider_delay": f"{plan['delay']:.6g}",
+        "ring_c0": f"{coefficients[0]:.9e}", "ring_c1": f"{coefficients[1]:.9e}", "ring_c2": f"{coefficients[2]:.9e}",
+        "vbn_low": f"{plan['vbn_range'][0]:.6f}", "vbn_high": f"{plan['vbn_range'][1]:.6f}",
+        "cgate_vbn": f"{plan['cvbn']:.4e}", "cgate_vbp": f"{plan['cvbp']:.4e}",
+    })
+    # rounded as the deck prints them, so the checks of the record agree with the deck
+    timing = {"release": float(f"{release:.6g}"), "stop": float(f"{stop:.6g}"), "error": error}
+    return (folder, deck, "settle"), timing
+
+
+def judge_settle(corner, folder, timing):
+    data = spice.waves(os.path.join(folder, "settle.txt"), ["ref", "fb", "vctrl", "vint", "vbn"], timing["stop"])
+    half = corner.vdd / 2
+    references = waves.crossings(data["time"], data["ref"], half, "rise", timing["release"])
+    feedbacks = waves.crossings(data["time"], data["fb"], half, "rise", timing["release"])
+    if not feedbacks:
+        raise waves.WaveError("no divider edge after release")
+    # the last reference edge may have no divider edge after it inside the run
+    references = [edge for edge in references if edge < feedbacks[-1] - PERIOD / 2]
+    means = lock.cycle_means(data["time"], data["vctrl"], references)
+    result = lock.settling(references, feedbacks, means, ACQUIRED_WITHIN, timing["release"])
+    result["references"], result["feedbacks"], result["vctrl_means"] = references, feedbacks, means
+    return result
+
+
+def settle_figures(result, calibrated, suffix=""):
+    """Figures of one settling run; lock counts only where the sequencer's calibration succeeds."""
+    spice.figure("settle_run_locked" + suffix, int(result["settled"]))
+    spice.figure("settled" + suffix, int(result["settled"] and calibrated))
+    time = result["settle_time"]
+    spice.figure("settle_time_ns" + suffix, time * 1e9 if time is not None else float("inf"))
+    spice.figure("static_offset_ps" + suffix, result["static_offset"] * 1e12)
+    spice.figure("settle_worst_ps" + suffix, result["worst"] * 1e12)
+    spice.figure("settle_spread_ps" + suffix, result["spread"] * 1e12)
+    spice.figure("settle_vctrl_move_mv" + suffix, result["vctrl_move"] * 1e3)
+    spice.figure("settle_slips" + suffix, len(result["slips"]))
+    spice.figure("settle_initial_error_ps" + suffix, result["errors"][0] * 1e12)
+
+
+def write_case(result, corner, path):
+    """The settling run's edges and vctrl means as a test case for the lock judgement."""
+    with open(path, "w") as handle:
+        handle.write(f"# settling run at {corner.name} (schematic, behavioural ring and divider), "
+                     "written by benches/loop.py --case\n")
+        for name, values in (("reference", result["references"]), ("feedback", result["feedbacks"]),
+                             ("vctrl", result["vctrl_means"])):
+            handle.writelines(f"{name} {value:.12e}\n" for value in values)
+
+
+# ten reference cycles on transistors
+
+def ten_job(corner, kit, plan, name, edges, stop, pfd_enable):
+    folder = os.path.join(corner.folder, name)
+    hanzet = f".include {os.path.join(corner.root, 'spice', 'hanzet.sp')}\n"
+    acc = logic.acc_subcircuit([(0.0,) + WORD], folder, corner.root)
+    prepare(folder, corner, kit, reference=lock.reference_source(edges, PERIOD, stop), acc=acc, hanzet=hanzet)
+    deck = spice.load_deck("loop_ten", {
+        "band": plan["band"], "trim": plan["trim"], "nsel": N - 7,
+        "vctrl_start": f"{plan['lock']:.6f}", "vint_start": f"{plan['lock']:.6f}",
+        "pfd_enable": f"{pfd_enable:.6g}", "out_enable": f"{OUT_ENABLE:.6g}",
+        "tstop": f"{stop:.6g}", "max_step": f"{TIMING_STEP:.4g}",
+    })
+    return folder, deck, "ten"
+
+
+TEN_NAMES = ["ref", "fb", "pc0", "clk", "vctrl"]
+
+
+def ten_cycles(corner, kit, plan, slots):
+    """The prerun that finds the divider's phase, then the runs with and without the step."""
+    never = 1.0
+    job = ten_job(corner, kit, plan, "prerun", [PRERUN_STOP + PERIOD], PRERUN_STOP, never)
+    limited(slots, job)
+    data = spice.waves(os.path.join(job[0], "ten.txt"), TEN_NAMES, PRERUN_STOP)
+    feedback = waves.crossings(data["time"], data["fb"], corner.vdd / 2, "rise", PFD_ENABLE + 0.1e-9)
+    if not feedback:
+        raise spice.SimulationError("no divider edge after the pfd's enable time in the prerun")
+    first = feedback[0]
+    # rounded as the deck prints it, so the check of the run's end agrees with the deck
+    stop = float(f"{first + TEN_CYCLES * PERIOD + TEN_TAIL:.6g}")
+    jobs = [ten_job(corner, kit, plan, name, [first + shift], stop, PFD_ENABLE)
+            for name, shift in (("nostep", 0.0), ("step", STEP))]
+    side_by_side(slots, jobs)
+    runs = [spice.waves(os.path.join(job[0], "ten.txt"), TEN_NAMES, stop) for job in jobs]
+    return first, runs
+
+
+def ten_start_error(corner, run, first):
+    """Phase error at the edge where the step falls, in the run without the step."""
+    half = corner.vdd / 2
+    references = waves.crossings(run["time"], run["ref"], half, "rise", first - PERIOD / 2)
+    feedbacks = waves.crossings(run["time"], run["fb"], half, "rise", first - PERIOD / 2)
+    return loopfit.edge_errors(references[:1], feedbacks)[0]
+
+
+# runs side by side within the corner's share of the machine
+
+def limited(slots, job, held=False):
+    if not held:
+        slots.acquire()
+    try:
+        return spice.run(*job)
+    finally:
+        slots.release()
+
+
+def side_by_side(slots, jobs):
+    errors = []
+
+    def one(job):
+        try:
+            limited(slots, job)
+        except Exception as error:  # handed to the caller below
+            errors.append(error)
+
+    threads = [threading.Thread(target=one, args=(job,)) for job in jobs]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        raise errors[0]
+
+
+class Chain(threading.Thread):
+    """A stage in its own thread, its result or its failure kept for the caller."""
+
+    def __init__(self, work):
+        super().__init__()
+        self.work, self.result, self.error = work, None, None
+
+    def run(self):
+        try:
+            self.result = self.work()
+        except Exception as error:  # handed to the caller by outcome()
+            self.error = error
+
+    def outcome(self):
+        self.join()
+        if self.error is not None:
+            raise self.error
+        return self.result
+
+
+# model
+
+def model_parameters(corner, kit):
+    """The model's parameter file at this corner, written by the model bench's block measurements."""
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "model.py")
+    if not os.path.exists(path):
+        raise spice.SimulationError("benches/model.py, which writes the model's parameters, is not in this tree")
+    bench = load_bench("model")
+    if not hasattr(bench, "write_parameters"):
+        raise spice.SimulationError("benches/model.py has no write_parameters(corner, kit, path)")
+    target = os.path.join(corner.folder, "model", "parameters.txt")
+    os.makedirs(os.path.dirname(target), exist_ok=True)
+    bench.write_parameters(corner, kit, target)
+    return target
+
+
+def model_step(corner, parameters, plan, vctrl, vint, phase_error, step, cycles):
+    executable = os.path.join(corner.root, "build", "hanzet_model")
+    if not os.access(executable, os.X_OK):
+        raise spice.SimulationError(f"{executable} is missing: make model builds it")
+    command = [executable, "step", parameters, "--n", str(N), "--band", str(plan["band"]),
+               "--trim", str(plan["trim"]), "--vctrl", f"{vctrl:.6g}", "--vint", f"{vint:.6g}",
+               "--phase-error", f"{phase_error:.6e}", "--step", f"{step:.6e}", "--cycles", str(cycles)]
+    done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, errors="replace")
+    if done.returncode != 0:
+        raise spice.SimulationError(f"hanzet_model exit {done.returncode}: {done.stderr.strip()[:300]}")
+    return agreement.parse_cycles(done.stdout)
+
+
+def model_error(corner, kit, plan, settled, ten):
+    parameters = model_parameters(corner, kit)
+    level = plan["preset_level"]
+    errors = settled["errors"]
+    trajectory = model_step(corner, parameters, plan, level, level, errors[0], 0.0, len(errors))
+    settle_pct = agreement.trajectory_error_pct(errors, [cycle["error"] for cycle in trajectory])
+    spice.figure("model_settle_error_pct", settle_pct)
+    if ten is None:
+        raise spice.SimulationError("the ten-cycle runs were not made, so the model's step error has no reference")
+    start_error, moved = ten
+    runs = [model_step(corner, parameters, plan, plan["lock"], plan["lock"], start_error, step, TEN_CYCLES + 1)
+            for step in (0.0, STEP)]
+    step_pct = agreement.step_error_pct(moved, agreement.moved(runs[0], runs[1], TEN_CYCLES))
+    spice.figure("model_step_error_pct", step_pct)
+    return max(settle_pct, step_pct)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--stage", choices=["settle", "all"], default="all",
+                        help="make only the fits and the settling run")
+    parser.add_argument("--step-check", action="store_true",
+                        help="make the settling run at the 2 ps and the 5 ps step cap and compare their errors")
+    parser.add_argument("--case", metavar="PATH", help="write the settling run's edges to PATH as a test case")
+    options = parser.parse_args()
+    corner = spice.Corner()
+    kit = spice.kit_cells([KIT], os.path.join(corner.folder, "kit.sp"))
+
+    # block measurements
+    plan = plan_loop(corner, kit)
+    for name, value in [("band_found", plan["found"]), ("band", plan["band"]), ("calibrated", int(plan["fits"])),
+                        ("lock_vctrl_v", plan["lock"]), ("lock_drift_mv", plan["drift"] * 1e3),
+                        ("band_margin_mv", plan["margin"] * 1e3), ("kvco_ghz_per_v", plan["kvco"] / 1e9),
+                        ("trim", plan["trim"]), ("icp_ua", plan["icp"] * 1e6),
+                        ("icp_target_ua", plan["icp_target"] * 1e6), ("preset_v", plan["preset_level"]),
+                        ("divider_delay_ps", plan["delay"] * 1e12), ("ring_cvbn_ff", plan["cvbn"] * 1e15),
+                        ("ring_cvbp_ff", plan["cvbp"] * 1e15)]:
         spice.figure(name, value)
+    slots = threading.BoundedSemaphore(corner.jobs)
 
-    # settling run
-    held, state = settle(corner, kit, ring_fit, (min(vbns), max(vbns)), lock, start_frequency, delay, cvbn,
-                         cvbp, trim)
-    spice.figure("settled", 1 if held else 0)
-    spice.figure("settle_phase_error_ps", state["phase_error"] * 1e12)
-    spice.figure("settle_vctrl_v", state["vctrl"])
-    if options.stage == "settle" or corner.name not in TEN_CYCLE_CORNERS:
-        print(f"loop bench: {time.time() - started:.0f} s, no ten-cycle runs at {corner.name}", file=sys.stderr)
-        return
+    if options.step_check:
+        made = [settle_job(corner, kit, plan, step, tag) for step, tag in ((CAPPED_STEP, "_2ps"), (LOOSE_STEP, ""))]
+        side_by_side(slots, [job for job, _ in made])
+        capped, free = (judge_settle(corner, job[0], timing) for job, timing in made)
+        settle_figures(capped, plan["fits"], "_2ps")
+        settle_figures(free, plan["fits"])
+        if options.case:
+            write_case(free, corner, options.case)
+        count = min(len(capped["errors"]), len(free["errors"]))
+        difference = max(abs(a - b) for a, b in zip(capped["errors"][:count], free["errors"][:count]))
+        spice.figure("settle_step_difference_ps", difference * 1e12)
+        return 0
 
-    # ten reference cycles on transistors
-    first, stop, runs = ten_cycles(corner, kit, band, trim, state)
-    figures = ten_figures(corner, first, stop, runs)
-    spice.figure("count_error", figures["count_error"])
-    spice.figure("correction_pct", figures["correction_pct"])
-    spice.figure("moved_ps", figures["moved_ps"])
-    spice.figure("out_period_error_ps", figures["out_period_error_ps"])
-    print(f"loop bench: {time.time() - started:.0f} s", file=sys.stderr)
+    # the settling run, longest, takes its slot first and the ten-cycle chain starts beside it
+    job, timing = settle_job(corner, kit, plan, LOOSE_STEP)
+    slots.acquire()
+    settling = Chain(lambda: limited(slots, job, held=True))
+    settling.start()
+    tens = Chain(lambda: ten_cycles(corner, kit, plan, slots)) if options.stage == "all" else None
+    if tens is not None:
+        tens.start()
+
+    settling.outcome()
+    settled = judge_settle(corner, job[0], timing)
+    settle_figures(settled, plan["fits"])
+    if options.case:
+        write_case(settled, corner, options.case)
+    ten = None
+    if tens is not None:
+        first, runs = tens.outcome()
+        figures = lock.ten_figures(runs, N, STEP, WORD, TEN_CYCLES, corner.vdd / 2, first - PERIOD / 2)
+        spice.figure("count_error", figures["count_error"])
+        spice.figure("correction_pct", figures["correction_pct"])
+        spice.figure("moved_ps", figures["moved"] * 1e12)
+        spice.figure("out_period_error_ps", figures["out_period_error"] * 1e12)
+        ten = (ten_start_error(corner, runs[0], first), figures["moved"])
+
+    # the model's figure is left out when it cannot be made, so model_agreement fails and the rest stand
+    try:
+        spice.figure("model_error_pct", model_error(corner, kit, plan, settled, ten))
+    except (spice.SimulationError, agreement.AgreementError) as error:
+        print(f"loop bench: no model_error_pct: {error}", file=sys.stderr)
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (spice.SimulationError, loopfit.FitError, waves.WaveError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

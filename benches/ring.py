@@ -20,18 +20,9 @@ SETTLE = 0.7e-9
 MEASURE = 1.3e-9
 EDGE = 20e-12
 
-# vctrl is the filter's node: its C2 fed through a source resistance, so a step settles in 0.7 ns
-SOURCE_OHMS = 200
-C2_FARADS = 0.52e-12
-
-# stand-in for a selector input on every ring output: 1 fF of gate plus a wire
-LOAD = "{1f+cwire}"
-
 # highest frequency expected in each band, which sets the step at 50 a cycle; a run that beats it fails
 EXPECTED_GHZ = {"tt": 5.0, "slow": 4.3, "fast": 5.8}
 BAND_SLOWDOWN = 0.08
-
-OUTPUTS = [f"p{k}" for k in range(16)] + ["pdiv", "pc0", "pc8"]
 
 LOCK_RANGE = (2.8e9, 3.6e9)
 SUPPLY_STEP = 0.005
@@ -65,49 +56,13 @@ def expected_frequency(corner, band):
     return EXPECTED_GHZ[corner.name] * 1e9 / (1 + BAND_SLOWDOWN * band)
 
 
-def deck(corner, band, kit, max_step, supply_offset=0.0):
-    tstop = schedule()[-1][1]
-    bits = [(band >> bit) & 1 for bit in range(3)]
-    loads = "\n".join(f"Cload_{name} {name} 0 {LOAD}" for name in OUTPUTS)
-    digital = "\n".join(
-        f"Vset{name} set_{name} 0 {{vddd*{level}}}\n"
-        f"Xbuf_{name} 0 vddd set_{name} {name} BUFx2_ASAP7_75t_R"
-        for name, level in [("en", 1)] + [(f"band{bit}", bits[bit]) for bit in range(3)])
-    start = " ".join(f"v(xring.n{k})={0 if 1 <= k <= 7 else corner.vdd:.4g}" for k in range(16))
-    return f"""ring tuning, band {band}
-.include {corner.header}
-.include {corner.netlist}
-.include {kit}
-
-Vvdda vdda 0 {{vdd+{supply_offset}}}
-Vring vdda_ring 0 {{vdd+{supply_offset}}}
-Vvddd vddd 0 {{vddd}}
-
-* control inputs through kit buffers
-{digital}
-
-Vsource source 0 pwl({staircase(levels(corner))})
-Rsource source vctrl {SOURCE_OHMS}
-C2 vctrl 0 {{{C2_FARADS}*cfilter_scale}}
-
-Xbias vctrl en vbn vbp ibias vpreset_low vpreset_mid vpreset_high vdda 0 bias
-* the pump's input diode stands in for the pump
-Nibias ibias ibias 0 0 nmos_rvt nfin=4 l=40n
-
-Xring vbn vbp band0 band1 band2 {" ".join(OUTPUTS)} vdda_ring 0 ring
-{loads}
-
-* the ring starts from a kick and the bias from its operating point, because the divider taps
-* settle over tens of nanoseconds from any other state. The operating point is found at fast only
-* with 1 GOhm on every node, which pulls the nanoamp taps down by up to 3%
-.ic {start}
-.options method=trap abstol=1e-10 rshunt=1e9
-.control
-tran {max_step:.4g} {tstop:.6g} 0 {max_step:.4g}
-wrdata ring.txt v(p0) v(p1) v(p8) v(vctrl) i(Vring)
-.endc
-.end
-"""
+def deck(corner, band, kit, max_step, supply_offset=0.0, *, folder):
+    """The plain ring deck for one band, its includes and staircase written into the run folder."""
+    spice.write_includes(folder, corner, kit)
+    with open(os.path.join(folder, "staircase.sp"), "w") as handle:
+        handle.write(f"Vsource source 0 pwl({staircase(levels(corner))})\n")
+    return spice.load_deck("ring", {"band": band, "supply_offset": f"{supply_offset:g}", "temp_c": f"{corner.temp:g}",
+                                    "max_step": f"{max_step:.4g}", "tstop": f"{schedule()[-1][1]:.6g}"})
 
 
 def measure(corner, folder, band, max_step):
@@ -147,7 +102,7 @@ def run_bands(corner, bands, max_step_for, tag="", supply_offset=0.0):
     for band in bands:
         steps[band] = max_step_for(band)
         folder = os.path.join(corner.folder, f"band{band}{tag}")
-        jobs.append((folder, deck(corner, band, kit, steps[band], supply_offset), "ring"))
+        jobs.append((folder, deck(corner, band, kit, steps[band], supply_offset, folder=folder), "ring"))
     spice.run_many(jobs, corner.jobs)
     return {band: measure(corner, job[0], band, steps[band]) for band, job in zip(bands, jobs)}
 

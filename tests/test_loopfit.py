@@ -56,9 +56,19 @@ def test_edge_errors_sign():
 
 def test_cycle_counts():
     clock = [0.05 + 0.1 * k for k in range(40)]
-    assert loopfit.cycle_counts(clock, [0.0, 0.8, 1.7]) == [8, 9]
+    assert loopfit.cycle_counts(clock, [0.1, 0.9, 1.8]) == [8, 9]
     with pytest.raises(WaveError):
-        loopfit.cycle_counts(clock, [0.0])
+        loopfit.cycle_counts(clock, [0.1])
+
+
+def test_cycle_counts_refuses_a_clock_that_stops_early():
+    clock = [0.05 + 0.1 * k for k in range(15)]
+    with pytest.raises(WaveError):
+        loopfit.cycle_counts(clock, [0.1, 0.9, 1.8])
+    with pytest.raises(WaveError):
+        loopfit.cycle_counts(clock[5:], [0.1, 0.9, 1.4])
+    with pytest.raises(WaveError):
+        loopfit.cycle_counts([], [0.1, 0.9])
 
 
 def test_interpolate_log_inside_and_beyond():
@@ -71,35 +81,3 @@ def test_interpolate_log_inside_and_beyond():
         loopfit.interpolate_log(codes, currents, 9))
     with pytest.raises(FitError):
         loopfit.interpolate_log([3], [30e-6], 5)
-
-
-def test_holds_lock_on_a_settling_tail():
-    settling = [-12e-12 * 0.95 ** k for k in range(20)]
-    assert loopfit.holds_lock(settling, 25e-12, 5, 0.5e-12)
-    assert loopfit.holds_lock([-e for e in settling], 25e-12, 5, 0.5e-12)
-
-
-def test_holds_lock_towards_a_static_offset():
-    toward_offset = [5e-12 - 3e-12 * 0.9 ** k for k in range(20)]
-    assert loopfit.holds_lock(toward_offset, 25e-12, 5, 0.5e-12)
-
-
-def test_growing_error_is_not_lock():
-    growing = [-1e-12 * 1.1 ** k for k in range(20)]
-    assert not loopfit.holds_lock(growing, 25e-12, 5, 0.5e-12)
-    assert not loopfit.holds_lock(list(reversed([-10e-12 * 0.9 ** k for k in range(20)])), 25e-12, 5, 0.5e-12)
-
-
-def test_steady_drift_is_not_lock():
-    drift = [0.5e-12 * k for k in range(20)]
-    assert not loopfit.holds_lock(drift, 25e-12, 5, 0.5e-12)
-    assert not loopfit.holds_lock([-e for e in drift], 25e-12, 5, 0.5e-12)
-
-
-def test_error_outside_the_bound_is_not_lock():
-    resting = [3e-12] * 19
-    assert loopfit.holds_lock(resting, 25e-12, 5, 0.5e-12)
-    assert not loopfit.holds_lock(resting + [30e-12], 25e-12, 5, 0.5e-12)
-    assert not loopfit.holds_lock([-30e-12] + resting, 25e-12, 5, 0.5e-12)
-    with pytest.raises(WaveError):
-        loopfit.holds_lock([1e-12] * 14, 25e-12, 5, 0.5e-12)

@@ -1,4 +1,4 @@
-"""Fits and figures of the loop bench: ring gain, band choice, pump trim, lock."""
+"""Fits of the loop bench: ring gain, pump trim and edge pairing."""
 
 import math
 
@@ -88,9 +88,15 @@ def edge_errors(reference, feedback):
 
 
 def cycle_counts(clock, frame):
-    """Clock edges between consecutive frame edges."""
+    """Clock edges between consecutive frame edges.
+
+    The clock must run from before the first frame edge to after the last,
+    because a clock that starts late or stops early would be undercounted.
+    """
     if len(frame) < 2:
         raise WaveError("fewer than two frame edges")
+    if not clock or clock[0] > frame[0] or clock[-1] <= frame[-1]:
+        raise WaveError("the clock does not run over the whole frame")
     counts = []
     position = 0
     for start, stop in zip(frame, frame[1:]):
@@ -116,23 +122,3 @@ def interpolate_log(codes, currents, code):
     (low, low_current), (high, high_current) = pairs[segment], pairs[segment + 1]
     share = (code - low) / (high - low)
     return math.exp(math.log(low_current) + share * (math.log(high_current) - math.log(low_current)))
-
-
-def holds_lock(errors, bound, cycles, still):
-    """Lock over a window of phase errors.
-
-    Every error must lie inside the bound, and the error must be coming to
-    rest: the change of its mean from the middle group of cycles to the last
-    is smaller than the change from the first group to the middle, or under
-    still. A static phase offset is allowed, and a steady drift (a frequency
-    error) is not.
-    """
-    if len(errors) < 3 * cycles:
-        raise WaveError(f"{len(errors)} phase errors, at least {3 * cycles} are needed")
-    middle = (len(errors) - cycles) // 2
-    first = sum(errors[:cycles]) / cycles
-    centre = sum(errors[middle:middle + cycles]) / cycles
-    last = sum(errors[-cycles:]) / cycles
-    inside = max(abs(error) for error in errors) < bound
-    resting = abs(last - centre) < abs(centre - first) or abs(last - centre) < still
-    return inside and resting

@@ -1,0 +1,88 @@
+loop with every block on transistors, selector and accumulator included
+.include header.sp
+.include netlist.sp
+.include kit.sp
+.include options.sp
+
+.param band = 3
+.param trim = 8
+.param nsel = 1
+.param vctrl_start = 0.35
+.param vint_start = 0.35
+.param pfd_enable = 2.5n
+.param out_enable = 1n
+.param tstop = 30n
+.param max_step = 2p
+
+.include hanzet.sp
+.include acc.sp
+
+Vvdda vdda 0 {vdd}
+Vvddd vddd 0 {vddd}
+
+* logic bits through kit buffers
+Vsetbias_en set_bias_en 0 {vddd}
+Xbuf_bias_en 0 vddd set_bias_en bias_en BUFx2_ASAP7_75t_R
+Cbias_en bias_en 0 {cwire}
+Vsetpfd_en set_pfd_en 0 pwl(0 0 {pfd_enable} 0 {pfd_enable+20p} {vddd})
+Xbuf_pfd_en 0 vddd set_pfd_en pfd_en BUFx2_ASAP7_75t_R
+Cpfd_en pfd_en 0 {cwire}
+Vsetout_en set_out_en 0 pwl(0 0 {out_enable} 0 {out_enable+20p} {vddd})
+Xbuf_out_en 0 vddd set_out_en out_en BUFx2_ASAP7_75t_R
+Cout_en out_en 0 {cwire}
+Vsetpreset0 set_preset0 0 0
+Xbuf_preset0 0 vddd set_preset0 preset0 BUFx2_ASAP7_75t_R
+Cpreset0 preset0 0 {cwire}
+Vsetpreset1 set_preset1 0 0
+Xbuf_preset1 0 vddd set_preset1 preset1 BUFx2_ASAP7_75t_R
+Cpreset1 preset1 0 {cwire}
+Vsetband0 set_band0 0 {vddd*(band-2*floor(band/2))}
+Xbuf_band0 0 vddd set_band0 band0 BUFx2_ASAP7_75t_R
+Cband0 band0 0 {cwire}
+Vsetband1 set_band1 0 {vddd*(floor(band/2)-2*floor(band/4))}
+Xbuf_band1 0 vddd set_band1 band1 BUFx2_ASAP7_75t_R
+Cband1 band1 0 {cwire}
+Vsetband2 set_band2 0 {vddd*floor(band/4)}
+Xbuf_band2 0 vddd set_band2 band2 BUFx2_ASAP7_75t_R
+Cband2 band2 0 {cwire}
+Vsettrim0 set_trim0 0 {vddd*(trim-2*floor(trim/2))}
+Xbuf_trim0 0 vddd set_trim0 trim0 BUFx2_ASAP7_75t_R
+Ctrim0 trim0 0 {cwire}
+Vsettrim1 set_trim1 0 {vddd*(floor(trim/2)-2*floor(trim/4))}
+Xbuf_trim1 0 vddd set_trim1 trim1 BUFx2_ASAP7_75t_R
+Ctrim1 trim1 0 {cwire}
+Vsettrim2 set_trim2 0 {vddd*(floor(trim/4)-2*floor(trim/8))}
+Xbuf_trim2 0 vddd set_trim2 trim2 BUFx2_ASAP7_75t_R
+Ctrim2 trim2 0 {cwire}
+Vsettrim3 set_trim3 0 {vddd*floor(trim/8)}
+Xbuf_trim3 0 vddd set_trim3 trim3 BUFx2_ASAP7_75t_R
+Ctrim3 trim3 0 {cwire}
+Vsetnsel0 set_nsel0 0 {vddd*(nsel-2*floor(nsel/2))}
+Xbuf_nsel0 0 vddd set_nsel0 nsel0 BUFx2_ASAP7_75t_R
+Cnsel0 nsel0 0 {cwire}
+Vsetnsel1 set_nsel1 0 {vddd*floor(nsel/2)}
+Xbuf_nsel1 0 vddd set_nsel1 nsel1 BUFx2_ASAP7_75t_R
+Cnsel1 nsel1 0 {cwire}
+
+* reference from 50 ohm with 20 ps edges, written by the bench
+.include reference.sp
+Rref ref_src ref 50
+
+Xdut ref fb pfd_en bias_en band0 band1 band2 trim0 trim1 trim2 trim3 preset0 preset1
++ nsel0 nsel1 sel0 sel1 sel2 sel3 cyc0 cyc1 cyc2 cyc3 out_en clk vdda vddd 0 hanzet
+Xacc clk out_en nsel0 nsel1 sel0 sel1 sel2 sel3 cyc0 cyc1 cyc2 cyc3 vddd 0 acc
+Cfb fb 0 {cwire}
+Ctile clk 0 20f
+
+* the loop starts at its lock voltage, the ring from a kick into its 16-phase mode
+.ic v(xdut.vctrl)={vctrl_start} v(xdut.vint)={vint_start}
+.ic v(xdut.xring.n0)={vdd} v(xdut.xring.n1)={0} v(xdut.xring.n2)={0} v(xdut.xring.n3)={0} v(xdut.xring.n4)={0} v(xdut.xring.n5)={0} v(xdut.xring.n6)={0} v(xdut.xring.n7)={0}
+.ic v(xdut.xring.n8)={vdd} v(xdut.xring.n9)={vdd} v(xdut.xring.n10)={vdd} v(xdut.xring.n11)={vdd} v(xdut.xring.n12)={vdd} v(xdut.xring.n13)={vdd} v(xdut.xring.n14)={vdd} v(xdut.xring.n15)={vdd}
+
+.tran {max_step} {tstop} 0 {max_step}
+
+.control
+run
+wrdata ten.txt v(ref) v(fb) v(xdut.pc0) v(clk) v(xdut.vctrl)
+.endc
+.end

@@ -1,0 +1,150 @@
+"""Lock of the closed loop: the settling run's judgement and the ten-cycle runs' figures."""
+
+from . import loopfit, waves
+from .waves import WaveError
+
+# settled tail, as the architecture's Verification section defines lock
+TAIL = 40
+TAIL_SPREAD = 2e-12
+TAIL_MEAN = 10e-12
+TAIL_VCTRL = 0.5e-3
+
+
+def reference_source(rises, period, stop, edge=20e-12):
+    """PWL source of the reference (node ref_src, high at {vdd}), rising at the given times.
+
+    Edges go on every period after the last given one up to stop, and a
+    half-period high time follows each rise.
+    """
+    if not rises or period <= 0:
+        raise WaveError("the reference needs a first edge and a positive period")
+    times = list(rises)
+    if any(later - earlier < period / 2 for earlier, later in zip(times, times[1:])):
+        raise WaveError("reference edges closer than half a period")
+    if times[0] < edge:
+        raise WaveError(f"first reference edge at {times[0]:.3g} s, before its own rise time")
+    while times[-1] + period < stop:
+        times.append(times[-1] + period)
+    points = ["0 0"]
+    for rise in times:
+        points += [f"{rise - edge / 2:.6e} 0", f"{rise + edge / 2:.6e} {{vdd}}",
+                   f"{rise + period / 2 - edge / 2:.6e} {{vdd}}", f"{rise + period / 2 + edge / 2:.6e} 0"]
+    lines = ["Vref_src ref_src 0 pwl("]
+    for index in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[index:index + 8]))
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def cycle_means(time, value, edges):
+    """Time average of value over each interval between consecutive edges."""
+    if len(edges) < 2:
+        raise WaveError("fewer than two edges to average between")
+    return [waves.mean_over(time, value, start, stop) for start, stop in zip(edges, edges[1:])]
+
+
+def settling(references, feedbacks, vctrl_means, acquired_within, release=None):
+    """Judge a settling run from its edges.
+
+    references and feedbacks are the rising edges after release, and
+    vctrl_means the mean vctrl over each reference period (one fewer than
+    the reference edges). Each reference edge is paired with the nearest
+    feedback edge, and the error is feedback minus reference.
+
+    Acquisition ends at the first reference edge whose error lies within
+    acquired_within. After it every reference period must hold exactly one
+    feedback edge (no cycle slip). Lock then asks that the last TAIL errors
+    lie within TAIL_SPREAD of their mean, that mean within TAIL_MEAN of zero,
+    and that the per-period mean of vctrl across them move less than
+    TAIL_VCTRL. The settling time runs from release (the first reference edge
+    when release is None) to the first reference edge after which every
+    error stays within TAIL_SPREAD of the tail's mean.
+    """
+    if len(references) < TAIL + 2:
+        raise WaveError(f"{len(references)} reference edges, at least {TAIL + 2} are needed")
+    if len(vctrl_means) != len(references) - 1:
+        raise WaveError(f"{len(vctrl_means)} vctrl means for {len(references)} reference edges")
+    errors = loopfit.edge_errors(references, feedbacks)
+
+    acquired = next((index for index, error in enumerate(errors) if abs(error) <= acquired_within), None)
+    slips = []
+    if acquired is not None:
+        # only periods that the divider edges span can be counted
+        frame = [edge for edge in references[acquired:] if feedbacks[0] < edge < feedbacks[-1]]
+        if len(frame) < TAIL:
+            raise WaveError(f"{len(frame)} reference periods after acquisition lie among the divider edges")
+        counts = loopfit.cycle_counts(feedbacks, frame)
+        slips = [edge for edge, count in zip(frame, counts) if count != 1]
+
+    tail = errors[-TAIL:]
+    mean = sum(tail) / TAIL
+    spread = max(abs(error - mean) for error in tail)
+    vctrl_tail = vctrl_means[-(TAIL - 1):]
+    vctrl_move = max(vctrl_tail) - min(vctrl_tail)
+
+    settled_from = len(errors)
+    while settled_from > 0 and abs(errors[settled_from - 1] - mean) <= TAIL_SPREAD:
+        settled_from -= 1
+    start = references[0] if release is None else release
+    settle_time = references[settled_from] - start if settled_from < len(errors) else None
+
+    held = (acquired is not None and not slips and spread <= TAIL_SPREAD and abs(mean) < TAIL_MEAN
+            and vctrl_move < TAIL_VCTRL)
+    return {
+        "settled": held,
+        "errors": errors,
+        "acquired": acquired,
+        "slips": slips,
+        "static_offset": mean,
+        "spread": spread,
+        "worst": max(tail, key=abs),
+        "vctrl_move": vctrl_move,
+        "settle_time": settle_time,
+    }
+
+
+def ten_figures(runs, n, step, word, cycles, half, start):
+    """Figures of the two ten-cycle runs, without and with the reference step.
+
+    runs holds the two records in that order, each with time, fb, pc0 and
+    clk. Divider edges count from the first after start, which lies half a
+    reference period before the edge that the step's reference edge meets.
+    Returns the worst count error against n,
+    the worst mean output period against the word (K, B, M) times the
+    measured ring step, and how far the divider edge moved with the step at
+    the tenth edge after first, as a share of the step.
+    """
+    if len(runs) != 2:
+        raise WaveError(f"{len(runs)} ten-cycle records, expected two")
+    k, b, m = word
+    figures = {"count_error": 0, "out_period_error": 0.0}
+    feedback = []
+    for data in runs:
+        for name in ("time", "fb", "pc0", "clk"):
+            if name not in data:
+                raise WaveError(f"the ten-cycle record has no {name}")
+        fb = waves.crossings(data["time"], data["fb"], half, "rise", start)
+        clock = waves.crossings(data["time"], data["pc0"], half, "rise")
+        counts = loopfit.cycle_counts(clock, fb[:cycles + 1])
+        if len(counts) < cycles:
+            raise WaveError(f"{len(counts)} divider cycles in a ten-cycle run, expected {cycles}")
+        figures["count_error"] = max(figures["count_error"], max(abs(count - n) for count in counts))
+        feedback.append(fb)
+
+        # the first two output edges follow the enable
+        outputs = waves.crossings(data["time"], data["clk"], half, "rise")[2:]
+        groups = (len(outputs) - 1) // m
+        if groups < 3:
+            raise WaveError(f"{len(outputs)} output edges in a ten-cycle run, too few for three repeats of {m}")
+        span = outputs[:groups * m + 1]
+        ring = [edge for edge in clock if span[0] <= edge <= span[-1]]
+        ring_step = waves.mean_period(ring) / 16
+        error = abs(waves.mean_period(span) - (k + b / m) * ring_step)
+        figures["out_period_error"] = max(figures["out_period_error"], error)
+
+    if min(len(edges) for edges in feedback) <= cycles:
+        raise WaveError(f"a run ends before divider edge {cycles}")
+    moved = feedback[1][cycles] - feedback[0][cycles]
+    figures["moved"] = moved
+    figures["correction_pct"] = 100 * moved / step
+    return figures
