@@ -383,18 +383,25 @@ class Chain(threading.Thread):
 
 # model
 
-def model_parameters(corner, kit):
-    """The model's parameter file at this corner, written by the model bench's block measurements."""
-    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "model.py")
-    if not os.path.exists(path):
+def model_parameters(corner):
+    """The model's parameter file at this corner, from a run of the model bench in its own folder.
+
+    Its figures go to its log, not to this bench's output, so that none of
+    them is taken for a figure of the loop.
+    """
+    folder = os.path.join(corner.folder, "model")
+    os.makedirs(folder, exist_ok=True)
+    script = os.path.join(os.path.dirname(os.path.abspath(__file__)), "model.py")
+    if not os.path.exists(script):
         raise spice.SimulationError("benches/model.py, which writes the model's parameters, is not in this tree")
-    bench = load_bench("model")
-    if not hasattr(bench, "write_parameters"):
-        raise spice.SimulationError("benches/model.py has no write_parameters(corner, kit, path)")
-    target = os.path.join(corner.folder, "model", "parameters.txt")
-    os.makedirs(os.path.dirname(target), exist_ok=True)
-    bench.write_parameters(corner, kit, target)
-    return target
+    log = os.path.join(folder, "model_bench.log")
+    with open(log, "w") as handle:
+        done = subprocess.run([sys.executable, script], cwd=corner.root, stdout=handle, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, env=dict(os.environ, SIGNOFF_DIR=folder))
+    path = os.path.join(folder, "model.params")
+    if done.returncode != 0 or not os.path.exists(path):
+        raise spice.SimulationError(f"the model bench failed (exit {done.returncode}), see {log}")
+    return path
 
 
 def model_step(corner, parameters, plan, vctrl, vint, phase_error, step, cycles):
@@ -410,8 +417,8 @@ def model_step(corner, parameters, plan, vctrl, vint, phase_error, step, cycles)
     return agreement.parse_cycles(done.stdout)
 
 
-def model_error(corner, kit, plan, settled, ten):
-    parameters = model_parameters(corner, kit)
+def model_error(corner, plan, settled, ten):
+    parameters = model_parameters(corner)
     level = plan["preset_level"]
     errors = settled["errors"]
     trajectory = model_step(corner, parameters, plan, level, level, errors[0], 0.0, len(errors))
@@ -489,7 +496,7 @@ def main():
 
     # the model's figure is left out when it cannot be made, so model_agreement fails and the rest stand
     try:
-        spice.figure("model_error_pct", model_error(corner, kit, plan, settled, ten))
+        spice.figure("model_error_pct", model_error(corner, plan, settled, ten))
     except (spice.SimulationError, agreement.AgreementError) as error:
         print(f"loop bench: no model_error_pct: {error}", file=sys.stderr)
     return 0
