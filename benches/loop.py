@@ -50,10 +50,10 @@ SETTLE_PHASE_ERROR = 0.45 * PERIOD
 ACQUISITION = 150e-9
 ZERO_SPANS = 5
 ACQUIRED_WITHIN = PERIOD / 8
-CAPPED_STEP = 2e-12
-# with a cap of 10 ps or more the step collapses to 1e-23 s on the inner node of a kit buffer
-# within 2 ns of release (trap or gear alike), so the run keeps 5 ps; the 2 ps run at tt covers it
-LOOSE_STEP = 5e-12
+# the run keeps the 2 ps cap: at 10 ps the step collapses to 1e-23 s within 2 ns of release at tt
+# (trap or gear alike), and at 5 ps it does so at fast on a divider edge 7.6 ns after release
+SETTLE_STEP = 2e-12
+TRIAL_STEP = 5e-12
 
 # ten-cycle runs
 TEN_CYCLES = 10
@@ -82,10 +82,16 @@ def prepare(folder, corner, kit, **generated):
 
 
 def load_bench(name):
+    """Another bench script as a module, for its decks and measurements."""
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), name + ".py")
     spec = importlib.util.spec_from_file_location(f"{name}_bench", path)
     module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    # each bench registers its own CPU figure when loaded, which would print it again here
+    register, spice.report_cpu = spice.report_cpu, lambda: None
+    try:
+        spec.loader.exec_module(module)
+    finally:
+        spice.report_cpu = register
     return module
 
 
@@ -439,7 +445,7 @@ def main():
     parser.add_argument("--stage", choices=["settle", "all"], default="all",
                         help="make only the fits and the settling run")
     parser.add_argument("--step-check", action="store_true",
-                        help="make the settling run at the 2 ps and the 5 ps step cap and compare their errors")
+                        help="make the settling run at a 2 ps and a 5 ps step cap and compare their errors")
     parser.add_argument("--case", metavar="PATH", help="write the settling run's edges to PATH as a test case")
     options = parser.parse_args()
     corner = spice.Corner()
@@ -458,20 +464,18 @@ def main():
     slots = threading.BoundedSemaphore(corner.jobs)
 
     if options.step_check:
-        made = [settle_job(corner, kit, plan, step, tag) for step, tag in ((CAPPED_STEP, "_2ps"), (LOOSE_STEP, ""))]
+        made = [settle_job(corner, kit, plan, step, tag) for step, tag in ((SETTLE_STEP, "_2ps"), (TRIAL_STEP, ""))]
         side_by_side(slots, [job for job, _ in made])
-        capped, free = (judge_settle(corner, job[0], timing) for job, timing in made)
+        capped, trial = (judge_settle(corner, job[0], timing) for job, timing in made)
         settle_figures(capped, plan["fits"], "_2ps")
-        settle_figures(free, plan["fits"])
-        if options.case:
-            write_case(free, corner, options.case)
-        count = min(len(capped["errors"]), len(free["errors"]))
-        difference = max(abs(a - b) for a, b in zip(capped["errors"][:count], free["errors"][:count]))
+        settle_figures(trial, plan["fits"], "_5ps")
+        count = min(len(capped["errors"]), len(trial["errors"]))
+        difference = max(abs(a - b) for a, b in zip(capped["errors"][:count], trial["errors"][:count]))
         spice.figure("settle_step_difference_ps", difference * 1e12)
         return 0
 
     # the settling run, longest, takes its slot first and the ten-cycle chain starts beside it
-    job, timing = settle_job(corner, kit, plan, LOOSE_STEP)
+    job, timing = settle_job(corner, kit, plan, SETTLE_STEP)
     slots.acquire()
     settling = Chain(lambda: limited(slots, job, held=True))
     settling.start()

@@ -73,6 +73,13 @@ def test_a_cycle_slip_after_acquisition_is_refused():
     assert not result["settled"] and result["slips"]
 
 
+def test_an_error_through_zero_is_no_slip():
+    errors = [-300e-12 * 0.9 ** k + 20e-12 for k in range(40)] + [20e-12 - 17e-12 * 0.95 ** k for k in range(80)]
+    result = judge(errors)
+    assert not result["slips"]
+    assert judge([-e for e in errors])["slips"] == []
+
+
 def test_a_run_that_never_acquires_is_refused():
     result = judge([1.0e-9] * 60)
     assert result["acquired"] is None and not result["settled"]

@@ -52,8 +52,8 @@ def settling(references, feedbacks, vctrl_means, acquired_within, release=None):
     feedback edge, and the error is feedback minus reference.
 
     Acquisition ends at the first reference edge whose error lies within
-    acquired_within. After it every reference period must hold exactly one
-    feedback edge (no cycle slip). Lock then asks that the last TAIL errors
+    acquired_within. After it every window of one reference period centred
+    on a reference edge must hold exactly one feedback edge (no cycle slip). Lock then asks that the last TAIL errors
     lie within TAIL_SPREAD of their mean, that mean within TAIL_MEAN of zero,
     and that the per-period mean of vctrl across them move less than
     TAIL_VCTRL. The settling time runs from release (the first reference edge
@@ -69,8 +69,11 @@ def settling(references, feedbacks, vctrl_means, acquired_within, release=None):
     acquired = next((index for index, error in enumerate(errors) if abs(error) <= acquired_within), None)
     slips = []
     if acquired is not None:
-        # only periods that the divider edges span can be counted
-        frame = [edge for edge in references[acquired:] if feedbacks[0] < edge < feedbacks[-1]]
+        # one window a reference edge, centred on it, so an error passing through zero is no slip;
+        # only windows that the divider edges span can be counted
+        period = (references[-1] - references[0]) / (len(references) - 1)
+        bounds = [edge - period / 2 for edge in references[acquired:]] + [references[-1] + period / 2]
+        frame = [edge for edge in bounds if feedbacks[0] < edge < feedbacks[-1]]
         if len(frame) < TAIL:
             raise WaveError(f"{len(frame)} reference periods after acquisition lie among the divider edges")
         counts = loopfit.cycle_counts(feedbacks, frame)
