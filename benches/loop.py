@@ -393,10 +393,15 @@ def model_parameters(corner):
     """The model's parameter file at this corner, from a run of the model bench in its own folder.
 
     Its figures go to its log, not to this bench's output, so that none of
-    them is taken for a figure of the loop.
+    them is taken for a figure of the loop. The file counts once written,
+    even if the model's own analysis then fails, since that is judged by the
+    model bench's rows.
     """
     folder = os.path.join(corner.folder, "model")
+    path = os.path.join(folder, "model.params")
     os.makedirs(folder, exist_ok=True)
+    if os.path.exists(path):
+        os.remove(path)
     script = os.path.join(os.path.dirname(os.path.abspath(__file__)), "model.py")
     if not os.path.exists(script):
         raise spice.SimulationError("benches/model.py, which writes the model's parameters, is not in this tree")
@@ -404,9 +409,11 @@ def model_parameters(corner):
     with open(log, "w") as handle:
         done = subprocess.run([sys.executable, script], cwd=corner.root, stdout=handle, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL, env=dict(os.environ, SIGNOFF_DIR=folder))
-    path = os.path.join(folder, "model.params")
-    if done.returncode != 0 or not os.path.exists(path):
-        raise spice.SimulationError(f"the model bench failed (exit {done.returncode}), see {log}")
+    if not os.path.exists(path):
+        raise spice.SimulationError(f"the model bench wrote no parameter file (exit {done.returncode}), see {log}")
+    if done.returncode != 0:
+        print(f"loop bench: the model bench exited {done.returncode} after writing its parameters, see {log}",
+              file=sys.stderr)
     return path
 
 
