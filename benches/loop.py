@@ -471,7 +471,7 @@ def main():
     slots = threading.BoundedSemaphore(corner.jobs)
 
     if options.step_check:
-        made = [settle_job(corner, kit, plan, step, tag) for step, tag in ((SETTLE_STEP, "_2ps"), (TRIAL_STEP, ""))]
+        made = [settle_job(corner, kit, plan, step, tag) for step, tag in ((SETTLE_STEP, "_2ps"), (TRIAL_STEP, "_5ps"))]
         side_by_side(slots, [job for job, _ in made])
         capped, trial = (judge_settle(corner, job[0], timing) for job, timing in made)
         settle_figures(capped, plan["fits"], "_2ps")
