@@ -137,8 +137,8 @@ def choose_band(corner, fits):
         return bandfit.lock_voltage(fits(band)[0], TARGET)
 
     def drift_of(band):
-        return bandfit.drift(lock_at(band), bandfit.lock_voltage(fits(band, other)[0], TARGET, extend=True),
-                             corner.temp, other, TEMPERATURES[1] - TEMPERATURES[0])
+        return bandfit.rooms(lock_at(band), bandfit.lock_voltage(fits(band, other)[0], TARGET, extend=True),
+                             corner.temp, other, TEMPERATURES)
 
     kept = bandfit.keep_band(found, lock_at, drift_of, window(corner))
     if not kept["fits"]:

@@ -91,38 +91,44 @@ def test_search_ends_on_the_slowest_band_still_fast_enough():
     assert band == 0
 
 
-def test_drift_scales_to_the_whole_range():
-    assert bandfit.drift(0.30, 0.33, 25, 100) == pytest.approx(0.04)
-    assert bandfit.drift(0.33, 0.30, 100, 0) == pytest.approx(0.03)
-    assert bandfit.drift(0.30, math.inf, 25, 100) == math.inf
+def test_rooms_split_the_drift_by_temperature():
+    # the lock voltage rises 0.03 V from 25 C to 100 C, so 0.04 V over the range
+    below, above = bandfit.rooms(0.30, 0.33, 25, 100)
+    assert (below, above) == (pytest.approx(0.01), pytest.approx(0.03))
+    # a corner at the hot end needs room below only, and a falling drift turns the sides round
+    assert bandfit.rooms(0.33, 0.30, 100, 0) == (pytest.approx(0.03), pytest.approx(0.0))
+    assert bandfit.rooms(0.30, 0.33, 100, 0) == (pytest.approx(0.0), pytest.approx(0.03))
+    assert bandfit.rooms(0.30, math.inf, 25, 100) == (math.inf, math.inf)
     with pytest.raises(FitError):
-        bandfit.drift(0.3, 0.3, 25, 25)
+        bandfit.rooms(0.3, 0.3, 25, 25)
 
 
 def test_keep_band_steps_to_the_side_that_leaves_the_window():
     locks = {5: 0.218, 6: 0.385, 4: 0.05}
-    drifts = {5: 0.08, 6: 0.05, 4: 0.05}
-    kept = bandfit.keep_band(5, locks.get, drifts.get, (0.15, 0.585))
-    assert kept["fits"] and (kept["band"], kept["lock"], kept["drift"]) == (6, 0.385, 0.05)
-    assert kept["margin"] == pytest.approx(0.15)
-    # the same band is kept when the measured drift leaves room
-    drifts[5] = 0.05
-    assert bandfit.keep_band(5, locks.get, drifts.get, (0.15, 0.585))["band"] == 5
-    # a lock voltage near the top goes to the faster band
+    rooms = {5: (0.08, 0.0), 6: (0.05, 0.0), 4: (0.05, 0.0)}
+    kept = bandfit.keep_band(5, locks.get, rooms.get, (0.15, 0.585))
+    assert kept["fits"] and (kept["band"], kept["lock"], kept["room"]) == (6, 0.385, (0.05, 0.0))
+    assert kept["margin"] == pytest.approx(0.185)
+    # the same band is kept when the measured drift leaves room below
+    rooms[5] = (0.05, 0.0)
+    assert bandfit.keep_band(5, locks.get, rooms.get, (0.15, 0.585))["band"] == 5
+    # room above only: a low lock voltage is kept, and one near the top goes to the faster band
+    assert bandfit.keep_band(5, locks.get, lambda b: (0.0, 0.3), (0.15, 0.585))["band"] == 5
     locks = {3: 0.56, 2: 0.30}
-    assert bandfit.keep_band(3, locks.get, lambda b: 0.04, (0.15, 0.585))["band"] == 2
+    assert bandfit.keep_band(3, locks.get, lambda b: (0.0, 0.04), (0.15, 0.585))["band"] == 2
 
 
 def test_keep_band_reports_a_failed_calibration():
     # too little room in either band: the one with more margin is named, in both orders
-    kept = bandfit.keep_band(4, {4: 0.232, 5: 0.388}.get, {4: 0.154, 5: 0.207}.get, (0.15, 0.55))
+    window = (0.15, 0.55)
+    kept = bandfit.keep_band(4, {4: 0.232, 5: 0.388}.get, {4: (0.154, 0.0), 5: (0.25, 0.0)}.get, window)
     assert not kept["fits"] and kept["band"] == 5
-    assert kept["margin"] == pytest.approx(0.162 - 0.207)
-    kept = bandfit.keep_band(4, {4: 0.232, 5: 0.388}.get, {4: 0.10, 5: 0.25}.get, (0.15, 0.55))
+    assert kept["margin"] == pytest.approx(0.388 - 0.25 - 0.15)
+    kept = bandfit.keep_band(4, {4: 0.232, 5: 0.388}.get, {4: (0.10, 0.0), 5: (0.30, 0.0)}.get, window)
     assert not kept["fits"] and kept["band"] == 4
     assert [entry["band"] for entry in kept["tried"]] == [4, 5]
     with pytest.raises(FitError):
-        bandfit.keep_band(7, {7: -math.inf}.get, lambda b: 0.0, (0.15, 0.585))
+        bandfit.keep_band(7, {7: -math.inf}.get, lambda b: (0.0, 0.0), (0.15, 0.585))
 
 
 def test_nearest_preset_in_both_orders():

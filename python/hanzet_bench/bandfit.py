@@ -116,26 +116,35 @@ def search(frequency_at_mid, target, bits=3):
     return band, trials
 
 
-def drift(lock_here, lock_other, temperature_here, temperature_other, span=100.0):
-    """Lock voltage drift over the whole temperature span, scaled from two temperatures."""
+def rooms(lock_here, lock_other, temperature_here, temperature_other, span=(0.0, 100.0)):
+    """Room the lock voltage needs below and above itself to stay in lock over the span.
+
+    The lock voltage is taken as straight in temperature through the two
+    measurements and moved from the corner's temperature to each end of the
+    span, so a corner at one end of the range needs room on one side only.
+    """
     if temperature_here == temperature_other:
         raise FitError("the drift needs two temperatures")
     if not (math.isfinite(lock_here) and math.isfinite(lock_other)):
-        return math.inf
-    return abs(lock_other - lock_here) * span / abs(temperature_other - temperature_here)
+        return math.inf, math.inf
+    slope = (lock_other - lock_here) / (temperature_other - temperature_here)
+    ends = [lock_here + slope * (end - temperature_here) for end in span]
+    return lock_here - min([lock_here] + ends), max([lock_here] + ends) - lock_here
 
 
 def margin(lock, room, window):
-    """Room left between the lock voltage and the nearer window end, after the drift."""
+    """Least distance left to a window end once the lock voltage has drifted (room is below, above)."""
     low, high = window
-    return min(lock - low, high - lock) - room
+    below, above = room
+    return min(lock - below - low, high - above - lock)
 
 
 def keep_band(found, lock_at, drift_of, window):
     """Band that the sequencer keeps, with its lock voltage and drift.
 
-    The lock voltage of the band found must lie inside the window with the
-    drift as room at each end; otherwise the neighbour on that side is tried
+    The lock voltage of the band found must stay inside the window when it
+    drifts by the room below and above it (drift_of gives the pair);
+    otherwise the neighbour on that side is tried
     once (a lock voltage too low means the band is too fast, so the next
     slower band, one code up). When neither fits, the sequencer fails its
     calibration: fits is then false and band is the tried one with the most
@@ -145,11 +154,12 @@ def keep_band(found, lock_at, drift_of, window):
     band, tried = found, []
     while len(tried) < 2 and 0 <= band < BANDS:
         lock = lock_at(band)
-        room = drift_of(band) if math.isfinite(lock) else math.inf
-        tried.append({"band": band, "lock": lock, "drift": room, "margin": margin(lock, room, window)})
-        if low + room <= lock <= high - room:
+        room = drift_of(band) if math.isfinite(lock) else (math.inf, math.inf)
+        tried.append({"band": band, "lock": lock, "drift": sum(room), "room": room,
+                      "margin": margin(lock, room, window)})
+        if low + room[0] <= lock <= high - room[1]:
             return dict(tried[-1], fits=True, tried=tried)
-        band += 1 if lock < low + room else -1
+        band += 1 if lock < low + room[0] else -1
     best = max(tried, key=lambda entry: entry["margin"])
     if not math.isfinite(best["lock"]):
         raise FitError(f"no band tried reaches the target inside {low:.3f} to {high:.3f} V")

@@ -2,6 +2,8 @@
 
 import math
 
+from . import bandfit
+
 
 class BlockError(Exception):
     pass
@@ -87,17 +89,11 @@ def lock_voltage(curve, target):
 
 
 def lock_room(curve, temperature, other_curve, other_temperature, target, span=(0.0, 100.0)):
-    """Room that the lock voltage needs below and above itself to stay locked over span.
-
-    The lock voltage is taken as straight in temperature through the two
-    curves, and moved from the corner's temperature to each end of span.
-    """
+    """Room that the lock voltage needs below and above itself to stay locked over span."""
     if temperature == other_temperature:
         raise BlockError("the two curves are at one temperature")
-    here = lock_voltage(curve, target)
-    slope = (lock_voltage(other_curve, target) - here) / (other_temperature - temperature)
-    ends = [here + slope * (end - temperature) for end in span]
-    return here - min([here] + ends), max([here] + ends) - here
+    return bandfit.rooms(lock_voltage(curve, target), lock_voltage(other_curve, target), temperature,
+                         other_temperature, span)
 
 
 def interpolate(points, x):
