@@ -28,6 +28,7 @@ WORD = (64, 1, 3)
 KIT = "BUFx2_ASAP7_75t_R"
 WINDOW_MARGIN = 0.15
 TEMPERATURES = (0.0, 100.0)
+LOOP_SLOTS = 3
 PRESET_CODES = {"low": 1, "mid": 2, "high": 3}
 
 # band fit: a vctrl staircase through the bias into the ring
@@ -468,7 +469,9 @@ def main():
                         ("divider_delay_ps", plan["delay"] * 1e12), ("ring_cvbn_ff", plan["cvbn"] * 1e15),
                         ("ring_cvbp_ff", plan["cvbp"] * 1e15)]:
         spice.figure(name, value)
-    slots = threading.BoundedSemaphore(corner.jobs)
+    # the settling run holds one slot for its whole length, so the bench keeps at least three and
+    # the two ten-cycle runs go side by side beside it
+    slots = threading.BoundedSemaphore(max(corner.jobs, LOOP_SLOTS))
 
     if options.step_check:
         made = [settle_job(corner, kit, plan, step, tag) for step, tag in ((SETTLE_STEP, "_2ps"), (TRIAL_STEP, "_5ps"))]
