@@ -68,32 +68,7 @@ def deck(corner, band, kit, max_step, supply_offset=0.0, *, folder):
 def measure(corner, folder, band, max_step):
     tstop = schedule()[-1][1]
     data = spice.waves(os.path.join(folder, "ring.txt"), ["p0", "p1", "p8", "vctrl", "iring"], tstop)
-    time, half = data["time"], corner.vdd / 2
-    rows = []
-    for start, stop in schedule():
-        rises = waves.crossings(time, data["p0"], half, "rise", start, stop)
-        if len(rises) < 3:
-            raise spice.SimulationError(f"band {band}: {len(rises)} rising edges of p0 from {start:.3g} s")
-        period = waves.mean_period(rises)
-        if max_step * 50 > period * 1.0001:
-            raise spice.SimulationError(f"band {band}: {period * 1e12:.1f} ps period is under 50 steps of "
-                                        f"{max_step * 1e12:.2f} ps")
-
-        # the mode check: p1 one step after p0, p8 half a cycle after it
-        next_rise = waves.crossings(time, data["p1"], half, "rise", rises[0], stop)
-        opposite = waves.crossings(time, data["p8"], half, "rise", rises[0], stop)
-        if not next_rise or not opposite:
-            raise spice.SimulationError(f"band {band}: p1 or p8 does not switch")
-        step = (next_rise[0] - rises[0]) / period
-        half_cycle = (opposite[0] - rises[0]) / period
-        if abs(step - 1 / 16) > 0.02 or abs(half_cycle - 0.5) > 0.05:
-            raise spice.SimulationError(f"band {band}: phases out of order (p1 at {step:.3f}, p8 at "
-                                        f"{half_cycle:.3f} of a cycle)")
-
-        vctrl = waves.mean_over(time, data["vctrl"], start, stop)
-        power = -corner.vdd * waves.mean_over(time, data["iring"], rises[0], rises[-1])
-        rows.append({"band": band, "vctrl": vctrl, "frequency": 1 / period, "ring_power": power})
-    return rows
+    return tuning.ring_points(data, schedule(), corner.vdd / 2, corner.vdd, max_step, band)
 
 
 def run_bands(corner, bands, max_step_for, tag="", supply_offset=0.0):

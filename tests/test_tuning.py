@@ -92,3 +92,41 @@ def test_flat_curve_has_no_overlap_share():
 def test_one_curve_is_not_enough():
     with pytest.raises(TuningError):
         tuning.least_overlap([line(3e9, 1e9)])
+
+
+def ring_run(frequency, p1_share=1 / 16, p8_share=0.5, stop=3e-9, points=200, current=-2e-3):
+    count = int(stop * frequency * points)
+    time = [stop * index / count for index in range(count + 1)]
+
+    def phase(share):
+        return [0.35 + 0.3 * math.sin(2 * math.pi * (frequency * t - share)) for t in time]
+
+    return {"time": time, "p0": phase(0.0), "p1": phase(p1_share), "p8": phase(p8_share),
+            "vctrl": [0.3] * len(time), "iring": [current] * len(time)}
+
+
+def test_ring_points_known_run():
+    rows = tuning.ring_points(ring_run(3.2e9), [(0.2e-9, 2.8e-9)], 0.35, 0.7, 1e-12, 4)
+    assert len(rows) == 1
+    assert rows[0]["frequency"] == pytest.approx(3.2e9, rel=1e-4)
+    assert rows[0]["vctrl"] == pytest.approx(0.3)
+    assert rows[0]["ring_power"] == pytest.approx(1.4e-3)
+    assert rows[0]["band"] == 4
+
+
+def test_ring_points_refuses_a_wrong_mode_or_a_coarse_step():
+    with pytest.raises(TuningError):
+        tuning.ring_points(ring_run(3.2e9, p1_share=1 / 8), [(0.2e-9, 2.8e-9)], 0.35, 0.7, 1e-12, 0)
+    with pytest.raises(TuningError):
+        tuning.ring_points(ring_run(3.2e9, p8_share=0.25), [(0.2e-9, 2.8e-9)], 0.35, 0.7, 1e-12, 0)
+    with pytest.raises(TuningError):
+        tuning.ring_points(ring_run(3.2e9), [(0.2e-9, 2.8e-9)], 0.35, 0.7, 10e-12, 0)
+
+
+def test_ring_points_needs_edges():
+    with pytest.raises(TuningError):
+        tuning.ring_points(ring_run(3.2e9), [(0.2e-9, 0.7e-9)], 0.35, 0.7, 1e-12, 0)
+    flat = ring_run(3.2e9)
+    flat["p8"] = [0.1] * len(flat["time"])
+    with pytest.raises(TuningError):
+        tuning.ring_points(flat, [(0.2e-9, 2.8e-9)], 0.35, 0.7, 1e-12, 0)

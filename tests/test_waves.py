@@ -36,11 +36,15 @@ def test_frequency_is_not_off_by_two():
     assert waves.frequency(time, value, 0.35) == pytest.approx(1.6e9, rel=1e-4)
 
 
-def test_level_off_centre_moves_edges_the_right_way():
-    time, value = sine(1e9, 3e-9, delay=0.1e-9)
+def test_level_off_centre_moves_edges_by_the_right_amount():
+    # a rising sine reaches offset + a sin(x) at x / (2 pi f) after its centre crossing
+    time, value = sine(1e9, 3e-9, points_per_cycle=2000, delay=0.1e-9)
     high = waves.crossings(time, value, 0.5, "rise")
+    low = waves.crossings(time, value, 0.2, "rise")
     centre = waves.crossings(time, value, 0.35, "rise")
-    assert high[0] > centre[0]
+    shift = math.asin(0.15 / 0.3) / (2 * math.pi * 1e9)
+    assert high[0] - centre[0] == pytest.approx(shift, abs=0.05e-12)
+    assert low[0] - centre[0] == pytest.approx(-shift, abs=0.05e-12)
 
 
 def test_window_limits_edges():

@@ -2,6 +2,8 @@
 
 import math
 
+from . import waves
+
 
 class TuningError(Exception):
     pass
@@ -98,3 +100,38 @@ def operating_point(curves, target):
     if best is None:
         return None
     return best[1], best[2], best[3]
+
+
+def ring_points(data, windows, half, vdd, max_step, band):
+    """Frequency, mean vctrl and ring power in each window of a ring run.
+
+    data holds time, p0, p1, p8, vctrl and iring (the ring supply's current,
+    negative while it delivers power). Every window must show the 16-phase
+    mode (p1 a sixteenth of a cycle after p0, p8 half a cycle after it) and
+    at least 50 time steps a cycle.
+    """
+    time = data["time"]
+    rows = []
+    for start, stop in windows:
+        rises = waves.crossings(time, data["p0"], half, "rise", start, stop)
+        if len(rises) < 3:
+            raise TuningError(f"band {band}: {len(rises)} rising edges of p0 from {start:.3g} s")
+        period = waves.mean_period(rises)
+        if max_step * 50 > period * 1.0001:
+            raise TuningError(f"band {band}: {period * 1e12:.1f} ps period is under 50 steps of "
+                              f"{max_step * 1e12:.2f} ps")
+
+        # the mode check
+        next_rise = waves.crossings(time, data["p1"], half, "rise", rises[0], stop)
+        opposite = waves.crossings(time, data["p8"], half, "rise", rises[0], stop)
+        if not next_rise or not opposite:
+            raise TuningError(f"band {band}: p1 or p8 does not switch")
+        step = (next_rise[0] - rises[0]) / period
+        half_cycle = (opposite[0] - rises[0]) / period
+        if abs(step - 1 / 16) > 0.02 or abs(half_cycle - 0.5) > 0.05:
+            raise TuningError(f"band {band}: phases out of order (p1 at {step:.3f}, p8 at {half_cycle:.3f} of a cycle)")
+
+        vctrl = waves.mean_over(time, data["vctrl"], start, stop)
+        power = -vdd * waves.mean_over(time, data["iring"], rises[0], rises[-1])
+        rows.append({"band": band, "vctrl": vctrl, "frequency": 1 / period, "ring_power": power})
+    return rows
