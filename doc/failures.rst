@@ -67,6 +67,44 @@ Ring and bias
        ring bench at fast.
      - The bank's range was set from the uic runs above, whose taps sat high.
      - The bank's capacitors grew from 9, 18 and 36 fins to 10, 20 and 40.
+   * - The lock voltage drifts 154 to 241 mV from 0 to 100 C, against a
+       0.40 V window (0.365 V at slow), and neighbouring bands lock about
+       156 mV apart. Runs: the model bench at tt and slow, and the loop
+       bench's fits at every corner, each repeated at the far end of the
+       temperature range.
+     - At a fixed vctrl the ring runs 4 to 8% slower at 100 C than at 0 C,
+       because its current is a gate-source voltage over an ideal resistor
+       and falls as the threshold and mobility fall.
+     - Not fixed. The band rule was first written with the whole drift as
+       room at each window end, which no band met at tt or slow. The room is
+       now split by temperature (a corner at 100 C needs room below the lock
+       voltage only), which is what the sequencer must keep. At slow the
+       room below is 229 to 241 mV, so the band must lock in the top 124 mV
+       of the window, and a ring current that rises with temperature is
+       needed.
+   * - Bias noise sets the jitter estimate: 11.3 ps rms at tt and 10.6 ps
+       at slow, 99% of it from the bias, against the 4 ps row. Run: the
+       model bench at tt and slow, with the drift room set by hand so that
+       the model found a band (those figures are not results).
+     - vbn carries about 27 nV per root hertz with a 130 kHz flicker corner,
+       and the gain from vctrl to vbn is only 0.078, so the bias refers
+       about 344 nV per root hertz to vctrl.
+     - Not fixed. The mirrors that feed the ring's bias must be quieter, or
+       the control share's gain larger, and the bias pole (1 to 2 GHz) leaves
+       room to filter its output.
+   * - The ring's frequency moved 1.25% per 10 mV of vdda at slow.
+     - The starving devices sat 18 to 23 mV from the rails, so the ring ran
+       almost straight off vdda.
+     - Designed, not yet merged: a pmos current source (l = 80 nm) in each
+       stage feeds one shared rail decoupled by an slvt MOS capacitor, the
+       nmos tails become enable switches, and the bias's reference ladder
+       carries 9 uA in 8 kOhm resistors of the filter's kind. Ring bench
+       runs of that design gave 0.128, 0.187 and 0.132% per 10 mV at tt,
+       slow and fast, and a 100 MHz, 10 mV p-p ripple on vdda moved the
+       64-step period by 3.57 ps p-p at slow. Its decks lose their
+       operating point without shunts wherever the selector's flops or the
+       band-search deck are present, so it waits for start-up states that
+       converge.
 
 Phase detector, pump, filter and divider
 ----------------------------------------
@@ -116,6 +154,15 @@ Phase detector, pump, filter and divider
    * - The filter leaked 32 nA (2 ps of locked phase) at slow.
      - slvt preset switches of 128 fins.
      - rvt switches of 384 fins, now 4.3 nA, which still settle in 4.5 ns.
+   * - The pump sat at its trim floor: the loop wanted 21.6, 26.3 and
+       23.1 uA at tt, slow and fast, and trim 0 gave 23.4, 19.3 and 30.0 uA.
+     - The pump's range was set before the ring's gain was measured.
+     - Designed with the new bias, not yet merged: the output branch and
+       replica at three eighths of their size and a 30-fin coarse diode, so
+       codes 0 to 15 give 8.2 to 40 uA at tt and the current the loop needs
+       falls at codes 6 to 10 at every corner, band and N. Scaling the input
+       diode instead left the replica amplifier out of range at low codes
+       (114% mismatch at trim 0).
 
 Loop bench
 ----------
@@ -147,6 +194,24 @@ Loop bench
      - The stop time was printed into the deck to six digits and checked
        against its unrounded value.
      - The stop time is rounded as the deck prints it before either use.
+   * - The settling run stopped with "timestep too small" at a 10 ps step
+       cap at tt and at a 5 ps cap at fast, on the inner node of the en kit
+       buffer.
+     - Not found. Trap, gear and tighter reltol and chgtol made no
+       difference.
+     - The settling run keeps a 2 ps cap. At tt the 5 ps run's errors lay
+       within 0.97 ps of the 2 ps run's over all 319 cycles, on a starting
+       error of 1137 ps.
+   * - The slow settling run counted two cycle slips that were not there.
+     - Divider edges were counted between consecutive reference edges, so an
+       error crossing zero looked like a slip.
+     - Each count window is centred on its reference edge, with a test of
+       the case.
+   * - The ten-cycle run without the step drifts about 80 ps in ten cycles.
+     - The loop settles 12 to 13 mV below the lock voltage of the ring's
+       staircase fit, where the ten-cycle runs start.
+     - None needed: every step figure is the difference of the two runs,
+       which cancels the drift.
    * - The pump bench lost its filter preset run's operating point at tt
        and fast in the CI run after the kit cells were flattened, and at slow
        once the shunt was made 1 GOhm.
@@ -199,6 +264,65 @@ Selector and output buffer
        digits fell 1 ps short of the requested end.
      - Short windows, and rounding in the deck.
      - Both fixed in the selector bench.
+   * - The ripple bench's first run put the ring at 3.242 GHz instead of
+       3.2 GHz at tt.
+     - Its band fit came from the ring bench's staircase, whose step (a
+       fiftieth of the band's fastest cycle, 5.6 ps there) reads the ring
+       0.8 to 1.4% slow against the 2 ps step of the timing deck.
+     - The staircase only chooses the band and a start. vctrl is then set
+       from two 1.3 ns runs at fixed vctrl 50 mV apart (3.19 GHz).
+   * - A 1 ps run of the K = 65 case stopped at 8.257 ns with "timestep too
+       small" on the branch of the source of nsel1.
+     - That source drives a kit buffer's input with no source impedance.
+     - The step comparison was made at 1.2 ps, which agreed with the 2 ps
+       run within 0.046 ps of spacing and 0.035 ps of period, so the
+       timing benches keep 2 ps.
+
+Loop model
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model's loop did not lock, and its fb edge settled near one
+       reference period late.
+     - The divider-edge search returned the end of its interval instead of
+       the converged time whenever Newton's method converged before the
+       bracket closed.
+     - The search returns the converged time.
+   * - A timed event could be taken for a reference edge.
+     - Advancing by the difference of two times does not always land
+       exactly on the later one in floating point.
+     - Time is set exactly to the event it advances to.
+
+Accumulator timing
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first carry-select accumulator took 896 to 1033 ps of the
+       1250 ps period at the slow corner.
+     - Synthesis pulled the mux of the two sums ahead of one adder, and
+       merged the compare with the subtract into a ripple chain.
+     - And-or selects, with K + 1, M - B and B - M in their own registers.
+   * - A 925 ps path from the word inputs.
+     - Terms derived after the port and idle selects put an incrementer
+       behind the word check.
+     - Each source's terms are derived first, then selected.
+   * - OpenSTA crashed when a path was read after a second search, and the
+       failed run left the old report in place.
+     - A path object read after the next find_timing_paths.
+     - Each path's figures are read right after its search, and the report
+       is deleted before every run.
 
 Accumulator and its fixture
 ---------------------------
@@ -216,7 +340,7 @@ Accumulator and its fixture
        gates, and the default current tolerance of 1 pA is tight against
        the cells' femtofarad nodes.
      - The benches flatten each kit cell and merge the nodes joined by a
-       resistor under 1 Ohm, and the timing decks use abstol = 1e-10.
+       resistor under 100 Ohm, and the timing decks use abstol = 1e-10.
    * - ngspice hung once bit 31 of a 55-bit d_cosim input was set.
      - Icarus's d_cosim bridge carries at most 32 bits a port.
      - The word program is read from a file inside the wrapper, so the
