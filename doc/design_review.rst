@@ -205,3 +205,209 @@ to 206, path delays of 20 to 80 ps, N = 7, 8 and 9, and both wraps.
        of N and a pending N, and a failed repeated check sets word_error and
        keeps the output off.
      - Register block, not built yet.
+
+Review of the first loop
+------------------------
+
+The first loop, which locked on transistors at tt, was read at the level of a
+PLL design review, with a whole CI run of that commit, its settling
+waveforms, short runs of single blocks and a reading of its tests. Each
+finding was shown by a reading or a short run. Where the fix is designed but
+not merged, the row says so, and its rows stay in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - The ring moves 1.25% per 10 mV of vdda at slow (band 2 at half vdda,
+       3.199 to 3.239 GHz for -5 and +5 mV), so 10 mV p-p of 100 MHz
+       ripple alone gives 16 ps p-p over 64 steps, against the 12 ps row.
+     - Designed, not merged: each stage's pmos current source feeds one
+       decoupled ring rail, and the nmos tails become enable switches.
+       Ring bench runs gave 0.128, 0.187 and 0.132% per 10 mV at tt, slow
+       and fast. It waits for start-up states of the selector and
+       band-search decks that converge without shunts.
+     - The ripple bench at every corner (ripple_jitter, pending at the
+       corners where it misses). The ring bench's supply row comes with the
+       merged design.
+   * - F2
+     - serious
+     - The bias's ten-diode divider carries 5 to 40 nA, so every deck needs
+       a 100 MOhm to 1 GOhm shunt, which moves the ring 1.5% at tt, puts the
+       presets 0.1 V low, and lets a vctrl step kick the taps for 10 to
+       15 ns.
+     - Designed, not merged: a ladder of ten 8 kOhm resistors of the
+       filter's kind at 9 uA that drives gates only, with preset buffers
+       at 65 uA tails (271 ns to settle to 1 mV into C1 plus C2 at slow).
+       The options stay in one place (spice.OPTIONS and options.sp).
+     - A test that fails on any shunt under 1 TOhm comes with the merged
+       design.
+   * - F3
+     - serious
+     - The pump sits at its trim floor: trim 0 gives 23.4, 19.3 and 30.0 uA
+       where the loop wants 21.6, 26.3 and 23.1 uA, so at fast the
+       bandwidth is 13.0 MHz at the steepest Kvco.
+     - Designed, not merged: the output branch and replica at three eighths
+       and a 30-fin coarse diode, so the need falls at codes 6 to 10 at
+       every corner, band and N.
+     - bandwidth_low, bandwidth_high and phase_margin (model bench), not
+       met yet.
+   * - F4
+     - serious
+     - The settling run starts at the predicted lock voltage with almost no
+       frequency error, lasts 1.6 R C1 at slow, and its lock test accepts
+       an alternation, a limit cycle and a slowing drift.
+     - The run starts from the band, trim and preset that the sequencer
+       would choose, released with 0.45 of a reference period of phase
+       error, and lasts 150 ns plus five R C1. Lock means no slip after
+       acquisition, the last 40 errors within 2 ps of their mean, that mean
+       under 10 ps and vctrl still within 0.5 mV. The run keeps a 2 ps
+       step cap, because it fails at 10 ps at tt and at 5 ps at fast.
+     - test_lock.py (alternation, limit cycle, slowing drift and slip
+       refused, a settled transistor record accepted), and the loop bench at
+       every corner.
+   * - F5
+     - serious
+     - The band choice stops at the first band that contains the target,
+       so at fast it locks 68 mV above the window's bottom while band 6
+       holds 3.2 GHz at 0.385 V.
+     - The bench searches and keeps the band as the sequencer will, with
+       the lock voltage's drift to 0 and 100 C measured from a second fit
+       at the far end of the range. This showed a drift of 154 to 241 mV,
+       which is open (see doc/failures.rst).
+     - test_bandfit.py, and the loop bench's calibrated figure at every
+       corner.
+   * - F6
+     - moderate
+     - divider.periods prints a constant 24, and selector.periods is 19
+       whenever the bench exits.
+     - Each prints the periods it measured.
+     - test_divider_runs.py, test_synthesis.py.
+   * - F7
+     - moderate
+     - The measurements inside the benches have no tests, cycle_counts
+       undercounts when the clock stops early, and the edge-shift test
+       checks only the direction.
+     - The measurements are in python/hanzet_bench with tests (bandfit,
+       lock, pump_runs, divider_runs, synthesis, tuning.ring_points).
+       cycle_counts fails on a clock that stops early, and the shift test
+       checks the size of the shift.
+     - test_bandfit.py, test_lock.py, test_pump_runs.py,
+       test_divider_runs.py, test_synthesis.py, test_tuning.py,
+       test_loopfit.py, test_waves.py.
+   * - F8
+     - moderate
+     - The d_cosim wrapper cancels two writes less than an output period
+       apart without a word.
+     - The wrapper stops the run with an error line, and program_lines
+       refuses writes under 1.25 ns apart.
+     - test_logic.py and test_hanzet_acc.py (writes between two edges, on
+       separate edges, one shortest period apart).
+   * - F9
+     - moderate
+     - The idle word is never checked (10 + 0/1 gives 10-step periods, and
+       100 + 3/0 grows the residue without bound).
+     - The idle word is checked as the port word is, the 8N floor
+       included. A refused idle word is replaced by 8N + 0/1 (K at least
+       64) and sets word_error.
+     - test_hanzet_acc.py (refused idle words, the range edges, a write on
+       the first edge after a refusal).
+   * - F10
+     - moderate
+     - The accumulator's next-state path takes 1082 ps of the 1250 ps
+       period at the slow Liberty corner before placement.
+     - The position is kept as cyc and sel, the carry comes from one
+       compare with registered word terms, and both sums are formed side by
+       side. 744 ps (59.5%) worst, with outputs cycle-identical to the
+       earlier RTL for legal programs. The earlier RTL measured 1508 ps
+       with the flow's synthesis steps.
+     - make acc-timing and its test (fails above 70% of the period), and
+       the comparison with the earlier RTL on random and edge programs.
+   * - F11
+     - minor
+     - A 5 ps step moves the ring's period 0.7%, and the comparison of 1 ps
+       with 2 ps is not recorded.
+     - The K = 65 case at 1.2 ps (1 ps stops at 8.257 ns) agrees with 2 ps
+       within 0.046 ps of spacing and 0.035 ps of period, so 2 ps stays.
+       KLU converges on the selector deck, moves no edge by 0.001 ps and
+       saves about 16%, but is not yet in the shared options.
+     - The step comparison run, recorded in doc/failures.rst.
+   * - F12
+     - minor
+     - The README quotes figures and a lock test that no run of the landed
+       commit made, make signoff does not run setup, and two statements in
+       doc/ are wrong.
+     - The README's figures come from the CI run that it names, make
+       signoff runs setup, and the two statements are corrected.
+     - The README's results table.
+   * - F13
+     - minor
+     - The loop bench copies the ring bench's deck, and every deck is a
+       Python string.
+     - Decks are plain ngspice files under benches/decks, with parameters
+       one to a line, and the ring deck serves the ring, loop and model
+       benches.
+     - test_decks.py, test_timing_decks.py, test_spice.py.
+
+Review of the revised plan
+--------------------------
+
+The revised plan was reviewed with only the specification and the plan as
+input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - fatal
+     - The bench table came to 1,190 to 1,530 CPU minutes, 149 to 192
+       minutes of CI on eight cores.
+     - Spacing at slow only, ripple from three runs of eight periods, one
+       chained word-change run a corner, 170 + 2/3 over one repeat, faults
+       aimed at short benches, and runs packed longest first.
+     - Every bench prints its CPU minutes, tabled in the README from the
+       CI run.
+   * - P2
+     - serious
+     - The settling run at slow lasts about 1.27 us, and the ten-cycle runs
+       waited for its settled state.
+     - The ten-cycle runs start in lock at the lock voltage of the
+       transistor ring's own fit, beside the settling run, at every corner.
+     - The loop bench at every corner.
+   * - P3
+     - serious
+     - Presets drawn straight from a microamp ladder settle in 0.24 to
+       3.4 us, so the Kvco counts see 61% of the preset step at slow.
+     - Buffered presets, their settling measured and waited for by the
+       sequencer.
+     - Not built yet (the sequencer). The buffers' settling was measured
+       with the unmerged bias (271 ns at slow).
+   * - P4
+     - serious
+     - An N write accepted within the synchroniser latency of a tile's word
+       write leaves a word too short at restart.
+     - An N write first closes the out port, waits for a copy in flight,
+       then checks 8N, and a failed check at restart starts the output at
+       8N + 0/1 with word_error set.
+     - Not built yet (the register block). The accumulator's replacement
+       of a refused idle word by 8N + 0/1 is in its unit test.
+   * - P5
+     - minor
+     - Two 10-bit counts do not fit one 16-bit KVCO register, and 2 counts
+       in 41 are 4.9% against the 4.5% share.
+     - KVCO holds the difference, counts of about 600 cycles, and a nominal
+       bandwidth near 9.6 MHz.
+     - Not built yet (the sequencer).
