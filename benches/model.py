@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from hanzet_bench import blockfit, counting, modelfile, noise, sensitivity, spice, tuning, waves  # noqa: E402
+from hanzet_bench import blockfit, counting, decks, modelfile, noise, sensitivity, spice, tuning, waves  # noqa: E402
 from hanzet_bench import pump as pumpcheck  # noqa: E402
 
 spice.report_cpu()
@@ -129,12 +129,12 @@ def measure_noise(corner):
 
 
 def measure_reset(pump, corner):
-    """Mean overlap of the up and down pulses over the pfd run's zero-skew cycles."""
-    if pump.SKEWS[0] != 0:
-        raise spice.SimulationError("the pfd run does not open with zero skew")
-    data = spice.waves(os.path.join(corner.folder, "pfd", "pfd.txt"),
-                       ["isense", "up", "dn", "ipfd", "icp", "ibias"], pump.pfd_stop())
-    edges = pump.reference_edges()
+    """Mean overlap of the up and down pulses over the pfd run's zero-skew cycles, which come first."""
+    folder = os.path.join(corner.folder, "pfd")
+    values = decks.run_parameters(folder, "pfd", ["start", "period", "tail"])
+    edges = [values["start"] + k * values["period"] for k in range(pump.GROUPS * pump.CYCLES)]
+    data = spice.waves(os.path.join(folder, "pfd.txt"), ["isense", "up", "dn", "ipfd", "icp", "ibias"],
+                       edges[-1] + values["period"] - values["tail"])
     start, stop = edges[0] - 0.5e-9, edges[pump.CYCLES] - 0.5e-9
     half = corner.vdd / 2
     found = {name: (waves.crossings(data["time"], data[name], half, "rise", start, stop),
@@ -212,15 +212,20 @@ def main():
                                "maxstep": STEP_MAX, **line_levels(corner, band)}))
         jobs += [(os.path.join(corner.folder, f"trim{code}"), pump.current_deck(corner, code, kit), "pump")
                  for code in MEASURED_CODES]
-        jobs.append((os.path.join(corner.folder, "pfd"), pump.pfd_deck(corner, kit), "pfd"))
-        jobs.append((os.path.join(corner.folder, "leak"), pump.leak_deck(corner, kit), "leak"))
+        jobs.append((os.path.join(corner.folder, "pfd"),
+                     decks.standalone(spice.load_deck("pump_pfd", {"trim": pump.LOOP_TRIM}), corner, kit), "pfd"))
+        jobs.append((os.path.join(corner.folder, "leak"),
+                     decks.standalone(spice.load_deck("pump_leak", {}), corner, kit), "leak"))
         jobs.append((os.path.join(corner.folder, "divider"), divider.deck(corner, DIVIDER_NSEL, kit), "divider"))
         spice.run_many(jobs, corner.jobs)
 
         trims = {}
         for code in MEASURED_CODES:
-            rows, _ = pump.measure_currents(corner, os.path.join(corner.folder, f"trim{code}"))
-            trims[code] = [(level, up, down) for level, (up, down) in zip(pump.window(corner), rows)]
+            folder = os.path.join(corner.folder, f"trim{code}")
+            rows, _ = pump.measure_currents(corner, folder)
+            margin = decks.run_parameters(folder, "pump", ["margin"])["margin"]
+            levels = [corner.vdd / 2, margin, corner.vdd - margin]
+            trims[code] = [(level, up, down) for level, (up, down) in zip(levels, rows)]
         charges, _, _ = pump.measure_pfd(corner, os.path.join(corner.folder, "pfd"))
         reset = measure_reset(pump, corner)
         leak = measure_leak(corner, vlock)

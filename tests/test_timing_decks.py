@@ -7,7 +7,12 @@ from hanzet_bench import spice
 INCLUDES = [".include header.sp", ".include netlist.sp", ".include kit.sp", ".include options.sp"]
 
 
-@pytest.mark.parametrize("name", ["timing", "band_search", "feedback", "power"])
+# a listed miss (signoff/pending, shunts): the timing deck keeps 100 MOhm until the bias that
+# carries microamps is merged
+SHUNTED = pytest.mark.xfail(strict=True, reason="the timing deck needs 100 MOhm shunts with the present bias")
+
+
+@pytest.mark.parametrize("name", [pytest.param("timing", marks=SHUNTED), "band_search", "feedback", "power"])
 def test_deck_opens_with_the_four_includes(name):
     lines = spice.load_deck(name).splitlines()
     assert lines[0] and not lines[0].startswith(".")

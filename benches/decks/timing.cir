@@ -5,8 +5,9 @@ timing: ring, bias, selector and output buffer into 20 fF, accumulator in d_cosi
 .include options.sp
 .include acc.sp
 
-* gmin stepping fails on this deck, so source stepping goes first
-.options gminsteps=0
+* gmin stepping fails on this deck, so source stepping goes first. The operating point at slow
+* is found only with 100 MOhm on every node, as in the first selector bench (1 GOhm fails there)
+.options gminsteps=0 rshunt=1e8
 
 .param band = 4
 .param vctrl = 0.35
