@@ -7,12 +7,13 @@ from hanzet_bench import spice
 INCLUDES = [".include header.sp", ".include netlist.sp", ".include kit.sp", ".include options.sp"]
 
 
-# a listed miss (signoff/pending, shunts): the timing deck keeps 100 MOhm until the bias that
+# listed misses (signoff/pending, shunts): the timing decks keep 100 MOhm until the bias that
 # carries microamps is merged
-SHUNTED = pytest.mark.xfail(strict=True, reason="the timing deck needs 100 MOhm shunts with the present bias")
+SHUNTED = pytest.mark.xfail(strict=True, reason="the timing decks need 100 MOhm shunts with the present bias")
 
 
-@pytest.mark.parametrize("name", [pytest.param("timing", marks=SHUNTED), "band_search", "feedback", "power"])
+@pytest.mark.parametrize("name", [pytest.param(name, marks=SHUNTED)
+                                  for name in ("timing", "band_search", "feedback", "power")])
 def test_deck_opens_with_the_four_includes(name):
     lines = spice.load_deck(name).splitlines()
     assert lines[0] and not lines[0].startswith(".")

@@ -4,6 +4,10 @@ band search: ring and bias at one band and control voltage, outputs loaded like 
 .include kit.sp
 .include options.sp
 
+* the same 100 MOhm on every node as the timing deck, whose operating point at slow needs it, so
+* the ring runs here at the frequency that the timing deck will see
+.options rshunt=1e8
+
 .param band = 4
 .param vctrl = 0.35
 .param tstop = 1.1n

@@ -4,6 +4,10 @@ feedback: ring, bias and divider at one band and control voltage
 .include kit.sp
 .include options.sp
 
+* the same 100 MOhm on every node as the timing deck, whose operating point at slow needs it, so
+* the ring runs here at the frequency that the timing deck will see
+.options rshunt=1e8
+
 .param band = 4
 .param vctrl = 0.35
 .param nsel = 1

@@ -3,6 +3,10 @@ power: the analog blocks, selector and output buffer in lock at 3.2 GHz, each on
 .include netlist.sp
 .include kit.sp
 .include options.sp
+
+* the same 100 MOhm on every node as the timing deck, whose operating point at slow needs it, so
+* the ring runs here at the frequency that the timing deck will see
+.options rshunt=1e8
 .include acc.sp
 
 .param band = 4
