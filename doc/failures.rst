@@ -212,6 +212,15 @@ Loop bench
        staircase fit, where the ten-cycle runs start.
      - None needed: every step figure is the difference of the two runs,
        which cancels the drift.
+   * - The ten-cycle prerun at slow stopped with "no simulations run" in
+       the CI run of commit 57a84f7.
+     - With 1 GOhm on every node, the selector's dynamic nodes at 100 C
+       leave the operating point singular, as the first selector bench found.
+       The ring fit that sets the run's start uses the same 1 GOhm, so the
+       deck cannot take 100 MOhm alone without starting out of lock.
+     - Not fixed. The shunts go with the bias that carries microamps, and
+       lock_count, lock_correction and lock_output_period stay listed at
+       slow until then.
    * - The pump bench lost its filter preset run's operating point at tt
        and fast in the CI run after the kit cells were flattened, and at slow
        once the shunt was made 1 GOhm.
@@ -277,6 +286,13 @@ Selector and output buffer
      - The step comparison was made at 1.2 ps, which agreed with the 2 ps
        run within 0.046 ps of spacing and 0.035 ps of period, so the
        timing benches keep 2 ps.
+   * - The selector and ripple benches ran the ring at 3.31 to 3.36 GHz
+       instead of 3.2 GHz in the CI run of commit 57a84f7.
+     - The timing deck went back to 100 MOhm on every node for its operating
+       point at slow, while the band search that sets its vctrl kept 1 GOhm,
+       and the shunt moves the ring about 4% with the present bias.
+     - The band search, feedback and power decks carry the timing deck's
+       shunt.
 
 Loop model
 ----------
