@@ -136,8 +136,8 @@ def model_noise(model, params):
     return plotdata.read_noise(result.stdout, f"{model} noise {params}")
 
 
-def phase_noise(run, model, path):
-    present = [corner for corner in CORNERS
+def phase_noise(run, model, corners, path):
+    present = [corner for corner in corners
                if os.path.exists(os.path.join(bench_folder(run, "model", corner), "model.params"))]
     if "tt" not in present:
         raise PlotDataError(f"no model.params in {bench_folder(run, 'model', 'tt')}")
@@ -170,7 +170,7 @@ def main():
     parser.add_argument("--model", default="build/hanzet_model")
     parser.add_argument("--limits", default="signoff/hanzet.limits.toml")
     parser.add_argument("--corners", nargs="+", choices=CORNERS, default=CORNERS,
-                        help="corners of the tuning and settling plots")
+                        help="corners to plot (the phase noise plot needs tt and takes those of the rest that have a model run)")
     parser.add_argument("--only", nargs="+", choices=PLOTS, default=PLOTS)
     options = parser.parse_args()
 
@@ -185,7 +185,7 @@ def main():
         if "settling" in options.only:
             settling(run, options.corners, os.path.join(options.out, "settling.png"))
         if "phase_noise" in options.only:
-            phase_noise(run, options.model, os.path.join(options.out, "phase_noise.png"))
+            phase_noise(run, options.model, options.corners, os.path.join(options.out, "phase_noise.png"))
     except (PlotDataError, WaveError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -14,9 +14,32 @@ This is a pre-layout design. Every analog block is a hand-written SPICE subcircu
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit RUN_COMMIT (the CI run of that commit, started RUN_DATE), which ran `signoff run signoff/hanzet.toml`. Schematic figures are SPICE netlists with 0.15 fF of wire on every net. Model figures come from the C++ loop model with the parameters that the model bench measured at the same corner, and the jitter is an estimate from .noise and the ring's impulse sensitivity. RESULT_NOTE Rows not met or not built are listed in `signoff/pending` with their reasons, and CI prints that list.
+The figures below come from one run of `.ci/run` on a clean clone of commit 57a84f7 (started 2026-12-20 16:25 UTC), which ran `signoff run signoff/hanzet.toml`, except those of the selector, ripple and power benches. Schematic figures are SPICE netlists with 0.15 fF of wire on every net. Model figures come from the C++ loop model with the parameters that the model bench measured at the same corner, and the jitter is an estimate from .noise and the ring's impulse sensitivity. The selector, ripple and power figures come instead from `signoff sim` runs of those benches at each corner on this commit, which gives their band search, feedback and power decks the timing deck's 100 MOhm shunt; in the CI run of 57a84f7 those decks kept 1 GOhm and the ring ran 3.5% fast in the selector and ripple benches (all selector rows were met there too). The plots in doc/datasheet.rst come from the CI run of 57a84f7. Rows not met or not built are listed in `signoff/pending` with their reasons, and CI prints that list.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| ring_low, lowest band's lowest frequency in the window | at most 2.8 GHz | 2.553 | 2.280 | 2.676 | ring bench (schematic) |
+| ring_high, highest band's highest frequency in the window | at least 3.6 GHz | 4.790 | 3.825 | 5.693 | ring bench (schematic) |
+| ring_overlap, least overlap of adjacent bands | at least 10% | 44.59 | 37.65 | 41.12 | ring bench (schematic) |
+| bandwidth_low, least closed-loop bandwidth | at least 7 MHz | 8.389 | no figure, not met | 9.611 | model bench (model) |
+| bandwidth_high, greatest closed-loop bandwidth | at most 13 MHz | 9.845 | no figure, not met | 11.87 | model bench (model) |
+| phase_margin, least phase margin | at least 55 deg | 64.73 | no figure, not met | 62.97 | model bench (model) |
+| jitter_rms, integrated 100 kHz to 200 MHz at 3.2 GHz | at most 4 ps | 13.81, not met | no figure, not met | 12.45, not met | model bench (model, an estimate from .noise and the impulse sensitivity; 99.6% bias) |
+| reference_spur (stretch) | at most -35 dBc | -103.1 | no figure | -103.4 | model bench (model) |
+| ripple_jitter, added p-p period jitter at 64 + 1/3 | at most 12 ps | 8.42 | 16.48, not met | 2.97 | ripple bench (schematic), with the ring at 3.144, 3.180 and 3.176 GHz |
+| power_analog, analog blocks and selector, 800 MHz out | at most 24 mW | 0.837 | | | power bench (schematic): ring 0.398, bias 0.196, pump 0.159, selector 0.056, divider 0.014, outbuf 0.011, pfd 0.003 |
+| lock_settles_tt and lock_settles, settling run holds lock | 1 | 1 | 0, not met | 1 | loop bench, settling run (behavioural ring and divider, the rest transistors) |
+| lock_count_tt and lock_count, ring cycles per divider cycle against N | 0 | 0 | no run, not met | 0 | loop bench, ten-cycle runs (every block on transistors) |
+| lock_correction_tt and lock_correction, share of a 20 ps step removed in ten cycles | at least 10% | 71.13 | no run, not met | 77.60 | loop bench, ten-cycle runs |
+| lock_output_period, mean output period at 64 + 1/3 against the word | at most 2 ps | 0.0067 | no run, not met | 0.0182 | loop bench, ten-cycle runs |
+| model_agreement, model against the loop on the same step | at most 20% | 11.33 | no run, not met | 6.686 | loop bench (model against the settling run, which is the worse of the two at tt and fast) |
+| pump_mismatch (the project's own), up against down at trim 7 | at most 3% | 0.34 | 0.89 | 0.26 | pump bench (schematic, with 100 MOhm shunts) |
+| divider_errors (the project's own), wrong divide periods at 4.2 GHz | 0 | 0 | 0 | 0 | divider bench (schematic), 72 periods a corner |
+| selector_period_error (the project's own), worst period against the schedule | at most 4 ps | 0.060 | 0.095 | 0.123 | selector bench (schematic), ring at 3.191, 3.186 and 3.198 GHz |
+| selector_path_delay and selector_delay_spread (the project's own) | at most 60 ps and 4 ps | 40.5, 0.12 | 54.2, 0.13 | 32.6, 0.13 | selector bench (schematic) |
+| selector high and low times (the project's own) | at least 500 ps | 638.3, 634.7 | 643.7, 631.1 | 634.3, 635.9 | selector bench (schematic) |
+
+The spacing, period, word-change, logic, reset and flow rows are not built yet. At slow the lock voltage drifts 229 mV from 100 C to 0 C, so no band keeps its lock voltage inside the window over the temperature range: the model finds no band to analyse, and the loop bench judges its settling run unlocked although the run itself settles (686 ns, static offset -1.34 ps, the last 40 errors within 0.10 ps). The ten-cycle runs at slow find no operating point with the 1 GOhm shunt that the ring fit uses. At tt and fast the settling run settles in 495 and 290 ns to a static offset of 3.31 and 7.00 ps. The selector bench's other rows (mean error, first edge, output edge, periods and power) are met at every corner, and the ring's supply sensitivity, the bias's nanoamp divider and the pump's trim range, which the review of the first loop found, stay open as doc/design_review.rst says.
 
 The settling run uses the transistor pfd, pump, filter and bias around a behavioural ring and divider fitted at the corner. It starts from the band, trim and preset level that the sequencer would choose, with 0.45 of a reference period of phase error, and lasts 150 ns plus five R C1 at a 2 ps step cap. It counts as holding lock when no cycle slips after acquisition, the last 40 phase errors lie within 2 ps of their mean, that mean is under 10 ps, and vctrl moves less than 0.5 mV across them. loop.settled is 1 only when the sequencer's band rule also keeps a band, that is when the lock voltage stays inside the window 0.15 V to vdd - 0.15 V from 0 to 100 C. The ten-cycle runs have every block on transistors, selector and accumulator included, and start in lock at the lock voltage of the transistor ring's own fit, with and without a 20 ps reference step. Every step figure comes from their difference.
 
@@ -41,15 +64,24 @@ One bench can be run at one corner while designing, for example `signoff sim sig
 | `make acc-timing` | synthesises the accumulator at the slow Liberty corner and times it with OpenSTA (report in build/acc_timing) |
 | `make plots` | draws doc/plots/*.png from the run folders of a sign-off run (`PLOT_RUN`, default build/signoff/hanzet); installs matplotlib if it is missing |
 
-The timing benches keep a 2 ps maximum step. The selector's K = 65 case at 1.2 ps (a 1 ps run stops at 8.257 ns with "timestep too small") agreed with the 2 ps run within 0.046 ps of phase spacing and 0.035 ps of period, each against its own measured step, at 1.7 times less CPU.
+The timing benches keep a 2 ps maximum step. The selector's K = 65 case at 1.2 ps (a 1 ps run stops at 8.257 ns with "timestep too small") agreed with the 2 ps run within 0.046 ps of phase spacing and 0.035 ps of period, each against its own measured step, and took 1.7 times the CPU.
 
 ## CPU time of the benches
 
 Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes. The figures below are from the CI run named above, with every bench and corner started at once on eight cores.
 
-CPU_TABLE
+| Bench | Corners in CI | CPU minutes tt, slow, fast | Notes |
+|---|---|---|---|
+| ring | all | 2.74, 2.35, 2.99 | eight bands, one staircase run each |
+| pump | all | 3.73, 4.31, 4.04 | 16 trim codes, the pfd run, the preset and the leakage |
+| divider | all | 2.33, 2.02, 2.51 | N = 7, 8 and 9 at 4.2 GHz |
+| selector | all | 13.5, 12.9, 13.7 | band search, two cases with the accumulator in d_cosim |
+| ripple | all | 14.1, 13.5, 14.9 | band fit, two fixed-vctrl runs, three runs of eight periods |
+| power | tt | 9.54 | band fit, feedback run and the power run |
+| model | all | 9.71, 9.18, 9.99 | eight bands and a second temperature, pump, pfd, divider, bias step, impulse sensitivity, .noise, the model |
+| loop | all | 67.7, 37.6, 60.8 | fits, the settling run at a 2 ps cap beside the ten-cycle chain, then the model bench again for the comparison; at slow the bench stopped when the ten-cycle prerun failed |
 
-The whole run took WALL_MINUTES minutes of wall time and about TOTAL_CPU CPU minutes. The benches not built yet (spacing at slow with ten seeds, period jitter with two seeds a corner, word change, the logic bench, the reset test and the flow) add about 450 CPU minutes by the architecture's estimates, so the whole specification comes to about TOTAL_SPEC CPU minutes, near 100 minutes of CI on eight cores, and the loop bench's settling run at a 2 ps step cap is the first place to save.
+The whole run took 51 minutes of wall time and about 314 CPU minutes. The benches not built yet (spacing at slow with ten seeds, period jitter with two seeds a corner, word change, the logic bench, the reset test, the flow and the faults) add about 480 CPU minutes by the architecture's estimates, and the loop bench at slow about 25 more once its ten-cycle runs work there. That is about 820 CPU minutes, over 100 minutes of CI on eight cores even when packed perfectly, so benches must be shortened before those land. The loop bench's settling run at a 2 ps step cap (25 to 40 CPU minutes a corner) is the first place to save.
 
 ## Layout of the repository
 
