@@ -14,7 +14,7 @@ This is a pre-layout design. Every analog block is a hand-written SPICE subcircu
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 57a84f7 (started 2026-12-20 16:25 UTC), which ran `signoff run signoff/hanzet.toml`, except those of the selector, ripple and power benches. Schematic figures are SPICE netlists with 0.15 fF of wire on every net. Model figures come from the C++ loop model with the parameters that the model bench measured at the same corner, and the jitter is an estimate from .noise and the ring's impulse sensitivity. The selector, ripple and power figures come instead from `signoff sim` runs of those benches at each corner on this commit, which gives their band search, feedback and power decks the timing deck's 100 MOhm shunt; in the CI run of 57a84f7 those decks kept 1 GOhm and the ring ran 3.5% fast in the selector and ripple benches (all selector rows were met there too). The plots in doc/datasheet.rst come from the CI run of 57a84f7. Rows not met or not built are listed in `signoff/pending` with their reasons, and CI prints that list.
+The figures below come from one run of `.ci/run` on a clean clone of commit 53ce49a with an empty HOME (started 2026-12-20 17:27 UTC, 58 minutes), which ran `signoff run signoff/hanzet.toml` and ended SIGNOFF OPEN. The commit that carries this README changes only documents after it. Schematic figures are SPICE netlists with 0.15 fF of wire on every net. Model figures come from the C++ loop model with the parameters that the model bench measured at the same corner, and the jitter is an estimate from .noise and the ring's impulse sensitivity. Rows not met or not built are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -72,16 +72,16 @@ Each bench prints its own CPU minutes (the script and every ngspice run it waite
 
 | Bench | Corners in CI | CPU minutes tt, slow, fast | Notes |
 |---|---|---|---|
-| ring | all | 2.74, 2.35, 2.99 | eight bands, one staircase run each |
-| pump | all | 3.73, 4.31, 4.04 | 16 trim codes, the pfd run, the preset and the leakage |
-| divider | all | 2.33, 2.02, 2.51 | N = 7, 8 and 9 at 4.2 GHz |
-| selector | all | 13.5, 12.9, 13.7 | band search, two cases with the accumulator in d_cosim |
-| ripple | all | 14.1, 13.5, 14.9 | band fit, two fixed-vctrl runs, three runs of eight periods |
-| power | tt | 9.54 | band fit, feedback run and the power run |
-| model | all | 9.71, 9.18, 9.99 | eight bands and a second temperature, pump, pfd, divider, bias step, impulse sensitivity, .noise, the model |
-| loop | all | 67.7, 37.6, 60.8 | fits, the settling run at a 2 ps cap beside the ten-cycle chain, then the model bench again for the comparison; at slow the bench stopped when the ten-cycle prerun failed |
+| ring | all | 3.50, 2.91, 3.84 | eight bands, one staircase run each |
+| pump | all | 3.27, 3.22, 5.03 | 16 trim codes, the pfd run, the preset and the leakage |
+| divider | all | 2.96, 2.62, 2.80 | N = 7, 8 and 9 at 4.2 GHz |
+| selector | all | 15.8, 14.9, 15.8 | band search, two cases with the accumulator in d_cosim |
+| ripple | all | 15.0, 13.8, 15.4 | band fit, two fixed-vctrl runs, three runs of eight periods |
+| power | tt | 10.2 | band fit, feedback run and the power run |
+| model | all | 11.1, 10.6, 11.4 | eight bands and a second temperature, pump, pfd, divider, bias step, impulse sensitivity, .noise, the model |
+| loop | all | 76.5, 42.1, 72.0 | fits, the settling run at a 2 ps cap beside the ten-cycle chain, then the model bench again for the comparison; at slow the bench stopped when the ten-cycle prerun failed |
 
-The whole run took 51 minutes of wall time and about 314 CPU minutes. The benches not built yet (spacing at slow with ten seeds, period jitter with two seeds a corner, word change, the logic bench, the reset test, the flow and the faults) add about 480 CPU minutes by the architecture's estimates, and the loop bench at slow about 25 more once its ten-cycle runs work there. That is about 820 CPU minutes, over 100 minutes of CI on eight cores even when packed perfectly, so benches must be shortened before those land. The loop bench's settling run at a 2 ps step cap (25 to 40 CPU minutes a corner) is the first place to save.
+The whole run took 58 minutes of wall time and about 355 CPU minutes. The benches not built yet (spacing at slow with ten seeds, period jitter with two seeds a corner, word change, the logic bench, the reset test, the flow and the faults) add about 480 CPU minutes by the architecture's estimates, and the loop bench at slow about 25 more once its ten-cycle runs work there. That is about 860 CPU minutes, over 100 minutes of CI on eight cores even when packed perfectly, so benches must be shortened before those land. The loop bench's settling run at a 2 ps step cap (25 to 40 CPU minutes a corner) is the first place to save.
 
 ## Layout of the repository
 
