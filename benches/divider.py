@@ -59,9 +59,9 @@ Xdiv clk nsel0 nsel1 fb vdda 0 div
 Ven en 0 0
 Xpfd 0 fb en up upb dn dnb vdda 0 pfd
 
-* klu finds the operating point with kit buffers in the deck where sparse 1.3 does not; the looser
-* current and tighter charge tolerances keep the kit buffers' inputs from stalling the time step
-.options method=trap klu abstol=1e-10 chgtol=1e-16
+* the tighter charge tolerance keeps the kit buffers' inputs from stalling the time step
+{spice.OPTIONS}
+.options chgtol=1e-16
 .control
 tran {max_step:.4g} {stop_time(nsel):.6g} 0 {max_step:.4g}
 wrdata divider.txt v(clk) v(fb)

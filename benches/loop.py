@@ -25,15 +25,12 @@ KIT = "BUFx2_ASAP7_75t_R"
 WINDOW_MARGIN = 0.15
 TIMING_STEP = 2e-12
 
-# the kit cells need a looser current tolerance, or the transient crawls at
-# femtosecond steps, and the operating point at fast is found only with
-# 1 GOhm on every node (it pulls the bias's nanoamp taps down by up to 3%)
-OPTIONS = ".options method=trap abstol=1e-10 rshunt=1e9"
+OPTIONS = spice.OPTIONS
 
 # the settling run holds no oscillator of transistors, and trap rings at the
 # release of the loop until its step collapses, so it integrates with gear;
 # at the default reltol gear's step also collapsed at fast, 48 ns into the run
-SETTLE_OPTIONS = ".options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-10 rshunt=1e9"
+SETTLE_OPTIONS = spice.OPTIONS + "\n.options method=gear reltol=1e-4 chgtol=1e-16"
 
 # band fit: a vctrl staircase through the bias into the ring
 FIT_POINTS = 5

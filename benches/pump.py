@@ -37,10 +37,13 @@ PRESET_CHANGE = 1e-9
 PRESET_WAIT = 5e-9
 LEAK_STEP = 0.05
 
-# klu finds the operating point with kit buffers in the deck where sparse 1.3 does not; the looser
-# current and tighter charge tolerances and a 100 MOhm shunt on every node keep the kit buffers'
-# inputs from stalling the time step
-OPTIONS = ".options method=trap klu abstol=1e-10 chgtol=1e-16 rshunt=1e8"
+# the tighter charge tolerance keeps the kit buffers' inputs from stalling the time step
+OPTIONS = spice.OPTIONS + "\n.options chgtol=1e-16"
+
+# At some codes the matrix is singular at the mos capacitors' internal drain nodes, and Newton,
+# gmin and source stepping all fail. These runs find their operating point by a 5 ns transient
+# from rest instead, which leaves nothing unsettled because vctrl is held by a source.
+REST_START = "optran 0 0 0 10p 5n 0"
 
 
 def window(corner):
@@ -125,6 +128,7 @@ Xcp up upb dn dnb trim0 trim1 trim2 trim3 ibias vctrl vdda 0 cp
 
 {OPTIONS}
 .control
+{REST_START}
 tran {CURRENT_STEP:.4g} {tstop:.6g} 0 {CURRENT_STEP:.4g}
 wrdata pump.txt i(Vhold) i(Vvdda)
 .endc
@@ -299,7 +303,7 @@ Xlf vctrl vint preset0 preset1 vpreset_low vpreset_mid vpreset_high vdda 0 lf
 Vhold vctrl 0 {corner.vdd / 2:.4g}
 Vtie vint vctrl 0
 
-.options klu abstol=1e-10 rshunt=1e12
+{spice.OPTIONS}
 .control
 dc Vhold {low:.4g} {high + LEAK_STEP / 10:.4g} {LEAK_STEP:.4g}
 wrdata leak.txt i(Vhold)

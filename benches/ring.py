@@ -97,11 +97,9 @@ Nibias ibias ibias 0 0 nmos_rvt nfin=4 l=40n
 Xring vbn vbp band0 band1 band2 {" ".join(OUTPUTS)} vdda_ring 0 ring
 {loads}
 
-* the ring starts from a kick and the bias from its operating point, because the divider taps
-* settle over tens of nanoseconds from any other state. The operating point is found at fast only
-* with 1 GOhm on every node, which pulls the nanoamp taps down by up to 3%
+* the ring starts from a kick and the bias from its operating point
 .ic {start}
-.options method=trap abstol=1e-10 rshunt=1e9
+{spice.OPTIONS}
 .control
 tran {max_step:.4g} {tstop:.6g} 0 {max_step:.4g}
 wrdata ring.txt v(p0) v(p1) v(p8) v(vctrl) i(Vring)
@@ -199,14 +197,27 @@ def step_check(corner):
     spice.figure("step_2ps_vs_1ps_ppm", worst * 1e6)
 
 
-def supply_check(corner, band):
-    """One band with vdda 5 mV low and 5 mV high (vddd stays), as a frequency change per 10 mV."""
-    step = lambda _: 1 / (50 * expected_frequency(corner, band))
-    low = run_bands(corner, [band], step, "_low", -SUPPLY_STEP)[band]
-    high = run_bands(corner, [band], step, "_high", SUPPLY_STEP)[band]
-    change = [(b["frequency"] - a["frequency"]) / ((a["frequency"] + b["frequency"]) / 2)
-              for a, b in zip(low, high)]
-    spice.figure("supply_pct_per_10mv", 100 * max(change, key=abs) * 0.01 / (2 * SUPPLY_STEP))
+def supply_bands(curves):
+    """The band that holds 3.2 GHz and both end bands."""
+    point = tuning.operating_point(curves, 3.2e9)
+    if point is None:
+        raise spice.SimulationError("no band reaches 3.2 GHz inside the window")
+    return sorted({BANDS[0], point[0], BANDS[-1]})
+
+
+def supply_check(corner, bands):
+    """Bands with vdda 5 mV low and 5 mV high (vddd stays), as the worst frequency change per 10 mV."""
+    step = lambda band: 1 / (50 * expected_frequency(corner, band))
+    low = run_bands(corner, bands, step, "_low", -SUPPLY_STEP)
+    high = run_bands(corner, bands, step, "_high", SUPPLY_STEP)
+    worst = 0.0
+    for band in bands:
+        for below, above in zip(low[band], high[band]):
+            change = (above["frequency"] - below["frequency"]) / ((below["frequency"] + above["frequency"]) / 2)
+            per_10mv = 100 * change * 0.01 / (2 * SUPPLY_STEP)
+            print(f"band {band} vctrl {below['vctrl']:.3f} V: {per_10mv:+.3f} % per 10 mV")
+            worst = max(worst, abs(per_10mv))
+    spice.figure("supply_pct_per_10mv", worst)
 
 
 def main():
@@ -214,7 +225,7 @@ def main():
     parser.add_argument("--step-check", action="store_true",
                         help="compare one band at 1 ps and 2 ps maximum steps instead of the tuning run")
     parser.add_argument("--supply", type=int, metavar="BAND",
-                        help="supply sensitivity of one band instead of the tuning run")
+                        help="supply sensitivity of one band alone instead of the tuning run")
     parser.add_argument("--bands", help="run only these bands (comma-separated) and write the table, no figures")
     options = parser.parse_args()
     try:
@@ -223,7 +234,7 @@ def main():
             step_check(corner)
             return 0
         if options.supply is not None:
-            supply_check(corner, options.supply)
+            supply_check(corner, [options.supply])
             return 0
         bands = [int(band) for band in options.bands.split(",")] if options.bands else BANDS
         results = run_bands(corner, bands,
@@ -231,6 +242,8 @@ def main():
         write_table(corner, results)
         if not options.bands:
             figures(corner, results)
+            curves = {band: [(row["vctrl"], row["frequency"]) for row in rows] for band, rows in results.items()}
+            supply_check(corner, supply_bands(curves))
     except (spice.SimulationError, waves.WaveError, tuning.TuningError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         return 1

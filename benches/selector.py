@@ -15,11 +15,8 @@ spice.report_cpu()
 TARGET = 3.2e9
 BUFFER = "BUFx2_ASAP7_75t_R"
 MAX_STEP = 2e-12
-# The kit cells' milliohm parasitic resistors stall Newton at the default current tolerance, so
-# abstol is 0.1 nA. The flops' floating nodes leave the operating point near singular at the slow
-# corner unless every node has 100 MOhm to ground, which is 100 ns on a 1 fF node and adds a few
-# uW to the measured power. Gmin stepping fails on this deck, so source stepping goes first.
-OPTIONS = ".options method=trap abstol=1e-10 rshunt=1e8 gminsteps=0"
+# gmin stepping fails on this deck, so source stepping goes first
+OPTIONS = spice.OPTIONS + "\n.options gminsteps=0"
 LOAD = "20f"
 EDGE = 20e-12
 

@@ -10,10 +10,11 @@ Nf1 f1 ibias vss vss nmos_lvt nfin=1 l=40n
 Nf1s pf trim0 f1 vss nmos_lvt nfin=2 l=20n
 Nf2 f2 ibias vss vss nmos_lvt nfin=2 l=40n
 Nf2s pf trim1 f2 vss nmos_lvt nfin=4 l=20n
-Npf pf pf vdda vdda pmos_lvt nfin=11 l=40n
+Npf pf pf vdda vdda pmos_lvt nfin=30 l=40n
 
-* coarse ratio 11, 17, 26 or 40 elevenths from thermometer segments of 11, 6, 9 and 14 fins,
-* so each trim step is 9.5 to 13 percent
+* coarse ratio 11, 17, 26 or 40 thirtieths from thermometer segments of 11, 6, 9 and 14 fins,
+* so each trim step is 9.5 to 13 percent; the 30-fin diode puts the current that the loop needs
+* between trim 4 and 11 at every corner, band and N
 Nth1 th1 trim2 vdda vdda pmos_lvt nfin=1 l=20n
 Nth2 seg1b trim3 th1 vdda pmos_lvt nfin=1 l=20n
 Nth3 seg1b trim2 vss vss nmos_lvt nfin=1 l=20n
@@ -33,11 +34,11 @@ Nc3 c3 pf vdda vdda pmos_lvt nfin=14 l=40n
 Nc3s nd seg3b c3 vdda pmos_lvt nfin=14 l=20n
 
 * half of icp into the cascoded diode, at the density of the down source that mirrors it 2:1
-Ndc nd vbnc nds vss nmos_lvt nfin=48 l=20n
-Nds nds nd vss vss nmos_lvt nfin=48 l=40n
+Ndc nd vbnc nds vss nmos_lvt nfin=18 l=20n
+Nds nds nd vss vss nmos_lvt nfin=18 l=40n
 
 * cascode gates from narrow long diodes; vbpc follows icp so the up source keeps about 100 mV
-Nbn1 vbnc pf vdda vdda pmos_lvt nfin=3 l=40n
+Nbn1 vbnc pf vdda vdda pmos_lvt nfin=8 l=40n
 Nbn2 vbnc vbnc vss vss nmos_lvt nfin=1 l=40n
 Nbp1 vbpc nd vss vss nmos_lvt nfin=2 l=40n
 Nbp2 vbpc vbpc vdda vdda pmos_lvt nfin=1 l=80n
@@ -46,24 +47,24 @@ Nbp2 vbpc vbpc vdda vdda pmos_lvt nfin=1 l=80n
 Nbt1 vbt vbt vdda vdda pmos_lvt nfin=4 l=40n
 Nbt2 vbt ibias vss vss nmos_lvt nfin=4 l=40n
 
-* output branch, steered to dump while off; 80 and 96 fins keep the sources near weak
+* output branch, steered to dump while off; 30 and 36 fins keep the sources near weak
 * inversion for the 150 mV at the window ends, and the switches drop under 20 mV
-Nps a vbp vdda vdda pmos_lvt nfin=80 l=40n
-Npc b vbpc a vdda pmos_lvt nfin=80 l=20n
-Npw vctrl upb b vdda pmos_slvt nfin=32 l=20n
-Npd dump up b vdda pmos_slvt nfin=32 l=20n
-Nnw vctrl dn c vss nmos_slvt nfin=48 l=20n
-Nnd dump dnb c vss nmos_slvt nfin=48 l=20n
-Nnc c vbnc d vss nmos_lvt nfin=96 l=20n
-Nns d nd vss vss nmos_lvt nfin=96 l=40n
+Nps a vbp vdda vdda pmos_lvt nfin=30 l=40n
+Npc b vbpc a vdda pmos_lvt nfin=30 l=20n
+Npw vctrl upb b vdda pmos_slvt nfin=12 l=20n
+Npd dump up b vdda pmos_slvt nfin=12 l=20n
+Nnw vctrl dn c vss nmos_slvt nfin=18 l=20n
+Nnd dump dnb c vss nmos_slvt nfin=18 l=20n
+Nnc c vbnc d vss nmos_lvt nfin=36 l=20n
+Nns d nd vss vss nmos_lvt nfin=36 l=40n
 
 * half-size replica with both switches on
-Nrps ra vbp vdda vdda pmos_lvt nfin=40 l=40n
-Nrpc rb vbpc ra vdda pmos_lvt nfin=40 l=20n
-Nrpw rep vss rb vdda pmos_slvt nfin=16 l=20n
-Nrnw rep vdda rc vss nmos_slvt nfin=24 l=20n
-Nrnc rc vbnc rd vss nmos_lvt nfin=48 l=20n
-Nrns rd nd vss vss nmos_lvt nfin=48 l=40n
+Nrps ra vbp vdda vdda pmos_lvt nfin=15 l=40n
+Nrpc rb vbpc ra vdda pmos_lvt nfin=15 l=20n
+Nrpw rep vss rb vdda pmos_slvt nfin=6 l=20n
+Nrnw rep vdda rc vss nmos_slvt nfin=9 l=20n
+Nrnc rc vbnc rd vss nmos_lvt nfin=18 l=20n
+Nrns rd nd vss vss nmos_lvt nfin=18 l=40n
 
 * replica amplifier sets vbp so that rep equals vctrl; four mos capacitors between vbp and rep,
 * one for each sign of their difference, give it a miller pole

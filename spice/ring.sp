@@ -1,41 +1,43 @@
-* ring oscillator: eight current-starved differential stages, 16 phases
+* ring oscillator: eight current-fed differential stages, 16 phases
 
-.subckt ring_stage ina inb outa outb vbn vbp line0 line1 line2 vdda vss
-* starving devices, shared by both halves; twice minimum length for flicker, and wide so they
-* starve lightly and leave the mirrors in the bias some headroom
-Ntailp vtop vbp vdda vdda pmos_rvt nfin=96 l=40n
+.subckt ring_stage ina inb outa outb vbn vbp line0 line1 line2 vring vdda vss
+* current source into the shared ring rail; four times minimum length, so its output resistance
+* keeps the frequency within 0.1% per 10 mV of vdda while it has 150 mV or more across it
+Ntailp vring vbp vdda vdda pmos_rvt nfin=96 l=80n
+* enable switch, held fully on; twice minimum length for flicker
 Ntailn vbot vbn vss vss nmos_rvt nfin=64 l=40n
-* inverters at minimum length, since the top band needs the speed; 24 fins and more for matching
-Ninvpa outa ina vtop vdda pmos_rvt nfin=32 l=20n
-Ninvna outa ina vbot vss nmos_rvt nfin=24 l=20n
-Ninvpb outb inb vtop vdda pmos_rvt nfin=32 l=20n
-Ninvnb outb inb vbot vss nmos_rvt nfin=24 l=20n
+* inverters at minimum length, since the top band needs the speed; lvt, so the rail stays low
+* and leaves the current sources their headroom; 24 fins and more for matching
+Ninvpa outa ina vring vdda pmos_lvt nfin=32 l=20n
+Ninvna outa ina vbot vss nmos_lvt nfin=24 l=20n
+Ninvpb outb inb vring vdda pmos_lvt nfin=32 l=20n
+Ninvnb outb inb vbot vss nmos_lvt nfin=24 l=20n
 * cross-coupled keepers at a third of the inverters: enough to hold the halves in antiphase
-Nkeeppa outa outb vtop vdda pmos_rvt nfin=12 l=20n
+Nkeeppa outa outb vring vdda pmos_rvt nfin=12 l=20n
 Nkeepna outa outb vbot vss nmos_rvt nfin=8 l=20n
-Nkeeppb outb outa vtop vdda pmos_rvt nfin=12 l=20n
+Nkeeppb outb outa vring vdda pmos_rvt nfin=12 l=20n
 Nkeepnb outb outa vbot vss nmos_rvt nfin=8 l=20n
 * band capacitors, binary, at four times minimum length for a large on-to-off ratio;
-* a channel forms only while its line is low
-Ncapa0 line0 outa line0 vss nmos_rvt nfin=10 l=80n
-Ncapa1 line1 outa line1 vss nmos_rvt nfin=20 l=80n
-Ncapa2 line2 outa line2 vss nmos_rvt nfin=40 l=80n
-Ncapb0 line0 outb line0 vss nmos_rvt nfin=10 l=80n
-Ncapb1 line1 outb line1 vss nmos_rvt nfin=20 l=80n
-Ncapb2 line2 outb line2 vss nmos_rvt nfin=40 l=80n
-* fixed share of the same kind, so the band steps stay inside the tuning range at the fast corner
+* a channel forms only while its line is low, and slvt lets it form under the ring's low rail
+Ncapa0 line0 outa line0 vss nmos_slvt nfin=10 l=80n
+Ncapa1 line1 outa line1 vss nmos_slvt nfin=20 l=80n
+Ncapa2 line2 outa line2 vss nmos_slvt nfin=40 l=80n
+Ncapb0 line0 outb line0 vss nmos_slvt nfin=10 l=80n
+Ncapb1 line1 outb line1 vss nmos_slvt nfin=20 l=80n
+Ncapb2 line2 outb line2 vss nmos_slvt nfin=40 l=80n
+* fixed share, so the band steps stay inside the tuning range at the fast corner
 Ncapfa vss outa vss vss nmos_rvt nfin=10 l=80n
 Ncapfb vss outb vss vss nmos_rvt nfin=10 l=80n
-Cvtop vtop vss {cwire}
 Cvbot vbot vss {cwire}
 Couta outa vss {cwire}
 Coutb outb vss {cwire}
 .ends ring_stage
 
 .subckt ring_buffer in out vdda vss
-* small against the ring node, strong enough for 1 fF and a wire
+* small against the ring node, strong enough for 1 fF and a wire; the slvt pull-down puts the
+* threshold under the ring rail, which sits 180 to 350 mV below vdda
 Nbufp out in vdda vdda pmos_rvt nfin=6 l=20n
-Nbufn out in vss vss nmos_rvt nfin=4 l=20n
+Nbufn out in vss vss nmos_slvt nfin=4 l=20n
 Cout out vss {cwire}
 .ends ring_buffer
 
@@ -61,14 +63,19 @@ Cline1 line1 vss {cwire}
 Cline2 line2 vss {cwire}
 
 * stage k drives nodes k and k+8; node k falls one step after node k-1
-X0 n7 n15 n0 n8 vbn vbp line0 line1 line2 vdda vss ring_stage
-X1 n8 n0 n1 n9 vbn vbp line0 line1 line2 vdda vss ring_stage
-X2 n9 n1 n2 n10 vbn vbp line0 line1 line2 vdda vss ring_stage
-X3 n10 n2 n3 n11 vbn vbp line0 line1 line2 vdda vss ring_stage
-X4 n11 n3 n4 n12 vbn vbp line0 line1 line2 vdda vss ring_stage
-X5 n12 n4 n5 n13 vbn vbp line0 line1 line2 vdda vss ring_stage
-X6 n13 n5 n6 n14 vbn vbp line0 line1 line2 vdda vss ring_stage
-X7 n14 n6 n7 n15 vbn vbp line0 line1 line2 vdda vss ring_stage
+X0 n7 n15 n0 n8 vbn vbp line0 line1 line2 vring vdda vss ring_stage
+X1 n8 n0 n1 n9 vbn vbp line0 line1 line2 vring vdda vss ring_stage
+X2 n9 n1 n2 n10 vbn vbp line0 line1 line2 vring vdda vss ring_stage
+X3 n10 n2 n3 n11 vbn vbp line0 line1 line2 vring vdda vss ring_stage
+X4 n11 n3 n4 n12 vbn vbp line0 line1 line2 vring vdda vss ring_stage
+X5 n12 n4 n5 n13 vbn vbp line0 line1 line2 vring vdda vss ring_stage
+X6 n13 n5 n6 n14 vbn vbp line0 line1 line2 vring vdda vss ring_stage
+X7 n14 n6 n7 n15 vbn vbp line0 line1 line2 vring vdda vss ring_stage
+
+* ring rail: the stages run on the current of their sources alone, so vdda ripple reaches the
+* frequency only through the sources' output resistance
+Ndecap vss vring vss vss nmos_slvt nfin=4000 l=100n
+Cvring vring vss {cwire}
 
 * phase buffers, inverting, so p[k] rises as node k falls
 Xp0 n0 p0 vdda vss ring_buffer

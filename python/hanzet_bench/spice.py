@@ -67,14 +67,18 @@ def spiceinit(folder):
     osdi = os.path.join(pdk, "asap7/models/osdi/bsimcmg.osdi")
     if not os.path.exists(osdi):
         raise SimulationError(f"missing {osdi}")
+    # at fast the kit's models diverge in Newton, gmin and source stepping alike on decks with kit
+    # buffers, so the operating point falls back to a short transient at a 1 ps step
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(f"osdi {osdi}\nset num_threads=1\nset ngbehavior=hsa\n")
+        handle.write(f"osdi {osdi}\nset num_threads=1\nset ngbehavior=hsa\noptran 1 1 1 1p 2n 0\n")
 
 
 SHORT_OHMS = 100.0
 
-# ngspice options of every deck, written to options.sp in each run folder
-OPTIONS = ".options method=trap abstol=1e-10 rshunt=1e9"
+# ngspice options of every deck, written to options.sp in each run folder. The kit cells' milliohm
+# parasitic resistors stall Newton at the default current tolerance, so abstol is 0.1 nA. A .noise
+# run must not take this line, because klu breaks .noise.
+OPTIONS = ".options method=trap klu abstol=1e-10"
 
 
 def parse_subcircuits(lines):

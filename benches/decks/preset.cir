@@ -1,0 +1,33 @@
+preset buffers settling into the filter
+.include header.sp
+.include netlist.sp
+.include kit.sp
+.include options.sp
+
+.param hold = 500n
+.param change = 1n
+.param edge = 20p
+.param max_step = 200p
+
+Vvdda vdda 0 {vdd}
+Vvddd vddd 0 {vddd}
+
+* enable and preset bits through kit buffers: mid, then low, high and mid again
+Vset_en set_en 0 {vddd}
+Xen 0 vddd set_en en BUFx2_ASAP7_75t_R
+Vset_preset0 set_preset0 0 pwl(0 0 {change} 0 {change+edge} {vddd} {change+2*hold} {vddd} {change+2*hold+edge} 0)
+Vset_preset1 set_preset1 0 pwl(0 {vddd} {change} {vddd} {change+edge} 0 {change+hold} 0 {change+hold+edge} {vddd})
+Xpreset0 0 vddd set_preset0 preset0 BUFx2_ASAP7_75t_R
+Xpreset1 0 vddd set_preset1 preset1 BUFx2_ASAP7_75t_R
+
+Xbias vctrl en vbn vbp ibias vpreset_low vpreset_mid vpreset_high vdda 0 bias
+* the pump's input diode stands in for the pump
+Nibias ibias ibias 0 0 nmos_lvt nfin=8 l=40n
+Xlf vctrl vint preset0 preset1 vpreset_low vpreset_mid vpreset_high vdda 0 lf
+
+.tran {max_step} {change+3*hold} 0 {max_step}
+.control
+run
+wrdata preset.txt v(vctrl) v(vint) v(vpreset_low) v(vpreset_mid) v(vpreset_high)
+.endc
+.end
