@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from hanzet_bench import spice, tuning, waves  # noqa: E402
+from hanzet_bench import spice, supply, tuning, waves  # noqa: E402
 
 spice.report_cpu()
 
@@ -210,14 +210,13 @@ def supply_check(corner, bands):
     step = lambda band: 1 / (50 * expected_frequency(corner, band))
     low = run_bands(corner, bands, step, "_low", -SUPPLY_STEP)
     high = run_bands(corner, bands, step, "_high", SUPPLY_STEP)
-    worst = 0.0
+    pairs = []
     for band in bands:
         for below, above in zip(low[band], high[band]):
-            change = (above["frequency"] - below["frequency"]) / ((below["frequency"] + above["frequency"]) / 2)
-            per_10mv = 100 * change * 0.01 / (2 * SUPPLY_STEP)
-            print(f"band {band} vctrl {below['vctrl']:.3f} V: {per_10mv:+.3f} % per 10 mV")
-            worst = max(worst, abs(per_10mv))
-    spice.figure("supply_pct_per_10mv", worst)
+            pairs.append((below["frequency"], above["frequency"]))
+            print(f"band {band} vctrl {below['vctrl']:.3f} V: "
+                  f"{supply.pct_per_10mv(*pairs[-1], SUPPLY_STEP):+.3f} % per 10 mV")
+    spice.figure("supply_pct_per_10mv", supply.worst_pct_per_10mv(pairs, SUPPLY_STEP))
 
 
 def main():
@@ -225,7 +224,7 @@ def main():
     parser.add_argument("--step-check", action="store_true",
                         help="compare one band at 1 ps and 2 ps maximum steps instead of the tuning run")
     parser.add_argument("--supply", type=int, metavar="BAND",
-                        help="supply sensitivity of one band alone instead of the tuning run")
+                        help="supply sensitivity of one band instead of the tuning run")
     parser.add_argument("--bands", help="run only these bands (comma-separated) and write the table, no figures")
     options = parser.parse_args()
     try:
@@ -244,7 +243,7 @@ def main():
             figures(corner, results)
             curves = {band: [(row["vctrl"], row["frequency"]) for row in rows] for band, rows in results.items()}
             supply_check(corner, supply_bands(curves))
-    except (spice.SimulationError, waves.WaveError, tuning.TuningError) as error:
+    except (spice.SimulationError, waves.WaveError, tuning.TuningError, supply.SupplyError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         return 1
     return 0

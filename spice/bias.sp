@@ -49,22 +49,24 @@ Nibias ibias gref vdda vdda pmos_rvt nfin=8 l=40n
 Nnrefp nref gref vdda vdda pmos_rvt nfin=32 l=160n
 Nnref nref nref vss vss nmos_rvt nfin=12 l=160n
 
-* preset buffers at unity gain, 20 uA tails; pmos pairs for the two lower levels
-Nlowtail lowtail gref vdda vdda pmos_rvt nfin=16 l=40n
-Nlowa lowfold t3 lowtail vdda pmos_slvt nfin=4 l=40n
-Nlowb vpreset_low vpreset_low lowtail vdda pmos_slvt nfin=4 l=40n
-Nlowla lowfold lowfold vss vss nmos_slvt nfin=4 l=40n
-Nlowlb vpreset_low lowfold vss vss nmos_slvt nfin=4 l=40n
-Nmidtail midtail gref vdda vdda pmos_rvt nfin=16 l=40n
-Nmida midfold t5 midtail vdda pmos_slvt nfin=4 l=40n
-Nmidb vpreset_mid vpreset_mid midtail vdda pmos_slvt nfin=4 l=40n
-Nmidla midfold midfold vss vss nmos_rvt nfin=4 l=40n
-Nmidlb vpreset_mid midfold vss vss nmos_rvt nfin=4 l=40n
-Nhightail hightail nref vss vss nmos_rvt nfin=6 l=40n
-Nhigha highfold t7 hightail vss nmos_lvt nfin=4 l=40n
-Nhighb vpreset_high vpreset_high hightail vss nmos_lvt nfin=4 l=40n
-Nhighla highfold highfold vdda vdda pmos_lvt nfin=4 l=40n
-Nhighlb vpreset_high highfold vdda vdda pmos_lvt nfin=4 l=40n
+* preset buffers at unity gain, 65 uA tails, so each settles into the filter's C1 and C2 to 1 mV
+* within 300 ns at slow; each load sits near its output level, which keeps the systematic offset
+* to a few mV; pmos pairs for the two lower levels
+Nlowtail lowtail gref vdda vdda pmos_rvt nfin=64 l=40n
+Nlowa lowfold t3 lowtail vdda pmos_slvt nfin=16 l=40n
+Nlowb vpreset_low vpreset_low lowtail vdda pmos_slvt nfin=16 l=40n
+Nlowla lowfold lowfold vss vss nmos_slvt nfin=16 l=40n
+Nlowlb vpreset_low lowfold vss vss nmos_slvt nfin=16 l=40n
+Nmidtail midtail gref vdda vdda pmos_rvt nfin=64 l=40n
+Nmida midfold t5 midtail vdda pmos_slvt nfin=16 l=40n
+Nmidb vpreset_mid vpreset_mid midtail vdda pmos_slvt nfin=16 l=40n
+Nmidla midfold midfold vss vss nmos_rvt nfin=16 l=40n
+Nmidlb vpreset_mid midfold vss vss nmos_rvt nfin=16 l=40n
+Nhightail hightail nref vss vss nmos_rvt nfin=96 l=160n
+Nhigha highfold t7 hightail vss nmos_lvt nfin=16 l=40n
+Nhighb vpreset_high vpreset_high hightail vss nmos_lvt nfin=16 l=40n
+Nhighla highfold highfold vdda vdda pmos_lvt nfin=16 l=40n
+Nhighlb vpreset_high highfold vdda vdda pmos_lvt nfin=16 l=40n
 
 * ring current: the diode is a quarter of the ring's current sources and is their gate (vbp)
 Nsum vbp vbp vdda vdda pmos_rvt nfin=192 l=80n

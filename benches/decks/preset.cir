@@ -4,6 +4,9 @@ preset buffers settling into the filter
 .include kit.sp
 .include options.sp
 
+* the tighter charge tolerance keeps the kit buffers' inputs from stalling the time step
+.options chgtol=1e-16
+
 .param hold = 500n
 .param change = 1n
 .param edge = 20p
