@@ -15,9 +15,11 @@ spice.report_cpu()
 BANDS = list(range(8))
 POINTS = 4
 WINDOW_MARGIN = 0.15
-FIRST_SETTLE = 2.5e-9
-SETTLE = 0.7e-9
-MEASURE = 1.3e-9
+# the ring rail's decoupling puts a pole near 0.6 ns behind each vctrl step, so each point
+# waits five of them
+FIRST_SETTLE = 4e-9
+SETTLE = 3e-9
+MEASURE = 2e-9
 EDGE = 20e-12
 
 # vctrl is the filter's node: its C2 fed through a source resistance, so a step settles in 0.7 ns
@@ -35,6 +37,12 @@ OUTPUTS = [f"p{k}" for k in range(16)] + ["pdiv", "pc0", "pc8"]
 
 LOCK_RANGE = (2.8e9, 3.6e9)
 SUPPLY_STEP = 0.005
+
+# Without shunts Newton, gmin and source stepping fail on some of these decks (the kit models'
+# internal nodes go singular), and a transient started from their failed state fails too. The
+# operating point is found by a 5 ns transient from rest instead, which the ring's small
+# capacitances settle within.
+REST_START = "optran 0 0 0 10p 5n 0"
 
 
 def levels(corner):
@@ -101,6 +109,7 @@ Xring vbn vbp band0 band1 band2 {" ".join(OUTPUTS)} vdda_ring 0 ring
 .ic {start}
 {spice.OPTIONS}
 .control
+{REST_START}
 tran {max_step:.4g} {tstop:.6g} 0 {max_step:.4g}
 wrdata ring.txt v(p0) v(p1) v(p8) v(vctrl) i(Vring)
 .endc
@@ -114,6 +123,8 @@ def measure(corner, folder, band, max_step):
     time, half = data["time"], corner.vdd / 2
     rows = []
     for start, stop in schedule():
+        # the summed window times round a few attoseconds past the run's last sample
+        stop = min(stop, time[-1])
         rises = waves.crossings(time, data["p0"], half, "rise", start, stop)
         if len(rises) < 3:
             raise spice.SimulationError(f"band {band}: {len(rises)} rising edges of p0 from {start:.3g} s")
