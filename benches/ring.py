@@ -8,16 +8,18 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from hanzet_bench import spice, tuning, waves  # noqa: E402
+from hanzet_bench import spice, supply, tuning, waves  # noqa: E402
 
 spice.report_cpu()
 
 BANDS = list(range(8))
 POINTS = 4
 WINDOW_MARGIN = 0.15
-FIRST_SETTLE = 2.5e-9
-SETTLE = 0.7e-9
-MEASURE = 1.3e-9
+# the ring rail's decoupling puts a pole near 0.6 ns behind each vctrl step, so each point
+# waits five of them
+FIRST_SETTLE = 4e-9
+SETTLE = 3e-9
+MEASURE = 2e-9
 EDGE = 20e-12
 
 # highest frequency expected in each band, which sets the step at 50 a cycle; a run that beats it fails
@@ -129,14 +131,26 @@ def step_check(corner):
     spice.figure("step_2ps_vs_1ps_ppm", worst * 1e6)
 
 
-def supply_check(corner, band):
-    """One band with vdda 5 mV low and 5 mV high (vddd stays), as a frequency change per 10 mV."""
-    step = lambda _: 1 / (50 * expected_frequency(corner, band))
-    low = run_bands(corner, [band], step, "_low", -SUPPLY_STEP)[band]
-    high = run_bands(corner, [band], step, "_high", SUPPLY_STEP)[band]
-    change = [(b["frequency"] - a["frequency"]) / ((a["frequency"] + b["frequency"]) / 2)
-              for a, b in zip(low, high)]
-    spice.figure("supply_pct_per_10mv", 100 * max(change, key=abs) * 0.01 / (2 * SUPPLY_STEP))
+def supply_bands(curves):
+    """The band that holds 3.2 GHz and both end bands."""
+    point = tuning.operating_point(curves, 3.2e9)
+    if point is None:
+        raise spice.SimulationError("no band reaches 3.2 GHz inside the window")
+    return sorted({BANDS[0], point[0], BANDS[-1]})
+
+
+def supply_check(corner, bands):
+    """Bands with vdda 5 mV low and 5 mV high (vddd stays), as the worst frequency change per 10 mV."""
+    step = lambda band: 1 / (50 * expected_frequency(corner, band))
+    low = run_bands(corner, bands, step, "_low", -SUPPLY_STEP)
+    high = run_bands(corner, bands, step, "_high", SUPPLY_STEP)
+    pairs = []
+    for band in bands:
+        for below, above in zip(low[band], high[band]):
+            pairs.append((below["frequency"], above["frequency"]))
+            print(f"band {band} vctrl {below['vctrl']:.3f} V: "
+                  f"{supply.pct_per_10mv(*pairs[-1], SUPPLY_STEP):+.3f} % per 10 mV")
+    spice.figure("supply_pct_per_10mv", supply.worst_pct_per_10mv(pairs, SUPPLY_STEP))
 
 
 def main():
@@ -153,7 +167,7 @@ def main():
             step_check(corner)
             return 0
         if options.supply is not None:
-            supply_check(corner, options.supply)
+            supply_check(corner, [options.supply])
             return 0
         bands = [int(band) for band in options.bands.split(",")] if options.bands else BANDS
         results = run_bands(corner, bands,
@@ -161,7 +175,9 @@ def main():
         write_table(corner, results)
         if not options.bands:
             figures(corner, results)
-    except (spice.SimulationError, waves.WaveError, tuning.TuningError) as error:
+            curves = {band: [(row["vctrl"], row["frequency"]) for row in rows] for band, rows in results.items()}
+            supply_check(corner, supply_bands(curves))
+    except (spice.SimulationError, waves.WaveError, tuning.TuningError, supply.SupplyError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -4,10 +4,6 @@ band search: ring and bias at one band and control voltage, outputs loaded like 
 .include kit.sp
 .include options.sp
 
-* the same 100 MOhm on every node as the timing deck, whose operating point at slow needs it, so
-* the ring runs here at the frequency that the timing deck will see
-.options rshunt=1e8
-
 .param band = 4
 .param vctrl = 0.35
 .param tstop = 1.1n
@@ -70,6 +66,10 @@ Cload_pc8 pc8 0 {1f+cwire}
 + v(xring.n11)={vdd} v(xring.n12)={vdd} v(xring.n13)={vdd} v(xring.n14)={vdd} v(xring.n15)={vdd}
 
 .control
+* Without shunts Newton, gmin and source stepping fail on this deck (the kit models' internal
+* nodes and the flops' floating nodes go singular), so the operating point comes from a 5 ns
+* transient from rest instead, with the .ic values held
+optran 0 0 0 10p 5n 0
 tran $&max_step $&tstop 0 $&max_step
 wrdata ring.txt v(p0)
 .endc

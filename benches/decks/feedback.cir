@@ -4,10 +4,6 @@ feedback: ring, bias and divider at one band and control voltage
 .include kit.sp
 .include options.sp
 
-* the same 100 MOhm on every node as the timing deck, whose operating point at slow needs it, so
-* the ring runs here at the frequency that the timing deck will see
-.options rshunt=1e8
-
 .param band = 4
 .param vctrl = 0.35
 .param nsel = 1
@@ -76,6 +72,10 @@ Cload_pc8 pc8 0 {1f+cwire}
 + v(xring.n11)={vdd} v(xring.n12)={vdd} v(xring.n13)={vdd} v(xring.n14)={vdd} v(xring.n15)={vdd}
 
 .control
+* Without shunts Newton, gmin and source stepping fail on this deck (the kit models' internal
+* nodes and the flops' floating nodes go singular), so the operating point comes from a 5 ns
+* transient from rest instead, with the .ic values held
+optran 0 0 0 10p 5n 0
 tran $&max_step $&tstop 0 $&max_step
 wrdata feedback.txt v(fb) v(p0)
 .endc

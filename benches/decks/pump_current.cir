@@ -62,12 +62,15 @@ Vhold vctrl 0 pwl(0 {vdd/2} {off1} {vdd/2} {off1+10*edge} {margin} {off2} {margi
 Xbias vctrl en vbn vbp ibias vpreset_low vpreset_mid vpreset_high vdda 0 bias
 Xcp up upb dn dnb trim0 trim1 trim2 trim3 ibias vctrl vdda 0 cp
 
-* a tighter charge tolerance and 100 MOhm on every node keep the kit buffers' inputs from
-* stalling the time step
-.options klu chgtol=1e-16 rshunt=1e8
+* the tighter charge tolerance keeps the kit buffers' inputs from stalling the time step
+.options chgtol=1e-16
 
 .tran {max_step} {off3} 0 {max_step}
 .control
+* At some codes the matrix is singular at the mos capacitors' internal drain nodes, and Newton,
+* gmin and source stepping all fail, so the operating point comes from a 5 ns transient from
+* rest, which leaves nothing unsettled because vctrl is held by a source
+optran 0 0 0 10p 5n 0
 run
 wrdata pump.txt i(Vhold) i(Vvdda)
 .endc

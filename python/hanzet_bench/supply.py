@@ -1,4 +1,4 @@
-"""Power drawn from a block's own supply source over whole periods of a clock."""
+"""Power drawn from a block's own supply, and a frequency's sensitivity to its supply."""
 
 import math
 
@@ -30,3 +30,28 @@ def shares(powers):
     if not powers or total <= 0:
         raise WaveError("no power to share")
     return {name: value / total for name, value in powers.items()}
+
+
+class SupplyError(Exception):
+    pass
+
+
+def pct_per_10mv(below, above, step):
+    """Frequency change per 10 mV, in percent of the mean, from runs at supply - step and + step."""
+    for value in (below, above, step):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SupplyError(f"bad value {value!r}")
+    if below <= 0 or above <= 0:
+        raise SupplyError(f"frequencies must be positive, got {below} and {above}")
+    if step <= 0:
+        raise SupplyError("the supply step must be positive")
+    change = (above - below) / ((above + below) / 2)
+    return 100 * change * 0.01 / (2 * step)
+
+
+def worst_pct_per_10mv(pairs, step):
+    """Largest magnitude of pct_per_10mv over (below, above) pairs; no pairs is an error."""
+    pairs = list(pairs)
+    if not pairs:
+        raise SupplyError("no frequency pairs")
+    return max(abs(pct_per_10mv(below, above, step)) for below, above in pairs)

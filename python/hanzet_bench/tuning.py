@@ -113,6 +113,8 @@ def ring_points(data, windows, half, vdd, max_step, band):
     time = data["time"]
     rows = []
     for start, stop in windows:
+        # the summed window times round a few attoseconds past the run's last sample
+        stop = min(stop, time[-1])
         rises = waves.crossings(time, data["p0"], half, "rise", start, stop)
         if len(rises) < 3:
             raise TuningError(f"band {band}: {len(rises)} rising edges of p0 from {start:.3g} s")
