@@ -72,9 +72,8 @@ Cload_pc8 pc8 0 {1f+cwire}
 + v(xring.n11)={vdd} v(xring.n12)={vdd} v(xring.n13)={vdd} v(xring.n14)={vdd} v(xring.n15)={vdd}
 
 .control
-* Without shunts Newton, gmin and source stepping fail on this deck (the kit models' internal
-* nodes and the flops' floating nodes go singular), so the operating point comes from a 5 ns
-* transient from rest instead, with the .ic values held
+* Without shunts Newton, gmin and source stepping fail on some bands (the kit models' internal
+* nodes go singular), so the operating point comes from a 5 ns transient from rest instead
 optran 0 0 0 10p 5n 0
 tran $&max_step $&tstop 0 $&max_step
 wrdata feedback.txt v(fb) v(p0)

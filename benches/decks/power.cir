@@ -6,6 +6,9 @@ power: the analog blocks, selector and output buffer in lock at 3.2 GHz, each on
 
 .include acc.sp
 
+* gmin stepping fails on this deck, so source stepping goes first
+.options gminsteps=0
+
 .param band = 4
 .param vctrl = 0.35
 .param trim = 7
@@ -95,10 +98,6 @@ Xacc out en nsel0 nsel1 sel0 sel1 sel2 sel3 cyc0 cyc1 cyc2 cyc3 vddd 0 acc
 + v(xselector.en_delay2)=0 v(xselector.en_delay3)={vddd} v(xselector.en_late)=0
 
 .control
-* Without shunts Newton, gmin and source stepping fail on this deck (the kit models' internal
-* nodes and the flops' floating nodes go singular), so the operating point comes from a 5 ns
-* transient from rest instead, with the .ic values held
-optran 0 0 0 10p 5n 0
 tran 1p $&tstop 0 $&max_step
 wrdata power.txt v(ref) v(fb) v(out) v(p0) v(en) v(xselector.enable) v(vctrl)
 + i(Vring) i(Vbias) i(Vpump) i(Vpfd) i(Vdivider) i(Vfilter) i(Vselector) i(Voutbuf)

@@ -5,6 +5,8 @@ timing: ring, bias, selector and output buffer into 20 fF, accumulator in d_cosi
 .include options.sp
 .include acc.sp
 
+* gmin stepping fails on this deck, so source stepping goes first
+.options gminsteps=0
 
 .param band = 4
 .param vctrl = 0.35
@@ -79,10 +81,6 @@ Cload out 0 {load}
 + v(xselector.en_delay2)=0 v(xselector.en_delay3)={vddd} v(xselector.en_late)=0
 
 .control
-* Without shunts Newton, gmin and source stepping fail on this deck (the kit models' internal
-* nodes and the flops' floating nodes go singular), so the operating point comes from a 5 ns
-* transient from rest instead, with the .ic values held
-optran 0 0 0 10p 5n 0
 tran 1p $&tstop 0 $&max_step
 wrdata timing.txt v(clkout) v(out) v(en) v(pc0) v(xselector.enable)
 + v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15)
