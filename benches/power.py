@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from hanzet_bench import logic, operating, spice, supply, tuning, waves  # noqa: E402
+from hanzet_bench import logic, operating, spice, supply, synthesis, tuning, waves  # noqa: E402
 
 spice.report_cpu()
 
@@ -22,8 +22,8 @@ TRIM = 7
 
 # the reference's first edge is put on a divider edge found by a run of ring, bias and divider
 # alone, so the pump starts in lock and vctrl stays near its start
-ALIGN_AFTER = 1.0e-9
-FEEDBACK_STOP = 4.0e-9
+ALIGN_AFTER = synthesis.RAIL_SETTLE
+FEEDBACK_STOP = synthesis.RAIL_SETTLE + 3.0e-9
 PFD_LEAD = 0.5e-9
 EN_TIME = 0.6e-9
 

@@ -19,13 +19,13 @@ NSEL = 1
 
 # 8 periods span 514.7 steps, about one whole cycle of the ripple (512 steps at 3.2 GHz)
 PERIODS = 8
-EN_TIME = 0.6e-9
+EN_TIME = synthesis.RAIL_SETTLE
 FIRST_EDGE_CYCLES = 4.5
 FREQUENCY_MARGIN = 0.98
 TAIL = 50e-12
 
 # runs at a fixed control voltage, as in the selector bench's band search
-FIXED_SETTLE = 0.3e-9
+FIXED_SETTLE = synthesis.RAIL_SETTLE
 FIXED_MEASURE = 1.0e-9
 
 RIPPLE_FREQUENCY = 100e6

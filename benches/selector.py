@@ -17,15 +17,15 @@ MAX_STEP = 2e-12
 
 # band search at the middle preset, then one more point in the chosen band for the slope
 BANDS = list(range(8))
-SEARCH_SETTLE = 0.3e-9
+SEARCH_SETTLE = synthesis.RAIL_SETTLE
 SEARCH_MEASURE = 0.8e-9
 SLOPE_STEP = 0.08
 MIDDLE = 0.5
 WINDOW_MARGIN = 0.15
 
-# The ring settles from its initial state within a cycle, so en rises at 0.6 ns. Each run ends
-# 0.75 ns after the last scheduled edge, which covers its high time and the bus read at its fall.
-EN_TIME = 0.6e-9
+# en rises once the ring has settled. Each run ends 0.75 ns after the last scheduled edge, which
+# covers its high time and the bus read at its fall.
+EN_TIME = synthesis.RAIL_SETTLE
 TAIL = 0.75e-9
 FREQUENCY_MARGIN = 0.98
 NSEL = 1

@@ -17,6 +17,11 @@ PROBES = ["clkout", "out", "en", "pc0", "enable"] + PHASES + BUS + ["i_selector"
 
 IDLE_POSITION = 32
 
+# The operating point holds the ring still, so its rail starts near vdda and the ring runs fast
+# until the rail's decoupling has discharged (about 0.5 ns a time constant). Every run that reads
+# the ring's frequency or the selector's periods waits this long first.
+RAIL_SETTLE = 3.0e-9
+
 
 def prepare(folder, corner, kit, program, values):
     """Deck text for one run in folder, with its include files and the accumulator written there."""
