@@ -27,7 +27,11 @@ Nladsw t0 en vss vss nmos_lvt nfin=32 l=20n
 * iref by 0.2% per 10 mV
 Nvgsp vgs gref vdda vdda pmos_rvt nfin=8 l=40n
 Nvgsx vgs t7 vdda vdda pmos_rvt nfin=1 l=160n
-Nvgs vgs vgs vss vss nmos_rvt nfin=4 l=40n
+* lvt at l = 160 nm runs the diode near its zero-temperature-coefficient density, so from 0 to 100 C
+* iref moves by under 0.6% and the ring at a fixed vctrl by under 0.7% at every corner (an rvt diode at
+* 40 nm lost 5% of iref and 1.6 to 3% of frequency). What remains is the ring's own drift, so a change
+* to the ring's stages or rail needs this checked again
+Nvgs vgs vgs vss vss nmos_lvt nfin=4 l=160n
 
 * reference amplifier holds rtop at vgs
 Namptail amptail t3 vdda vdda pmos_rvt nfin=2 l=80n
@@ -41,7 +45,8 @@ Nrefoff gref en vdda vdda pmos_rvt nfin=2 l=20n
 
 * iref through rb, and its copy out of ibias
 Nrefp rtop gref vdda vdda pmos_rvt nfin=8 l=40n
-rb rtop vss {40e3*rfilter_scale}
+* sets iref to 9.9 uA at tt and 25 C
+rb rtop vss {40.6e3*rfilter_scale}
 Nibias ibias gref vdda vdda pmos_rvt nfin=8 l=40n
 
 * nmos copy of iref for the fixed ring share and the buffer tails. The copies that make the ring
