@@ -77,9 +77,11 @@ def spiceinit(folder):
 SHORT_OHMS = 100.0
 
 # ngspice options of every deck, written to options.sp in each run folder. The kit cells' milliohm
-# parasitic resistors stall Newton at the default current tolerance, so abstol is 0.1 nA. A .noise
-# run must not take this line, because klu breaks .noise.
-OPTIONS = ".options method=trap klu abstol=1e-10"
+# parasitic resistors stall Newton at the default current tolerance, so abstol is 0.1 nA. KLU is
+# left out: on the timing deck at slow it took 12 Newton iterations a time point against 3.7 with
+# the default solver (303 against 108 CPU seconds for 5 ns), it saved nothing on the ring deck, and
+# it breaks .noise.
+OPTIONS = ".options method=trap abstol=1e-10"
 
 
 def parse_subcircuits(lines):
