@@ -118,3 +118,67 @@ def test_cpu_minutes_grows():
     total = sum(index * index for index in range(200000))
     assert total > 0
     assert spice.cpu_minutes() >= before
+
+
+def test_other_start_adds_the_rest_start_under_control():
+    deck = "title\n.control\nrun\n.endc\n.end"
+    assert spice.other_start(deck) == "title\n.control\n" + spice.REST_START + "\nrun\n.endc\n.end"
+
+
+def test_other_start_removes_the_rest_start():
+    deck = "title\n.control\n" + spice.REST_START + "\nrun\n.endc\n.end"
+    assert spice.other_start(deck) == "title\n.control\nrun\n.endc\n.end"
+
+
+def test_other_start_of_a_deck_without_control_is_none():
+    assert spice.other_start("title\n.tran 1p 1n\n.end") is None
+
+
+def test_operating_point_failures_are_recognised():
+    assert spice.OPERATING_POINT_FAILED.search("Error: Transient op failed, timestep too small")
+    assert spice.OPERATING_POINT_FAILED.search("Error: The operating point could not be simulated successfully.")
+    assert not spice.OPERATING_POINT_FAILED.search("Note: Transient op finished successfully")
+
+
+class FakeNgspice:
+    """Stands in for ngspice: each call returns the next (exit code, log) and keeps the deck it read."""
+
+    def __init__(self, answers):
+        self.answers, self.decks = list(answers), []
+
+    def __call__(self, command, cwd, **_):
+        with open(command[-1]) as handle:
+            self.decks.append(handle.read())
+        code, log = self.answers.pop(0)
+        return type("Result", (), {"returncode": code, "stdout": log})()
+
+
+def fake_run(tmp_path, monkeypatch, answers):
+    fake = FakeNgspice(answers)
+    monkeypatch.setattr(spice, "spiceinit", lambda folder: None)
+    monkeypatch.setattr(spice.subprocess, "run", fake)
+    return fake
+
+
+def test_run_retries_a_failed_operating_point_with_the_other_start(tmp_path, monkeypatch):
+    fake = fake_run(tmp_path, monkeypatch, [(1, "Error: Transient op failed, timestep too small\n"),
+                                            (0, "No. of Data Rows : 10\n")])
+    deck = "title\n.control\nrun\n.endc\n.end"
+    assert spice.run(str(tmp_path), deck, "ring") == "No. of Data Rows : 10\n"
+    assert fake.decks == [deck, spice.other_start(deck)]
+    assert (tmp_path / "ring.first.log").read_text().startswith("Error: Transient op failed")
+
+
+def test_run_fails_when_both_starts_fail(tmp_path, monkeypatch):
+    failed = (1, "Error: The operating point could not be simulated successfully.\n")
+    fake = fake_run(tmp_path, monkeypatch, [failed, failed])
+    with pytest.raises(SimulationError):
+        spice.run(str(tmp_path), "title\n.control\nrun\n.endc\n.end", "ring")
+    assert len(fake.decks) == 2
+
+
+def test_run_does_not_retry_other_failures(tmp_path, monkeypatch):
+    fake = fake_run(tmp_path, monkeypatch, [(1, "Error: unknown subckt ring\n")])
+    with pytest.raises(SimulationError):
+        spice.run(str(tmp_path), "title\n.control\nrun\n.endc\n.end", "ring")
+    assert len(fake.decks) == 1

@@ -220,10 +220,26 @@ def check_log(text):
             raise SimulationError(f"ngspice log line {line}: {text.splitlines()[line - 1].strip()}")
 
 
-def run(folder, deck, name="deck"):
-    """Run one deck in folder and return its log, failing on any ngspice error."""
-    os.makedirs(folder, exist_ok=True)
-    spiceinit(folder)
+# The two ways the decks find an operating point without shunts: ngspice's own steps with the
+# .spiceinit fallback to a 1 ps transient, or a 5 ns transient from rest. Neither serves every deck
+# at every corner (the timing deck at slow needs the first, some ring decks the second), so a run
+# whose operating point fails is run once more with the other.
+REST_START = "optran 0 0 0 10p 5n 0"
+OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
+
+
+def other_start(deck):
+    """The deck with its rest start removed, or added at the top of .control; None without .control."""
+    lines = deck.split("\n")
+    if any(line.strip() == REST_START for line in lines):
+        return "\n".join(line for line in lines if line.strip() != REST_START)
+    for index, line in enumerate(lines):
+        if line.strip().lower() == ".control":
+            return "\n".join(lines[:index + 1] + [REST_START] + lines[index + 1:])
+    return None
+
+
+def run_once(folder, deck, name):
     deck_path = os.path.join(folder, name + ".sp")
     log_path = os.path.join(folder, name + ".log")
     with open(deck_path, "w") as handle:
@@ -233,10 +249,22 @@ def run(folder, deck, name="deck"):
                             stdin=subprocess.DEVNULL, text=True, errors="replace")
     with open(log_path, "w") as handle:
         handle.write(result.stdout)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exit {result.returncode} in {log_path}")
-    check_log(result.stdout)
-    return result.stdout
+    return result.returncode, result.stdout, log_path
+
+
+def run(folder, deck, name="deck"):
+    """Run one deck in folder and return its log, failing on any ngspice error."""
+    os.makedirs(folder, exist_ok=True)
+    spiceinit(folder)
+    code, log, log_path = run_once(folder, deck, name)
+    retry = other_start(deck) if OPERATING_POINT_FAILED.search(log) else None
+    if retry is not None:
+        os.replace(log_path, os.path.join(folder, name + ".first.log"))
+        code, log, log_path = run_once(folder, retry, name)
+    if code != 0:
+        raise SimulationError(f"ngspice exit {code} in {log_path}")
+    check_log(log)
+    return log
 
 
 def run_many(jobs, workers):
