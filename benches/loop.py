@@ -28,20 +28,21 @@ WORD = (64, 1, 3)
 KIT = "BUFx2_ASAP7_75t_R"
 WINDOW_MARGIN = 0.15
 TEMPERATURES = (0.0, 100.0)
-LOOP_SLOTS = 3
+LOOP_SLOTS = int(os.environ.get("LOOP_SLOTS", "3"))
 PRESET_CODES = {"low": 1, "mid": 2, "high": 3}
 
-# band fit: a vctrl staircase through the bias into the ring
+# band fit: a vctrl staircase through the bias into the ring; the ring rail's decoupling puts a
+# pole near 0.6 ns behind each step, so each point waits five of them
 FIT_POINTS = 5
-FIT_FIRST = 1.5e-9
-FIT_SETTLE = 1.0e-9
+FIT_FIRST = 3e-9
+FIT_SETTLE = 3e-9
 FIT_MEASURE = 1.3e-9
 FIT_STEP = 1 / (50 * 6e9)
 
 # pump currents at these codes, interpolated on a log scale between them
 TRIM_CODES = [0, 5, 10, 15]
 
-# gate capacitance of the ring's starving inputs
+# gate capacitance of the ring's current sources and enable switches
 STAGES = 8
 
 # settling run
@@ -121,7 +122,7 @@ class Fits:
         spice.run(folder, deck, "ring")
         ring = spice.waves(os.path.join(folder, "ring.txt"), ["p0", "p1", "p8", "vctrl", "iring"], tstop)
         bias = spice.waves(os.path.join(folder, "bias.txt"),
-                           ["vbn", "vbp", "preset_low", "preset_mid", "preset_high"], tstop)
+                           ["vbn", "vbp", "preset_low", "preset_mid", "preset_high", "vring"], tstop)
         return bandfit.measure(ring, bias, self.windows, corner.vdd / 2)
 
 
@@ -151,9 +152,9 @@ def choose_band(corner, fits):
 def gate_capacitance(corner, kit, band, vbn, vbp):
     """Gate capacitance of the ring's eight stages on vbn and vbp at the locked bias.
 
-    One stage is held still with its inputs at the rails and its small-signal
-    capacitance taken eight times, so this is an estimate: the stage's
-    internal nodes sit at rail values instead of moving through a cycle.
+    One stage is held at its switching point on its own rail and its
+    small-signal capacitance taken eight times, so this is an estimate: the
+    stage's nodes sit at mid-swing instead of moving through a cycle.
     """
     folder = prepare(os.path.join(corner.folder, "gate"), corner, kit)
     deck = spice.load_deck("ring_gate", {"band": band, "vbn": f"{vbn:.6g}", "vbp": f"{vbp:.6g}"})
@@ -202,15 +203,18 @@ def plan_loop(corner, kit):
     trim, icp, target = choose_trim(corner, kit, kvco)
     preset = bandfit.nearest_preset(presets, choice["lock"])
 
-    vbns = [point["vbn"] for point in points]
+    # vbp sets the ring current and falls as vctrl rises; vbn only holds the enable switches on
+    vbps = [point["vbp"] for point in points]
     frequencies = [point["frequency"] for point in points]
-    ring_fit = loopfit.polyfit(vbns, frequencies, 2)
-    vbn_lock = loopfit.solve_rising(ring_fit, TARGET, min(vbns), max(vbns))
-    vbp_lock = loopfit.polyval(loopfit.polyfit(vbns, [point["vbp"] for point in points], 2), vbn_lock)
-    cvbn, cvbp = gate_capacitance(corner, kit, choice["band"], vbn_lock, vbp_lock)
+    ring_fit = loopfit.polyfit(vbps, frequencies, 2)
+    vbp_lock = loopfit.solve_monotonic(ring_fit, TARGET, min(vbps), max(vbps))
+    vbn = sum(point["vbn"] for point in points) / len(points)
+    vring_lock = loopfit.polyval(loopfit.polyfit(vbps, [point["vring"] for point in points], 2), vbp_lock)
+    cvbn, cvbp = gate_capacitance(corner, kit, choice["band"], vbn, vbp_lock)
     return dict(choice, trim=trim, icp=icp, icp_target=target, kvco=kvco, preset=preset,
                 preset_level=presets[preset], presets=presets, tuning=tuning, ring_fit=ring_fit,
-                vbn_range=(min(vbns), max(vbns)), cvbn=cvbn, cvbp=cvbp, delay=divider_delay(corner, kit))
+                vbp_range=(min(vbps), max(vbps)), vbp_lock=vbp_lock, vring_lock=vring_lock, cvbn=cvbn, cvbp=cvbp,
+                delay=divider_delay(corner, kit))
 
 
 # settling run
@@ -246,7 +250,7 @@ def settle_job(corner, kit, plan, max_step, tag=""):
         "release": f"{release:.6g}", "tstop": f"{stop:.6g}", "max_step": f"{max_step:.4g}",
         "target": f"{TARGET:.9g}", "divide": N, "divider_delay": f"{plan['delay']:.6g}",
         "ring_c0": f"{coefficients[0]:.9e}", "ring_c1": f"{coefficients[1]:.9e}", "ring_c2": f"{coefficients[2]:.9e}",
-        "vbn_low": f"{plan['vbn_range'][0]:.6f}", "vbn_high": f"{plan['vbn_range'][1]:.6f}",
+        "vbp_low": f"{plan['vbp_range'][0]:.6f}", "vbp_high": f"{plan['vbp_range'][1]:.6f}",
         "cgate_vbn": f"{plan['cvbn']:.4e}", "cgate_vbp": f"{plan['cvbp']:.4e}",
     })
     # rounded as the deck prints them, so the checks of the record agree with the deck
@@ -255,7 +259,7 @@ def settle_job(corner, kit, plan, max_step, tag=""):
 
 
 def judge_settle(corner, folder, timing):
-    data = spice.waves(os.path.join(folder, "settle.txt"), ["ref", "fb", "vctrl", "vint", "vbn"], timing["stop"])
+    data = spice.waves(os.path.join(folder, "settle.txt"), ["ref", "fb", "vctrl", "vint", "vbp"], timing["stop"])
     half = corner.vdd / 2
     references = waves.crossings(data["time"], data["ref"], half, "rise", timing["release"])
     feedbacks = waves.crossings(data["time"], data["fb"], half, "rise", timing["release"])
@@ -303,6 +307,7 @@ def ten_job(corner, kit, plan, name, edges, stop, pfd_enable):
     deck = spice.load_deck("loop_ten", {
         "band": plan["band"], "trim": plan["trim"], "nsel": N - 7,
         "vctrl_start": f"{plan['lock']:.6f}", "vint_start": f"{plan['lock']:.6f}",
+        "vring_start": f"{plan['vring_lock']:.6f}",
         "pfd_enable": f"{pfd_enable:.6g}", "out_enable": f"{OUT_ENABLE:.6g}",
         "tstop": f"{stop:.6g}", "max_step": f"{TIMING_STEP:.4g}",
     })
@@ -466,11 +471,13 @@ def main():
                         ("band_margin_mv", plan["margin"] * 1e3), ("kvco_ghz_per_v", plan["kvco"] / 1e9),
                         ("trim", plan["trim"]), ("icp_ua", plan["icp"] * 1e6),
                         ("icp_target_ua", plan["icp_target"] * 1e6), ("preset_v", plan["preset_level"]),
-                        ("divider_delay_ps", plan["delay"] * 1e12), ("ring_cvbn_ff", plan["cvbn"] * 1e15),
+                        ("divider_delay_ps", plan["delay"] * 1e12), ("lock_vbp_v", plan["vbp_lock"]),
+                        ("lock_vring_v", plan["vring_lock"]),
+                        ("ring_cvbn_ff", plan["cvbn"] * 1e15),
                         ("ring_cvbp_ff", plan["cvbp"] * 1e15)]:
         spice.figure(name, value)
-    # the settling run holds one slot for its whole length, so the bench keeps at least three and
-    # the two ten-cycle runs go side by side beside it
+    # the settling run holds one slot for its whole length, so the bench keeps three by default and
+    # the two ten-cycle runs go side by side beside it; LOOP_SLOTS lowers that on a shared machine
     slots = threading.BoundedSemaphore(max(corner.jobs, LOOP_SLOTS))
 
     if options.step_check:

@@ -35,7 +35,7 @@ TEMPERATURE_RANGE = (0.0, 100.0)
 # bias step
 STEP_VOLTS = 0.01
 STEP_AT = 1e-9
-STEP_STOP = 4e-9
+STEP_STOP = 6e-9
 STEP_MAX = 1e-12
 
 # impulse sensitivity: kicks two cycles apart walk once through the cycle; 0.5 fC moves the
@@ -116,8 +116,10 @@ def measure_isf(corner):
 
 
 def measure_step(corner):
-    data = spice.waves(os.path.join(corner.folder, "bias_step", "bias_step.txt"), ["vctrl", "vbn", "vbp"], STEP_STOP)
-    return [1 / (2 * math.pi * blockfit.single_pole(data["time"], data[name], STEP_AT)) for name in ("vbn", "vbp")]
+    """Poles of vbp, which sets the ring current, and of the ring rail behind it."""
+    data = spice.waves(os.path.join(corner.folder, "bias_step", "bias_step.txt"), ["vctrl", "vbn", "vbp", "vring"],
+                       STEP_STOP)
+    return [1 / (2 * math.pi * blockfit.single_pole(data["time"], data[name], STEP_AT)) for name in ("vbp", "vring")]
 
 
 def measure_noise(corner):
@@ -232,7 +234,7 @@ def main():
         errors, divider_delay = divider.measure(corner, os.path.join(corner.folder, "divider"), DIVIDER_NSEL)
         if errors:
             raise spice.SimulationError(f"the divider miscounts {errors} times at N = {N}")
-        pole, pole_vbp = measure_step(corner)
+        pole, pole_rail = measure_step(corner)
         noises = measure_noise(corner)
         isf_dc, isf_rms, _ = measure_isf(corner)
         a2, a3 = sensitivity.ring_noise(isf_rms, isf_dc, *noises["ring"], RING_NODES)
@@ -279,7 +281,7 @@ def main():
         spice.figure("drift_low_mv", drift[0] * 1e3)
         spice.figure("drift_high_mv", drift[1] * 1e3)
         spice.figure("bias_pole_mhz", pole / 1e6)
-        spice.figure("bias_pole_vbp_mhz", pole_vbp / 1e6)
+        spice.figure("rail_pole_mhz", pole_rail / 1e6)
         spice.figure("divider_delay_ps", divider_delay * 1e12)
         spice.figure("pfd_reset_ps", reset * 1e12)
         spice.figure("pfd_charge_fc", charges[0] * 1e15)

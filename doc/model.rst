@@ -219,7 +219,8 @@ a number that is not finite is an error.
      - loop filter at the corner, with the passive scales applied
    * - bias_pole_hz
      - f
-     - pole of the bias between vctrl and the ring, from its step response
+     - pole of the bias between vctrl and vbp, the gate of the ring's current sources, from its
+       step response
    * - band
      - b v1 f1 v2 f2 ...
      - tuning curve of band b (0 to 7, all present), vctrl rising, at least 4 points
@@ -255,7 +256,7 @@ a number that is not finite is an error.
      - pump current noise while both sides conduct (A^2/Hz, white) and its flicker corner
    * - bias_noise
      - s fc
-     - bias noise referred to vctrl (V^2/Hz, white) and its flicker corner
+     - noise of vbp referred to vctrl (V^2/Hz, white) and its flicker corner
    * - reference_noise
      - s
      - phase noise of the reference path and divider at the pfd, rad^2/Hz

@@ -19,7 +19,7 @@ def staircase_record(frequencies, vctrls, windows, step=2e-12):
         vctrl.append(vctrls[index])
         moment += step
     ring = {"time": time, "p0": p0, "vctrl": vctrl}
-    bias = {"vbn": [0.4 + 0.1 * v for v in vctrl], "vbp": [0.3 - 0.05 * v for v in vctrl],
+    bias = {"vbn": [0.7] * len(time), "vbp": [0.45 - 0.5 * v for v in vctrl], "vring": [0.3 + 0.2 * v for v in vctrl],
             "preset_low": [0.2] * len(time), "preset_mid": [0.33] * len(time), "preset_high": [0.46] * len(time)}
     return ring, bias
 
@@ -42,7 +42,9 @@ def test_measure_recovers_each_step():
     points, presets = bandfit.measure(ring, bias, windows, 0.35)
     assert [point["frequency"] for point in points] == pytest.approx(frequencies, rel=2e-3)
     assert [point["vctrl"] for point in points] == pytest.approx(vctrls)
-    assert points[1]["vbn"] == pytest.approx(0.435)
+    assert points[1]["vbn"] == pytest.approx(0.7)
+    assert [point["vbp"] for point in points] == pytest.approx([0.35, 0.275, 0.2])
+    assert [point["vring"] for point in points] == pytest.approx([0.34, 0.37, 0.4])
     assert presets == pytest.approx({"low": 0.2, "mid": 0.33, "high": 0.46})
 
 
@@ -52,9 +54,10 @@ def test_measure_fails_on_a_stopped_ring_or_a_missing_vector():
     stopped = dict(ring, p0=[0.0] * len(ring["time"]))
     with pytest.raises(FitError):
         bandfit.measure(stopped, bias, windows, 0.35)
-    del bias["vbp"]
-    with pytest.raises(FitError):
-        bandfit.measure(ring, bias, windows, 0.35)
+    for name in ("vbp", "vring"):
+        partial = {key: value for key, value in bias.items() if key != name}
+        with pytest.raises(FitError):
+            bandfit.measure(ring, partial, windows, 0.35)
 
 
 def test_measure_fails_when_vctrl_does_not_rise():

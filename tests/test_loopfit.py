@@ -32,6 +32,20 @@ def test_solve_rising_and_out_of_range():
         loopfit.solve_rising(coefficients, 3.6e9, 0.0, 0.7)
 
 
+def test_solve_monotonic_follows_a_falling_fit():
+    # frequency against vbp falls: 4.0 GHz at 0.2 V to 2.4 GHz at 0.6 V
+    falling = [4.8e9, -4e9]
+    assert loopfit.solve_monotonic(falling, 3.2e9, 0.2, 0.6) == pytest.approx(0.4, rel=1e-9)
+    assert loopfit.solve_monotonic(falling, 3.6e9, 0.2, 0.6) == pytest.approx(0.3, rel=1e-9)
+    rising = [2.8e9, 1e9]
+    assert loopfit.solve_monotonic(rising, 3.2e9, 0.0, 0.7) == pytest.approx(0.4, rel=1e-9)
+    for target in (2.0e9, 4.5e9):
+        with pytest.raises(FitError):
+            loopfit.solve_monotonic(falling, target, 0.2, 0.6)
+    with pytest.raises(FitError):
+        loopfit.solve_monotonic(falling, 3.2e9, 0.6, 0.2)
+
+
 def test_pump_target_of_the_plan():
     # 40 uA, 10 kOhm and 0.78 GHz/V give the planned 6.2 MHz at N = 8
     current = loopfit.pump_target(8, 6.2e6, 10e3, 0.78e9)

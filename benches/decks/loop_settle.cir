@@ -15,8 +15,8 @@ loop settling, transistor pfd, pump, filter and bias around a behavioural ring a
 .param ring_c0 = -2.0e10
 .param ring_c1 = 5.0e10
 .param ring_c2 = 0
-.param vbn_low = 0.40
-.param vbn_high = 0.50
+.param vbp_low = 0.20
+.param vbp_high = 0.40
 .param cgate_vbn = 100f
 .param cgate_vbp = 100f
 .param sharpness = 40
@@ -55,9 +55,9 @@ Xbias vctrl en vbn vbp ibias vpreset_low vpreset_mid vpreset_high vdda 0 bias
 Cgate_vbn vbn 0 {cgate_vbn}
 Cgate_vbp vbp 0 {cgate_vbp}
 
-* ring phase against the target in cycles; vbn is held to the fitted range, so the bias's
-* start-up cannot drive the fit far outside it
-Bphase 0 phase i={ring_c0}+{ring_c1}*min(max(v(vbn),{vbn_low}),{vbn_high})+{ring_c2}*pow(min(max(v(vbn),{vbn_low}),{vbn_high}),2)-{target}
+* ring phase against the target in cycles, from the ring current's gate vbp; vbp is held to the
+* fitted range, so the bias's start-up cannot drive the fit far outside it
+Bphase 0 phase i={ring_c0}+{ring_c1}*min(max(v(vbp),{vbp_low}),{vbp_high})+{ring_c2}*pow(min(max(v(vbp),{vbp_low}),{vbp_high}),2)-{target}
 Cphase phase 0 1
 Rphase phase 0 1e15
 
@@ -72,6 +72,6 @@ Cfb fb 0 {cwire}
 
 .control
 run
-wrdata settle.txt v(ref) v(fb) v(vctrl) v(vint) v(vbn)
+wrdata settle.txt v(ref) v(fb) v(vctrl) v(vint) v(vbp)
 .endc
 .end

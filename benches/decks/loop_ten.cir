@@ -9,6 +9,7 @@ loop with every block on transistors, selector and accumulator included
 .param nsel = 1
 .param vctrl_start = 0.35
 .param vint_start = 0.35
+.param vring_start = 0.45
 .param pfd_enable = 2.5n
 .param out_enable = 1n
 .param tstop = 30n
@@ -74,12 +75,21 @@ Xacc clk out_en nsel0 nsel1 sel0 sel1 sel2 sel3 cyc0 cyc1 cyc2 cyc3 vddd 0 acc
 Cfb fb 0 {cwire}
 Ctile clk 0 20f
 
-* the loop starts at its lock voltage, the ring from a kick into its 16-phase mode
-.ic v(xdut.vctrl)={vctrl_start} v(xdut.vint)={vint_start}
+* the loop starts at its lock voltage, the ring rail at its level there from the ring's own fit,
+* and the ring from a kick into its 16-phase mode
+.ic v(xdut.vctrl)={vctrl_start} v(xdut.vint)={vint_start} v(xdut.xring.vring)={vring_start}
 .ic v(xdut.xring.n0)={vdd} v(xdut.xring.n1)={0} v(xdut.xring.n2)={0} v(xdut.xring.n3)={0} v(xdut.xring.n4)={0} v(xdut.xring.n5)={0} v(xdut.xring.n6)={0} v(xdut.xring.n7)={0}
 .ic v(xdut.xring.n8)={vdd} v(xdut.xring.n9)={vdd} v(xdut.xring.n10)={vdd} v(xdut.xring.n11)={vdd} v(xdut.xring.n12)={vdd} v(xdut.xring.n13)={vdd} v(xdut.xring.n14)={vdd} v(xdut.xring.n15)={vdd}
 
-.tran {max_step} {tstop} 0 {max_step}
+* the selector's enable chain as after a long time with out_en low, so it is idle from the first step
+.ic v(xdut.xselector.en_meta)={vddd} v(xdut.xselector.enable)=0 v(xdut.xselector.en_delay1)={vddd}
++ v(xdut.xselector.en_delay2)=0 v(xdut.xselector.en_delay3)={vddd} v(xdut.xselector.en_late)=0
+
+* Without shunts this deck has no operating point: Newton, gmin and source stepping fail, and a
+* transient operating point converges once, then fails on the selector's floating nodes when the
+* accumulator's event loop asks for another. So the run starts from the .ic values with every
+* other node at 0 V, and the bias and pump start up well before the pfd is enabled
+.tran {max_step} {tstop} 0 {max_step} uic
 
 .control
 run

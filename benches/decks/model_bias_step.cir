@@ -33,22 +33,26 @@ vstep vctrl 0 pwl(0 {vstart} {tstep} {vstart} {tstep+20p} {vstart+vstep})
 xbias vctrl en vbn vbp ibias vpreset_low vpreset_mid vpreset_high vdda 0 bias
 xcp up upb dn dnb trim trim trim trim ibias vctrl vdda 0 cp
 
-* eight ring stages held still with their inputs at the rails, as the gate load on vbn and vbp
+* eight ring stages at their switching point, each input on its own output, as the gate load on
+* vbn and vbp; they share one rail with the ring's decoupling, so their current sources run
+* saturated as in the ring
 vline0 sline0 0 {line0}
 vline1 sline1 0 {line1}
 vline2 sline2 0 {line2}
-xs0 0 vdda a0 b0 vbn vbp sline0 sline1 sline2 vdda 0 ring_stage
-xs1 0 vdda a1 b1 vbn vbp sline0 sline1 sline2 vdda 0 ring_stage
-xs2 0 vdda a2 b2 vbn vbp sline0 sline1 sline2 vdda 0 ring_stage
-xs3 0 vdda a3 b3 vbn vbp sline0 sline1 sline2 vdda 0 ring_stage
-xs4 0 vdda a4 b4 vbn vbp sline0 sline1 sline2 vdda 0 ring_stage
-xs5 0 vdda a5 b5 vbn vbp sline0 sline1 sline2 vdda 0 ring_stage
-xs6 0 vdda a6 b6 vbn vbp sline0 sline1 sline2 vdda 0 ring_stage
-xs7 0 vdda a7 b7 vbn vbp sline0 sline1 sline2 vdda 0 ring_stage
+xs0 a0 b0 a0 b0 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
+xs1 a1 b1 a1 b1 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
+xs2 a2 b2 a2 b2 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
+xs3 a3 b3 a3 b3 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
+xs4 a4 b4 a4 b4 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
+xs5 a5 b5 a5 b5 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
+xs6 a6 b6 a6 b6 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
+xs7 a7 b7 a7 b7 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
+* the ring's own rail capacitor
+ndecap 0 vring 0 0 nmos_slvt nfin=4000 l=100n
 
 .tran {maxstep} {tstop} 0 {maxstep}
 .control
 run
-wrdata bias_step.txt v(vctrl) v(vbn) v(vbp)
+wrdata bias_step.txt v(vctrl) v(vbn) v(vbp) v(vring)
 .endc
 .end

@@ -4,6 +4,9 @@ ring stage, pump and bias noise at the bias point of the cycle
 .include kit.sp
 .include options.sp
 
+* klu breaks .noise, so this deck goes back to the sparse solver
+.options sparse
+
 .param vlock = 0.35
 .param line0 = 0
 .param line1 = 0
@@ -25,21 +28,24 @@ xbias vctrl en vbn vbp ibias vpreset_low vpreset_mid vpreset_high vdda 0 bias
 xidle 0 vdda 0 vdda 0 0 0 0 ibias vctrl vdda 0 cp
 
 * one stage at its switching point, each input on its own output, on quiet copies of vbn and vbp
-* that the control block sets from the operating point, so the bias's noise stays out of it; seven
-* more stages held still load the bias
+* that the control block sets from the operating point, so the bias's noise stays out of it; its
+* rail has an eighth of the ring's decoupling, so the current source's noise reaches it as in the
+* ring. Seven more stages at their switching point, on a rail with the rest, load the bias
 vquietn quietn 0 {vdd/2}
 vquietp quietp 0 {vdd/2}
 vline0 sline0 0 {line0}
 vline1 sline1 0 {line1}
 vline2 sline2 0 {line2}
-xstage outa outb outa outb quietn quietp sline0 sline1 sline2 vdda 0 ring_stage
-xs1 0 vdda a1 b1 vbn vbp sline0 sline1 sline2 vdda 0 ring_stage
-xs2 0 vdda a2 b2 vbn vbp sline0 sline1 sline2 vdda 0 ring_stage
-xs3 0 vdda a3 b3 vbn vbp sline0 sline1 sline2 vdda 0 ring_stage
-xs4 0 vdda a4 b4 vbn vbp sline0 sline1 sline2 vdda 0 ring_stage
-xs5 0 vdda a5 b5 vbn vbp sline0 sline1 sline2 vdda 0 ring_stage
-xs6 0 vdda a6 b6 vbn vbp sline0 sline1 sline2 vdda 0 ring_stage
-xs7 0 vdda a7 b7 vbn vbp sline0 sline1 sline2 vdda 0 ring_stage
+xstage outa outb outa outb quietn quietp sline0 sline1 sline2 stagering vdda 0 ring_stage
+ndecapstage 0 stagering 0 0 nmos_slvt nfin=500 l=100n
+xs1 a1 b1 a1 b1 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
+xs2 a2 b2 a2 b2 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
+xs3 a3 b3 a3 b3 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
+xs4 a4 b4 a4 b4 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
+xs5 a5 b5 a5 b5 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
+xs6 a6 b6 a6 b6 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
+xs7 a7 b7 a7 b7 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
+ndecap 0 vring 0 0 nmos_slvt nfin=3500 l=100n
 iring 0 outa dc 0 ac 1
 
 * pump on its own bias with both sides conducting, its output held through a noiseless resistor
@@ -71,14 +77,14 @@ let bias_vbp = v(vbp)
 alter vquietn dc = $&bias_vbn
 alter vquietp dc = $&bias_vbp
 op
-wrdata op.txt v(vbn) v(vbp) v(quietn) v(quietp) v(outa) v(outb) v(pout)
+wrdata op.txt v(vbn) v(vbp) v(quietn) v(quietp) v(outa) v(outb) v(stagering) v(pout)
 noise v(outa) iring dec 10 1k 10g
 setplot previous
 write noise_ring.raw
 noise v(pout) ipump dec 10 1k 10g
 setplot previous
 write noise_pump.raw
-noise v(vbn) vhold dec 10 1k 10g
+noise v(vbp) vhold dec 10 1k 10g
 setplot previous
 write noise_bias.raw
 .endc

@@ -72,6 +72,6 @@ Cload_pc8 pc8 0 {1f+cwire}
 optran 0 0 0 10p 5n 0
 run
 wrdata ring.txt v(p0) v(p1) v(p8) v(vctrl) i(Vring)
-wrdata bias.txt v(vbn) v(vbp) v(vpreset_low) v(vpreset_mid) v(vpreset_high)
+wrdata bias.txt v(vbn) v(vbp) v(vpreset_low) v(vpreset_mid) v(vpreset_high) v(xring.vring)
 .endc
 .end

@@ -17,8 +17,10 @@ Vline2 line2 0 {vdd*(1-floor(band/4))}
 Vvbn vbn 0 {vbn} ac 1
 Vvbp vbp 0 {vbp} ac 0
 
-* a running ring takes no ac analysis, so one stage is held with its inputs at the rails
-Xstage 0 vdda outa outb vbn vbp line0 line1 line2 vdda 0 ring_stage
+* a running ring takes no ac analysis, so one stage is held at its switching point, each input on
+* its own output, on its own rail with an eighth of the ring's decoupling
+Xstage outa outb outa outb vbn vbp line0 line1 line2 vring vdda 0 ring_stage
+Ndecap 0 vring 0 0 nmos_slvt nfin=500 l=100n
 
 .ac lin 1 {frequency} {frequency}
 

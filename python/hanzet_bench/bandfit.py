@@ -36,14 +36,14 @@ def levels(low, high, points):
 
 
 def measure(ring, bias, windows, half):
-    """Frequency of p0 with the mean vctrl, vbn and vbp in each window, and the preset levels.
+    """Frequency of p0 with the mean vctrl, vbn, vbp and ring rail in each window, and the preset levels.
 
-    ring holds time, p0 and vctrl and bias holds vbn, vbp and the three
-    preset levels, on the same time axis. The preset levels are averaged
+    ring holds time, p0 and vctrl and bias holds vbn, vbp, vring and the
+    three preset levels, on the same time axis. The preset levels are averaged
     over the last window, where the bias has long settled.
     """
     time = ring["time"]
-    for name, data in (("vbn", bias), ("vbp", bias), ("preset_low", bias), ("preset_mid", bias),
+    for name, data in (("vbn", bias), ("vbp", bias), ("vring", bias), ("preset_low", bias), ("preset_mid", bias),
                        ("preset_high", bias), ("p0", ring), ("vctrl", ring)):
         if name not in data or len(data[name]) != len(time):
             raise FitError(f"{name} is missing or not on the staircase's time axis")
@@ -57,6 +57,7 @@ def measure(ring, bias, windows, half):
             "vctrl": waves.mean_over(time, ring["vctrl"], rises[0], rises[-1]),
             "vbn": waves.mean_over(time, bias["vbn"], rises[0], rises[-1]),
             "vbp": waves.mean_over(time, bias["vbp"], rises[0], rises[-1]),
+            "vring": waves.mean_over(time, bias["vring"], rises[0], rises[-1]),
         })
     for earlier, later in zip(points, points[1:]):
         if later["vctrl"] <= earlier["vctrl"]:

@@ -60,6 +60,15 @@ def solve_rising(coefficients, target, low, high, steps=60):
     return (low + high) / 2
 
 
+def solve_monotonic(coefficients, target, low, high, steps=60):
+    """x in [low, high] where a polynomial that rises or falls across the range reaches target."""
+    if high <= low:
+        raise FitError(f"empty range {low:.4g} to {high:.4g}")
+    if polyval(coefficients, high) >= polyval(coefficients, low):
+        return solve_rising(coefficients, target, low, high, steps)
+    return solve_rising([-c for c in coefficients], -target, low, high, steps)
+
+
 def choose_trim(currents, target):
     """Trim code whose current lies nearest the target on a log scale."""
     if not currents:

@@ -20,7 +20,7 @@ BANDS = list(range(8))
 WINDOW_MARGIN = 0.15
 
 # where the loop bench's settling run leaves its waves, inside the corner's run folder
-SETTLE_RUN = dict(folder="settle", waves="settle.txt", deck="settle.sp", vectors=["ref", "fb", "vctrl", "vint", "vbn"])
+SETTLE_RUN = dict(folder="settle", waves="settle.txt", deck="settle.sp", vectors=["ref", "fb", "vctrl", "vint", "vbp"])
 
 NOISE_SOURCES = ["ring", "pump", "bias", "filter", "reference", "total"]
 
