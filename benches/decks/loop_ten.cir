@@ -88,7 +88,7 @@ Ctile clk 0 20f
 * Without shunts this deck has no operating point: Newton, gmin and source stepping fail, and a
 * transient operating point converges once, then fails on the selector's floating nodes when the
 * accumulator's event loop asks for another. So the run starts from the .ic values with every
-* other node at 0 V, and the bias and pump start up well before the pfd is enabled
+* other node at 0 V; the bias, pump and ring have started by the time the pfd is enabled
 .tran {max_step} {tstop} 0 {max_step} uic
 
 .control
