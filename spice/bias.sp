@@ -49,7 +49,8 @@ Nrefp rtop gref vdda vdda pmos_rvt nfin=8 l=40n
 rb rtop vss {40.6e3*rfilter_scale}
 Nibias ibias gref vdda vdda pmos_rvt nfin=8 l=40n
 
-* nmos copy of iref for the high preset buffer's tail and the quiet copy below
+* nmos copy of iref for the fixed ring share and the buffer tails. The copies that make the ring
+* current are at 160 nm, so their output resistance holds it within 0.2% per 10 mV of vdda
 Nnrefp nref gref vdda vdda pmos_rvt nfin=32 l=160n
 Nnref nref nref vss vss nmos_rvt nfin=12 l=160n
 
@@ -72,80 +73,44 @@ Nhighb vpreset_high vpreset_high hightail vss nmos_lvt nfin=16 l=40n
 Nhighla highfold highfold vdda vdda pmos_lvt nfin=16 l=40n
 Nhighlb vpreset_high highfold vdda vdda pmos_lvt nfin=16 l=40n
 
-* ring current: the diode is eight times the ring's current sources and is their gate (vbp).
-* Every device of the branch is 32 times its first size, because its noise against the control
-* gain falls as the square root of its current
-Nsum vbp vbp vdda vdda pmos_rvt nfin=6144 l=80n
+* ring current: the diode is a quarter of the ring's current sources and is their gate (vbp)
+Nsum vbp vbp vdda vdda pmos_rvt nfin=192 l=80n
 Nsumoff vbp en vdda vdda pmos_rvt nfin=2 l=20n
 
-* quiet gate (nq) for the fixed share and the tails: iref is copied at 1.9 mA into a diode of
-* their current density and filtered by 60 kOhm and 15 pF, a pole near 180 kHz where the loop
-* takes the noise, so the reference core's noise stays off the ring
-* 32 times iref, with a cascode on nref, so the copy does not follow vdda
-Ncopyn copyc nref vss vss nmos_rvt nfin=384 l=160n
-Ncopyc pcopy nref copyc vss nmos_slvt nfin=384 l=40n
-* the pmos copies run at a low density, which keeps them saturated across nstrong at slow
-Ncopyp pcopy pcopy vdda vdda pmos_rvt nfin=2048 l=160n
-Nstrongp nstrong pcopy vdda vdda pmos_rvt nfin=11040 l=160n
-* lvt keeps nq near 0.38 V, which leaves the pmos copy its headroom and lowers the gate leakage
-Nstrong nstrong nstrong vss vss nmos_lvt nfin=1728 l=320n
-Rquiet nstrong nq {60e3*rfilter_scale}
-* 15 pF of gate; the gate leakage through Rquiet sets nq 1.0 mV below nstrong at tt, 2.2 mV at slow
-Nquietcap vss nq vss vss nmos_lvt nfin=1920 l=5u
+* fixed share, four times iref
+Nfix vbp nref vss vss nmos_rvt nfin=48 l=160n
 
-* start: for about 100 ns after en the filter resistor is shorted, so nq charges from the strong
-* diode within a few nanoseconds; the delay is a copy of iref into a gate capacitor
-Nstartp delay pcopy vdda vdda pmos_rvt nfin=1 l=160n
-Nstartcap vss delay vss vss nmos_rvt nfin=300 l=1u
-Nstartreset delay enb vss vss nmos_rvt nfin=2 l=20n
-Nstartinvp delayb delay vdda vdda pmos_rvt nfin=2 l=20n
-Nstartinvn delayb delay vss vss nmos_rvt nfin=2 l=20n
-Nstartbufp ready delayb vdda vdda pmos_rvt nfin=2 l=20n
-Nstartbufn ready delayb vss vss nmos_rvt nfin=2 l=20n
-* 432 fins of each keep the short near 20 Ohm, so nq settles with the strong diode
-Nbypassn nstrong delayb nq vss nmos_slvt nfin=432 l=20n
-Nbypassp nstrong ready nq vdda pmos_slvt nfin=432 l=20n
-
-* fixed share, 128 times iref; 320 nm for a lower gm/Id against the noise left on nq, and a
-* cascode, so the share does not follow vbp and vdda
-Nfix fixc nq vss vss nmos_lvt nfin=1536 l=320n
-Nfixc vbp nq fixc vss nmos_slvt nfin=1536 l=40n
-
-* control share: eight pairs, each steering about ten times iref from its tap of the
+* control share: eight pairs, each steering about a third of iref from its tap of the
 * divider towards vctrl, taps a tenth of vdda apart, so the tuning curve is straight across the window
 * and its range is a fixed fraction of the ring current at every corner
 * nmos pairs for the upper taps, pulling from vbp
-Nup5tail up5 nq vss vss nmos_lvt nfin=128 l=320n
-Nup5a vbp vctrl up5 vss nmos_lvt nfin=64 l=40n
-Nup5b vdda t5 up5 vss nmos_lvt nfin=64 l=40n
-Nup6tail up6 nq vss vss nmos_lvt nfin=128 l=320n
-Nup6a vbp vctrl up6 vss nmos_lvt nfin=64 l=40n
-Nup6b vdda t6 up6 vss nmos_lvt nfin=64 l=40n
-Nup7tail up7 nq vss vss nmos_lvt nfin=128 l=320n
-Nup7a vbp vctrl up7 vss nmos_lvt nfin=64 l=40n
-Nup7b vdda t7 up7 vss nmos_lvt nfin=64 l=40n
-Nup8tail up8 nq vss vss nmos_lvt nfin=128 l=320n
-Nup8a vbp vctrl up8 vss nmos_lvt nfin=64 l=40n
-Nup8b vdda t8 up8 vss nmos_lvt nfin=64 l=40n
-Nup9tail up9 nq vss vss nmos_lvt nfin=128 l=320n
-Nup9a vbp vctrl up9 vss nmos_lvt nfin=64 l=40n
-Nup9b vdda t9 up9 vss nmos_lvt nfin=64 l=40n
-* pmos pairs for the lower taps, collected on sumn and pulled from vbp by a copy; their tails
-* copy a pmos diode fed from nq at the tails' own current, so they stay behind the filter
-Npqn pqc nq vss vss nmos_lvt nfin=416 l=320n
-Npqc pq nq pqc vss nmos_slvt nfin=416 l=40n
-Npq pq pq vdda vdda pmos_rvt nfin=1152 l=160n
-Ndown2tail down2 pq vdda vdda pmos_rvt nfin=384 l=160n
-Ndown2a vss vctrl down2 vdda pmos_slvt nfin=64 l=40n
-Ndown2b sumn t2 down2 vdda pmos_slvt nfin=64 l=40n
-Ndown3tail down3 pq vdda vdda pmos_rvt nfin=384 l=160n
-Ndown3a vss vctrl down3 vdda pmos_slvt nfin=64 l=40n
-Ndown3b sumn t3 down3 vdda pmos_slvt nfin=64 l=40n
-Ndown4tail down4 pq vdda vdda pmos_rvt nfin=384 l=160n
-Ndown4a vss vctrl down4 vdda pmos_slvt nfin=64 l=40n
-Ndown4b sumn t4 down4 vdda pmos_slvt nfin=64 l=40n
-Nsumn sumn sumn vss vss nmos_rvt nfin=1024 l=160n
-Nsumncopy vbp sumn vss vss nmos_rvt nfin=1024 l=160n
+Nup5tail up5 nref vss vss nmos_rvt nfin=4 l=160n
+Nup5a vbp vctrl up5 vss nmos_lvt nfin=2 l=40n
+Nup5b vdda t5 up5 vss nmos_lvt nfin=2 l=40n
+Nup6tail up6 nref vss vss nmos_rvt nfin=4 l=160n
+Nup6a vbp vctrl up6 vss nmos_lvt nfin=2 l=40n
+Nup6b vdda t6 up6 vss nmos_lvt nfin=2 l=40n
+Nup7tail up7 nref vss vss nmos_rvt nfin=4 l=160n
+Nup7a vbp vctrl up7 vss nmos_lvt nfin=2 l=40n
+Nup7b vdda t7 up7 vss nmos_lvt nfin=2 l=40n
+Nup8tail up8 nref vss vss nmos_rvt nfin=4 l=160n
+Nup8a vbp vctrl up8 vss nmos_lvt nfin=2 l=40n
+Nup8b vdda t8 up8 vss nmos_lvt nfin=2 l=40n
+Nup9tail up9 nref vss vss nmos_rvt nfin=4 l=160n
+Nup9a vbp vctrl up9 vss nmos_lvt nfin=2 l=40n
+Nup9b vdda t9 up9 vss nmos_lvt nfin=2 l=40n
+* pmos pairs for the lower taps, collected on sumn and pulled from vbp by a copy
+Ndown2tail down2 gref vdda vdda pmos_rvt nfin=12 l=160n
+Ndown2a vss vctrl down2 vdda pmos_slvt nfin=2 l=40n
+Ndown2b sumn t2 down2 vdda pmos_slvt nfin=2 l=40n
+Ndown3tail down3 gref vdda vdda pmos_rvt nfin=12 l=160n
+Ndown3a vss vctrl down3 vdda pmos_slvt nfin=2 l=40n
+Ndown3b sumn t3 down3 vdda pmos_slvt nfin=2 l=40n
+Ndown4tail down4 gref vdda vdda pmos_rvt nfin=12 l=160n
+Ndown4a vss vctrl down4 vdda pmos_slvt nfin=2 l=40n
+Ndown4b sumn t4 down4 vdda pmos_slvt nfin=2 l=40n
+Nsumn sumn sumn vss vss nmos_rvt nfin=32 l=160n
+Nsumncopy vbp sumn vss vss nmos_rvt nfin=32 l=160n
 
 * vbn holds the ring's enable switches on, and low in power-down
 Nvbnon vbn enb vdda vdda pmos_rvt nfin=4 l=20n
@@ -187,16 +152,6 @@ Cdown2 down2 vss {cwire}
 Cdown3 down3 vss {cwire}
 Cdown4 down4 vss {cwire}
 Csumn sumn vss {cwire}
-Ccopyc copyc vss {cwire}
-Cpcopy pcopy vss {cwire}
-Cfixc fixc vss {cwire}
-Cpqc pqc vss {cwire}
-Cnstrong nstrong vss {cwire}
-Cnq nq vss {cwire}
-Cdelay delay vss {cwire}
-Cdelayb delayb vss {cwire}
-Cready ready vss {cwire}
-Cpq pq vss {cwire}
 Cvbp vbp vss {cwire}
 Cvbn vbn vss {cwire}
 
