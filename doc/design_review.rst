@@ -212,8 +212,8 @@ Review of the first loop
 The first loop, which locked on transistors at tt, was read at the level of a
 PLL design review, with a whole CI run of that commit, its settling
 waveforms, short runs of single blocks and a reading of its tests. Each
-finding was shown by a reading or a short run. Where the fix is designed but
-not merged, the row says so, and its rows stay in signoff/pending.
+finding was shown by a reading or a short run. Where a fix misses its row,
+the row says so, and the row stays in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -229,36 +229,38 @@ not merged, the row says so, and its rows stay in signoff/pending.
      - The ring moves 1.25% per 10 mV of vdda at slow (band 2 at half vdda,
        3.199 to 3.239 GHz for -5 and +5 mV), so 10 mV p-p of 100 MHz
        ripple alone gives 16 ps p-p over 64 steps, against the 12 ps row.
-     - Designed, not merged: each stage's pmos current source feeds one
-       decoupled ring rail, and the nmos tails become enable switches.
-       Ring bench runs gave 0.128, 0.187 and 0.132% per 10 mV at tt, slow
-       and fast. It waits for start-up states of the selector and
-       band-search decks that converge without shunts.
-     - The ripple bench at every corner (ripple_jitter, pending at the
-       corners where it misses). The ring bench's supply row comes with the
-       merged design.
+     - Each stage's pmos current source (80 nm) feeds one rail decoupled by
+       an slvt MOS capacitor, and the nmos tails become enable switches, so
+       vdda reaches the frequency only through the sources' output
+       resistance. Every run that reads the ring waits 3 ns for the rail to
+       settle from the operating point.
+     - The ring bench's supply row (ring_supply, at most 0.35% per 10 mV
+       over the band at 3.2 GHz and both end bands) and the ripple bench at
+       every corner (ripple_jitter).
    * - F2
      - serious
      - The bias's ten-diode divider carries 5 to 40 nA, so every deck needs
        a 100 MOhm to 1 GOhm shunt, which moves the ring 1.5% at tt, puts the
        presets 0.1 V low, and lets a vctrl step kick the taps for 10 to
        15 ns.
-     - Designed, not merged: a ladder of ten 8 kOhm resistors of the
-       filter's kind at 9 uA that drives gates only, with preset buffers
-       at 65 uA tails (271 ns to settle to 1 mV into C1 plus C2 at slow).
-       The options stay in one place (spice.OPTIONS and options.sp).
-     - A test that fails on any shunt under 1 TOhm comes with the merged
-       design.
+     - A ladder of ten 8 kOhm resistors of the filter's kind at 9 uA that
+       drives gates only, with preset buffers at 65 uA tails. No deck
+       carries a shunt (the pump's leakage run keeps 1 TOhm), and the
+       options are set once in spice.OPTIONS. A deck whose operating point
+       fails is run once more from rest, or the other way round.
+     - test_shunts.py fails on any shunt under 1 TOhm, test_spice.py covers
+       the second start, and the preset bench's row (preset_settle, at most
+       300 ns to 1 mV at every corner) covers the buffers.
    * - F3
      - serious
      - The pump sits at its trim floor: trim 0 gives 23.4, 19.3 and 30.0 uA
        where the loop wants 21.6, 26.3 and 23.1 uA, so at fast the
        bandwidth is 13.0 MHz at the steepest Kvco.
-     - Designed, not merged: the output branch and replica at three eighths
-       and a 30-fin coarse diode, so the need falls at codes 6 to 10 at
-       every corner, band and N.
-     - bandwidth_low, bandwidth_high and phase_margin (model bench), not
-       met yet.
+     - The output branch and replica at three eighths and a 30-fin coarse
+       diode, so the need falls near codes 6 to 10 at every corner, band and
+       N.
+     - bandwidth_low, bandwidth_high and phase_margin (model bench) at every
+       corner, and the trim printed by the loop bench.
    * - F4
      - serious
      - The settling run starts at the predicted lock voltage with almost no
@@ -336,8 +338,10 @@ not merged, the row says so, and its rows stay in signoff/pending.
        with 2 ps is not recorded.
      - The K = 65 case at 1.2 ps (1 ps stops at 8.257 ns) agrees with 2 ps
        within 0.046 ps of spacing and 0.035 ps of period, so 2 ps stays.
-       KLU converges on the selector deck, moves no edge by 0.001 ps and
-       saves about 16%, but is not yet in the shared options.
+       KLU was measured again on the current-fed ring. On the timing deck
+       at slow it took 12 Newton iterations a time point against 3.7 with
+       the default solver (303 against 108 CPU seconds for 5 ns), and on a
+       ring deck it saved nothing, so no deck uses it.
      - The step comparison run, recorded in doc/failures.rst.
    * - F12
      - minor
