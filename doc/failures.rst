@@ -75,13 +75,16 @@ Ring and bias
      - At a fixed vctrl the ring runs 4 to 8% slower at 100 C than at 0 C,
        because its current is a gate-source voltage over an ideal resistor
        and falls as the threshold and mobility fall.
-     - Not fixed. The band rule was first written with the whole drift as
-       room at each window end, which no band met at tt or slow. The room is
-       now split by temperature (a corner at 100 C needs room below the lock
-       voltage only), which is what the sequencer must keep. At slow the
-       room below is 229 to 241 mV, so the band must lock in the top 124 mV
-       of the window, and a ring current that rises with temperature is
-       needed.
+     - The room is split by temperature (a corner at 100 C needs room below
+       the lock voltage only), which is what the sequencer must keep. The
+       current-fed ring on the resistor-ladder bias moved 33 to 55 mV, still
+       because its reference current fell 4.5 to 5.1% from 0 to 100 C. The
+       reference diode is now an lvt device at 160 nm, where its gate-source
+       voltage barely moves with temperature, so the ring moves -0.01,
+       -0.53 and +0.65% at tt, slow and fast (0.3, 9.6 and 13.6 mV) in a
+       short deck of bias and ring at mid-window. An rvt diode at 120 to
+       140 nm also cancelled the drift but raised the reference's supply
+       dependence to 0.30 to 0.39% per 10 mV at slow.
    * - Bias noise sets the jitter estimate: 11.3 ps rms at tt and 10.6 ps
        at slow, 99% of it from the bias, against the 4 ps row. Run: the
        model bench at tt and slow, with the drift room set by hand so that
@@ -89,22 +92,50 @@ Ring and bias
      - vbn carries about 27 nV per root hertz with a 130 kHz flicker corner,
        and the gain from vctrl to vbn is only 0.078, so the bias refers
        about 344 nV per root hertz to vctrl.
-     - Not fixed. The mirrors that feed the ring's bias must be quieter, or
-       the control share's gain larger, and the bias pole (1 to 2 GHz) leaves
-       room to filter its output.
+     - Not fixed. The current-fed ring's bias refers about the same noise to
+       vctrl (276 nV per root hertz at 10 MHz at tt). A quiet gate for the
+       fixed share and the tails was designed: a copy of the reference
+       current at 1.9 mA filtered by 60 kOhm and 15 pF (180 kHz), with the
+       control branch 32 times larger. In its own .noise deck it brought
+       the bias's share down to 1.56, 1.82 and 1.36 ps at tt, slow and fast.
+       It was not kept, because gate leakage through the filter resistor
+       sets the quiet gate 1.0 to 2.3 mV low, so the ring current falls 0.8
+       to 2.4% over 0.9 us once the start-up bypass lets go, and every deck
+       that starts from rest (the ring decks, and the model bench's noise
+       deck, whose Newton solution fails on the pump) saw the bypass state.
+       The model bench at tt then measured 271 nV per root hertz at 10 MHz.
+       The filter needs a start that is the same from rest and from the
+       operating point, or a capacitor that does not leak, because the
+       offset grows with the time constant that the reference's noise
+       needs.
    * - The ring's frequency moved 1.25% per 10 mV of vdda at slow.
      - The starving devices sat 18 to 23 mV from the rails, so the ring ran
        almost straight off vdda.
-     - Designed, not yet merged: a pmos current source (l = 80 nm) in each
-       stage feeds one shared rail decoupled by an slvt MOS capacitor, the
-       nmos tails become enable switches, and the bias's reference ladder
-       carries 9 uA in 8 kOhm resistors of the filter's kind. Ring bench
-       runs of that design gave 0.128, 0.187 and 0.132% per 10 mV at tt,
-       slow and fast, and a 100 MHz, 10 mV p-p ripple on vdda moved the
-       64-step period by 3.57 ps p-p at slow. Its decks lose their
-       operating point without shunts wherever the selector's flops or the
-       band-search deck are present, so it waits for start-up states that
-       converge.
+     - A pmos current source (l = 80 nm) in each stage feeds one shared rail
+       decoupled by an slvt MOS capacitor, the nmos tails become enable
+       switches, and the bias's reference ladder carries 9 uA in 8 kOhm
+       resistors of the filter's kind, so no deck needs a shunt.
+   * - Without shunts the timing deck lost its operating point at slow
+       when it started from rest (a 5 ns transient), and the feedback deck
+       lost it at tt with ngspice's own steps, while each found it the
+       other way.
+     - The kit models' internal nodes and the flops' floating nodes leave
+       the matrix near singular, in a different way in each deck.
+     - A run whose operating point fails is run once more with the other
+       start (spice.run), tested with a stand-in for ngspice.
+   * - After the merge the selector bench at slow gave a first period
+       20.1 ps short and the rest 2.8 ps long.
+     - The operating point holds the ring still, so its rail starts near
+       vdda, and the ring ran at 190 ps a cycle before it settled to
+       313.5 ps with a 0.46 ns time constant. The band search read it and
+       the accumulator started inside that time.
+     - Every run that reads the ring or enables the selector waits 3 ns
+       first (synthesis.RAIL_SETTLE). The same bench then met every row at
+       slow (0.67 ps worst period error).
+   * - The selector bench's CPU time doubled after the merge.
+     - KLU, which the merged options carried, took 12 Newton iterations a
+       time point on the timing deck against 3.7 with the default solver.
+     - KLU is left out of the options.
 
 Phase detector, pump, filter and divider
 ----------------------------------------
@@ -157,10 +188,10 @@ Phase detector, pump, filter and divider
    * - The pump sat at its trim floor: the loop wanted 21.6, 26.3 and
        23.1 uA at tt, slow and fast, and trim 0 gave 23.4, 19.3 and 30.0 uA.
      - The pump's range was set before the ring's gain was measured.
-     - Designed with the new bias, not yet merged: the output branch and
-       replica at three eighths of their size and a 30-fin coarse diode, so
-       codes 0 to 15 give 8.2 to 40 uA at tt and the current the loop needs
-       falls at codes 6 to 10 at every corner, band and N. Scaling the input
+     - The output branch and replica at three eighths of their size and a
+       30-fin coarse diode, so codes 0 to 15 give 8.2 to 40 uA at tt and the
+       current the loop needs falls near codes 6 to 10 at every corner, band
+       and N. Scaling the input
        diode instead left the replica amplifier out of range at low codes
        (114% mismatch at trim 0).
 
@@ -218,20 +249,19 @@ Loop bench
        leave the operating point singular, as the first selector bench found.
        The ring fit that sets the run's start uses the same 1 GOhm, so the
        deck cannot take 100 MOhm alone without starting out of lock.
-     - Not fixed. The shunts go with the bias that carries microamps, and
-       lock_count, lock_correction and lock_output_period stay listed at
-       slow until then.
+     - The bias now carries microamps and no deck has a shunt. The
+       ten-cycle runs start from their initial conditions (uic).
    * - The pump bench lost its filter preset run's operating point at tt
        and fast in the CI run after the kit cells were flattened, and at slow
        once the shunt was made 1 GOhm.
      - The operating point of the bias's nanoamp divider taps with the kit
        buffers converges or not with the shunt value in no simple order
        (1 TOhm failed at tt, 1 GOhm and 10 GOhm at slow).
-     - 100 MOhm on every node, as in the selector bench, which found all
-       three corners' operating points. The leakage run keeps 1 TOhm,
-       because its figure is nanoamps. The shunts raise the measured up-down
-       mismatch at trim 7 from 0.06, 0.27 and 0.07% to 0.34, 0.89 and 0.26%
-       at tt, slow and fast, still inside the 3% row.
+     - First 100 MOhm on every node, which raised the measured up-down
+       mismatch at trim 7 from 0.06, 0.27 and 0.07% to 0.34, 0.89 and 0.26%.
+       With the bias that carries microamps the shunts are gone, and the
+       current runs start from rest. The leakage run keeps 1 TOhm, because
+       its figure is nanoamps.
 
 Selector and output buffer
 --------------------------
@@ -265,7 +295,8 @@ Selector and output buffer
    * - The operating point failed at slow.
      - The selector's dynamic nodes at 100 C left the matrix near singular
        with 1 GOhm shunts.
-     - The selector bench uses 100 MOhm shunts and source stepping only.
+     - First 100 MOhm shunts and source stepping only. With the bias that
+       carries microamps, source stepping alone finds it.
    * - The output edge into 20 fF was 24 ps at tt and 37 ps at slow.
      - The output buffer (6 and 24 fins) was too small.
      - 12/10 and 56/40 fins, now 19 ps at slow.
@@ -291,8 +322,8 @@ Selector and output buffer
      - The timing deck went back to 100 MOhm on every node for its operating
        point at slow, while the band search that sets its vctrl kept 1 GOhm,
        and the shunt moves the ring about 4% with the present bias.
-     - The band search, feedback and power decks carry the timing deck's
-       shunt.
+     - The band search, feedback and power decks carried the timing deck's
+       shunt. No deck carries one now.
 
 Loop model
 ----------
