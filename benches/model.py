@@ -48,8 +48,12 @@ KICK_CHARGE = 0.5e-15
 KICK_STEP = 2e-12
 RING_NODES = 16
 
-# device noise: the fit stops below the pump's and the bias's high-frequency peaking
+# device noise: the fit stops below the pump's high-frequency peaking
 NOISE_BAND = (1e3, 1e8)
+
+# the bias's spectrum goes to the model as measured, because its pole and floor fit no flicker form
+BIAS_TABLE = (1e3, 1e9)
+BIAS_POINTS_PER_DECADE = 10
 
 
 
@@ -126,7 +130,12 @@ def measure_noise(corner):
     found = {}
     for name in ("ring", "pump", "bias"):
         frequencies, densities = noise.input_density(os.path.join(corner.folder, "noise", f"noise_{name}.raw"))
-        found[name] = noise.fit_flicker(frequencies, densities, *NOISE_BAND)
+        if name == "bias":
+            found[name] = noise.spectrum_table(frequencies, densities, *BIAS_TABLE, BIAS_POINTS_PER_DECADE)
+            found["bias_1mhz"] = noise.density_at(frequencies, densities, 1e6)
+            found["bias_10mhz"] = noise.density_at(frequencies, densities, 1e7)
+        else:
+            found[name] = noise.fit_flicker(frequencies, densities, *NOISE_BAND)
     return found
 
 
@@ -269,6 +278,7 @@ def main():
             f"band {band} reaches {TARGET / 1e9:.2f} GHz at {vlock:.4f} V; drift from a second staircase at {other:g} C",
             "ring_noise, pump_noise, bias_noise and reference_noise are estimates from .noise, the ring's impulse "
             "sensitivity and kT/C",
+            f"bias_noise is the .noise spectrum of vbp referred to vctrl at {BIAS_POINTS_PER_DECADE} points a decade",
         ]
         path = os.path.join(corner.folder, "model.params")
         with open(path, "w") as handle:
@@ -292,8 +302,8 @@ def main():
         spice.figure("ring_node_flicker_corner_khz", noises["ring"][1] / 1e3)
         spice.figure("pump_noise_a2_per_hz", noises["pump"][0])
         spice.figure("pump_flicker_corner_khz", noises["pump"][1] / 1e3)
-        spice.figure("bias_noise_v2_per_hz", noises["bias"][0])
-        spice.figure("bias_flicker_corner_khz", noises["bias"][1] / 1e3)
+        spice.figure("bias_noise_1mhz_nv_per_rthz", math.sqrt(noises["bias_1mhz"]) * 1e9)
+        spice.figure("bias_noise_10mhz_nv_per_rthz", math.sqrt(noises["bias_10mhz"]) * 1e9)
         spice.figure("reference_jitter_estimate_ps", reference_jitter * 1e12)
 
         figures, cases = run_model(path)

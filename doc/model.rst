@@ -153,11 +153,14 @@ H = G/(1 + G), the sources are:
      - s (1 + fc/f) d abs(Z Hb K S)^2, with d = ``pfd_reset_s`` times fref, the share of
        the period in which both sides conduct
    * - bias
-     - s (1 + fc/f) abs(Hb K S)^2, the noise being referred to vctrl
+     - Sb(f) abs(Hb K S)^2, with Sb the ``bias_noise`` table referred to vctrl
    * - filter
      - 4kTR abs(C1 / ((C1 + C2)(1 + s R C1 C2/(C1 + C2))))^2 abs(Hb K S)^2
    * - reference
      - s N^2 abs(H)^2
+
+Sb is interpolated straight on log-log axes between the table's points and
+held at the end values outside the table.
 
 The jitter is the square root of the integral of the total S_phi from
 100 kHz to 200 MHz (Simpson's rule on 6000 log-spaced intervals), divided by
@@ -255,8 +258,9 @@ a number that is not finite is an error.
      - s fc
      - pump current noise while both sides conduct (A^2/Hz, white) and its flicker corner
    * - bias_noise
-     - s fc
-     - noise of vbp referred to vctrl (V^2/Hz, white) and its flicker corner
+     - f1 s1 f2 s2 ...
+     - noise density of vbp referred to vctrl (V^2/Hz, positive) at frequencies f (rising), at
+       least 2 pairs
    * - reference_noise
      - s
      - phase noise of the reference path and divider at the pfd, rad^2/Hz

@@ -21,6 +21,20 @@ double highest_lock(const Params &p)
     return p.window_high - p.drift_high;
 }
 
+// log-log between the points, held at the end values beyond them
+double spectrum_at(const std::vector<SpectrumPoint> &points, double f)
+{
+    if (f <= points.front().frequency)
+        return points.front().density;
+    if (f >= points.back().frequency)
+        return points.back().density;
+    auto above = std::upper_bound(points.begin(), points.end(), f,
+                                  [](double value, const SpectrumPoint &point) { return value < point.frequency; });
+    auto below = above - 1;
+    double share = std::log(f / below->frequency) / std::log(above->frequency / below->frequency);
+    return below->density * std::pow(above->density / below->density, share);
+}
+
 } // namespace
 
 const std::array<const char *, sources> source_names = {"ring", "pump", "bias", "filter", "reference"};
@@ -226,7 +240,7 @@ std::array<double, sources> noise_psd(const Params &params, const LoopCase &chos
     psd[ring] = carrier * carrier * (params.ring_a2 / (f * f) + params.ring_a3 / (f * f * f)) * error_shape;
     psd[pump] = params.pump_noise * (1 + params.pump_corner_hz / f) * duty * std::norm(loop.filter(f)) * bias * vco
                 * error_shape;
-    psd[Source::bias] = params.bias_noise * (1 + params.bias_corner_hz / f) * bias * vco * error_shape;
+    psd[Source::bias] = spectrum_at(params.bias_noise, f) * bias * vco * error_shape;
     psd[Source::filter] = 4 * boltzmann * kelvin * params.r * divider * bias * vco * error_shape;
     psd[reference] = params.reference_noise * chosen.n * chosen.n * track_shape;
     return psd;

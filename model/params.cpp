@@ -216,9 +216,16 @@ Params read_params(const std::string &path)
             params.pump_noise = x[0];
             params.pump_corner_hz = x[1];
         } else if (key == "bias_noise") {
-            expect_count(entry, 2);
-            params.bias_noise = x[0];
-            params.bias_corner_hz = x[1];
+            if (x.size() < 4 || x.size() % 2 != 0)
+                throw InputError(entry.where + ": bias_noise takes at least 2 frequency, density pairs, got "
+                                 + count_text(x.size()));
+            for (size_t i = 0; i < x.size(); i += 2) {
+                expect_positive(entry, x[i], "bias_noise frequency");
+                expect_positive(entry, x[i + 1], "bias_noise density");
+                if (!params.bias_noise.empty() && !(x[i] > params.bias_noise.back().frequency))
+                    throw InputError(entry.where + ": bias_noise frequencies must rise");
+                params.bias_noise.push_back({x[i], x[i + 1]});
+            }
         } else if (key == "reference_noise") {
             expect_count(entry, 1);
             params.reference_noise = x[0];
@@ -227,8 +234,7 @@ Params read_params(const std::string &path)
             params.selector_delay_s = x[0];
         }
         for (double value : x)
-            if (value < 0 && (key == "ring_noise" || key == "pump_noise" || key == "bias_noise"
-                              || key == "reference_noise"))
+            if (value < 0 && (key == "ring_noise" || key == "pump_noise" || key == "reference_noise"))
                 throw InputError(entry.where + ": " + key + " must not be negative");
     }
 

@@ -15,6 +15,11 @@ struct TuningPoint {
     double frequency;
 };
 
+struct SpectrumPoint {
+    double frequency;
+    double density;
+};
+
 struct PumpPoint {
     double vctrl;
     double up;
@@ -47,8 +52,7 @@ struct Params {
     double ring_a3 = 0;
     double pump_noise = 0;
     double pump_corner_hz = 0;
-    double bias_noise = 0;
-    double bias_corner_hz = 0;
+    std::vector<SpectrumPoint> bias_noise;
     double reference_noise = 0;
     double selector_delay_s = 0;
 };

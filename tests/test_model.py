@@ -304,7 +304,7 @@ def test_output_edges_follow_the_word(model, tmp_path):
 
 
 def test_flat_reference_noise_integral(model, tmp_path):
-    quiet = {"ring_noise": "ring_noise 0 0", "pump_noise": "pump_noise 0 0", "bias_noise": "bias_noise 0 0",
+    quiet = {"ring_noise": "ring_noise 0 0", "pump_noise": "pump_noise 0 0", "bias_noise": "bias_noise 1e3 1e-60 1e9 1e-60",
              "temperature_c": "temperature_c -273.15", "reference_noise": "reference_noise 1e-14"}
     path = variant(tmp_path, LINEAR, quiet)
     params = read_params(path)
@@ -330,6 +330,58 @@ def test_flat_reference_noise_integral(model, tmp_path):
     assert first[0] == "noise" and float(first[1]) == pytest.approx(1e5)
     assert float(first[6]) == pytest.approx(10 * math.log10(1e-14 * 64 / 2), abs=0.05)
     assert float(first[7]) == pytest.approx(float(first[6]), abs=0.01)
+
+
+def bias_only(tmp_path, table, name="bias.params"):
+    quiet = {"ring_noise": "ring_noise 0 0", "pump_noise": "pump_noise 0 0", "temperature_c": "temperature_c -273.15",
+             "reference_noise": "reference_noise 0", "bias_noise": f"bias_noise {table}"}
+    return variant(tmp_path, LINEAR, quiet, name)
+
+
+def bias_levels(model, path):
+    rows = [line.split() for line in run(model, "noise", path, "--n", 8).stdout.splitlines()]
+    return {float(row[1]): float(row[4]) for row in rows}
+
+
+def test_flat_bias_table_is_white_noise(model, tmp_path):
+    path = bias_only(tmp_path, "1e4 1e-16 1e8 1e-16")
+    params = read_params(path)
+    result = run(model, "analyse", path).stdout
+    found = figures(result)
+    assert found["jitter_share_bias_pct"] == pytest.approx(100)
+
+    # s abs(Hb K S)^2 with fc = 0, held flat beyond the table's ends
+    c = case_of(result, 8, 5)
+    loop = LinearLoop(params, 8, c["icp"], c["kvco"])
+
+    def psd(f):
+        return 1e-16 * abs(c["kvco"] / (f * (1 + 1j * f / loop.bias) * (1 + loop.gain(f)))) ** 2
+
+    steps = 20000
+    low, high = 1e5, 2e8
+    total = 0.0
+    for i in range(steps):
+        f0 = low * (high / low) ** (i / steps)
+        f1 = low * (high / low) ** ((i + 1) / steps)
+        total += 0.5 * (psd(f0) + psd(f1)) * (f1 - f0)
+    jitter = math.sqrt(total) / (2 * math.pi * 3.2e9) * 1e12
+    assert found["jitter_rms_ps"] == pytest.approx(jitter, rel=0.01)
+    for f, level in bias_levels(model, path).items():
+        assert level == pytest.approx(10 * math.log10(psd(f) / 2), abs=0.02), f
+
+    for table in ("1e3 1e-16 1e5 1e-16 1e7 1e-16 1e9 1e-16", "1e6 1e-16 2e6 1e-16"):
+        other = figures(run(model, "analyse", bias_only(tmp_path, table, "other.params")).stdout)
+        assert other["jitter_rms_ps"] == found["jitter_rms_ps"], table
+
+
+def test_bias_table_is_log_log_between_points_and_held_beyond(model, tmp_path):
+    flat = bias_levels(model, bias_only(tmp_path, "1e6 1e-16 1e8 1e-16", "flat.params"))
+    sloped = bias_levels(model, bias_only(tmp_path, "1e6 1e-14 1e8 1e-18", "sloped.params"))
+    assert sorted(sloped) == sorted(flat) and min(flat) < 1e6 and max(flat) > 1e8
+    for f, level in sloped.items():
+        density = 1e-14 * (min(max(f, 1e6), 1e8) / 1e6) ** -2
+        assert level - flat[f] == pytest.approx(10 * math.log10(density / 1e-16), abs=0.002), f
+    assert sloped[1e7] == pytest.approx(flat[1e7], abs=0.001)
 
 
 def test_ring_noise_passes_outside_the_loop(model):
@@ -358,6 +410,16 @@ def test_spur_from_leakage(model, tmp_path):
     ({"vdd": "vdd 0.7x"}, "'0.7x' is not a finite number"),
     ({"vdd": "vdd nan"}, "'nan' is not a finite number"),
     ({"colour": "colour 3"}, "unknown key 'colour'"),
+    ({"bias_noise": "bias_noise 1e-16 1e6"}, "bias_noise takes at least 2 frequency, density pairs, got 2 numbers"),
+    ({"bias_noise": "bias_noise 1e3 1e-16 1e6"}, "bias_noise takes at least 2 frequency, density pairs, got 3 numbers"),
+    ({"bias_noise": "bias_noise 1e3 1e-16 1e6 1e-16 1e7"}, "got 5 numbers"),
+    ({"bias_noise": "bias_noise 1e6 1e-16 1e3 1e-16"}, "bias_noise frequencies must rise"),
+    ({"bias_noise": "bias_noise 1e3 1e-16 1e3 2e-16"}, "bias_noise frequencies must rise"),
+    ({"bias_noise": "bias_noise 1e3 0 1e6 1e-16"}, "bias_noise density must be positive"),
+    ({"bias_noise": "bias_noise 1e3 1e-16 1e6 -1e-16"}, "bias_noise density must be positive"),
+    ({"bias_noise": "bias_noise -1e3 1e-16 1e6 1e-16"}, "bias_noise frequency must be positive"),
+    ({"bias_noise": "bias_noise 1e3 inf 1e6 1e-16"}, "'inf' is not a finite number"),
+    ({"bias_noise": "bias_noise 1e3 1e-16 nan 1e-16"}, "'nan' is not a finite number"),
 ])
 def test_bad_parameter_file_fails(model, tmp_path, changes, message):
     path = variant(tmp_path, LINEAR, changes)

@@ -12,7 +12,7 @@ def entries():
         "drift_v": (0.03, 0.05), "filter": (1e4, 13e-12, 0.52e-12), "bias_pole_hz": 2e9, "trim_codes": 16,
         "divider_delay_s": 40e-12, "pfd_reset_s": 35e-12, "pfd_charge_c": -2e-17, "leak_a": 1e-10,
         "target_crossover_hz": 6.2e6, "kvco_error": 0.045, "ring_noise": (500.0, 1e8),
-        "pump_noise": (7e-23, 1e5), "bias_noise": (1e-13, 2e5), "reference_noise": 4e-15,
+        "pump_noise": (7e-23, 1e5), "bias_noise": [(1e3, 2e-13), (1e5, 1.8e-13), (1e7, 2e-15), (1e9, 4e-16)], "reference_noise": 4e-15,
         "bands": {band: [(0.15 + 0.4 * k / 3, (3e9 + 0.4e9 * k / 3) / (1 + 0.08 * band)) for k in range(4)]
                   for band in range(8)},
         "trims": {code: [(0.35, 2e-5 * 1.1 ** code, 2.01e-5 * 1.1 ** code), (0.15, 1.9e-5, 1.95e-5),
@@ -32,6 +32,7 @@ def test_parameter_text_has_every_entry_once():
     assert "window_v 0.15 0.55" in lines
     band = next(line for line in lines if line.startswith("band 0 ")).split()
     assert len(band) == 2 + 8 and float(band[2]) < float(band[4])
+    assert "bias_noise 1000 2e-13 100000 1.8e-13 1e+07 2e-15 1e+09 4e-16" in lines
     trim = next(line for line in lines if line.startswith("trim 3 ")).split()
     assert [float(x) for x in trim[2:5]] == pytest.approx([0.15, 1.9e-5, 1.95e-5])
 
@@ -49,6 +50,15 @@ def test_parameter_text_refuses_missing_or_bad_entries():
         lambda values: values["trims"].update({7: [(0.35, 2e-5, -1e-6)]}),
         lambda values: values["trims"].update({16: values["trims"][7]}),
         lambda values: values.update(reference_noise="none"),
+        lambda values: values.pop("bias_noise"),
+        lambda values: values.update(bias_noise=(1e-13, 2e5)),
+        lambda values: values.update(bias_noise=[(1e3, 2e-13)]),
+        lambda values: values.update(bias_noise=[(1e3, 2e-13), (1e5,)]),
+        lambda values: values.update(bias_noise=[(1e5, 2e-13), (1e3, 1e-13)]),
+        lambda values: values.update(bias_noise=[(1e3, 2e-13), (1e3, 1e-13)]),
+        lambda values: values.update(bias_noise=[(1e3, 2e-13), (1e5, 0.0)]),
+        lambda values: values.update(bias_noise=[(1e3, 2e-13), (1e5, math.nan)]),
+        lambda values: values.update(bias_noise=[(1e3, 2e-13), (math.inf, 1e-13)]),
     ]:
         values = entries()
         change(values)

@@ -52,6 +52,46 @@ def test_flicker_fit_refuses_bad_input():
         noise.fit_flicker([1e3, 1e4, 1e5, 1e6], [1, 1, 0, 1], 1e3, 1e8)
 
 
+def test_spectrum_table_reads_the_measured_points_log_log():
+    frequencies = [1e3, 1e5, 1e7, 1e9]
+    densities = [4e-13, 4e-13, 4e-17, 1e-18]
+    table = noise.spectrum_table(frequencies, densities, 1e3, 1e9, 10)
+    assert len(table) == 61
+    assert table[0] == pytest.approx((1e3, 4e-13))
+    assert table[-1] == pytest.approx((1e9, 1e-18))
+    for f, density in table:
+        if 1e5 <= f <= 1e7:
+            assert density == pytest.approx(4e-13 * (f / 1e5) ** -2, rel=1e-9)
+    assert noise.density_at(frequencies, densities, 1e6) == pytest.approx(4e-15, rel=1e-12)
+    assert noise.density_at(frequencies, densities, 1e8) == pytest.approx(2e-18, rel=1e-12)
+
+
+def test_spectrum_table_from_the_raw_file():
+    frequencies, densities = noise.input_density(os.path.join(CASES, "noise_five.raw"))
+    table = noise.spectrum_table(frequencies, densities, 1e3, 1e9, 1)
+    assert [f for f, _ in table] == pytest.approx([10.0 ** k for k in range(3, 10)])
+    assert table[2][1] == pytest.approx(math.sqrt(2e-23 * 101 * 2e-23 * 2), rel=1e-9)
+    assert table[4][1] == pytest.approx(2e-23 * (1 + 1e-2), rel=1e-9)
+
+
+def test_spectrum_table_refuses_bad_input():
+    frequencies = [1e3, 1e5, 1e7, 1e9]
+    with pytest.raises(NoiseError):
+        noise.spectrum_table(frequencies, [1, 1, 1, 1], 1e3, 1e10, 10)
+    with pytest.raises(NoiseError):
+        noise.spectrum_table(frequencies, [1, 1, 1, 1], 1e2, 1e9, 10)
+    with pytest.raises(NoiseError):
+        noise.spectrum_table(frequencies, [1, 0, 1, 1], 1e3, 1e9, 10)
+    with pytest.raises(NoiseError):
+        noise.spectrum_table(frequencies, [1, 1, math.nan, 1], 1e3, 1e9, 10)
+    with pytest.raises(NoiseError):
+        noise.spectrum_table([1e3, 1e7, 1e5, 1e9], [1, 1, 1, 1], 1e3, 1e9, 10)
+    with pytest.raises(NoiseError):
+        noise.spectrum_table(frequencies, [1, 1, 1], 1e3, 1e9, 10)
+    with pytest.raises(NoiseError):
+        noise.density_at([1e3], [1], 1e3)
+
+
 def test_edge_jitter_and_its_phase_noise():
     jitter = noise.edge_jitter(25.0, 1.5e-16, 4e10, 4)
     assert jitter == pytest.approx(math.sqrt(4 * 1.380649e-23 * 298.15 / 1.5e-16) / 4e10)

@@ -5,7 +5,7 @@ import re
 
 SCALARS = ["temperature_c", "vdd", "reference_hz", "bias_pole_hz", "trim_codes", "divider_delay_s",
            "pfd_reset_s", "pfd_charge_c", "leak_a", "target_crossover_hz", "kvco_error"]
-PAIRS = ["window_v", "drift_v", "ring_noise", "pump_noise", "bias_noise"]
+PAIRS = ["window_v", "drift_v", "ring_noise", "pump_noise"]
 BANDS = 8
 SOURCES = ["ring", "pump", "bias", "filter", "reference"]
 ANALYSIS = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_rms_ps", "spur_dbc"]
@@ -25,10 +25,26 @@ def number(value, key):
     return f"{value:.6g}"
 
 
+def spectrum_text(points, key):
+    """A table of (f, density) pairs, frequency rising and every density positive."""
+    try:
+        points = [(float(f), float(density)) for f, density in points]
+    except (TypeError, ValueError):
+        raise ModelFileError(f"{key} is not a list of frequency, density pairs") from None
+    if len(points) < 2:
+        raise ModelFileError(f"{key} has {len(points)} points, at least 2 needed")
+    if any(not f > 0 or not density > 0 for f, density in points):
+        raise ModelFileError(f"{key} has a frequency or density that is not positive")
+    if any(not f1 > f0 for (f0, _), (f1, _) in zip(points, points[1:])):
+        raise ModelFileError(f"{key} frequencies do not rise")
+    return " ".join(f"{number(f, key)} {number(density, key)}" for f, density in points)
+
+
 def parameter_text(values, comments=()):
     """Text of a parameter file from a dict of entries, checked as the model checks it.
 
     values holds corner (a word), the scalars, the pairs, filter (r, c1, c2),
+    bias_noise [(f, density), ...],
     bands {band: [(vctrl, frequency), ...]}, trims {code: [(vctrl, up, down), ...]},
     reference_noise and optionally selector_delay_s.
     """
@@ -47,6 +63,9 @@ def parameter_text(values, comments=()):
         if entry is None or len(entry) != size:
             raise ModelFileError(f"{key} needs {size} numbers")
         lines.append(f"{key} " + " ".join(number(item, key) for item in entry))
+    if values.get("bias_noise") is None:
+        raise ModelFileError("bias_noise is missing")
+    lines.append("bias_noise " + spectrum_text(values["bias_noise"], "bias_noise"))
     low, high = values["window_v"]
     if not 0 < low < high < values["vdd"]:
         raise ModelFileError(f"window_v {low} to {high} does not lie inside the rail")

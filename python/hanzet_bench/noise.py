@@ -92,6 +92,34 @@ def fit_flicker(frequencies, densities, low, high):
     return white, max(flicker, 0.0) / white
 
 
+def density_at(frequencies, densities, f):
+    """Density at f, straight in log-log between the two measured points around it."""
+    if len(frequencies) != len(densities) or len(frequencies) < 2:
+        raise NoiseError(f"{len(frequencies)} frequencies and {len(densities)} densities, at least 2 pairs needed")
+    if any(not b > a for a, b in zip(frequencies, frequencies[1:])) or not frequencies[0] > 0:
+        raise NoiseError("the noise frequencies do not rise from above 0")
+    if any(not (d > 0 and math.isfinite(d)) for d in densities):
+        raise NoiseError("a noise density is not positive and finite")
+    # the sweep's own end points may differ from the nominal ones in the last digit
+    tolerance = 1e-9
+    if not frequencies[0] * (1 - tolerance) <= f <= frequencies[-1] * (1 + tolerance):
+        raise NoiseError(f"{f:.4g} Hz is outside the measured {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz")
+    above = next((k for k, value in enumerate(frequencies) if value >= f), len(frequencies) - 1)
+    above = max(above, 1)
+    f0, f1 = frequencies[above - 1], frequencies[above]
+    d0, d1 = densities[above - 1], densities[above]
+    return d0 * (d1 / d0) ** (math.log(f / f0) / math.log(f1 / f0))
+
+
+def spectrum_table(frequencies, densities, low, high, per_decade):
+    """(f, density) at per_decade points a decade from low to high, read off the measured spectrum."""
+    if not 0 < low < high or per_decade < 1:
+        raise NoiseError(f"bad table {low:.4g} to {high:.4g} Hz at {per_decade} points a decade")
+    steps = round(per_decade * math.log10(high / low))
+    grid = [low * 10 ** (k / per_decade) for k in range(steps + 1)]
+    return [(f, density_at(frequencies, densities, f)) for f in grid]
+
+
 def edge_jitter(temperature_c, capacitance, slope, stages):
     """Rms time jitter of a chain of logic stages from kT/C on each switching node (s)."""
     if not capacitance > 0 or not slope > 0 or not stages > 0:
