@@ -102,8 +102,9 @@ Ring and bias
        sets the quiet gate 1.0 to 2.3 mV low, so the ring current falls 0.8
        to 2.4% over 0.9 us once the start-up bypass lets go, and every deck
        that starts from rest (the ring decks, and the model bench's noise
-       deck, whose Newton solution fails on the pump) saw the bypass state.
-       The model bench at tt then measured 271 nV per root hertz at 10 MHz.
+       deck, whose Newton solution fails on the pump) holds the bypass on
+       through its 100 ns delay. The model bench at tt then measured 271 nV
+       per root hertz at 10 MHz against the 22 nV of the design's own deck.
        The filter needs a start that is the same from rest and from the
        operating point, or a capacitor that does not leak, because the
        offset grows with the time constant that the reference's noise
