@@ -6,11 +6,9 @@ power: the analog blocks, selector and output buffer in lock at 3.2 GHz, each on
 
 .include acc.sp
 
-* gmin stepping fails on this deck, so source stepping goes first
-.options gminsteps=0
-
 .param band = 4
 .param vctrl = 0.35
+.param vring = 0.4
 .param trim = 7
 .param nsel = 1
 .param ref_delay = 2.5n
@@ -88,9 +86,10 @@ Xoutbuf clkout out vddd_outbuf 0 outbuf
 Cload out 0 {load}
 Xacc out en nsel0 nsel1 sel0 sel1 sel2 sel3 cyc0 cyc1 cyc2 cyc3 vddd 0 acc
 
-* the filter starts at the control voltage, the ring from a kick into its 16-phase mode, and the
-* selector's enable chain as after a long time with en low
-.ic v(vctrl)={vctrl} v(vint)={vctrl}
+* the filter starts at the control voltage, the ring's rail where the feedback run found it, the
+* ring from a kick into its 16-phase mode, and the selector's enable chain as after a long time
+* with en low
+.ic v(vctrl)={vctrl} v(vint)={vctrl} v(xring.vring)={vring}
 .ic v(xring.n0)={vdd} v(xring.n1)=0 v(xring.n2)=0 v(xring.n3)=0 v(xring.n4)=0 v(xring.n5)=0
 + v(xring.n6)=0 v(xring.n7)=0 v(xring.n8)={vdd} v(xring.n9)={vdd} v(xring.n10)={vdd}
 + v(xring.n11)={vdd} v(xring.n12)={vdd} v(xring.n13)={vdd} v(xring.n14)={vdd} v(xring.n15)={vdd}
@@ -98,7 +97,11 @@ Xacc out en nsel0 nsel1 sel0 sel1 sel2 sel3 cyc0 cyc1 cyc2 cyc3 vddd 0 acc
 + v(xselector.en_delay2)=0 v(xselector.en_delay3)={vddd} v(xselector.en_late)=0
 
 .control
-tran 1p $&tstop 0 $&max_step
+* Without shunts this deck has no operating point that holds: a transient operating point
+* converges, then fails on the selector's floating nodes when the accumulator's event loop asks
+* for another. So the run starts from the .ic values with every other node at 0 V, and the
+* bias, pump and ring have started well before the reference's first edge
+tran 1p $&tstop 0 $&max_step uic
 wrdata power.txt v(ref) v(fb) v(out) v(p0) v(en) v(xselector.enable) v(vctrl)
 + i(Vring) i(Vbias) i(Vpump) i(Vpfd) i(Vdivider) i(Vfilter) i(Vselector) i(Voutbuf)
 .endc
