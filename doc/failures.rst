@@ -263,6 +263,30 @@ Loop bench
        With the bias that carries microamps the shunts are gone, and the
        current runs start from rest. The leakage run keeps 1 TOhm, because
        its figure is nanoamps.
+   * - The ten-cycle prerun had no operating point on the current-fed ring.
+     - Without shunts the selector's floating nodes fail Newton, gmin and
+       source stepping, and a transient operating point converged once,
+       then failed when the accumulator's event loop asked for another.
+     - The run starts from initial conditions (uic) with vctrl, vint, the
+       ring's rail, the ring's kick and the selector's enable chain set.
+       The ring runs at 3.19 GHz (tt) and 3.18 GHz (slow) by the time the
+       pfd is enabled.
+   * - The model bench's bias step fit failed on the current-fed ring.
+     - vbn is now a static enable, so its step has no response.
+     - The bias pole is read at vbp, which the ring's sources take.
+   * - The loop bench's ring fit refused the current-fed ring.
+     - The frequency falls as vbp rises, and the solver took only a rising
+       fit.
+     - loopfit.solve_monotonic solves either way, with tests.
+   * - The power bench's power run stopped with "too many iterations
+       without convergence" at tt.
+     - As in the ten-cycle prerun, its transient operating point converged
+       once and then failed. A start from initial conditions alone left
+       the ring's rail at 0 V and the ring stalled.
+     - The feedback and power decks start from the same initial
+       conditions, the ring's rail 0.3 V below vdda among them, so the
+       divider edge that the feedback run finds falls where the power run
+       has it.
 
 Selector and output buffer
 --------------------------
