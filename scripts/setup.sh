@@ -15,7 +15,14 @@ if [ ${#missing[@]} -gt 0 ]; then
     apt-get install -y -qq "${missing[@]}"
 fi
 
-python3 -c "import pytest" 2>/dev/null || python3 -m pip install -q pytest
+# pip first, for a python3 of its own; a system python3 that refuses pip takes the distribution's package
+if ! python3 -c "import pytest" 2>/dev/null; then
+    if ! python3 -m pip install -q pytest; then
+        export DEBIAN_FRONTEND=noninteractive
+        apt-get update -qq
+        apt-get install -y -qq python3-pytest
+    fi
+fi
 
 status=0
 for tool in ngspice iverilog verilator yosys sta signoff; do
