@@ -38,9 +38,11 @@ Xdiv clk nsel0 nsel1 fb vdda 0 div
 Ven en 0 0
 Xpfd 0 fb en up upb dn dnb vdda 0 pfd
 
-* a tighter charge tolerance keeps the kit buffers' inputs from stalling the time step, and klu
-* runs this deck 10 to 25% faster than the default solver
-.options klu chgtol=1e-16
+* A tighter charge tolerance keeps the kit buffers' inputs from stalling the time step, and klu
+* runs this deck 10 to 25% faster than the default solver. Without any shunt the step still
+* collapsed at 41.9 ns at fast on the inner node of the nsel0 kit buffer, so every node has
+* 1 TOhm, which moved the delay at tt by 0.0001%
+.options klu chgtol=1e-16 rshunt=1e12
 
 .tran {max_step} {stop} 0 {max_step}
 .control
