@@ -179,6 +179,13 @@ Phase detector, pump, filter and divider
      - KLU, abstol = 1e-10 and chgtol = 1e-16 in those benches, a 1 ps
        maximum step in the pfd run, and the divider's clock through its own
        inverter pair.
+   * - The divider bench stopped with "timestep too small" at 41.9 ns at
+       fast in the CI run of commit 1dc858e, on the inner node of the kit
+       buffer that drives nsel0.
+     - The 1 GOhm shunt that every deck carried until the bias was changed
+       had kept that node from stalling the step.
+     - 1 TOhm on every node of the divider deck, which moved the divider's
+       delay at tt by 0.0001% (gear also ran through).
    * - The pfd's shortest pulse was 53.3 ps at slow, over the 50 ps that the
        plan allows.
      - The reset path's delay spreads over the corners.
