@@ -5,9 +5,6 @@ timing: ring, bias, selector and output buffer into 20 fF, accumulator in d_cosi
 .include options.sp
 .include acc.sp
 
-* gmin stepping fails on this deck, so source stepping goes first
-.options gminsteps=0
-
 .param band = 4
 .param vctrl = 0.35
 .param nsel = 1
@@ -22,6 +19,7 @@ timing: ring, bias, selector and output buffer into 20 fF, accumulator in d_cosi
 .param edge = 20p
 .param source_ohms = 200
 .param c2 = 0.52p
+.param rail_drop = 0.3
 
 .csparam tstop = {tstop}
 .csparam max_step = {max_step}
@@ -72,8 +70,12 @@ Xselector p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 pc0 pc8
 Xoutbuf clkout out vddd_outbuf 0 outbuf
 Cload out 0 {load}
 
-* the ring starts from a kick into its 16-phase mode, and the enable chain as after a long time
-* with en low, so the selector is idle from the first step
+* Without shunts this deck has no operating point that holds at tt and fast: a transient
+* operating point converges, then fails on the selector's floating nodes when the accumulator's
+* event loop asks for another. So the run starts from these values with every other node at 0 V:
+* vctrl, the ring's rail about where it runs at 3.2 GHz, the ring from a kick into its 16-phase
+* mode, and the enable chain as after a long time with en low, so the selector is idle
+.ic v(vctrl)={vctrl} v(xring.vring)={vdd-rail_drop}
 .ic v(xring.n0)={vdd} v(xring.n1)=0 v(xring.n2)=0 v(xring.n3)=0 v(xring.n4)=0 v(xring.n5)=0
 + v(xring.n6)=0 v(xring.n7)=0 v(xring.n8)={vdd} v(xring.n9)={vdd} v(xring.n10)={vdd}
 + v(xring.n11)={vdd} v(xring.n12)={vdd} v(xring.n13)={vdd} v(xring.n14)={vdd} v(xring.n15)={vdd}
@@ -81,7 +83,7 @@ Cload out 0 {load}
 + v(xselector.en_delay2)=0 v(xselector.en_delay3)={vddd} v(xselector.en_late)=0
 
 .control
-tran 1p $&tstop 0 $&max_step
+tran 1p $&tstop 0 $&max_step uic
 wrdata timing.txt v(clkout) v(out) v(en) v(pc0) v(xselector.enable)
 + v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15)
 + v(sel0) v(sel1) v(sel2) v(sel3) v(cyc0) v(cyc1) v(cyc2) v(cyc3) i(Vselector) i(Voutbuf)
