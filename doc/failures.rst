@@ -124,6 +124,15 @@ Ring and bias
        the matrix near singular, in a different way in each deck.
      - A run whose operating point fails is run once more with the other
        start (spice.run), tested with a stand-in for ngspice.
+   * - The selector and ripple benches lost the timing deck's operating
+       point at tt and fast in the CI run of commit 1dc858e, although the
+       same deck had run at slow.
+     - Source stepping failed there, and the transient operating point that
+       followed converged, then failed each time the accumulator's event
+       loop asked for another, as in the ten-cycle and power decks.
+     - The timing deck starts from initial conditions (uic): vctrl, the
+       ring's rail 0.3 V below vdda, the ring's kick and the selector's
+       enable chain.
    * - After the merge the selector bench at slow gave a first period
        20.1 ps short and the rest 2.8 ps long.
      - The operating point holds the ring still, so its rail starts near
