@@ -171,3 +171,21 @@ def test_deck_probes_match_the_wrdata_line():
     assert len(fields) == len(synthesis.PROBES)
     assert fields[:2] == ["v(clkout)", "v(out)"]
     assert fields[-2:] == ["i(Vselector)", "i(Voutbuf)"]
+
+
+def test_held_rises_skip_a_start_up_glitch():
+    time = [0.0, 2e-12, 4e-12, 6e-12, 1e-9, 1.01e-9, 2e-9]
+    values = [0.0, 0.6, 0.6, 0.0, 0.0, 0.7, 0.7]
+    rises = synthesis.held_rises(time, values, 0.35)
+    assert len(rises) == 1
+    assert rises[0] == pytest.approx(1.005e-9, abs=1e-12)
+
+
+def test_a_glitch_on_en_and_enable_does_not_move_the_enable():
+    clean = run([65] * 3)
+    glitched = {}
+    for name, values in clean.items():
+        extra = [1e-12, 2e-12] if name == "time" else [SUPPLY if name in ("en", "enable") else values[0]] * 2
+        glitched[name] = values[:1] + extra + values[1:]
+    assert synthesis.waves.crossings(glitched["time"], glitched["en"], SUPPLY / 2, "rise")[0] < 2e-12
+    assert synthesis.enable_time(glitched, SUPPLY) == synthesis.enable_time(clean, SUPPLY)

@@ -31,13 +31,25 @@ def prepare(folder, corner, kit, program, values):
     return load_deck(DECK, values)
 
 
+# A run that starts from initial conditions can pass a node through mid-rail for a few
+# picoseconds while the kit buffers come up, so a rise counts only if it holds this long.
+LEAST_HOLD = 100e-12
+
+
+def held_rises(time, values, half, start=0.0):
+    """Rises through half that stay above it for at least LEAST_HOLD (or to the end of the run)."""
+    rises = waves.crossings(time, values, half, "rise", start=start)
+    falls = waves.crossings(time, values, half, "fall", start=start)
+    return [rise for rise in rises if not any(rise < fall < rise + LEAST_HOLD for fall in falls)]
+
+
 def enable_time(data, supply):
-    """First rise of the selector's retimed enable after en rises."""
+    """First held rise of the selector's retimed enable after en's first held rise."""
     half = supply / 2
-    en = waves.crossings(data["time"], data["en"], half, "rise")
+    en = held_rises(data["time"], data["en"], half)
     if not en:
         raise WaveError("en never rises")
-    enable = waves.crossings(data["time"], data["enable"], half, "rise", start=en[0])
+    enable = held_rises(data["time"], data["enable"], half, start=en[0])
     if not enable:
         raise WaveError("the retimed enable never rises")
     return enable[0]
