@@ -14,32 +14,34 @@ This is a pre-layout design. Every analog block is a hand-written SPICE subcircu
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 53ce49a with an empty HOME (started 2026-12-20 17:27 UTC, 58 minutes), which ran `signoff run signoff/hanzet.toml` and ended SIGNOFF OPEN. The commit that carries this README changes only documents after it. Schematic figures are SPICE netlists with 0.15 fF of wire on every net. Model figures come from the C++ loop model with the parameters that the model bench measured at the same corner, and the jitter is an estimate from .noise and the ring's impulse sensitivity. Rows not met or not built are listed in `signoff/pending` with their reasons, and CI prints that list.
+The figures below come from one run of `.ci/run` on a clean clone of commit 1dc858e with an empty HOME (started 2026-12-20 22:21 UTC, CI_MINUTES minutes), which ran `signoff run signoff/hanzet.toml` and ended CI_VERDICT. That run failed three benches: the divider at fast and the selector and ripple benches at tt and fast. Each was fixed after it (the divider deck's 1 TOhm, the timing deck's start from initial conditions, doc/failures.rst) and rerun with `signoff sim` on commit FINAL_SIM, and those figures are marked "sim". Schematic figures are SPICE netlists with 0.15 fF of wire on every net. Model figures come from the C++ loop model with the parameters that the model bench measured at the same corner, and the jitter is an estimate from .noise and the ring's impulse sensitivity. Rows not met or not built are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| ring_low, lowest band's lowest frequency in the window | at most 2.8 GHz | 2.553 | 2.280 | 2.676 | ring bench (schematic) |
-| ring_high, highest band's highest frequency in the window | at least 3.6 GHz | 4.790 | 3.825 | 5.693 | ring bench (schematic) |
-| ring_overlap, least overlap of adjacent bands | at least 10% | 44.59 | 37.65 | 41.12 | ring bench (schematic) |
-| bandwidth_low, least closed-loop bandwidth | at least 7 MHz | 8.389 | no figure, not met | 9.611 | model bench (model) |
-| bandwidth_high, greatest closed-loop bandwidth | at most 13 MHz | 9.845 | no figure, not met | 11.87 | model bench (model) |
-| phase_margin, least phase margin | at least 55 deg | 64.73 | no figure, not met | 62.97 | model bench (model) |
-| jitter_rms, integrated 100 kHz to 200 MHz at 3.2 GHz | at most 4 ps | 13.81, not met | no figure, not met | 12.45, not met | model bench (model, an estimate from .noise and the impulse sensitivity; 99.6% bias) |
-| reference_spur (stretch) | at most -35 dBc | -103.1 | no figure | -103.4 | model bench (model) |
-| ripple_jitter, added p-p period jitter at 64 + 1/3 | at most 12 ps | 8.42 | 16.48, not met | 2.97 | ripple bench (schematic), with the ring at 3.144, 3.180 and 3.176 GHz |
-| power_analog, analog blocks and selector, 800 MHz out | at most 24 mW | 0.837 | | | power bench (schematic): ring 0.398, bias 0.196, pump 0.159, selector 0.056, divider 0.014, outbuf 0.011, pfd 0.003 |
-| lock_settles_tt and lock_settles, settling run holds lock | 1 | 1 | 0, not met | 1 | loop bench, settling run (behavioural ring and divider, the rest transistors) |
-| lock_count_tt and lock_count, ring cycles per divider cycle against N | 0 | 0 | no run, not met | 0 | loop bench, ten-cycle runs (every block on transistors) |
-| lock_correction_tt and lock_correction, share of a 20 ps step removed in ten cycles | at least 10% | 71.13 | no run, not met | 77.60 | loop bench, ten-cycle runs |
-| lock_output_period, mean output period at 64 + 1/3 against the word | at most 2 ps | 0.0067 | no run, not met | 0.0182 | loop bench, ten-cycle runs |
-| model_agreement, model against the loop on the same step | at most 20% | 11.33 | no run, not met | 6.686 | loop bench (model against the settling run, which is the worse of the two at tt and fast) |
-| pump_mismatch (the project's own), up against down at trim 7 | at most 3% | 0.34 | 0.89 | 0.26 | pump bench (schematic, with 100 MOhm shunts) |
-| divider_errors (the project's own), wrong divide periods at 4.2 GHz | 0 | 0 | 0 | 0 | divider bench (schematic), 72 periods a corner |
-| selector_period_error (the project's own), worst period against the schedule | at most 4 ps | 0.060 | 0.095 | 0.123 | selector bench (schematic), ring at 3.191, 3.186 and 3.198 GHz |
-| selector_path_delay and selector_delay_spread (the project's own) | at most 60 ps and 4 ps | 40.5, 0.12 | 54.2, 0.13 | 32.6, 0.13 | selector bench (schematic) |
-| selector high and low times (the project's own) | at least 500 ps | 638.3, 634.7 | 643.7, 631.1 | 634.3, 635.9 | selector bench (schematic) |
+| ring_low, lowest band's lowest frequency in the window | at most 2.8 GHz | 2.390 | 2.279 | 2.523 | ring bench (schematic) |
+| ring_high, highest band's highest frequency in the window | at least 3.6 GHz | 4.511 | 4.020 | 5.133 | ring bench (schematic) |
+| ring_overlap, least overlap of adjacent bands | at least 10% | 69.47 | 68.63 | 64.97 | ring bench (schematic) |
+| ring_supply (the project's own), frequency change per 10 mV of vdda | at most 0.35% | 0.110 | 0.149 | 0.147 | ring bench (schematic), the band at 3.2 GHz and both end bands |
+| preset_settle (the project's own), vctrl and vint to 1 mV after a preset change | at most 300 ns | 153.6 | 265.5 | 89.1 | preset bench (schematic) |
+| bandwidth_low, least closed-loop bandwidth | at least 7 MHz | 8.328 | 8.305 | 8.504 | model bench (model) |
+| bandwidth_high, greatest closed-loop bandwidth | at most 13 MHz | 10.04 | 10.13 | 10.17 | model bench (model) |
+| phase_margin, least phase margin | at least 55 deg | 64.74 | 63.38 | 62.29 | model bench (model) |
+| jitter_rms, integrated 100 kHz to 200 MHz at 3.2 GHz | at most 4 ps | 13.66, not met | 17.88, not met | 11.41, not met | model bench (model, an estimate from .noise and the impulse sensitivity; 99% bias) |
+| reference_spur (stretch) | at most -35 dBc | -106.9 | -119.3 | -102.8 | model bench (model) |
+| ripple_jitter, added p-p period jitter at 64 + 1/3 | at most 12 ps | RIPPLE_TT | 8.361 | RIPPLE_FAST | ripple bench (schematic) |
+| power_analog, analog blocks and selector, 800 MHz out | at most 24 mW | 0.713 | | | power bench (schematic): ring 0.269, bias 0.251, pump 0.113, selector 0.052, divider 0.014, outbuf 0.011, pfd 0.002 |
+| lock_settles_tt and lock_settles, settling run holds lock | 1 | 1 | LOOP_SLOW_SETTLED | 1 | loop bench, settling run (behavioural ring and divider, the rest transistors) |
+| lock_count_tt and lock_count, ring cycles per divider cycle against N | 0 | 0 | LOOP_SLOW_COUNT | 0 | loop bench, ten-cycle runs (every block on transistors) |
+| lock_correction_tt and lock_correction, share of a 20 ps step removed in ten cycles | at least 10% | 63.96 | LOOP_SLOW_CORR | 76.47 | loop bench, ten-cycle runs |
+| lock_output_period, mean output period at 64 + 1/3 against the word | at most 2 ps | 0.0134 | LOOP_SLOW_OUT | 0.0084 | loop bench, ten-cycle runs |
+| model_agreement, model against the loop on the same step | at most 20% | LOOP_TT_MODEL | LOOP_SLOW_MODEL | 7.935 | loop bench (the worse of the model against the ten-cycle step and against the settling run) |
+| pump_mismatch (the project's own), up against down at trim 7 | at most 3% | 0.044 | 0.253 | 0.102 | pump bench (schematic) |
+| divider_errors (the project's own), wrong divide periods at 4.2 GHz | 0 | 0 | 0 | 0 (sim) | divider bench (schematic), 72 periods a corner |
+| selector_period_error (the project's own), worst period against the schedule | at most 4 ps | SEL_TT_ERR | 0.677 | SEL_FAST_ERR | selector bench (schematic) |
+| selector_path_delay and selector_delay_spread (the project's own) | at most 60 ps and 4 ps | SEL_TT_DELAY | 55.04, 0.60 | SEL_FAST_DELAY | selector bench (schematic) |
+| selector high and low times (the project's own) | at least 500 ps | SEL_TT_HL | 642.5, 630.2 | SEL_FAST_HL | selector bench (schematic) |
 
-The spacing, period, word-change, logic, reset and flow rows are not built yet. At slow the lock voltage drifts 229 mV from 100 C to 0 C, so no band keeps its lock voltage inside the window over the temperature range: the model finds no band to analyse, and the loop bench judges its settling run unlocked although the run itself settles (686 ns, static offset -1.34 ps, the last 40 errors within 0.10 ps). The ten-cycle runs at slow find no operating point with the 1 GOhm shunt that the ring fit uses. At tt and fast the settling run settles in 495 and 290 ns to a static offset of 3.31 and 7.00 ps. The selector bench's other rows (mean error, first edge, output edge, periods and power) are met at every corner, and the ring's supply sensitivity, the bias's nanoamp divider and the pump's trim range, which the review of the first loop found, stay open as doc/design_review.rst says.
+The spacing, period, word-change, logic, reset and flow rows are not built yet, and jitter_rms is not met: about 99% of the estimate is the bias's noise, which the current-fed ring's bias refers to vctrl at about 270 nV per root hertz (doc/failures.rst gives the quiet-gate design that was tried and why it was not kept). The ring is fed from current sources on a decoupled rail, so it moves 0.11 to 0.15% per 10 mV of vdda, and its bias carries microamps, so no deck needs a shunt on its nodes (the divider deck keeps 1 TOhm, doc/failures.rst). The lock voltage moves 1 to 13 mV between 0 and 100 C in the model bench's second staircase, so the sequencer's band rule keeps a band at every corner. The settling run settles in SETTLE_TT, SETTLE_SLOW and 300 ns at tt, slow and fast to a static offset of -1.57, SLOW_OFFSET and -1.09 ps.
 
 The settling run uses the transistor pfd, pump, filter and bias around a behavioural ring and divider fitted at the corner. It starts from the band, trim and preset level that the sequencer would choose, with 0.45 of a reference period of phase error, and lasts 150 ns plus five R C1 at a 2 ps step cap. It counts as holding lock when no cycle slips after acquisition, the last 40 phase errors lie within 2 ps of their mean, that mean is under 10 ps, and vctrl moves less than 0.5 mV across them. loop.settled is 1 only when the sequencer's band rule also keeps a band, that is when the lock voltage stays inside the window 0.15 V to vdd - 0.15 V from 0 to 100 C. The ten-cycle runs have every block on transistors, selector and accumulator included, and start in lock at the lock voltage of the transistor ring's own fit, with and without a 20 ps reference step. Every step figure comes from their difference.
 
