@@ -70,20 +70,22 @@ The timing benches keep a 2 ps maximum step. The selector's K = 65 case at 1.2 p
 
 ## CPU time of the benches
 
-Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes. The figures below are from the CI run named above, with every bench and corner started at once on eight cores.
+Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes. The figures below are from the CI run named above, with every bench and corner started at once on eight cores. Where that run failed, the figure is the CPU time to the failure.
 
 | Bench | Corners in CI | CPU minutes tt, slow, fast | Notes |
 |---|---|---|---|
-| ring | all | 3.50, 2.91, 3.84 | eight bands, one staircase run each |
-| pump | all | 3.27, 3.22, 5.03 | 16 trim codes, the pfd run, the preset and the leakage |
-| divider | all | 2.96, 2.62, 2.80 | N = 7, 8 and 9 at 4.2 GHz |
-| selector | all | 15.8, 14.9, 15.8 | band search, two cases with the accumulator in d_cosim |
-| ripple | all | 15.0, 13.8, 15.4 | band fit, two fixed-vctrl runs, three runs of eight periods |
-| power | tt | 10.2 | band fit, feedback run and the power run |
-| model | all | 11.1, 10.6, 11.4 | eight bands and a second temperature, pump, pfd, divider, bias step, impulse sensitivity, .noise, the model |
-| loop | all | 76.5, 42.1, 72.0 | fits, the settling run at a 2 ps cap beside the ten-cycle chain, then the model bench again for the comparison; at slow the bench stopped when the ten-cycle prerun failed |
+| ring | all | 9.94, 8.50, 11.1 | eight bands, one staircase run each, then the supply runs of three bands |
+| pump | all | 4.36, 3.37, 3.78 | 16 trim codes, the pfd run, the preset and the leakage |
+| preset | all | 0.19, 0.17, 0.20 | three preset changes into the filter |
+| divider | all | 2.58, 2.42, 2.87 (failed; 3.10 in the sim run) | N = 7, 8 and 9 at 4.2 GHz |
+| selector | all | 37.1 (failed), 18.8, 36.8 (failed) | band search, two cases with the accumulator in d_cosim |
+| ripple | all | timed out at 60 minutes, 19.8, 50.8 (failed) | band fit, two fixed-vctrl runs, three runs of eight periods |
+| power | tt | 12.9 | band fit, feedback run and the power run |
+| model | all | 16.1, 15.4, 16.9 | eight bands and a second temperature, pump, pfd, divider, bias step, impulse sensitivity, .noise, the model |
+| loop | all | 86.3, 93.7, 74.8 | fits, the settling run at a 2 ps cap beside the ten-cycle chain, then the model bench again for the comparison |
+| fault | all | CI_FAULT | the model bench on a copy with the pump reference diode fault |
 
-The whole run took 58 minutes of wall time and about 355 CPU minutes. The benches not built yet (spacing at slow with ten seeds, period jitter with two seeds a corner, word change, the logic bench, the reset test, the flow and the faults) add about 480 CPU minutes by the architecture's estimates, and the loop bench at slow about 25 more once its ten-cycle runs work there. That is about 860 CPU minutes, over 100 minutes of CI on eight cores even when packed perfectly, so benches must be shortened before those land. The loop bench's settling run at a 2 ps step cap (25 to 40 CPU minutes a corner) is the first place to save.
+The spec check of that run took 93 minutes of wall time, the whole run CI_MINUTES. The failed selector and ripple runs spent most of that time in operating points that did not hold, and the selector and ripple benches at slow, which ran, took 18.8 and 19.8 CPU minutes. With those at tt and fast, the whole run comes to about 530 CPU minutes. The loop bench at slow is the longest chain, its settling run at a 2 ps step cap alone about 45 CPU minutes. The benches not built yet (spacing at slow with ten seeds, period jitter with two seeds a corner, word change, the logic bench, the reset test, the flow and the other faults) add about 480 CPU minutes by the architecture's estimates. That is over 100 minutes of CI on eight cores, so the settling run (its 2 ps cap) and the loop bench's second model run must be shortened before they land.
 
 ## Layout of the repository
 
