@@ -245,9 +245,11 @@ the row says so, and the row stays in signoff/pending.
        15 ns.
      - A ladder of ten 8 kOhm resistors of the filter's kind at 9 uA that
        drives gates only, with preset buffers at 65 uA tails. No deck
-       carries a shunt (the pump's leakage run keeps 1 TOhm), and the
-       options are set once in spice.OPTIONS. A deck whose operating point
-       fails is run once more from rest, or the other way round.
+       carries a shunt under 1 TOhm (the pump's leakage run and the
+       divider deck keep 1 TOhm), and the options are set once in
+       spice.OPTIONS. A deck whose operating point fails is run once more
+       from rest, or the other way round, and the decks whose transient
+       operating point does not hold start from initial conditions.
      - test_shunts.py fails on any shunt under 1 TOhm, test_spice.py covers
        the second start, and the preset bench's row (preset_settle, at most
        300 ns to 1 mV at every corner) covers the buffers.
