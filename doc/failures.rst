@@ -85,10 +85,12 @@ Ring and bias
        short deck of bias and ring at mid-window. An rvt diode at 120 to
        140 nm also cancelled the drift but raised the reference's supply
        dependence to 0.30 to 0.39% per 10 mV at slow.
-   * - Bias noise sets the jitter estimate: 11.3 ps rms at tt and 10.6 ps
-       at slow, 99% of it from the bias, against the 4 ps row. Run: the
-       model bench at tt and slow, with the drift room set by hand so that
-       the model found a band (those figures are not results).
+   * - Bias noise sets the jitter estimate, against the 4 ps row: 11.3 ps
+       rms at tt and 10.6 ps at slow on the first bias (the model bench
+       with the drift room set by hand, so those figures are not results),
+       and 13.66, 17.88 and 11.41 ps at tt, slow and fast on the
+       current-fed ring (the CI run of commit 1dc858e), 99% of it from the
+       bias.
      - vbn carries about 27 nV per root hertz with a 130 kHz flicker corner,
        and the gain from vctrl to vbn is only 0.078, so the bias refers
        about 344 nV per root hertz to vctrl.
