@@ -27,11 +27,6 @@ FEEDBACK_STOP = synthesis.RAIL_SETTLE + 3.0e-9
 PFD_LEAD = 0.5e-9
 EN_TIME = 0.6e-9
 
-# The feedback and power decks start from the same initial conditions (their operating points
-# do not hold), with the ring's rail this far below vdda, about where it runs at 3.2 GHz, so the
-# rail settles well inside ALIGN_AFTER.
-RAIL_DROP = 0.3
-
 # 8 output periods are 4 reference periods, so the window spans whole periods of every clock
 PERIODS = 8
 FREQUENCY_MARGIN = 0.98
@@ -46,14 +41,14 @@ def ripple_bench():
     return spice.bench_module("ripple")
 
 
-def first_feedback(corner, kit, band, vctrl, rail):
+def first_feedback(corner, kit, band, vctrl):
     """First divider edge after ALIGN_AFTER in a run of ring, bias and divider."""
     folder = os.path.join(corner.folder, "feedback")
     spice.write_includes(folder, corner, kit)
-    deck = spice.load_deck("feedback", {"band": band, "vctrl": f"{vctrl:.6g}", "vring": f"{rail:.6g}", "nsel": N - 7,
+    deck = spice.load_deck("feedback", {"band": band, "vctrl": f"{vctrl:.6g}", "nsel": N - 7,
                                         "tstop": f"{FEEDBACK_STOP:.6g}", "max_step": f"{MAX_STEP:.3g}"})
     spice.run(folder, deck, "feedback")
-    data = spice.waves(os.path.join(folder, "feedback.txt"), ["fb", "p0", "vring"], FEEDBACK_STOP)
+    data = spice.waves(os.path.join(folder, "feedback.txt"), ["fb", "p0"], FEEDBACK_STOP)
     rises = waves.crossings(data["time"], data["fb"], corner.vdd / 2, "rise", ALIGN_AFTER)
     if not rises:
         raise waves.WaveError(f"no divider edge between {ALIGN_AFTER:.3g} and {FEEDBACK_STOP:.3g} s")
@@ -65,8 +60,7 @@ def main():
         corner = spice.Corner()
         kit = spice.kit_cells([BUFFER], os.path.join(corner.folder, "kit_cells.sp"))
         band, vctrl, fitted = ripple_bench().lock_point(corner, kit)
-        rail = corner.vdd - RAIL_DROP
-        aligned = first_feedback(corner, kit, band, vctrl, rail)
+        aligned = first_feedback(corner, kit, band, vctrl)
 
         # the window opens at the first output edge after the reference starts
         tstop = aligned + (PERIODS + 1) * WORD[0] / (16 * N / REFERENCE_PERIOD * FREQUENCY_MARGIN) + TAIL
@@ -75,7 +69,7 @@ def main():
         spice.write_includes(folder, corner, kit)
         with open(os.path.join(folder, "acc.sp"), "w") as handle:
             handle.write(logic.acc_subcircuit([(0.0, *WORD)], folder, corner.root))
-        values = {"band": band, "vctrl": f"{vctrl:.6g}", "vring": f"{rail:.6g}", "trim": TRIM, "nsel": N - 7,
+        values = {"band": band, "vctrl": f"{vctrl:.6g}", "trim": TRIM, "nsel": N - 7,
                   "ref_delay": f"{aligned:.6g}", "ref_period": f"{REFERENCE_PERIOD:.6g}",
                   "pfd_enable": f"{aligned - PFD_LEAD:.6g}", "en_time": f"{EN_TIME:.6g}",
                   "tstop": f"{tstop:.6g}", "max_step": f"{MAX_STEP:.3g}"}

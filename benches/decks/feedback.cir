@@ -6,7 +6,7 @@ feedback: ring, bias and divider at one band and control voltage
 
 .param band = 4
 .param vctrl = 0.35
-.param vring = 0.4
+.param rail_drop = 0.3
 .param nsel = 1
 .param tstop = 4n
 .param max_step = 2p
@@ -70,13 +70,13 @@ Cload_pc8 pc8 0 {1f+cwire}
 * every node starts as in the power deck, so the divider's edges fall at the same times there:
 * vctrl and the ring's rail at their values, the ring from a kick into its 16-phase mode, and
 * every other node at 0 V
-.ic v(vctrl)={vctrl} v(xring.vring)={vring}
+.ic v(vctrl)={vctrl} v(xring.vring)={vdd-rail_drop}
 .ic v(xring.n0)={vdd} v(xring.n1)=0 v(xring.n2)=0 v(xring.n3)=0 v(xring.n4)=0 v(xring.n5)=0
 + v(xring.n6)=0 v(xring.n7)=0 v(xring.n8)={vdd} v(xring.n9)={vdd} v(xring.n10)={vdd}
 + v(xring.n11)={vdd} v(xring.n12)={vdd} v(xring.n13)={vdd} v(xring.n14)={vdd} v(xring.n15)={vdd}
 
 .control
 tran $&max_step $&tstop 0 $&max_step uic
-wrdata feedback.txt v(fb) v(p0) v(xring.vring)
+wrdata feedback.txt v(fb) v(p0)
 .endc
 .end

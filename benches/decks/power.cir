@@ -8,7 +8,7 @@ power: the analog blocks, selector and output buffer in lock at 3.2 GHz, each on
 
 .param band = 4
 .param vctrl = 0.35
-.param vring = 0.4
+.param rail_drop = 0.3
 .param trim = 7
 .param nsel = 1
 .param ref_delay = 2.5n
@@ -86,10 +86,10 @@ Xoutbuf clkout out vddd_outbuf 0 outbuf
 Cload out 0 {load}
 Xacc out en nsel0 nsel1 sel0 sel1 sel2 sel3 cyc0 cyc1 cyc2 cyc3 vddd 0 acc
 
-* the filter starts at the control voltage, the ring's rail where the feedback run found it, the
+* the filter starts at the control voltage, the ring's rail 0.3 V below vdda as in the feedback run, the
 * ring from a kick into its 16-phase mode, and the selector's enable chain as after a long time
 * with en low
-.ic v(vctrl)={vctrl} v(vint)={vctrl} v(xring.vring)={vring}
+.ic v(vctrl)={vctrl} v(vint)={vctrl} v(xring.vring)={vdd-rail_drop}
 .ic v(xring.n0)={vdd} v(xring.n1)=0 v(xring.n2)=0 v(xring.n3)=0 v(xring.n4)=0 v(xring.n5)=0
 + v(xring.n6)=0 v(xring.n7)=0 v(xring.n8)={vdd} v(xring.n9)={vdd} v(xring.n10)={vdd}
 + v(xring.n11)={vdd} v(xring.n12)={vdd} v(xring.n13)={vdd} v(xring.n14)={vdd} v(xring.n15)={vdd}

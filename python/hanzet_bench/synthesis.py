@@ -17,9 +17,10 @@ PROBES = ["clkout", "out", "en", "pc0", "enable"] + PHASES + BUS + ["i_selector"
 
 IDLE_POSITION = 32
 
-# The operating point holds the ring still, so its rail starts near vdda and the ring runs fast
-# until the rail's decoupling has discharged (about 0.5 ns a time constant). Every run that reads
-# the ring's frequency or the selector's periods waits this long first.
+# A run starts with the ring still, from an operating point or from initial conditions, and its
+# rail away from where it runs, so the ring is off frequency until the rail's decoupling has
+# settled (about 0.5 ns a time constant). Every run that reads the ring's frequency or the
+# selector's periods waits this long first.
 RAIL_SETTLE = 3.0e-9
 
 
