@@ -303,6 +303,16 @@ def test_output_edges_follow_the_word(model, tmp_path):
         assert t1 - t0 == pytest.approx((p1 - p0) * step, abs=0.01e-12)
 
 
+def band_integral(density, low=1e5, high=2e8, steps=20000):
+    """Trapezoidal integral of density over low to high on a log grid, as the jitter row's band."""
+    total = 0.0
+    for i in range(steps):
+        f0 = low * (high / low) ** (i / steps)
+        f1 = low * (high / low) ** ((i + 1) / steps)
+        total += 0.5 * (density(f0) + density(f1)) * (f1 - f0)
+    return total
+
+
 def test_flat_reference_noise_integral(model, tmp_path):
     quiet = {"ring_noise": "ring_noise 0 0", "pump_noise": "pump_noise 0 0", "bias_noise": "bias_noise 1e3 1e-60 1e9 1e-60",
              "temperature_c": "temperature_c -273.15", "reference_noise": "reference_noise 1e-14"}
@@ -314,13 +324,7 @@ def test_flat_reference_noise_integral(model, tmp_path):
 
     c = case_of(result, 8, 5)
     loop = LinearLoop(params, 8, c["icp"], c["kvco"])
-    steps = 20000
-    low, high = 1e5, 2e8
-    total = 0.0
-    for i in range(steps):
-        f0 = low * (high / low) ** (i / steps)
-        f1 = low * (high / low) ** ((i + 1) / steps)
-        total += 0.5 * (loop.tracking(f0) ** 2 + loop.tracking(f1) ** 2) * (f1 - f0)
+    total = band_integral(lambda f: loop.tracking(f) ** 2)
     jitter = math.sqrt(1e-14 * 64 * total) / (2 * math.pi * 3.2e9) * 1e12
     assert found["jitter_rms_ps"] == pytest.approx(jitter, rel=0.01)
 
@@ -357,14 +361,7 @@ def test_flat_bias_table_is_white_noise(model, tmp_path):
     def psd(f):
         return 1e-16 * abs(c["kvco"] / (f * (1 + 1j * f / loop.bias) * (1 + loop.gain(f)))) ** 2
 
-    steps = 20000
-    low, high = 1e5, 2e8
-    total = 0.0
-    for i in range(steps):
-        f0 = low * (high / low) ** (i / steps)
-        f1 = low * (high / low) ** ((i + 1) / steps)
-        total += 0.5 * (psd(f0) + psd(f1)) * (f1 - f0)
-    jitter = math.sqrt(total) / (2 * math.pi * 3.2e9) * 1e12
+    jitter = math.sqrt(band_integral(psd)) / (2 * math.pi * 3.2e9) * 1e12
     assert found["jitter_rms_ps"] == pytest.approx(jitter, rel=0.01)
     for f, level in bias_levels(model, path).items():
         assert level == pytest.approx(10 * math.log10(psd(f) / 2), abs=0.02), f
