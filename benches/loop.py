@@ -52,6 +52,7 @@ SETTLE_PHASE_ERROR = 0.45 * PERIOD
 ACQUISITION = 150e-9
 ZERO_SPANS = 5
 ACQUIRED_WITHIN = PERIOD / 8
+START_TOLERANCE = PERIOD / 8
 # the run keeps the 2 ps cap: at 10 ps the step collapses to 1e-23 s within 2 ns of release at tt
 # (trap or gear alike), and at 5 ps it does so at fast on a divider edge 7.6 ns after release
 SETTLE_STEP = 2e-12
@@ -246,7 +247,7 @@ def settle_job(corner, kit, plan, max_step, tag=""):
                      reference=lock.reference_source(edges, PERIOD, stop))
     coefficients = plan["ring_fit"]
     deck = spice.load_deck("loop_settle", {
-        "trim": plan["trim"], "preset": PRESET_CODES[plan["preset"]],
+        "trim": plan["trim"], "preset": PRESET_CODES[plan["preset"]], "preset_level": f"{plan['preset_level']:.6f}",
         "release": f"{release:.6g}", "tstop": f"{stop:.6g}", "max_step": f"{max_step:.4g}",
         "target": f"{TARGET:.9g}", "divide": N, "divider_delay": f"{plan['delay']:.6g}",
         "ring_c0": f"{coefficients[0]:.9e}", "ring_c1": f"{coefficients[1]:.9e}", "ring_c2": f"{coefficients[2]:.9e}",
@@ -269,6 +270,7 @@ def judge_settle(corner, folder, timing):
     references = [edge for edge in references if edge < feedbacks[-1] - PERIOD / 2]
     means = lock.cycle_means(data["time"], data["vctrl"], references)
     result = lock.settling(references, feedbacks, means, ACQUIRED_WITHIN, timing["release"])
+    lock.check_start(result["errors"], timing["error"], START_TOLERANCE)
     result["references"], result["feedbacks"], result["vctrl_means"] = references, feedbacks, means
     return result
 
@@ -436,8 +438,7 @@ def model_step(corner, parameters, plan, vctrl, vint, phase_error, step, cycles)
     return agreement.parse_cycles(done.stdout)
 
 
-def model_error(corner, plan, settled, ten):
-    parameters = model_parameters(corner)
+def model_error(parameters, corner, plan, settled, ten):
     level = plan["preset_level"]
     errors = settled["errors"]
     trajectory = model_step(corner, parameters, plan, level, level, errors[0], 0.0, len(errors))
@@ -463,6 +464,11 @@ def main():
     options = parser.parse_args()
     corner = spice.Corner()
     kit = spice.kit_cells([KIT], os.path.join(corner.folder, "kit.sp"))
+
+    # the model bench needs nothing of this bench's runs, so it starts first, beside the fits
+    parameters = Chain(lambda: model_parameters(corner)) if options.stage == "all" and not options.step_check else None
+    if parameters is not None:
+        parameters.start()
 
     # block measurements
     plan = plan_loop(corner, kit)
@@ -517,7 +523,9 @@ def main():
 
     # the model's figure is left out when it cannot be made, so model_agreement fails and the rest stand
     try:
-        spice.figure("model_error_pct", model_error(corner, plan, settled, ten))
+        if parameters is None:
+            raise spice.SimulationError("the settling stage runs no model")
+        spice.figure("model_error_pct", model_error(parameters.outcome(), corner, plan, settled, ten))
     except (spice.SimulationError, agreement.AgreementError) as error:
         print(f"loop bench: no model_error_pct: {error}", file=sys.stderr)
     return 0

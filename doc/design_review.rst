@@ -273,10 +273,12 @@ the row says so, and the row stays in signoff/pending.
        error, and lasts 150 ns plus five R C1. Lock means no slip after
        acquisition, the last 40 errors within 2 ps of their mean, that mean
        under 10 ps and vctrl still within 0.5 mV. The run keeps a 2 ps
-       step cap, because it fails at 10 ps at tt and at 5 ps at fast.
+       step cap, because it fails at 10 ps at tt and at 5 ps at fast. Both
+       filter nodes start at the preset level, and a run whose first error
+       is not the one set up is refused.
      - test_lock.py (alternation, limit cycle, slowing drift and slip
-       refused, a settled transistor record accepted), and the loop bench at
-       every corner.
+       refused, a settled transistor record accepted, a wrong start
+       refused), and the loop bench at every corner.
    * - F5
      - serious
      - The band choice stops at the first band that contains the target,
@@ -343,7 +345,8 @@ the row says so, and the row stays in signoff/pending.
        KLU was measured again on the current-fed ring. On the timing deck
        at slow it took 12 Newton iterations a time point against 3.7 with
        the default solver (303 against 108 CPU seconds for 5 ns), and on a
-       ring deck it saved nothing, so no deck uses it.
+       ring deck it saved nothing, so only the divider deck and the pump's
+       leakage run, where it was faster, use it.
      - The step comparison run, recorded in doc/failures.rst.
    * - F12
      - minor

@@ -289,6 +289,28 @@ Loop bench
        ring's rail, the ring's kick and the selector's enable chain set.
        The ring runs at 3.19 GHz (tt) and 3.18 GHz (slow) by the time the
        pfd is enabled.
+   * - model_agreement was 717% at tt in the CI run of commit c468d52,
+       and the loop bench run by hand at tt on that commit gave the same
+       717.2%, with the settling run's first phase error at +245 ps where
+       -1125 ps was set up.
+     - The settling run took its start from the operating point. Source
+       stepping failed on a fit that differed from the earlier run's in the
+       eighth digit, the 2 ns transient start took over, and the filter
+       started at 0.142 V instead of the 0.352 V preset, still charging
+       at release.
+     - Both filter nodes start at the preset level from initial conditions
+       that the operating point holds, which is the state the sequencer
+       releases, and the bench refuses a run whose first phase error is
+       more than an eighth of a period from the one it set up
+       (lock.check_start, with tests).
+   * - KLU was tried again on the settling run at tt, to shorten it.
+     - It took 1953 CPU seconds against about 2200 for the default solver
+       run side by side (12% less), but its operating point came out
+       elsewhere, so the two runs could not be compared edge for edge.
+     - Not used. The 10 ps cap failed again at tt on the current bias, with
+       trap, gear, backward Euler, trtol = 1, itl4 = 100, 1 TOhm, a
+       rescaled phase integrator and resistive logic drivers, each within
+       4 ns of release.
    * - The model bench's bias step fit failed on the current-fed ring.
      - vbn is now a static enable, so its step has no response.
      - The bias pole is read at vbp, which the ring's sources take.

@@ -204,3 +204,16 @@ def test_ten_figures_refuses_short_or_missing_records():
     del broken["clk"]
     with pytest.raises(WaveError):
         lock.ten_figures([still, broken], 8, 20e-12, (64, 1, 3), 10, 0.35, first - PERIOD / 2)
+
+
+def test_start_of_the_settling_run():
+    assert lock.check_start([-1122e-12, -900e-12], -1125e-12, 312e-12) == -1122e-12
+    assert lock.check_start([1130e-12], 1125e-12, 312e-12) == 1130e-12
+    # the filter started short of the preset, so the first error came out elsewhere
+    with pytest.raises(lock.WaveError):
+        lock.check_start([245e-12, 200e-12], -1125e-12, 312e-12)
+    # right size, wrong sign
+    with pytest.raises(lock.WaveError):
+        lock.check_start([1125e-12], -1125e-12, 312e-12)
+    with pytest.raises(lock.WaveError):
+        lock.check_start([], -1125e-12, 312e-12)

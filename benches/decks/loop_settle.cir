@@ -6,6 +6,7 @@ loop settling, transistor pfd, pump, filter and bias around a behavioural ring a
 
 .param trim = 8
 .param preset = 2
+.param preset_level = 0.35
 .param release = 10n
 .param tstop = 300n
 .param max_step = 50p
@@ -66,7 +67,10 @@ Bfb fb_src 0 v={vdd}/2*(1+tanh({sharpness}*sin(2*pi*({target}*time+v(phase)-{tar
 Rfb fb_src fb 50
 Cfb fb 0 {cwire}
 
-.ic v(phase)=0
+* The sequencer releases a preset that has settled, so both filter nodes start at its level. Left
+* to the operating point, the filter started 0.2 V short at tt whenever source stepping failed and
+* the 2 ns transient start took over
+.ic v(phase)=0 v(vctrl)={preset_level} v(vint)={preset_level}
 
 .tran {max_step} {tstop} 0 {max_step}
 

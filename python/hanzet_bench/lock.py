@@ -36,6 +36,21 @@ def reference_source(rises, period, stop, edge=20e-12):
     return "\n".join(lines) + "\n"
 
 
+def check_start(errors, intended, tolerance):
+    """Refuse a settling run whose first phase error is not the one it was set up with.
+
+    A run whose filter or divider did not start where the bench placed them
+    settles from another state, and its trajectory cannot be compared with
+    the model's.
+    """
+    if not errors:
+        raise WaveError("the settling run has no phase error to check its start")
+    if abs(errors[0] - intended) > tolerance:
+        raise WaveError(f"the settling run starts {errors[0] * 1e12:.1f} ps off, not the intended "
+                        f"{intended * 1e12:.1f} ps")
+    return errors[0]
+
+
 def cycle_means(time, value, edges):
     """Time average of value over each interval between consecutive edges."""
     if len(edges) < 2:
