@@ -182,3 +182,71 @@ def test_run_does_not_retry_other_failures(tmp_path, monkeypatch):
     with pytest.raises(SimulationError):
         spice.run(str(tmp_path), "title\n.control\nrun\n.endc\n.end", "ring")
     assert len(fake.decks) == 1
+
+
+def run_folder(path, header_text):
+    path.mkdir()
+    (path / "header.spice").write_text(header_text)
+    (path / "header.sp").write_text(f".include {path / 'header.spice'}\n")
+    return str(path)
+
+
+DECK = "ring\n.include header.sp\nV1 a 0 1\n.control\nrun\nwrdata out.txt v(a)\n.endc\n.end"
+
+
+def test_run_key_ignores_paths_and_comments(tmp_path):
+    first = run_folder(tmp_path / "first", "* the cells of bench ring\n.temp 25\n")
+    second = run_folder(tmp_path / "second", "* the cells of bench model\n.temp 25\n")
+    third = run_folder(tmp_path / "third", "* the cells of bench model\n.temp 100\n")
+    assert spice.run_key(first, DECK) == spice.run_key(second, DECK)
+    assert spice.run_key(first, DECK) != spice.run_key(third, DECK)
+    assert spice.run_key(first, DECK) != spice.run_key(first, DECK.replace("V1 a 0 1", "V1 a 0 2"))
+
+
+def test_run_key_leaves_cosimulated_decks_out(tmp_path):
+    folder = run_folder(tmp_path / "acc", ".model acc_model d_cosim simulation=acc.so\n")
+    assert spice.run_key(folder, DECK) is None
+
+
+def test_run_key_of_a_missing_include_fails(tmp_path):
+    folder = run_folder(tmp_path / "lost", ".temp 25\n")
+    with pytest.raises(SimulationError):
+        spice.run_key(folder, DECK.replace("header.sp", "nothere.sp"))
+
+
+class WritingNgspice(FakeNgspice):
+    """A stand-in ngspice that also writes the deck's output file."""
+
+    def __call__(self, command, cwd, **options):
+        result = super().__call__(command, cwd, **options)
+        with open(os.path.join(cwd, "out.txt"), "w") as handle:
+            handle.write(f"run {len(self.decks)}\n")
+        return result
+
+
+def test_a_kept_run_is_taken_by_the_next_bench(tmp_path, monkeypatch):
+    monkeypatch.setenv("HANZET_CACHE", str(tmp_path / "kept"))
+    fake = WritingNgspice([(0, "No. of Data Rows : 10\n")])
+    monkeypatch.setattr(spice, "spiceinit", lambda folder: None)
+    monkeypatch.setattr(spice.subprocess, "run", fake)
+    first = run_folder(tmp_path / "ring", ".temp 25\n")
+    second = run_folder(tmp_path / "model", ".temp 25\n")
+    assert spice.run(first, DECK, "ring") == "No. of Data Rows : 10\n"
+    # no answer is left, so a second ngspice call would fail the test
+    assert spice.run(second, DECK, "band3") == "No. of Data Rows : 10\n"
+    assert len(fake.decks) == 1
+    assert open(os.path.join(second, "out.txt")).read() == "run 1\n"
+    assert open(os.path.join(second, "band3.log")).read() == "No. of Data Rows : 10\n"
+    assert open(os.path.join(second, "band3.sp")).read() == DECK
+
+
+def test_a_failed_run_is_not_kept(tmp_path, monkeypatch):
+    monkeypatch.setenv("HANZET_CACHE", str(tmp_path / "kept"))
+    fake = WritingNgspice([(0, "doAnalyses: TRAN:  Timestep too small\n"), (0, "No. of Data Rows : 10\n")])
+    monkeypatch.setattr(spice, "spiceinit", lambda folder: None)
+    monkeypatch.setattr(spice.subprocess, "run", fake)
+    folder = run_folder(tmp_path / "ring", ".temp 25\n")
+    with pytest.raises(SimulationError):
+        spice.run(folder, DECK, "ring")
+    assert spice.run(folder, DECK, "ring") == "No. of Data Rows : 10\n"
+    assert len(fake.decks) == 2

@@ -2,10 +2,13 @@
 
 import atexit
 import concurrent.futures
+import fcntl
+import hashlib
 import importlib.util
 import os
 import re
 import resource
+import shutil
 import subprocess
 
 from .waves import WaveError, read_wrdata
@@ -252,10 +255,118 @@ def run_once(folder, deck, name):
     return result.returncode, result.stdout, log_path
 
 
+# Several benches run the same deck on the same netlist at a corner (the ring's staircases in the
+# ring, model and loop benches, the model bench again inside the loop bench). A finished run is
+# kept under a key made of the deck and the text of everything it includes, comments left out, so
+# the second bench takes its outputs instead of running it again. Decks with d_cosim read files
+# that the key does not see, so they always run.
+INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(.*)$", re.IGNORECASE)
+_digests = {}
+
+
+def cache_folder():
+    """Where finished runs are kept: HANZET_CACHE, off to run everything, or build/spice-cache."""
+    chosen = os.environ.get("HANZET_CACHE", "")
+    if chosen.lower() == "off":
+        return None
+    return chosen or os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "build", "spice-cache")
+
+
+def text_digest(text, base):
+    """Digest of deck text with each include replaced by the digest of its file; None with d_cosim."""
+    hasher = hashlib.sha256()
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if "d_cosim" in stripped.lower():
+            return None
+        match = INCLUDE_LINE.match(stripped)
+        if match:
+            path = match.group(2).strip("\"'")
+            if not os.path.isabs(path):
+                path = os.path.join(base, path)
+            included = file_digest(path)
+            if included is None:
+                return None
+            stripped = f".{match.group(1).lower()} {included}{match.group(3)}"
+        hasher.update(stripped.encode() + b"\n")
+    return hasher.hexdigest()
+
+
+def file_digest(path):
+    try:
+        state = os.stat(path)
+    except OSError:
+        raise SimulationError(f"{path}, which a deck includes, is missing") from None
+    known = (os.path.abspath(path), state.st_size, state.st_mtime_ns)
+    if known not in _digests:
+        with open(path, errors="replace") as handle:
+            _digests[known] = text_digest(handle.read(), os.path.dirname(path))
+    return _digests[known]
+
+
+def run_key(folder, deck):
+    """Key of a run: its deck with everything included, and the ngspice start-up file; None if not kept."""
+    digest = text_digest(deck, folder)
+    if digest is None:
+        return None
+    init = os.path.join(folder, ".spiceinit")
+    start = open(init).read() if os.path.exists(init) else ""
+    return hashlib.sha256((digest + "\n" + start).encode()).hexdigest()
+
+
+def outputs(folder):
+    return {entry.name: (entry.stat().st_size, entry.stat().st_mtime_ns)
+            for entry in os.scandir(folder) if entry.is_file()}
+
+
+def kept_run(folder, deck, name, key, store):
+    """The log of a kept run, its outputs copied into folder; a run is made and kept first if there is none."""
+    entry = os.path.join(store, key)
+    os.makedirs(store, exist_ok=True)
+    with open(entry + ".lock", "w") as lock:
+        # a bench that wants a run another bench is making waits for it here
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not os.path.isdir(entry):
+            before = outputs(folder)
+            log = fresh_run(folder, deck, name)
+            made = [file_name for file_name, state in outputs(folder).items()
+                    if before.get(file_name) != state and file_name not in (name + ".sp", name + ".log")]
+            partial = entry + ".partial"
+            shutil.rmtree(partial, ignore_errors=True)
+            os.makedirs(os.path.join(partial, "files"))
+            for file_name in made:
+                shutil.copy2(os.path.join(folder, file_name),
+                             os.path.join(partial, "files", file_name.replace(name + ".", "@NAME@.", 1)))
+            with open(os.path.join(partial, "log"), "w") as handle:
+                handle.write(log)
+            os.rename(partial, entry)
+            return log
+    with open(os.path.join(folder, name + ".sp"), "w") as handle:
+        handle.write(deck)
+    for file_name in os.listdir(os.path.join(entry, "files")):
+        shutil.copy2(os.path.join(entry, "files", file_name),
+                     os.path.join(folder, file_name.replace("@NAME@.", name + ".", 1)))
+    with open(os.path.join(entry, "log")) as handle:
+        log = handle.read()
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(log)
+    return log
+
+
 def run(folder, deck, name="deck"):
     """Run one deck in folder and return its log, failing on any ngspice error."""
     os.makedirs(folder, exist_ok=True)
     spiceinit(folder)
+    store = cache_folder()
+    key = run_key(folder, deck) if store else None
+    if key is None:
+        return fresh_run(folder, deck, name)
+    return kept_run(folder, deck, name, key, store)
+
+
+def fresh_run(folder, deck, name):
     code, log, log_path = run_once(folder, deck, name)
     retry = other_start(deck) if OPERATING_POINT_FAILED.search(log) else None
     if retry is not None:
