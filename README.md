@@ -58,7 +58,9 @@ Two commands do all the set-up on a fresh machine of this kind, from the project
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, Icarus Verilog, Verilator, Yosys, OpenSTA, the OpenROAD flow scripts under `FLOW_HOME` and the ASAP7 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`, and the design is not signed off.
 
-One bench can be run at one corner while designing, for example `signoff sim signoff/hanzet.toml loop --corner tt`. `HANZET_JOBS` sets how many ngspice runs a bench starts side by side (2 by default, because signoff starts every bench and corner at once). The loop bench runs its settling run beside the ten-cycle runs, up to `LOOP_SLOTS` at once (3 by default). Each ngspice run has one thread. Other targets:
+One bench can be run at one corner while designing, for example `signoff sim signoff/hanzet.toml loop --corner tt`. `HANZET_JOBS` sets how many ngspice runs a bench starts side by side (2 by default, because signoff starts every bench and corner at once). The loop bench runs its settling run beside the ten-cycle runs, up to `LOOP_SLOTS` at once (3 by default). Each ngspice run has one thread.
+
+A finished run is kept in `build/spice-cache` under a key made of its deck and the text of everything the deck includes, comments left out. A bench that needs the same run at the same corner takes the kept outputs instead of running it again, and one that needs a run another bench is making waits for it. The model bench that the loop bench starts takes all its runs from the model bench this way. Decks with the accumulator in d_cosim always run. `HANZET_CACHE=off` runs everything, and `HANZET_CACHE=DIR` keeps the runs elsewhere. Other targets:
 
 | Target | What it does |
 |---|---|
