@@ -64,6 +64,14 @@ def test_a_late_kicked_edge_is_a_negative_shift():
     assert value == pytest.approx(-2 * math.pi * 1e-12 / PERIOD / CHARGE)
 
 
+def test_an_extra_kicked_edge_at_the_stop_is_not_read():
+    kicks = [2.5 * PERIOD]
+    reference = [k * PERIOD for k in range(8)]
+    kicked = reference[:3] + [edge - 1e-12 for edge in reference[3:]] + [8 * PERIOD - 1e-12]
+    (phase, value), = sensitivity.phase_shifts(reference, kicked, kicks, CHARGE)
+    assert phase == pytest.approx(0.5)
+    assert value == pytest.approx(2 * math.pi * 1e-12 / PERIOD / CHARGE)
+
 def test_phase_shifts_refuse_bad_runs():
     kicks = sensitivity.kick_times(2.1 * PERIOD, PERIOD, 4, 2)
     reference, kicked = runs(kicks, 20)

@@ -67,7 +67,10 @@ def phase_shifts(reference, kicked, kicks, charge, settle=2):
         before = last_before(kicked, kick)
         following = kicks[number + 1] if number + 1 < len(kicks) else math.inf
         after = last_before(kicked, following)
-        if before is None or after is None or after >= count or after - before < settle:
+        # an advanced run can fit one more edge than the unkicked run before the stop
+        if after is not None:
+            after = min(after, count - 1)
+        if before is None or after is None or after - before < settle:
             raise SensitivityError(f"kick {number} at {kick:.4g} s has no settled edge after it")
         shift = (reference[after] - kicked[after]) - (reference[before] - kicked[before])
         phase = ((kick - kicked[before]) / period) % 1.0
