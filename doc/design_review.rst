@@ -243,8 +243,9 @@ the row says so, and the row stays in signoff/pending.
        a 100 MOhm to 1 GOhm shunt, which moves the ring 1.5% at tt, puts the
        presets 0.1 V low, and lets a vctrl step kick the taps for 10 to
        15 ns.
-     - A ladder of ten 8 kOhm resistors of the filter's kind at 9 uA that
-       drives gates only, with preset buffers at 65 uA tails. No deck
+     - A ladder of ten resistors of the filter's kind that drives gates
+       only (8 kOhm at 9 uA, now 2 kOhm at 36 uA for the bias's noise),
+       with preset buffers at 65 uA tails. No deck
        carries a shunt under 1 TOhm (the pump's leakage run and the
        divider deck keep 1 TOhm), and the options are set once in
        spice.OPTIONS. A deck whose operating point fails is run once more

@@ -94,9 +94,11 @@ Ring and bias
      - vbn carries about 27 nV per root hertz with a 130 kHz flicker corner,
        and the gain from vctrl to vbn is only 0.078, so the bias refers
        about 344 nV per root hertz to vctrl.
-     - Not fixed. The current-fed ring's bias refers about the same noise to
-       vctrl (276 nV per root hertz at 10 MHz at tt). A quiet gate for the
-       fixed share and the tails was designed: a copy of the reference
+     - Fixed at the second attempt. The current-fed ring's bias referred
+       about the same noise to vctrl (276 nV per root hertz at 10 MHz at
+       tt), mostly the thermal noise of the reference's pmos, its nmos copy,
+       rb and the reference amplifier. The first attempt, a quiet gate for the
+       fixed share and the tails, was designed: a copy of the reference
        current at 1.9 mA filtered by 60 kOhm and 15 pF (180 kHz), with the
        control branch 32 times larger. In its own .noise deck it brought
        the bias's share down to 1.56, 1.82 and 1.36 ps at tt, slow and fast.
@@ -110,7 +112,24 @@ Ring and bias
        The filter needs a start that is the same from rest and from the
        operating point, or a capacitor that does not leak, because the
        offset grows with the time constant that the reference's noise
-       needs.
+       needs. The second attempt filters nothing: the reference runs at
+       128 times its first current (1.27 mA, the Vgs diode at 32 times),
+       and the fixed share, the control pairs and their tails, the sum
+       mirror and the ring diode at 32 times, each at its old current
+       density, so every gate level stays where it was and the ring's
+       mirror ratio goes from 4 to 1/8. The ladder carries 36 uA in
+       2 kOhm steps. The bias refers 31.7, 34.2 and 29.3 nV per root hertz
+       to vctrl at 10 MHz, and the model bench estimates 2.02, 2.56 and
+       1.71 ps at tt, slow and fast, about half of it from the bias (model
+       bench runs of commit b2fcc8c). The bias now draws 6.6 mA at tt, and
+       the power bench puts the analog blocks at 5.09 mW.
+   * - The model bench at slow stopped with "kick 31 has no settled edge
+       after it" on the quiet bias.
+     - The kicked run's phase was advanced, so it fitted one more edge
+       before the stop than the unkicked run, and the measurement read
+       past the unkicked run's last edge.
+     - The last kick is read at the last edge that both runs have, with a
+       test.
    * - The ring's frequency moved 1.25% per 10 mV of vdda at slow.
      - The starving devices sat 18 to 23 mV from the rails, so the ring ran
        almost straight off vdda.

@@ -72,6 +72,7 @@ def test_an_extra_kicked_edge_at_the_stop_is_not_read():
     assert phase == pytest.approx(0.5)
     assert value == pytest.approx(2 * math.pi * 1e-12 / PERIOD / CHARGE)
 
+
 def test_phase_shifts_refuse_bad_runs():
     kicks = sensitivity.kick_times(2.1 * PERIOD, PERIOD, 4, 2)
     reference, kicked = runs(kicks, 20)
