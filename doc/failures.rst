@@ -121,7 +121,8 @@ Ring and bias
        2 kOhm steps. The bias refers 31.7, 34.2 and 29.3 nV per root hertz
        to vctrl at 10 MHz, and the model bench estimates 2.02, 2.56 and
        1.71 ps at tt, slow and fast, about half of it from the bias (model
-       bench runs of commit b2fcc8c). The bias now draws 6.6 mA at tt, and
+       bench runs of commit b2fcc8c, and the same in the CI run of commit
+       7714bbe). The bias now draws 6.6 mA at tt, and
        the power bench puts the analog blocks at 5.09 mW.
    * - The model bench at slow stopped with "kick 31 has no settled edge
        after it" on the quiet bias.

@@ -351,9 +351,9 @@ Not modelled
 
 The model has no spacing error of the phases, no supply ripple, and no
 temperature except through ``drift_v`` and the resistor's noise. It has one
-pole between vctrl and the ring, the bias's. The ring rail's own pole (573,
-487 and 543 MHz at tt, slow and fast in the model bench of the CI run of
-commit 1dc858e) is left out, and costs about 1 to 2 degrees of phase margin
+pole between vctrl and the ring, the bias's. The ring rail's own pole (589,
+545 and 554 MHz at tt, slow and fast in the model bench of the CI run of
+commit 7714bbe) is left out, and costs about 1 to 2 degrees of phase margin
 at the crossover. The cold
 start with the logic running its whole sequence is not built, because only
 the accumulator exists as RTL.

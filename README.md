@@ -14,34 +14,34 @@ This is a pre-layout design. Every analog block is a hand-written SPICE subcircu
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 1dc858e with an empty HOME (started 2026-12-20 22:21 UTC, 108 minutes), which ran `signoff run signoff/hanzet.toml` and ended SIGNOFF FAIL, with the fault caught. That run failed three benches: the divider at fast and the selector and ripple benches at tt and fast. Each was fixed after it (the divider deck's 1 TOhm, the timing deck's start from initial conditions, doc/failures.rst) and rerun with `signoff sim` (the divider on commit 185f848, the selector and ripple benches on commit 686014b), and those figures are marked "sim". No later commit changes a circuit, a deck or a measurement. Schematic figures are SPICE netlists with 0.15 fF of wire on every net. Model figures come from the C++ loop model with the parameters that the model bench measured at the same corner, and the jitter is an estimate from .noise and the ring's impulse sensitivity. Rows not met or not built are listed in `signoff/pending` with their reasons, and CI prints that list.
+The figures below come from one run of `.ci/run` on a clean clone of commit 7714bbe with an empty HOME (started 2026-12-21 03:29 UTC, 88 minutes), which ran `signoff run signoff/hanzet.toml` and ended SIGNOFF OPEN, with the fault caught. Schematic figures are SPICE netlists with 0.15 fF of wire on every net. Model figures come from the C++ loop model with the parameters that the model bench measured at the same corner, and the jitter is an estimate from .noise and the ring's impulse sensitivity. Rows not met or not built are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
 | ring_low, lowest band's lowest frequency in the window | at most 2.8 GHz | 2.390 | 2.279 | 2.523 | ring bench (schematic) |
-| ring_high, highest band's highest frequency in the window | at least 3.6 GHz | 4.511 | 4.020 | 5.133 | ring bench (schematic) |
-| ring_overlap, least overlap of adjacent bands | at least 10% | 69.47 | 68.63 | 64.97 | ring bench (schematic) |
-| ring_supply (the project's own), frequency change per 10 mV of vdda | at most 0.35% | 0.110 | 0.149 | 0.147 | ring bench (schematic), the band at 3.2 GHz and both end bands |
-| preset_settle (the project's own), vctrl and vint to 1 mV after a preset change | at most 300 ns | 153.6 | 265.5 | 89.1 | preset bench (schematic) |
-| bandwidth_low, least closed-loop bandwidth | at least 7 MHz | 8.328 | 8.305 | 8.504 | model bench (model) |
-| bandwidth_high, greatest closed-loop bandwidth | at most 13 MHz | 10.04 | 10.13 | 10.17 | model bench (model) |
-| phase_margin, least phase margin | at least 55 deg | 64.74 | 63.38 | 62.29 | model bench (model) |
-| jitter_rms, integrated 100 kHz to 200 MHz at 3.2 GHz | at most 4 ps | 13.66, not met | 17.88, not met | 11.41, not met | model bench (model, an estimate from .noise and the impulse sensitivity; 99% bias) |
-| reference_spur (stretch) | at most -35 dBc | -106.9 | -119.3 | -102.8 | model bench (model) |
-| ripple_jitter, added p-p period jitter at 64 + 1/3 | at most 12 ps | 5.416 (sim) | 8.361 | 3.865 (sim) | ripple bench (schematic) |
-| power_analog, analog blocks and selector, 800 MHz out | at most 24 mW | 0.713 | | | power bench (schematic): ring 0.269, bias 0.251, pump 0.113, selector 0.052, divider 0.014, outbuf 0.011, pfd 0.002 |
+| ring_high, highest band's highest frequency in the window | at least 3.6 GHz | 4.511 | 4.020 | 5.134 | ring bench (schematic) |
+| ring_overlap, least overlap of adjacent bands | at least 10% | 69.48 | 68.63 | 65.02 | ring bench (schematic) |
+| ring_supply (the project's own), frequency change per 10 mV of vdda | at most 0.35% | 0.105 | 0.153 | 0.125 | ring bench (schematic), the band at 3.2 GHz and both end bands |
+| preset_settle (the project's own), vctrl and vint to 1 mV after a preset change | at most 300 ns | 153.8 | 265.8 | 89.2 | preset bench (schematic) |
+| bandwidth_low, least closed-loop bandwidth | at least 7 MHz | 8.206 | 8.296 | 8.455 | model bench (model) |
+| bandwidth_high, greatest closed-loop bandwidth | at most 13 MHz | 10.01 | 10.13 | 10.14 | model bench (model) |
+| phase_margin, least phase margin | at least 55 deg | 64.83 | 63.47 | 62.32 | model bench (model) |
+| jitter_rms, integrated 100 kHz to 200 MHz at 3.2 GHz | at most 4 ps | 2.024 | 2.559 | 1.707 | model bench (model, an estimate from .noise and the impulse sensitivity; bias 53, 55 and 52%, ring 38, 33 and 40%) |
+| reference_spur (stretch) | at most -35 dBc | -106.8 | -120.2 | -102.8 | model bench (model) |
+| ripple_jitter, added p-p period jitter at 64 + 1/3 | at most 12 ps | 3.958 | 5.675 | 2.650 | ripple bench (schematic) |
+| power_analog, analog blocks and selector, 800 MHz out | at most 24 mW | 5.089 | | | power bench (schematic): bias 4.628, ring 0.270, pump 0.112, selector 0.052, divider 0.014, outbuf 0.011, pfd 0.003 |
 | lock_settles_tt and lock_settles, settling run holds lock | 1 | 1 | 1 | 1 | loop bench, settling run (behavioural ring and divider, the rest transistors) |
 | lock_count_tt and lock_count, ring cycles per divider cycle against N | 0 | 0 | 0 | 0 | loop bench, ten-cycle runs (every block on transistors) |
-| lock_correction_tt and lock_correction, share of a 20 ps step removed in ten cycles | at least 10% | 63.96 | 63.94 | 76.47 | loop bench, ten-cycle runs |
-| lock_output_period, mean output period at 64 + 1/3 against the word | at most 2 ps | 0.0134 | 0.0210 | 0.0084 | loop bench, ten-cycle runs |
-| model_agreement, model against the loop on the same step | at most 20% | 4.248 | 6.242 | 7.935 | loop bench (the worse of the model against the ten-cycle step and against the settling run) |
-| pump_mismatch (the project's own), up against down at trim 7 | at most 3% | 0.044 | 0.253 | 0.102 | pump bench (schematic) |
-| divider_errors (the project's own), wrong divide periods at 4.2 GHz | 0 | 0 | 0 | 0 (sim) | divider bench (schematic), 72 periods a corner |
-| selector_period_error (the project's own), worst period against the schedule | at most 4 ps | 0.292 (sim) | 0.677 | 0.224 (sim) | selector bench (schematic) |
-| selector_path_delay and selector_delay_spread (the project's own) | at most 60 ps and 4 ps | 41.29, 0.39 (sim) | 55.04, 0.60 | 33.31, 0.31 (sim) | selector bench (schematic) |
-| selector high and low times (the project's own) | at least 500 ps | 637.0, 633.4 (sim) | 642.5, 630.2 | 634.1, 635.7 (sim) | selector bench (schematic) |
+| lock_correction_tt and lock_correction, share of a 20 ps step removed in ten cycles | at least 10% | 65.32 | 64.28 | 74.38 | loop bench, ten-cycle runs |
+| lock_output_period, mean output period at 64 + 1/3 against the word | at most 2 ps | 0.0317 | 0.0261 | 0.0443 | loop bench, ten-cycle runs |
+| model_agreement, model against the loop on the same step | at most 20% | 4.546 | 6.242 | 5.281 | loop bench (the worse of the model against the ten-cycle step and against the settling run) |
+| pump_mismatch (the project's own), up against down at trim 7 | at most 3% | 0.044 | 0.253 | 0.090 | pump bench (schematic) |
+| divider_errors (the project's own), wrong divide periods at 4.2 GHz | 0 | 0 | 0 | 0 | divider bench (schematic), 72 periods a corner |
+| selector_period_error (the project's own), worst period against the schedule | at most 4 ps | 0.400 | 0.536 | 0.253 | selector bench (schematic) |
+| selector_path_delay and selector_delay_spread (the project's own) | at most 60 ps and 4 ps | 41.30, 0.42 | 55.03, 0.58 | 33.29, 0.32 | selector bench (schematic) |
+| selector high and low times (the project's own) | at least 500 ps | 636.9, 633.4 | 642.6, 630.2 | 634.0, 635.7 | selector bench (schematic) |
 
-The spacing, period, word-change, logic, reset and flow rows are not built yet, and jitter_rms is not met: about 99% of the estimate is the bias's noise, which the current-fed ring's bias refers to vctrl at about 270 nV per root hertz (doc/failures.rst gives the quiet-gate design that was tried and why it was not kept). The ring is fed from current sources on a decoupled rail, so it moves 0.11 to 0.15% per 10 mV of vdda, and its bias carries microamps, so no deck needs a shunt on its nodes (the divider deck keeps 1 TOhm, doc/failures.rst). The lock voltage moves 1 to 13 mV between 0 and 100 C in the model bench's second staircase, so the sequencer's band rule keeps a band at every corner. The settling run settles in 589, 599 and 300 ns at tt, slow and fast to a static offset of -1.57, -1.76 and -1.09 ps.
+The spacing, period, word-change, logic, reset and flow rows are not built yet. The ring is fed from current sources on a decoupled rail, so it moves 0.11 to 0.15% per 10 mV of vdda. Its bias carries its reference at 1.27 mA and the ring's current branches at 32 times their first size, so the bias refers 29 to 34 nV per root hertz to vctrl at 10 MHz, and no node of it is slower than about 10 ns (doc/failures.rst gives the two attempts). The lock voltage moves 1 to 13 mV between 0 and 100 C in the model bench's second staircase, so the sequencer's band rule keeps a band at every corner. The settling run settles in 589, 616 and 300 ns at tt, slow and fast to a static offset of -1.58, -1.61 and -1.11 ps.
 
 The settling run uses the transistor pfd, pump, filter and bias around a behavioural ring and divider fitted at the corner. It starts from the band, trim and preset level that the sequencer would choose, with 0.45 of a reference period of phase error, and lasts 150 ns plus five R C1 at a 2 ps step cap. It counts as holding lock when no cycle slips after acquisition, the last 40 phase errors lie within 2 ps of their mean, that mean is under 10 ps, and vctrl moves less than 0.5 mV across them. loop.settled is 1 only when the sequencer's band rule also keeps a band, that is when the lock voltage stays inside the window 0.15 V to vdd - 0.15 V from 0 to 100 C. The ten-cycle runs have every block on transistors, selector and accumulator included, and start in lock at the lock voltage of the transistor ring's own fit, with and without a 20 ps reference step. Every step figure comes from their difference.
 
@@ -72,22 +72,22 @@ The timing benches keep a 2 ps maximum step. The selector's K = 65 case at 1.2 p
 
 ## CPU time of the benches
 
-Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes. The figures below are from the CI run named above, with every bench and corner started at once on eight cores. Where that run failed, the figure is the CPU time to the failure.
+Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes. The figures below are from the CI run named above. signoff starts up to eight bench corners at once, in the order of the specification's rows, and each bench runs two or three ngspice runs side by side, so the machine is shared about twice over while the first benches run.
 
 | Bench | Corners in CI | CPU minutes tt, slow, fast | Notes |
 |---|---|---|---|
-| ring | all | 9.94, 8.50, 11.1 | eight bands, one staircase run each, then the supply runs of three bands |
-| pump | all | 4.36, 3.37, 3.78 | 16 trim codes, the pfd run, the preset and the leakage |
-| preset | all | 0.19, 0.17, 0.20 | three preset changes into the filter |
-| divider | all | 2.58, 2.42, 2.87 (failed; 3.10 in the sim run) | N = 7, 8 and 9 at 4.2 GHz |
-| selector | all | 37.1 (failed; 19.7 in the sim run), 18.8, 36.8 (failed; 19.9 in the sim run) | band search, two cases with the accumulator in d_cosim |
-| ripple | all | timed out at 60 minutes (23.0 in the sim run), 19.8, 50.8 (failed; 22.7 in the sim run) | band fit, two fixed-vctrl runs, three runs of eight periods |
-| power | tt | 12.9 | band fit, feedback run and the power run |
-| model | all | 16.1, 15.4, 16.9 | eight bands and a second temperature, pump, pfd, divider, bias step, impulse sensitivity, .noise, the model |
-| loop | all | 86.3, 93.7, 74.8 | fits, the settling run at a 2 ps cap beside the ten-cycle chain, then the model bench again for the comparison |
-| fault | all | 14 minutes of wall time for the three corners | the model bench on a copy with the pump reference diode fault |
+| ring | all | 11.3, 9.7, 12.7 | eight bands, one staircase run each, then the supply runs of three bands |
+| pump | all | 3.96, 3.97, 4.21 | 16 trim codes, the pfd run, the preset and the leakage |
+| preset | all | 0.19, 0.20, 0.21 | three preset changes into the filter |
+| divider | all | 2.93, 2.58, 2.88 | N = 7, 8 and 9 at 4.2 GHz |
+| selector | all | 22.2, 20.3, 21.3 | band search, two cases with the accumulator in d_cosim |
+| ripple | all | 24.8, 22.3, 23.9 | band fit, two fixed-vctrl runs, three runs of eight periods |
+| power | tt | 10.0 | band fit, feedback run and the power run |
+| model | all | 16.0, 15.0, 18.6 | eight bands and a second temperature, pump, pfd, divider, bias step, impulse sensitivity, .noise, the model |
+| loop | all | 73.4, 81.2, 64.7 | fits, the settling run at a 2 ps cap beside the ten-cycle chain, and the model bench, whose runs it takes from the model bench's |
+| fault | all | 15.5, 13.2, 18.9 (10 minutes of wall time for the three corners) | the model bench on a copy with the pump reference diode fault |
 
-The spec check of that run took 93 minutes of wall time, the faults check 14 and the whole run 108. The failed selector and ripple runs spent most of that time in operating points that did not hold, and the selector and ripple benches at slow, which ran, took 18.8 and 19.8 CPU minutes. With those at tt and fast, the whole run comes to about 530 CPU minutes. The loop bench at slow is the longest chain, its settling run at a 2 ps step cap alone about 45 CPU minutes. The benches not built yet (spacing at slow with ten seeds, period jitter with two seeds a corner, word change, the logic bench, the reset test, the flow and the other faults) add about 480 CPU minutes by the architecture's estimates. That is over 100 minutes of CI on eight cores, so the settling run (its 2 ps cap) and the loop bench's second model run must be shortened before they land.
+The spec check took 77 minutes of wall time, the faults check 10 and the whole run 88. Its user time was 515 CPU minutes, 469 of them in the spec benches and 48 in the fault's. The loop bench at slow is the longest chain: it starts about 15 minutes into the run, behind the ring, model and ripple benches, and its settling run at a 2 ps step cap takes about 45 CPU minutes alone. The benches not built yet (spacing at slow with ten seeds, period jitter with two seeds a corner, word change, the logic bench, the reset test, the flow and the other faults) add about 480 CPU minutes by the architecture's estimates. That is over 100 minutes of CI on eight cores, so more runs must be shared or shortened before they land: the key of a kept run can leave out the subcircuits that a deck does not use, so that the ring and model benches share their staircases and the power and ripple benches their band fits (about 40 CPU minutes a run), and the selector bench's cases can move into the period bench.
 
 ## Layout of the repository
 
