@@ -72,7 +72,7 @@ The timing benches keep a 2 ps maximum step. The selector's K = 65 case at 1.2 p
 
 ## CPU time of the benches
 
-Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes. The figures below are from the CI run named above. signoff starts up to eight bench corners at once, in the order of the specification's rows, and each bench runs two or three ngspice runs side by side, so the machine is shared about twice over while the first benches run.
+Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes. The figures below are from the CI run named above. In that run signoff kept up to eight bench corners going at once and started the ring, model and ripple benches first, and each bench runs two or three ngspice runs side by side, so the machine was shared about twice over while the first benches ran.
 
 | Bench | Corners in CI | CPU minutes tt, slow, fast | Notes |
 |---|---|---|---|
