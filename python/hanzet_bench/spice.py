@@ -261,7 +261,6 @@ def run_once(folder, deck, name):
 # the second bench takes its outputs instead of running it again. Decks with d_cosim read files
 # that the key does not see, so they always run.
 INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(.*)$", re.IGNORECASE)
-_digests = {}
 
 
 def cache_folder():
@@ -296,14 +295,11 @@ def text_digest(text, base):
 
 def file_digest(path):
     try:
-        state = os.stat(path)
+        with open(path, errors="replace") as handle:
+            text = handle.read()
     except OSError:
         raise SimulationError(f"{path}, which a deck includes, is missing") from None
-    known = (os.path.abspath(path), state.st_size, state.st_mtime_ns)
-    if known not in _digests:
-        with open(path, errors="replace") as handle:
-            _digests[known] = text_digest(handle.read(), os.path.dirname(path))
-    return _digests[known]
+    return text_digest(text, os.path.dirname(path))
 
 
 def run_key(folder, deck):
