@@ -250,3 +250,45 @@ def test_a_failed_run_is_not_kept(tmp_path, monkeypatch):
         spice.run(folder, DECK, "ring")
     assert spice.run(folder, DECK, "ring") == "No. of Data Rows : 10\n"
     assert len(fake.decks) == 2
+
+
+CELLS = """.subckt stage a b vdd
+Mn b a 0 0 nmos_rvt nfin=2
+.ends stage
+.subckt ring p vdd
+X1 p q vdd stage
+X2 q p vdd stage
+.ends ring
+"""
+PUMP = """.subckt pump up dn out vdd
+Mp out up vdd vdd pmos_rvt nfin=4
+.ends pump
+"""
+RING_DECK = "ring\n.include header.sp\n.include cells.sp\nXring p vdd ring\nV1 vdd 0 0.7\n.end"
+
+
+def cells_folder(path, cells):
+    folder = run_folder(path, ".temp 25\n")
+    (path / "cells.sp").write_text(cells)
+    return folder
+
+
+def test_run_key_leaves_unused_subcircuits_out(tmp_path):
+    ring_only = cells_folder(tmp_path / "ring", "* the cells of bench ring\n" + CELLS)
+    every_cell = cells_folder(tmp_path / "model", "* the cells of bench model\n" + PUMP + CELLS)
+    assert spice.run_key(ring_only, RING_DECK) == spice.run_key(every_cell, RING_DECK)
+    # the pump is used once the deck places it
+    placed = RING_DECK.replace(".end", "Xpump u d o vdd pump\n.end")
+    assert spice.run_key(every_cell, placed) != spice.run_key(every_cell, RING_DECK)
+
+
+def test_run_key_follows_nested_subcircuits(tmp_path):
+    first = cells_folder(tmp_path / "first", CELLS)
+    second = cells_folder(tmp_path / "second", CELLS.replace("nfin=2", "nfin=3"))
+    assert spice.run_key(first, RING_DECK) != spice.run_key(second, RING_DECK)
+
+
+def test_run_key_joins_continued_lines(tmp_path):
+    folder = cells_folder(tmp_path / "ring", CELLS)
+    continued = RING_DECK.replace("Xring p vdd ring", "Xring p\n+ vdd ring")
+    assert spice.run_key(folder, continued) == spice.run_key(folder, RING_DECK)

@@ -257,10 +257,14 @@ def run_once(folder, deck, name):
 
 # Several benches run the same deck on the same netlist at a corner (the ring's staircases in the
 # ring, model and loop benches, the model bench again inside the loop bench). A finished run is
-# kept under a key made of the deck and the text of everything it includes, comments left out, so
-# the second bench takes its outputs instead of running it again. Decks with d_cosim read files
-# that the key does not see, so they always run.
-INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(.*)$", re.IGNORECASE)
+# kept under a key made of the deck and the text of everything it includes, comments and unused
+# subcircuits left out, so the second bench takes its outputs instead of running it again. Decks
+# with d_cosim read files that the key does not see, so they always run.
+INCLUDE_LINE = re.compile(r"^\.(include|inc|lib)\s+(\S+)(.*)$", re.IGNORECASE)
+
+
+class Uncached(Exception):
+    pass
 
 
 def cache_folder():
@@ -271,45 +275,84 @@ def cache_folder():
     return chosen or os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "build", "spice-cache")
 
 
-def text_digest(text, base):
-    """Digest of deck text with each include replaced by the digest of its file; None with d_cosim."""
-    hasher = hashlib.sha256()
+def expand(text, base):
+    """Statements of a deck with continuations joined and includes inlined, comments left out."""
+    statements = []
     for line in text.splitlines():
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue
         if "d_cosim" in stripped.lower():
-            return None
+            raise Uncached
+        if stripped.startswith("+") and statements:
+            statements[-1] += " " + stripped[1:].strip()
+            continue
         match = INCLUDE_LINE.match(stripped)
         if match:
             path = match.group(2).strip("\"'")
             if not os.path.isabs(path):
                 path = os.path.join(base, path)
-            included = file_digest(path)
-            if included is None:
-                return None
-            stripped = f".{match.group(1).lower()} {included}{match.group(3)}"
-        hasher.update(stripped.encode() + b"\n")
-    return hasher.hexdigest()
+            statements += expand_file(path)
+            if match.group(3).strip():
+                statements.append(".lib-section " + match.group(3).strip())
+            continue
+        statements.append(stripped)
+    return statements
 
 
-def file_digest(path):
+def expand_file(path):
+    # read afresh each time: a file rewritten within one timestamp tick at the same size would
+    # otherwise keep a stale key
     try:
         with open(path, errors="replace") as handle:
             text = handle.read()
     except OSError:
         raise SimulationError(f"{path}, which a deck includes, is missing") from None
-    return text_digest(text, os.path.dirname(path))
+    return expand(text, os.path.dirname(path))
+
+
+def instance_of(statement):
+    """Subcircuit name of an X line: its last word that is neither a parameter nor params:."""
+    words = [word for word in statement.split()[1:] if "=" not in word and word.lower() != "params:"]
+    return words[-1].lower() if words else None
+
+
+def used_statements(statements):
+    """The statements outside subcircuits, and the subcircuits that they reach, in their order."""
+    top, blocks, order, current, depth = [], {}, [], None, 0
+    for statement in statements:
+        lower = statement.lower()
+        if lower.startswith(".subckt"):
+            depth += 1
+            if depth == 1:
+                current = lower.split()[1]
+                order.append(current)
+                blocks[current] = []
+        if depth:
+            blocks[current].append(statement)
+            if lower.startswith(".ends"):
+                depth -= 1
+        else:
+            top.append(statement)
+    reached, waiting = set(), [instance_of(s) for s in top if s[0] in "xX"]
+    while waiting:
+        name = waiting.pop()
+        if name in reached or name not in blocks:
+            continue
+        reached.add(name)
+        waiting += [instance_of(s) for s in blocks[name][1:] if s[0] in "xX"]
+    return top + [statement for name in order if name in reached for statement in blocks[name]]
 
 
 def run_key(folder, deck):
-    """Key of a run: its deck with everything included, and the ngspice start-up file; None if not kept."""
-    digest = text_digest(deck, folder)
-    if digest is None:
+    """Key of a run: its deck with everything it uses, and the ngspice start-up file; None if not kept."""
+    try:
+        statements = used_statements(expand(deck, folder))
+    except Uncached:
         return None
     init = os.path.join(folder, ".spiceinit")
     start = open(init).read() if os.path.exists(init) else ""
-    return hashlib.sha256((digest + "\n" + start).encode()).hexdigest()
+    return hashlib.sha256("\n".join(statements + [start]).encode()).hexdigest()
 
 
 def outputs(folder):
