@@ -53,10 +53,11 @@ ACQUISITION = 150e-9
 ZERO_SPANS = 5
 ACQUIRED_WITHIN = PERIOD / 8
 START_TOLERANCE = PERIOD / 8
-# the run keeps the 2 ps cap: at 10 ps the step collapses to 1e-23 s within 2 ns of release at tt
-# (trap or gear alike), and at 5 ps it does so at fast on a divider edge 7.6 ns after release
-SETTLE_STEP = 2e-12
-TRIAL_STEP = 5e-12
+# The run takes a 3 ps cap. Above it the step can collapse to 1e-22 s on the first divider edge
+# after the pfd's enable (at 10 ps at tt, with trap or gear alike; at 5 ps at fast), and the run is
+# then made again at the 2 ps cap, which no corner has failed. The step check compares the two.
+SETTLE_STEP = 3e-12
+FALLBACK_STEP = 2e-12
 
 # ten-cycle runs
 TEN_CYCLES = 10
@@ -120,7 +121,7 @@ class Fits:
         prepare(folder, corner, self.kit, staircase=staircase)
         deck = spice.load_deck("ring", {"band": band, "temp_c": f"{temperature:g}",
                                         "max_step": f"{FIT_STEP:.4g}", "tstop": f"{tstop:.6g}"})
-        spice.run(folder, deck, "ring")
+        spice.run(folder, deck, "ring", urgent=True)
         ring = spice.waves(os.path.join(folder, "ring.txt"), ["p0", "p1", "p8", "vctrl", "iring"], tstop)
         bias = spice.waves(os.path.join(folder, "bias.txt"),
                            ["vbn", "vbp", "preset_low", "preset_mid", "preset_high", "vring"], tstop)
@@ -159,7 +160,7 @@ def gate_capacitance(corner, kit, band, vbn, vbp):
     """
     folder = prepare(os.path.join(corner.folder, "gate"), corner, kit)
     deck = spice.load_deck("ring_gate", {"band": band, "vbn": f"{vbn:.6g}", "vbp": f"{vbp:.6g}"})
-    log = spice.run(folder, deck, "gate")
+    log = spice.run(folder, deck, "gate", urgent=True)
     values = spice.measures(log, ["cvbn", "cvbp"])
     capacitances = [STAGES * values["cvbn"], STAGES * values["cvbp"]]
     if min(capacitances) <= 0:
@@ -172,7 +173,7 @@ def choose_trim(corner, kit, kvco):
     bench = load_bench("pump")
     jobs = [(os.path.join(corner.folder, f"trim{code}"), bench.current_deck(corner, code, kit), "pump")
             for code in TRIM_CODES]
-    spice.run_many(jobs, corner.jobs)
+    spice.run_many(jobs, corner.jobs, urgent=True)
     currents = []
     for job in jobs:
         rows, _ = bench.measure_currents(corner, job[0])
@@ -187,7 +188,7 @@ def divider_delay(corner, kit):
     """Clock-to-fb delay of the transistor divider at N, from the divider bench's own run."""
     bench = load_bench("divider")
     folder = os.path.join(corner.folder, "divider")
-    spice.run(folder, bench.deck(corner, N - 7, kit), "divider")
+    spice.run(folder, bench.deck(corner, N - 7, kit), "divider", urgent=True)
     errors, delay = bench.measure(corner, folder, N - 7)
     if errors:
         raise spice.SimulationError(f"the divider miscounts {errors} times at N = {N}")
@@ -257,6 +258,29 @@ def settle_job(corner, kit, plan, max_step, tag=""):
     # rounded as the deck prints them, so the checks of the record agree with the deck
     timing = {"release": float(f"{release:.6g}"), "stop": float(f"{stop:.6g}"), "error": error}
     return (folder, deck, "settle"), timing
+
+
+def step_tag(step):
+    return f"_{step * 1e12:g}ps"
+
+
+def settle_run(corner, kit, plan, slots):
+    """The settling run at SETTLE_STEP, made again at FALLBACK_STEP where ngspice gives up on it.
+
+    The caller has taken one slot for it. Returns the job, its timing and the step cap used.
+    """
+    for step in (SETTLE_STEP, FALLBACK_STEP):
+        # the same folder, so the plots and the test case find the run that stands
+        job, timing = settle_job(corner, kit, plan, step)
+        try:
+            limited(slots, job, held=step == SETTLE_STEP)
+            return job, timing, step
+        except spice.SimulationError as error:
+            if step == FALLBACK_STEP or "timestep too small" not in str(error).lower():
+                raise
+            print(f"loop bench: settling run at {step * 1e12:g} ps failed ({error}); "
+                  f"made again at {FALLBACK_STEP * 1e12:g} ps", file=sys.stderr)
+    raise AssertionError("unreachable")
 
 
 def judge_settle(corner, folder, timing):
@@ -352,7 +376,8 @@ def limited(slots, job, held=False):
     if not held:
         slots.acquire()
     try:
-        return spice.run(*job)
+        # the settling and ten-cycle runs are the longest chain of the whole signoff run
+        return spice.run(*job, urgent=True)
     finally:
         slots.release()
 
@@ -459,7 +484,7 @@ def main():
     parser.add_argument("--stage", choices=["settle", "all"], default="all",
                         help="make only the fits and the settling run")
     parser.add_argument("--step-check", action="store_true",
-                        help="make the settling run at a 2 ps and a 5 ps step cap and compare their errors")
+                        help="make the settling run at the fallback and the normal step cap and compare their errors")
     parser.add_argument("--case", metavar="PATH", help="write the settling run's edges to PATH as a test case")
     options = parser.parse_args()
     corner = spice.Corner()
@@ -487,26 +512,27 @@ def main():
     slots = threading.BoundedSemaphore(max(corner.jobs, LOOP_SLOTS))
 
     if options.step_check:
-        made = [settle_job(corner, kit, plan, step, tag) for step, tag in ((SETTLE_STEP, "_2ps"), (TRIAL_STEP, "_5ps"))]
+        steps = (FALLBACK_STEP, SETTLE_STEP)
+        made = [settle_job(corner, kit, plan, step, step_tag(step)) for step in steps]
         side_by_side(slots, [job for job, _ in made])
         capped, trial = (judge_settle(corner, job[0], timing) for job, timing in made)
-        settle_figures(capped, plan["fits"], "_2ps")
-        settle_figures(trial, plan["fits"], "_5ps")
+        for result, step in zip((capped, trial), steps):
+            settle_figures(result, plan["fits"], step_tag(step))
         count = min(len(capped["errors"]), len(trial["errors"]))
         difference = max(abs(a - b) for a, b in zip(capped["errors"][:count], trial["errors"][:count]))
         spice.figure("settle_step_difference_ps", difference * 1e12)
         return 0
 
     # the settling run, longest, takes its slot first and the ten-cycle chain starts beside it
-    job, timing = settle_job(corner, kit, plan, SETTLE_STEP)
     slots.acquire()
-    settling = Chain(lambda: limited(slots, job, held=True))
+    settling = Chain(lambda: settle_run(corner, kit, plan, slots))
     settling.start()
     tens = Chain(lambda: ten_cycles(corner, kit, plan, slots)) if options.stage == "all" else None
     if tens is not None:
         tens.start()
 
-    settling.outcome()
+    job, timing, step = settling.outcome()
+    spice.figure("settle_step_ps", step * 1e12)
     settled = judge_settle(corner, job[0], timing)
     settle_figures(settled, plan["fits"])
     if options.case:

@@ -273,13 +273,17 @@ the row says so, and the row stays in signoff/pending.
        would choose, released with 0.45 of a reference period of phase
        error, and lasts 150 ns plus five R C1. Lock means no slip after
        acquisition, the last 40 errors within 2 ps of their mean, that mean
-       under 10 ps and vctrl still within 0.5 mV. The run keeps a 2 ps
-       step cap, because it fails at 10 ps at tt and at 5 ps at fast. Both
-       filter nodes start at the preset level, and a run whose first error
-       is not the one set up is refused.
+       under 10 ps and vctrl still within 0.5 mV. The run takes a 3 ps
+       step cap, whose errors lay within 0.73 ps of a 2 ps run's at every
+       corner, and is made again at 2 ps if ngspice gives up on the step
+       (it does at 10 ps at tt and at 5 ps at fast). Both filter nodes
+       start at the preset level, and a run whose first error is not the
+       one set up is refused.
      - test_lock.py (alternation, limit cycle, slowing drift and slip
        refused, a settled transistor record accepted, a wrong start
-       refused), and the loop bench at every corner.
+       refused), test_loop_settle_step.py (the fallback), the 3 ps runs
+       against the 2 ps runs of the CI run of commit 7714bbe at every
+       corner, and the loop bench at every corner.
    * - F5
      - serious
      - The band choice stops at the first band that contains the target,

@@ -265,13 +265,23 @@ Loop bench
        against its unrounded value.
      - The stop time is rounded as the deck prints it before either use.
    * - The settling run stopped with "timestep too small" at a 10 ps step
-       cap at tt and at a 5 ps cap at fast, on the inner node of the en kit
-       buffer.
-     - Not found. Trap, gear and tighter reltol and chgtol made no
+       cap at tt and at a 5 ps cap at fast. The node that ngspice named
+       changed from run to run (the en kit buffer, en, fb, a pfd node).
+     - A step that lands across the first divider edge after the pfd's
+       enable fails Newton, and every shorter step tried after it fails as
+       well. The pfd alone, driven by a pulse source in place of the
+       behavioural divider, fails the same way at caps of 20 ps and more,
+       and runs through with its enable held low or its divider input
+       held still. Trap, gear, tighter reltol, vntol and chgtol, gmin, a
+       slower divider edge and a larger source resistance made no
        difference.
-     - The settling run keeps a 2 ps cap. At tt the 5 ps run's errors lay
-       within 0.97 ps of the 2 ps run's over all 319 cycles, on a starting
-       error of 1137 ps.
+     - The settling run takes a 3 ps cap and is made again at 2 ps if the
+       step collapses. On the decks of the CI run of commit 7714bbe, run by
+       hand at 3 ps, every phase error lay within 0.62, 0.22 and 0.73 ps of
+       the 2 ps run's (tt, slow, fast; 319, 433 and 226 cycles from about
+       -1120 ps), and the runs took 19.4, 26.8 and 12.0 CPU minutes. At
+       4 ps the differences were 1.41, 0.65 and 1.63 ps, and at 5 ps 1.64 ps
+       at slow.
    * - The slow settling run counted two cycle slips that were not there.
      - Divider edges were counted between consecutive reference edges, so an
        error crossing zero looked like a slip.

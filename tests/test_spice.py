@@ -1,4 +1,5 @@
 import os
+import subprocess
 
 import pytest
 
@@ -292,3 +293,22 @@ def test_run_key_joins_continued_lines(tmp_path):
     folder = cells_folder(tmp_path / "ring", CELLS)
     continued = RING_DECK.replace("Xring p vdd ring", "Xring p\n+ vdd ring")
     assert spice.run_key(folder, continued) == spice.run_key(folder, RING_DECK)
+
+
+
+def test_only_urgent_runs_keep_the_normal_priority(tmp_path, monkeypatch):
+    fake = fake_run(tmp_path, monkeypatch, [(0, "No. of Data Rows : 10\n")] * 2)
+    commands = []
+    monkeypatch.setattr(spice.subprocess, "run", lambda command, cwd, **options: commands.append(command) or fake(command, cwd))
+    deck = "title\n.control\nrun\n.endc\n.end"
+    spice.run(str(tmp_path), deck, "ring")
+    spice.run(str(tmp_path), deck, "settle", urgent=True)
+    assert commands[0][:3] == ["nice", "-n", str(spice.BACKGROUND_NICE)] and commands[0][3:5] == ["ngspice", "-b"]
+    assert commands[1][:2] == ["ngspice", "-b"]
+
+
+def test_background_prefix_adds_its_niceness():
+    before = int(subprocess.run(["nice"], capture_output=True, text=True).stdout)
+    prefix = spice.ngspice_command("deck.sp")[:3]
+    after = int(subprocess.run(prefix + ["nice"], capture_output=True, text=True).stdout)
+    assert after == min(19, before + spice.BACKGROUND_NICE) > before

@@ -242,12 +242,23 @@ def other_start(deck):
     return None
 
 
-def run_once(folder, deck, name):
+# Every bench and corner starts at once under signoff, so the machine runs more ngspice processes
+# than it has cores. The loop bench's fits, settling run and ten-cycle runs are the longest chain of
+# the whole run, so they keep the normal priority (urgent) and every other run yields to them.
+BACKGROUND_NICE = 5
+
+
+def ngspice_command(deck_path, urgent=False):
+    command = ["ngspice", "-b", deck_path]
+    return command if urgent else ["nice", "-n", str(BACKGROUND_NICE)] + command
+
+
+def run_once(folder, deck, name, urgent=False):
     deck_path = os.path.join(folder, name + ".sp")
     log_path = os.path.join(folder, name + ".log")
     with open(deck_path, "w") as handle:
         handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder,
+    result = subprocess.run(ngspice_command(deck_path, urgent), cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                             stdin=subprocess.DEVNULL, text=True, errors="replace")
     with open(log_path, "w") as handle:
@@ -360,7 +371,7 @@ def outputs(folder):
             for entry in os.scandir(folder) if entry.is_file()}
 
 
-def kept_run(folder, deck, name, key, store):
+def kept_run(folder, deck, name, key, store, urgent=False):
     """The log of a kept run, its outputs copied into folder; a run is made and kept first if there is none."""
     entry = os.path.join(store, key)
     os.makedirs(store, exist_ok=True)
@@ -369,7 +380,7 @@ def kept_run(folder, deck, name, key, store):
         fcntl.flock(lock, fcntl.LOCK_EX)
         if not os.path.isdir(entry):
             before = outputs(folder)
-            log = fresh_run(folder, deck, name)
+            log = fresh_run(folder, deck, name, urgent)
             made = [file_name for file_name, state in outputs(folder).items()
                     if before.get(file_name) != state and file_name not in (name + ".sp", name + ".log")]
             partial = entry + ".partial"
@@ -394,34 +405,37 @@ def kept_run(folder, deck, name, key, store):
     return log
 
 
-def run(folder, deck, name="deck"):
-    """Run one deck in folder and return its log, failing on any ngspice error."""
+def run(folder, deck, name="deck", urgent=False):
+    """Run one deck in folder and return its log, failing on any ngspice error.
+
+    An urgent run keeps the normal priority; every other run is niced (BACKGROUND_NICE).
+    """
     os.makedirs(folder, exist_ok=True)
     spiceinit(folder)
     store = cache_folder()
     key = run_key(folder, deck) if store else None
     if key is None:
-        return fresh_run(folder, deck, name)
-    return kept_run(folder, deck, name, key, store)
+        return fresh_run(folder, deck, name, urgent)
+    return kept_run(folder, deck, name, key, store, urgent)
 
 
-def fresh_run(folder, deck, name):
-    code, log, log_path = run_once(folder, deck, name)
+def fresh_run(folder, deck, name, urgent=False):
+    code, log, log_path = run_once(folder, deck, name, urgent)
     retry = other_start(deck) if OPERATING_POINT_FAILED.search(log) else None
     if retry is not None:
         os.replace(log_path, os.path.join(folder, name + ".first.log"))
-        code, log, log_path = run_once(folder, retry, name)
+        code, log, log_path = run_once(folder, retry, name, urgent)
     if code != 0:
         raise SimulationError(f"ngspice exit {code} in {log_path}")
     check_log(log)
     return log
 
 
-def run_many(jobs, workers):
+def run_many(jobs, workers, urgent=False):
     """Run (folder, deck, name) jobs side by side; the first failure is raised."""
     workers = max(1, min(workers, len(jobs)))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run, *job) for job in jobs]
+        futures = [pool.submit(run, *job, urgent=urgent) for job in jobs]
         return [future.result() for future in futures]
 
 

@@ -43,7 +43,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 7714
 
 The spacing, period, word-change, logic, reset and flow rows are not built yet. The ring is fed from current sources on a decoupled rail, so it moves 0.11 to 0.15% per 10 mV of vdda. Its bias carries its reference at 1.27 mA and the ring's current branches at 32 times their first size, so the bias refers 29 to 34 nV per root hertz to vctrl at 10 MHz, and no node of it is slower than about 10 ns (doc/failures.rst gives the two attempts). The lock voltage moves 1 to 13 mV between 0 and 100 C in the model bench's second staircase, so the sequencer's band rule keeps a band at every corner. The settling run settles in 589, 616 and 300 ns at tt, slow and fast to a static offset of -1.58, -1.61 and -1.11 ps.
 
-The settling run uses the transistor pfd, pump, filter and bias around a behavioural ring and divider fitted at the corner. It starts from the band, trim and preset level that the sequencer would choose, with 0.45 of a reference period of phase error, and lasts 150 ns plus five R C1 at a 2 ps step cap. It counts as holding lock when no cycle slips after acquisition, the last 40 phase errors lie within 2 ps of their mean, that mean is under 10 ps, and vctrl moves less than 0.5 mV across them. loop.settled is 1 only when the sequencer's band rule also keeps a band, that is when the lock voltage stays inside the window 0.15 V to vdd - 0.15 V from 0 to 100 C. The ten-cycle runs have every block on transistors, selector and accumulator included, and start in lock at the lock voltage of the transistor ring's own fit, with and without a 20 ps reference step. Every step figure comes from their difference.
+The settling run uses the transistor pfd, pump, filter and bias around a behavioural ring and divider fitted at the corner. It starts from the band, trim and preset level that the sequencer would choose, with 0.45 of a reference period of phase error, and lasts 150 ns plus five R C1 at a 3 ps step cap (made again at 2 ps if ngspice gives up on the step, which loop.settle_step_ps prints). It counts as holding lock when no cycle slips after acquisition, the last 40 phase errors lie within 2 ps of their mean, that mean is under 10 ps, and vctrl moves less than 0.5 mV across them. loop.settled is 1 only when the sequencer's band rule also keeps a band, that is when the lock voltage stays inside the window 0.15 V to vdd - 0.15 V from 0 to 100 C. The ten-cycle runs have every block on transistors, selector and accumulator included, and start in lock at the lock voltage of the transistor ring's own fit, with and without a 20 ps reference step. Every step figure comes from their difference.
 
 ## Using it
 
@@ -58,9 +58,9 @@ Two commands do all the set-up on a fresh machine of this kind, from the project
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, Icarus Verilog, Verilator, Yosys, OpenSTA, the OpenROAD flow scripts under `FLOW_HOME` and the ASAP7 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`, and the design is not signed off.
 
-One bench can be run at one corner while designing, for example `signoff sim signoff/hanzet.toml loop --corner tt`. `HANZET_JOBS` sets how many ngspice runs a bench starts side by side (2 by default, because signoff starts every bench and corner at once). The loop bench runs its settling run beside the ten-cycle runs, up to `LOOP_SLOTS` at once (3 by default). Each ngspice run has one thread.
+One bench can be run at one corner while designing, for example `signoff sim signoff/hanzet.toml loop --corner tt`. `HANZET_JOBS` sets how many ngspice runs a bench starts side by side (2 by default, because signoff starts every bench and corner at once). The loop bench runs its settling run beside the ten-cycle runs, up to `LOOP_SLOTS` at once (3 by default). Each ngspice run has one thread. The loop bench's own runs keep the normal priority and every other run is started at nice 5, because the loop bench is the longest chain of the sign-off run.
 
-A finished run is kept in `build/spice-cache` under a key made of its deck and the text of everything the deck includes, comments left out. A bench that needs the same run at the same corner takes the kept outputs instead of running it again, and one that needs a run another bench is making waits for it. The model bench that the loop bench starts takes all its runs from the model bench this way. Decks with the accumulator in d_cosim always run. `HANZET_CACHE=off` runs everything, and `HANZET_CACHE=DIR` keeps the runs elsewhere. Other targets:
+A finished run is kept in `build/spice-cache` under a key made of its deck and the text of everything the deck includes, comments and the subcircuits it does not use left out. A bench that needs the same run at the same corner takes the kept outputs instead of running it again, and one that needs a run another bench is making waits for it. The model bench that the loop bench starts takes all its runs from the model bench this way, the model, ripple and power benches take their band fits from the ring bench's staircases, and a fault's copy of the project takes every run that the fault leaves unchanged. Decks with the accumulator in d_cosim always run. `HANZET_CACHE=off` runs everything, and `HANZET_CACHE=DIR` keeps the runs elsewhere. Other targets:
 
 | Target | What it does |
 |---|---|
