@@ -14,7 +14,7 @@ This is a pre-layout design. Every analog block is a hand-written SPICE subcircu
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 7714bbe with an empty HOME (started 2026-12-21 03:29 UTC, 88 minutes), which ran `signoff run signoff/hanzet.toml` and ended SIGNOFF OPEN, with the fault caught. Schematic figures are SPICE netlists with 0.15 fF of wire on every net. Model figures come from the C++ loop model with the parameters that the model bench measured at the same corner, and the jitter is an estimate from .noise and the ring's impulse sensitivity. Rows not met or not built are listed in `signoff/pending` with their reasons, and CI prints that list.
+The figures below come from one run of `.ci/run` on a clean clone of commit c7337fc with an empty HOME (started 2026-12-21 07:37 UTC, 59 minutes), which ran `signoff run signoff/hanzet.toml` and ended SIGNOFF OPEN, with the fault caught. Schematic figures are SPICE netlists with 0.15 fF of wire on every net. Model figures come from the C++ loop model with the parameters that the model bench measured at the same corner, and the jitter is an estimate from .noise and the ring's impulse sensitivity. Rows not met or not built are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -34,14 +34,14 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 7714
 | lock_count_tt and lock_count, ring cycles per divider cycle against N | 0 | 0 | 0 | 0 | loop bench, ten-cycle runs (every block on transistors) |
 | lock_correction_tt and lock_correction, share of a 20 ps step removed in ten cycles | at least 10% | 65.32 | 64.28 | 74.38 | loop bench, ten-cycle runs |
 | lock_output_period, mean output period at 64 + 1/3 against the word | at most 2 ps | 0.0317 | 0.0261 | 0.0443 | loop bench, ten-cycle runs |
-| model_agreement, model against the loop on the same step | at most 20% | 4.546 | 6.242 | 5.281 | loop bench (the worse of the model against the ten-cycle step and against the settling run) |
+| model_agreement, model against the loop on the same step | at most 20% | 4.530 | 6.251 | 5.281 | loop bench (the worse of the model against the ten-cycle step and against the settling run) |
 | pump_mismatch (the project's own), up against down at trim 7 | at most 3% | 0.044 | 0.253 | 0.090 | pump bench (schematic) |
 | divider_errors (the project's own), wrong divide periods at 4.2 GHz | 0 | 0 | 0 | 0 | divider bench (schematic), 72 periods a corner |
 | selector_period_error (the project's own), worst period against the schedule | at most 4 ps | 0.400 | 0.536 | 0.253 | selector bench (schematic) |
 | selector_path_delay and selector_delay_spread (the project's own) | at most 60 ps and 4 ps | 41.30, 0.42 | 55.03, 0.58 | 33.29, 0.32 | selector bench (schematic) |
 | selector high and low times (the project's own) | at least 500 ps | 636.9, 633.4 | 642.6, 630.2 | 634.0, 635.7 | selector bench (schematic) |
 
-The spacing, period, word-change, logic, reset and flow rows are not built yet. The ring is fed from current sources on a decoupled rail, so it moves 0.11 to 0.15% per 10 mV of vdda. Its bias carries its reference at 1.27 mA and the ring's current branches at 32 times their first size, so the bias refers 29 to 34 nV per root hertz to vctrl at 10 MHz, and no node of it is slower than about 10 ns (doc/failures.rst gives the two attempts). The lock voltage moves 1 to 13 mV between 0 and 100 C in the model bench's second staircase, so the sequencer's band rule keeps a band at every corner. The settling run settles in 589, 616 and 300 ns at tt, slow and fast to a static offset of -1.58, -1.61 and -1.11 ps.
+The spacing, period, word-change, logic, reset and flow rows are not built yet. The ring is fed from current sources on a decoupled rail, so it moves 0.11 to 0.15% per 10 mV of vdda. Its bias carries its reference at 1.27 mA and the ring's current branches at 32 times their first size, so the bias refers 29 to 34 nV per root hertz to vctrl at 10 MHz, and no node of it is slower than about 10 ns (doc/failures.rst gives the two attempts). The lock voltage moves 1 to 13 mV between 0 and 100 C in the model bench's second staircase, so the sequencer's band rule keeps a band at every corner. The settling run settles in 609, 619 and 280 ns at tt, slow and fast to a static offset of -1.53, -1.59 and -1.76 ps.
 
 The settling run uses the transistor pfd, pump, filter and bias around a behavioural ring and divider fitted at the corner. It starts from the band, trim and preset level that the sequencer would choose, with 0.45 of a reference period of phase error, and lasts 150 ns plus five R C1 at a 3 ps step cap (made again at 2 ps if ngspice gives up on the step, which loop.settle_step_ps prints). It counts as holding lock when no cycle slips after acquisition, the last 40 phase errors lie within 2 ps of their mean, that mean is under 10 ps, and vctrl moves less than 0.5 mV across them. loop.settled is 1 only when the sequencer's band rule also keeps a band, that is when the lock voltage stays inside the window 0.15 V to vdd - 0.15 V from 0 to 100 C. The ten-cycle runs have every block on transistors, selector and accumulator included, and start in lock at the lock voltage of the transistor ring's own fit, with and without a 20 ps reference step. Every step figure comes from their difference.
 
@@ -72,22 +72,22 @@ The timing benches keep a 2 ps maximum step. The selector's K = 65 case at 1.2 p
 
 ## CPU time of the benches
 
-Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes. The figures below are from the CI run named above. In that run signoff kept up to eight bench corners going at once and started the ring, model and ripple benches first, and each bench runs two or three ngspice runs side by side, so the machine was shared about twice over while the first benches ran.
+Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes. The figures below are from the CI run named above. In that run signoff kept up to eight bench corners going at once, in the order of the specification's rows (the ring, model and ripple benches first, the loop bench once the ring benches had ended), and each bench runs two or three ngspice runs side by side. The loop bench's own runs keep the normal priority and the others run at nice 5, so the loop bench's chain is not slowed by the rest.
 
 | Bench | Corners in CI | CPU minutes tt, slow, fast | Notes |
 |---|---|---|---|
-| ring | all | 11.3, 9.7, 12.7 | eight bands, one staircase run each, then the supply runs of three bands |
-| pump | all | 3.96, 3.97, 4.21 | 16 trim codes, the pfd run, the preset and the leakage |
-| preset | all | 0.19, 0.20, 0.21 | three preset changes into the filter |
-| divider | all | 2.93, 2.58, 2.88 | N = 7, 8 and 9 at 4.2 GHz |
-| selector | all | 22.2, 20.3, 21.3 | band search, two cases with the accumulator in d_cosim |
-| ripple | all | 24.8, 22.3, 23.9 | band fit, two fixed-vctrl runs, three runs of eight periods |
-| power | tt | 10.0 | band fit, feedback run and the power run |
-| model | all | 16.0, 15.0, 18.6 | eight bands and a second temperature, pump, pfd, divider, bias step, impulse sensitivity, .noise, the model |
-| loop | all | 73.4, 81.2, 64.7 | fits, the settling run at a 2 ps cap beside the ten-cycle chain, and the model bench, whose runs it takes from the model bench's |
-| fault | all | 15.5, 13.2, 18.9 (10 minutes of wall time for the three corners) | the model bench on a copy with the pump reference diode fault |
+| ring | all | 7.39, 7.83, 12.7 | eight bands, one staircase run each, then the supply runs of three bands |
+| pump | all | 4.71, 4.51, 4.85 | 16 trim codes, the pfd run, the preset and the leakage |
+| preset | all | 0.19, 0.20, 0.19 | three preset changes into the filter |
+| divider | all | 3.27, 2.96, 3.57 | N = 7, 8 and 9 at 4.2 GHz |
+| selector | all | 21.1, 19.8, 21.0 | band search, two cases with the accumulator in d_cosim |
+| ripple | all | 21.4, 19.5, 19.3 | two fixed-vctrl runs and three runs of eight periods; its band fits are the ring bench's staircases |
+| power | tt | 8.58 | feedback run and the power run; its band fits and fixed runs are the ripple bench's |
+| model | all | 10.1, 8.37, 9.69 | a second temperature, pump, pfd, divider, bias step, impulse sensitivity, .noise, the model; its band runs are the ring bench's staircases |
+| loop | all | 56.2, 61.7, 51.0 | fits, the settling run at a 3 ps cap beside the ten-cycle chain, and the model bench, whose runs (the divider run too) it takes from the model bench's |
+| fault | all | 7.76, 6.52, 9.33 (5.1 minutes of wall time for the three corners) | the model bench on a copy with the pump reference diode fault; every run that the fault does not touch is taken from the spec run |
 
-The spec check took 77 minutes of wall time, the faults check 10 and the whole run 88. Its user time was 515 CPU minutes, 469 of them in the spec benches and 48 in the fault's. The loop bench at slow is the longest chain: it starts about 15 minutes into the run, behind the ring, model and ripple benches, and its settling run at a 2 ps step cap takes about 45 CPU minutes alone. The benches not built yet (spacing at slow with ten seeds, period jitter with two seeds a corner, word change, the logic bench, the reset test, the flow and the other faults) add about 480 CPU minutes by the architecture's estimates. That is over 100 minutes of CI on eight cores, so more runs must be shared or shortened before they land: the key of a kept run can leave out the subcircuits that a deck does not use, so that the ring and model benches share their staircases and the power and ripple benches their band fits (about 40 CPU minutes a run), and the selector bench's cases can move into the period bench.
+The spec check took 54 minutes of wall time, the faults check 5 and the whole run 59. Its user time was 403 CPU minutes, 380 of them in the spec benches and 24 in the fault's. The loop bench is the longest chain: it starts 10 to 12 minutes into the run, once the ring benches end, and its settling run at slow (27 CPU minutes at a 3 ps cap) ends 49 minutes in. The selector benches start last, 40 minutes in, and end the spec check at 53 minutes. The benches not built yet (spacing at slow with ten seeds, period jitter with two seeds a corner, word change, the logic bench, the reset test, the flow and the other faults) add about 480 CPU minutes by the architecture's estimates, which would take the run to about 110 minutes. The selector bench (62 CPU minutes) goes when its cases move into the spacing and period benches, and those must share their band fits and the ring's start-up through kept runs, as the benches here do, to keep the whole run under 100 minutes.
 
 ## Layout of the repository
 
