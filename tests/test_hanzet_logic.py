@@ -1,0 +1,115 @@
+import pytest
+
+from logic_bench import (CTRL, LOCKED, REF_LOST, REFUSED, RUNNING, STATUS, WORD_B, WORD_ERROR, WORD_K, WORD_M,
+                         build, ctrl, simulate)
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("logic")
+    return build(str(folder)), str(folder)
+
+
+def running_with(word_k, n=8):
+    return ["reset", "wait 50", f"write {WORD_K} {word_k}", f"write {CTRL} {ctrl(n, out_en=True)}",
+            "waitfor out_en 1 20000", "wait 100"]
+
+
+def n_of(run, index=-1):
+    return run.read(CTRL, index) >> 4 & 15
+
+
+# P4: N = 8 with 72 in use, the tile writes 64 while the host writes N = 9
+# within the synchroniser latency, in both orders
+OFFSETS = [0.4 * index for index in range(26)]
+
+
+@pytest.mark.parametrize("order", ["tile_first", "n_first"])
+def test_word_and_n_race(bench, order):
+    binary, folder = bench
+    outcomes = set()
+    for offset in OFFSETS:
+        if order == "tile_first":
+            race = ["tileat 0 64 0 1", f"wait {offset:.2f}", f"write {CTRL} {ctrl(9, out_en=True)}"]
+        else:
+            race = [f"tileat {offset:.2f} 64 0 1", f"write {CTRL} {ctrl(9, out_en=True)}"]
+        steps = running_with(72) + ["pins"] + race + [
+            "wait 300", f"read {CTRL}", f"read {WORD_K}", f"read {STATUS}", "pins",
+            "waitfor out_en 1 20000", "wait 300", f"read {CTRL}", f"read {WORD_K}", f"read {STATUS}"]
+        run = simulate(binary, steps, folder, f"race_{order}_{offset:.2f}")
+        race_start = run.pins[0]["time"]
+        n = n_of(run)
+        status = run.read(STATUS)
+        assert n == n_of(run, 0) and run.read(WORD_K) == run.read(WORD_K, 0)
+        assert status & WORD_ERROR and status & LOCKED and status & RUNNING
+        after = [steps for time, _, steps in run.periods if time > race_start + 300]
+        assert after
+        if n == 9:
+            assert run.read(WORD_K) == 72 and not status & REFUSED
+            assert run.event_times("out_en", 0) and min(after) >= 72
+        else:
+            assert n == 8 and run.read(WORD_K) == 64 and status & REFUSED
+            assert run.event_times("out_en", 0) == [0.0] and set(after) == {64}
+        outcomes.add(n)
+
+    # a tile word taken before the port closes always wins, and the port
+    # closes within a few output periods of the N write
+    assert outcomes == ({8} if order == "tile_first" else {8, 9})
+
+
+@pytest.mark.parametrize("word_k, n, accepted", [(64, 9, False), (71, 9, False), (72, 9, True), (64, 7, True)])
+def test_n_against_the_word(bench, word_k, n, accepted):
+    binary, folder = bench
+    steps = running_with(word_k) + ["pins", f"write {CTRL} {ctrl(n, out_en=True)}", "wait 300",
+                                    f"read {STATUS}", "waitfor out_en 1 20000", "wait 300",
+                                    f"read {CTRL}", f"read {STATUS}"]
+    run = simulate(binary, steps, folder, f"n_{word_k}_{n}")
+    start = run.pins[0]["time"]
+    after = [steps for time, _, steps in run.periods if time > start + 300]
+    if accepted:
+        assert n_of(run) == n and not run.read(STATUS, 0) & (REFUSED | WORD_ERROR)
+        assert run.event_times("out_en", 0)[-1] > start and set(after) == {word_k}
+    else:
+        assert n_of(run) == 8 and run.read(STATUS, 0) & (REFUSED | WORD_ERROR) == REFUSED | WORD_ERROR
+        assert set(after) == {word_k} and run.event_times("out_en", 0) == [0.0]
+
+
+@pytest.mark.parametrize("phase_ps", [0, 417, 1234, 2111])
+def test_reference_loss(bench, phase_ps):
+    binary, folder = bench
+    steps = running_with(100) + ["pins", "refstop", "wait 200", "pins", f"refstart {phase_ps}", "wait 100",
+                                 f"read {STATUS}", "waitfor locked 1 20000", "waitfor out_en 1 1000",
+                                 "wait 300", f"read {STATUS}", "pins"]
+    run = simulate(binary, steps, folder, f"reference_{phase_ps}")
+    stop = run.pins[0]["time"]
+    back = run.pins[1]["time"]
+    lost = run.event_times("ref_lost", 1)
+    assert len(lost) == 1 and stop < lost[0] < back
+
+    # eight divider cycles of 2.5 ns after the last beat of the reference
+    # seen, plus the beat's own two cycles and the synchroniser
+    assert 20 <= lost[0] - stop <= 20 + 5 + 10
+    for name in ("pfd_en", "locked", "out_en"):
+        assert any(stop < time < back for time in run.event_times(name, 0)), name
+    assert run.pins[1]["ref_lost"] == 1 and run.pins[1]["pfd_en"] == 0 and run.pins[1]["locked"] == 0
+    assert run.pins[1]["out_en"] == 0
+
+    # cleared once the reference is back, and the sequence starts again
+    assert run.read(STATUS, 0) & (LOCKED | REF_LOST) == 0
+    assert not run.timeouts and run.read(STATUS) & LOCKED and run.read(STATUS) & REF_LOST == 0
+    assert run.event_times("ref_lost", 0)[-1] > back
+    assert all(steps == 100 for _, _, steps in run.periods)
+    assert all(period >= 100 * 1e12 / (16 * 3.2e9) - 0.5 for _, period, _ in run.periods)
+
+
+def test_tile_words_are_copied_back(bench):
+    binary, folder = bench
+    steps = running_with(128) + ["tile 170 2 3", "tile 204 4 5", "tile 80 1 3", "wait 100",
+                                 f"read {WORD_K}", f"read {WORD_B}", f"read {WORD_M}", f"read {STATUS}",
+                                 "tile 63 0 1", "wait 100", f"read {WORD_K}", f"read {STATUS}"]
+    run = simulate(binary, steps, folder, "copy")
+    assert (run.read(WORD_K, 0), run.read(WORD_B), run.read(WORD_M)) == (80, 1, 3)
+    assert not run.read(STATUS, 0) & WORD_ERROR
+    assert run.read(WORD_K) == 80 and run.read(STATUS) & WORD_ERROR
+    periods = [steps for _, _, steps in run.periods]
+    assert periods[:3] == [128] * 3 and periods[-1] in (80, 81)
