@@ -22,7 +22,7 @@ module hanzet_logic #(
     parameter int LOCK_TOLERANCE = 1,
     parameter int LOSS_WINDOWS = 2,
     parameter int LOSS_TOLERANCE = 2,
-    parameter int STOP_TIMEOUT = 64
+    parameter int STOP_TIMEOUT = 128
 ) (
     input  logic        ref_clk,
     input  logic        fb,

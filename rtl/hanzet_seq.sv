@@ -32,7 +32,7 @@ module hanzet_seq #(
     parameter int LOSS_WINDOWS = 2,
     parameter int LOSS_TOLERANCE = 2,
 
-    parameter int STOP_TIMEOUT = 64
+    parameter int STOP_TIMEOUT = 128
 ) (
     input  logic                  clk,
     input  logic                  rst_n,
@@ -124,8 +124,8 @@ module hanzet_seq #(
     logic                  neighbour_tried;
     logic [COUNT_BITS-1:0] count_low;
     logic [COUNT_BITS-1:0] count_high;
-    logic [2:0]            good_windows;
-    logic [1:0]            bad_windows;
+    logic [7:0]            good_windows;
+    logic [7:0]            bad_windows;
     logic [7:0]            stop_timer;
 
     logic        counts_here;
@@ -246,6 +246,7 @@ module hanzet_seq #(
             if (running && interrupt) begin
                 pfd_en <= pfd_en && !ref_lost;
                 locked <= 1'b0;
+                cal_done <= 1'b0;
                 state <= S_STOP;
                 if (ref_lost)
                     after_stop <= S_WAIT_REF;
@@ -261,7 +262,9 @@ module hanzet_seq #(
                         bias_en <= 1'b0;
                         pfd_en <= 1'b0;
                         preset <= MID;
-                        if (enable && !restart_request && !ref_lost) begin
+                        // a stale ref_lost does not hold the start back, because
+                        // the watchdog can clear it only once the ring runs
+                        if (enable && !restart_request) begin
                             bias_en <= 1'b1;
                             state <= S_START;
                             timer <= 16'(PRESET_WAIT - 1);
@@ -369,8 +372,8 @@ module hanzet_seq #(
                         if (window_end) begin
                             start_count <= fb_count;
                             timer <= 16'(LOCK_WINDOW - 1);
-                            good_windows <= window_good ? good_windows + {2'b00, !locked} : '0;
-                            bad_windows <= window_bad ? bad_windows + 1'b1 : '0;
+                            good_windows <= window_good ? good_windows + {7'd0, !locked} : '0;
+                            bad_windows <= window_bad ? bad_windows + {7'd0, bad_windows != '1} : '0;
                             if (window_good && 32'(good_windows) == LOCK_WINDOWS - 1)
                                 locked <= 1'b1;
                         end

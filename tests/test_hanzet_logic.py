@@ -1,6 +1,6 @@
 import pytest
 
-from logic_bench import (CTRL, LOCKED, REF_LOST, REFUSED, RUNNING, STATUS, WORD_B, WORD_ERROR, WORD_K, WORD_M,
+from logic_bench import (CAL_DONE, CTRL, LOCKED, REF_LOST, REFUSED, RUNNING, STATUS, WORD_B, WORD_ERROR, WORD_K, WORD_M,
                          build, ctrl, simulate)
 
 
@@ -113,3 +113,54 @@ def test_tile_words_are_copied_back(bench):
     assert run.read(WORD_K) == 80 and run.read(STATUS) & WORD_ERROR
     periods = [steps for _, _, steps in run.periods]
     assert periods[:3] == [128] * 3 and periods[-1] in (80, 81)
+
+
+def test_stop_without_an_output_clock_gives_way(bench):
+    binary, folder = bench
+    steps = ["reset", "wait 50", "clock 0", f"write {CTRL} {ctrl(8, out_en=True)}", "waitfor out_en 1 20000",
+             "wait 100", "pins", f"write {CTRL} {ctrl(8)}", "waitfor out_en 0 1000", "pins", f"read {STATUS}"]
+    run = simulate(binary, steps, folder, "dead_clock")
+    assert not run.timeouts and not run.periods
+    # STOP_TIMEOUT reference cycles (128, 320 ns) after the stop request
+    waited = run.pins[1]["time"] - run.pins[0]["time"]
+    assert 320 < waited < 340
+    assert run.read(STATUS) & (LOCKED | RUNNING) == LOCKED
+
+
+def test_disable_stops_everything(bench):
+    binary, folder = bench
+    steps = running_with(100) + ["pins", f"write {CTRL} {ctrl(8, enable=False, out_en=True)}", "wait 100",
+                                 "pins", f"read {STATUS}"]
+    run = simulate(binary, steps, folder, "disable")
+    pins = run.pins[-1]
+    assert (pins["bias_en"], pins["pfd_en"], pins["out_en"], pins["locked"]) == (0, 0, 0, 0)
+    assert run.read(STATUS) & (LOCKED | RUNNING) == 0
+    assert run.event_times("out_en", 0)[-1] < run.event_times("pfd_en", 0)[-1]
+
+
+def test_word_left_behind_by_a_lost_reference_is_flagged(bench):
+    binary, folder = bench
+    # the second word is taken while the first is still being copied, and the
+    # reference stops before either copy is through
+    steps = running_with(128) + ["tile 100 0 1", "tile 90 0 1", "refstop", "wait 100", "refstart 700",
+                                 "waitfor out_en 1 20000", "wait 300", f"read {WORD_K}", f"read {STATUS}"]
+    run = simulate(binary, steps, folder, "left_behind")
+    restarted = run.event_times("out_en", 1)[-1]
+    word = run.read(WORD_K)
+    assert word in (128, 100) and run.read(STATUS) & WORD_ERROR
+    assert {steps for time, _, steps in run.periods if time > restarted} == {word}
+
+
+def test_enable_after_a_reference_lost_while_disabling(bench):
+    binary, folder = bench
+    # the reference stops while a disable is stopping the output, so the bias
+    # can go off before the watchdog has seen the reference again
+    steps = running_with(100) + [f"write {CTRL} {ctrl(8, enable=False)}", "refstop", "wait 100", "pins",
+                                 "refstart 300", "wait 200", "pins", f"read {STATUS}",
+                                 f"write {CTRL} {ctrl(8, out_en=True)}", "waitfor out_en 1 20000", "pins",
+                                 f"read {STATUS}"]
+    run = simulate(binary, steps, folder, "lost_while_disabling")
+    assert run.pins[0]["ref_lost"] == 1 and run.pins[1]["bias_en"] == 0
+    assert run.read(STATUS, 0) & (REF_LOST | CAL_DONE) == REF_LOST
+    assert not run.timeouts and run.pins[2]["ref_lost"] == 0
+    assert run.read(STATUS) & (LOCKED | REF_LOST | RUNNING) == LOCKED | RUNNING

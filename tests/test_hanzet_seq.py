@@ -59,8 +59,9 @@ class Loop:
         return simulate(binary, steps, folder, name, fmid=self.fmid, bandstep=self.bandstep, kvco=self.kvco)
 
 
-def test_lint():
-    subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "hanzet_logic"] + RTL,
+@pytest.mark.parametrize("top", ["hanzet_seq", "hanzet_regs", "hanzet_watch", "hanzet_port", "hanzet_logic"])
+def test_lint(top):
+    subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", top] + RTL,
                    check=True, capture_output=True, text=True)
 
 

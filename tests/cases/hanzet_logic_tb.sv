@@ -5,8 +5,10 @@
 // once released with the pfd on the lock voltage clamped to the window.
 // commands come from +steps<path>, one a line:
 //   reset | write A D | read A | wait NS | tile K B M | tileat NS K B M
-//   refstop | refstart PS | offset HZ | pins | waitfor NAME VALUE NS
-// tileat starts a tile write NS later and goes on at once
+//   refstop | refstart PS | offset HZ | pins | waitfor NAME VALUE NS | clock 0/1
+// tileat starts a tile write NS later and goes on at once, and clock 0 keeps
+// the output clock from starting, as a dead ring would. A run stops with an
+// error at +limit ns of simulated time (100 us unless given)
 module hanzet_logic_tb;
 
     parameter int PRESET_WAIT = 120;
@@ -115,9 +117,11 @@ module hanzet_logic_tb;
     real    step_ns;
     real    last_rise;
 
+    logic clock_alive = 1'b1;
+
     initial begin
         forever begin
-            wait (out_en === 1'b1);
+            wait (out_en === 1'b1 && clock_alive);
             #(2.0e9 / ring_hz(vctrl));
             position = 32;
             last_rise = -1.0;
@@ -199,6 +203,13 @@ module hanzet_logic_tb;
     real    amount;
     real    limit;
 
+    real time_limit = 100000.0;
+
+    initial begin
+        void'($value$plusargs("limit=%f", time_limit));
+        #(time_limit) $fatal(1, "time limit of %0.0f ns reached", time_limit);
+    end
+
     initial begin
         void'($value$plusargs("fmid=%f", fmid));
         void'($value$plusargs("bandstep=%f", bandstep));
@@ -252,6 +263,10 @@ module hanzet_logic_tb;
             end else if (action == "offset") begin
                 if ($fscanf(file, "%f\n", offset) != 1)
                     $fatal(1, "%s line %0d: bad offset", path, line);
+            end else if (action == "clock") begin
+                if ($fscanf(file, "%d\n", values[0]) != 1)
+                    $fatal(1, "%s line %0d: bad clock", path, line);
+                clock_alive = values[0][0];
             end else if (action == "pins") begin
                 $display("pins %0.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d", $realtime, bias_en, pfd_en,
                          band, trim, preset, nsel, out_en, locked, ref_lost);
