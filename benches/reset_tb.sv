@@ -1,9 +1,6 @@
 `timescale 1ns / 1ps
 
-// every input of hanzet_logic driven from time zero, the three clocks
-// running, reset applied for 20 ns and released, then every output printed
-// at each register address as "output NAME BITS", BITS in %b so that x and
-// z show
+// each output is printed as "output PHASE.NAME BITS", in %b so that x and z show
 module reset_tb;
 
     logic        ref_clk = 1'b0;

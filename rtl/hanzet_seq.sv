@@ -102,6 +102,11 @@ module hanzet_seq #(
         O_STOP
     } out_state_t;
 
+    // a count must not wrap with the divider at twice the reference
+    if (2 * KVCO_WINDOW >= 1 << COUNT_BITS || 2 * LOCK_WINDOW >= 1 << COUNT_BITS) begin : count_check
+        $error("COUNT_BITS is too narrow for the count windows");
+    end
+
     // divider count from its Gray code
     function automatic logic [COUNT_BITS-1:0] binary(input logic [COUNT_BITS-1:0] gray);
         logic [COUNT_BITS-1:0] value;
