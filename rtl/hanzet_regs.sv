@@ -82,7 +82,9 @@ module hanzet_regs (
     logic       copy_arrives;
 
     assign copy_arrives = copy_request != copy_ack;
-    assign copy_pending = copy_active || copy_arrives;
+    // a stop that a lost reference forced leaves the out domain's flag set
+    // until the output runs again, so it counts only while the output runs
+    assign copy_pending = copy_arrives || (copy_active && !out_off);
     assign word_fits = legal(word_k, word_b, word_m, nsel);
     assign n_busy = n_state != N_IDLE;
     assign close_request = n_state != N_IDLE;

@@ -64,7 +64,6 @@ def test_reset_values(bench):
     ("m_257", [f"write {WORD_M} 257"], WORD_M, 1, True),
     ("m_not_above_b", [f"write {WORD_M} 5", f"write {WORD_B} 4", f"write {WORD_M} 4"], WORD_M, 5, True),
     ("word_while_running", ["set out_off 0", f"write {WORD_K} 100"], WORD_K, 128, True),
-    ("word_while_copy_pending", ["set copy_active 1", f"write {WORD_K} 100"], WORD_K, 128, True),
     ("band_8", [f"write {BAND} 8"], BAND, 0, False),
     ("trim_16", [f"write {TRIM} 16"], TRIM, 0, False),
 ])
@@ -113,6 +112,16 @@ def test_n_change_checks_the_word_copied_before_the_close(bench, copy_k, accepte
     assert bool(reads[1][1] & REFUSED) != accepted and bool(reads[1][1] & WORD_ERROR) != accepted
 
 
+def test_flag_left_by_a_forced_stop_does_not_hold_the_word(bench):
+    # the out domain's copy flag stays set after a stop that a lost reference
+    # forced, but the word arrived and the registers are open again
+    steps = ["set copy_active 1", "set copy_k 90", "set copy_m 1", "set copy_request 1", "step 3", f"read {STATUS}",
+             f"write {WORD_K} 100", f"read {WORD_K}", f"read {STATUS}"]
+    reads, _ = simulate(bench, steps, "stale_copy_flag")
+    assert not reads[0][1] & COPY_PENDING
+    assert reads[1][1] == 100 and not reads[2][1] & REFUSED
+
+
 def test_n_write_while_one_is_in_progress_is_refused(bench):
     steps = ["set out_off 0", f"write {CTRL} {ctrl(9)}", f"write {CTRL} {ctrl(7)}", f"read {STATUS}",
              f"write {CTRL} {ctrl(9)}", f"read {STATUS}", f"write {STATUS} {REFUSED}", f"write {CTRL} {ctrl(9)}",
@@ -124,7 +133,7 @@ def test_n_write_while_one_is_in_progress_is_refused(bench):
 
 
 def test_copy_pending_and_sticky_status(bench):
-    steps = ["set copy_active 1", f"read {STATUS}", "set copy_active 0", "set lost_lock_event 1", "step 1",
+    steps = ["set copy_active 1", "set out_off 0", f"read {STATUS}", "set out_off 1", "set copy_active 0", "set lost_lock_event 1", "step 1",
              "set lost_lock_event 0", "set port_error 1", "step 3", "show", "set port_error 0", "step 3", "show",
              "set kvco 77", f"read {STATUS}", f"read {KVCO}", f"write {STATUS} {LOST_LOCK}", f"read {STATUS}",
              f"write {STATUS} {WORD_ERROR}", f"read {STATUS}"]
