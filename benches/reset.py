@@ -1,9 +1,14 @@
+#!/usr/bin/env python3
+"""The whole logic in Icarus from power-up, with every output read after reset."""
+
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
 from hanzet_bench import reset, spice  # noqa: E402
+
+spice.report_cpu()
 
 
 def main():

@@ -30,6 +30,7 @@ def build(folder, parameters=None):
 class Run:
     def __init__(self, text):
         self.reads, self.events, self.periods, self.pins, self.timeouts = [], [], [], [], []
+        self.ratios = []
         done = False
         for line in text.splitlines():
             fields = line.split()
@@ -42,6 +43,7 @@ class Run:
                 self.events.append((float(fields[1]), fields[2], int(fields[3])))
             elif kind == "period":
                 self.periods.append((float(fields[1]), float(fields[2]), int(fields[3])))
+                self.ratios.append(int(fields[4]))
             elif kind == "pins":
                 names = ("bias_en", "pfd_en", "band", "trim", "preset", "nsel", "out_en", "locked", "ref_lost")
                 assert re.fullmatch(r"[\d.]+( \d+){9}", " ".join(fields[1:])), f"unknown pins line {line!r}"

@@ -1,7 +1,9 @@
+import random
+
 import pytest
 
-from logic_bench import (CAL_DONE, CTRL, LOCKED, REF_LOST, REFUSED, RUNNING, STATUS, WORD_B, WORD_ERROR, WORD_K, WORD_M,
-                         build, ctrl, simulate)
+from logic_bench import (CAL_DONE, COPY_PENDING, CTRL, LOCKED, REF_LOST, REFUSED, RUNNING, STATUS, WORD_B,
+                         WORD_ERROR, WORD_K, WORD_M, build, ctrl, simulate)
 
 
 @pytest.fixture(scope="module")
@@ -164,3 +166,39 @@ def test_enable_after_a_reference_lost_while_disabling(bench):
     assert run.read(STATUS, 0) & (REF_LOST | CAL_DONE) == REF_LOST
     assert not run.timeouts and run.pins[2]["ref_lost"] == 0
     assert run.read(STATUS) & (LOCKED | REF_LOST | RUNNING) == LOCKED | RUNNING
+
+
+@pytest.mark.parametrize("seed", range(6))
+def test_random_words_and_n_writes(bench, seed):
+    binary, folder = bench
+    generator = random.Random(seed)
+    steps = running_with(90)
+    for _ in range(16):
+        if generator.random() < 0.25:
+            steps.append(f"write {CTRL} {ctrl(generator.choice([7, 8, 9]), out_en=True)}")
+        else:
+            m = generator.choice([1, 3, 5, 256])
+            word = (generator.randint(60, 100), generator.randrange(m), m)
+            steps.append("tileat {:.2f} {} {} {}".format(generator.uniform(0, 4), *word))
+        steps.append(f"wait {generator.uniform(0.5, 30):.2f}")
+    steps += ["wait 300", "waitfor out_en 1 20000", "wait 200", f"read {CTRL}", f"read {WORD_K}", f"read {WORD_B}",
+              f"read {WORD_M}", f"read {STATUS}", f"write {CTRL} {ctrl(n_of_last(steps), out_en=False)}", "wait 200",
+              f"read {STATUS}"]
+    run = simulate(binary, steps, folder, f"random_{seed}")
+    assert run.periods and not run.timeouts
+
+    # no period is ever shorter than 8N steps at the N in use
+    assert all(steps >= 8 * n for (_, _, steps), n in zip(run.periods, run.ratios))
+
+    # the registers hold the word in use, and nothing is left in flight
+    k, b, m = run.read(WORD_K), run.read(WORD_B), run.read(WORD_M)
+    last = [steps for _, _, steps in run.periods[-3 * m:]] if m <= 5 else []
+    assert k >= 8 * n_of(run, 0) and b < m
+    if last:
+        assert set(last) <= {k, k + 1}
+    assert not run.read(STATUS) & (RUNNING | COPY_PENDING)
+
+
+def n_of_last(steps):
+    writes = [int(step.split()[2]) for step in steps if step.startswith(f"write {CTRL} ")]
+    return writes[-1] >> 4 if writes else 8

@@ -36,7 +36,7 @@ def report(values, skip=None, extra=""):
 def test_design_has_no_unknown_output(tmp_path):
     result = bench(ROOT, tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.strip() == "unknown_outputs = 0"
+    assert result.stdout.splitlines()[0] == "unknown_outputs = 0"
 
 
 def test_planted_x_is_counted(tmp_path):
@@ -45,7 +45,7 @@ def test_planted_x_is_counted(tmp_path):
     subprocess.run(["patch", "-s", "-p1", "-i", patch], cwd=root, check=True)
     result = bench(root, tmp_path / "run")
     assert result.returncode == 0, result.stderr
-    assert result.stdout.strip() == "unknown_outputs = 1"
+    assert result.stdout.splitlines()[0] == "unknown_outputs = 1"
     assert "rdata2 holds x or z" in result.stderr
 
 

@@ -128,7 +128,8 @@ module hanzet_logic_tb;
             while (out_en === 1'b1) begin
                 clk = 1'b1;
                 if (last_rise >= 0.0)
-                    $display("period %0.3f %0.1f %0d", $realtime, ($realtime - last_rise) * 1000.0, steps);
+                    $display("period %0.3f %0.1f %0d %0d", $realtime, ($realtime - last_rise) * 1000.0, steps,
+                             7 + nsel);
                 last_rise = $realtime;
                 #0.01;
                 next_position = 16 * cyc + ((sel + 8) % 16) + 8;
