@@ -134,7 +134,8 @@ def test_n_write_while_one_is_in_progress_is_refused(bench):
 
 def test_copy_pending_and_sticky_status(bench):
     steps = ["set copy_active 1", "set out_off 0", f"read {STATUS}", "set out_off 1", "set copy_active 0",
-             "set lost_lock_event 1", "step 1", "set lost_lock_event 0", "set port_error 1", "step 3", "show", "set port_error 0", "step 3", "show",
+             "set lost_lock_event 1", "step 1", "set lost_lock_event 0", "set port_error 1", "step 3", "show",
+             "set port_error 0", "step 3", "show",
              "set kvco 77", f"read {STATUS}", f"read {KVCO}", f"write {STATUS} {LOST_LOCK}", f"read {STATUS}",
              f"write {STATUS} {WORD_ERROR}", f"read {STATUS}"]
     reads, shows = simulate(bench, steps, "status")
