@@ -213,7 +213,7 @@ A refused write keeps the previous value. These writes are refused:
   the other two, so a word with a smaller M is written B first;
 * WORD_K, WORD_B or WORD_M while the output runs, while a copy is pending or
   while an N write is in progress (also set word_error);
-* a BAND or TRIM value with bits set above its field.
+* a BAND, TRIM, WORD_K, WORD_B or WORD_M value with bits set above its field.
 
 Start-up sequence
 -----------------
@@ -261,7 +261,7 @@ Output
 The output starts when the loop is locked, out_en is set in CTRL and no N
 write is in progress. Before the start the idle word is checked once more
 against 8N. If it is too short, or the last out-port word was lost (see Loss
-of reference), word_error is set. The output still starts, and hanzet_acc
+of lock and of reference), word_error is set. The output still starts, and hanzet_acc
 replaces a word that is too short by 8N + 0/1 (K at least 64), so the tile
 always has a clock on which to write a legal word. out_en rises while clk is
 stopped, so the first edge falls at a period boundary by construction.
@@ -309,8 +309,10 @@ second reference cycle. After eight divider cycles with no change it sets
 ref_lost, which at once disables the pfd (so vctrl holds) and clears locked,
 and which is synchronised into the out domain to drop out_en after the next
 rising edge of clk. None of this needs the reference clock. ref_lost stays set
-until the reference runs again and the ref domain has seen the flag, and the
-sequencer then restarts from the band search. A stop caused by a lost
+until the reference and the ring both run and the ref domain has seen the
+flag, and the sequencer then restarts from the band search. A flag left set
+while the bias is off does not hold back the next enable, which starts the
+ring so that the flag can clear. A stop caused by a lost
 reference cannot wait for the copy-back handshake. An out-port word taken
 during the last copy is then lost, the output restarts from the idle word,
 and word_error is set.
