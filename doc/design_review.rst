@@ -38,8 +38,10 @@ Plan review
      - Count the found band at the low and high presets, predict the lock
        voltage, and step to the neighbour when it falls outside the window
        with room for drift. Bands overlap by 20% by design.
-     - Ring bench (overlap at every corner). The sequencer and its logic
-       bench are not built yet.
+     - Ring bench (overlap at every corner), and test_hanzet_seq.py (eight
+       placements across a band span, the one that "at least 64" would keep
+       among them) around a counting stand-in for the loop. The logic bench
+       around the model is not built yet.
    * - R3
      - fatal
      - Kvco from two 64-cycle counts has a one-count error of 29 to 47%, and
@@ -48,16 +50,18 @@ Plan review
      - Kvco from 512-cycle counts at presets 0.4 vdda apart, trim steps of
        11%, C2 near C1/25, a loop gain budget of 25%, and a Kvco floor that
        sets cal_fail.
-     - Pump bench (trim steps). The model rows and the sequencer are not
-       built yet.
+     - Pump bench (trim steps), the model rows at every corner, and
+       test_hanzet_seq.py (the slow corner's Kvco gives the trim that the
+       loop bench's rule gives, and a Kvco under the floor sets cal_fail).
    * - R4
      - serious
      - K = 64 accepted at N = 8, then N = 9 written: the output restarts at
        1.111 ns, under the 1.2305 ns floor.
      - A write of N is refused when the word in use is shorter than 8 times
        the new N, and the sequencer checks again before enabling the output.
-     - The accumulator refuses K below 8N (its unit test). The register block
-       is not built yet.
+     - The accumulator refuses K below 8N (its unit test), and
+       test_hanzet_logic.py (K = 64 then N = 9 refused, K = 72 then N = 9
+       accepted).
    * - R5
      - serious
      - With the reference stopped, vctrl falls to the rail and locked stays
@@ -65,7 +69,9 @@ Plan review
      - The fb domain detects eight divider cycles without a reference edge,
        disables the pfd, stops the output at a period boundary and clears
        locked, all without the reference clock.
-     - pfd en input (pump bench). The watchdog logic is not built yet.
+     - pfd en input (pump bench), test_hanzet_watch.py (ref_lost after
+       exactly eight quiet divider cycles) and test_hanzet_logic.py (the
+       reference stopped and restarted at four phases).
    * - R6
      - serious
      - A 25 ns run cannot show the phase margin, and a 0.1% error in the
@@ -204,7 +210,10 @@ to 206, path delays of 20 to 80 ps, N = 7, 8 and 9, and both wraps.
        copy is pending, the out port refuses words below 8 times the larger
        of N and a pending N, and a failed repeated check sets word_error and
        keeps the output off.
-     - Register block, not built yet.
+     - test_hanzet_regs.py (an N write checked against the word copied
+       before the port closed, a flag left by a forced stop) and
+       test_hanzet_logic.py (copy-back of tile words, random tile words and
+       N writes).
 
 Review of the first loop
 ------------------------
@@ -407,8 +416,10 @@ input.
        3.4 us, so the Kvco counts see 61% of the preset step at slow.
      - Buffered presets, their settling measured and waited for by the
        sequencer.
-     - Not built yet (the sequencer). The buffers' settling was measured
-       with the unmerged bias (271 ns at slow).
+     - The sequencer waits PRESET_WAIT reference cycles (120, so 300 ns,
+       against the 266 ns measured at slow) before each count
+       (test_hanzet_seq.py). The logic bench with each corner's settling
+       is not built yet.
    * - P4
      - serious
      - An N write accepted within the synchroniser latency of a tile's word
@@ -416,12 +427,15 @@ input.
      - An N write first closes the out port, waits for a copy in flight,
        then checks 8N, and a failed check at restart starts the output at
        8N + 0/1 with word_error set.
-     - Not built yet (the register block). The accumulator's replacement
-       of a refused idle word by 8N + 0/1 is in its unit test.
+     - test_hanzet_logic.py (the tile's word written 0 to 10 ns before and
+       after an N write, both orders, with no period shorter than 8N), and
+       the accumulator's unit test (a refused idle word replaced by
+       8N + 0/1).
    * - P5
      - minor
      - Two 10-bit counts do not fit one 16-bit KVCO register, and 2 counts
        in 41 are 4.9% against the 4.5% share.
      - KVCO holds the difference, counts of about 600 cycles, and a nominal
        bandwidth near 9.6 MHz.
-     - Not built yet (the sequencer).
+     - KVCO holds the difference of two 600-cycle counts, and the slow
+       corner's Kvco gives 52 counts (test_hanzet_seq.py).

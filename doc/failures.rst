@@ -498,3 +498,41 @@ Accumulator and its fixture
    * - The reset test never reset the accumulator.
      - en started low, so the testbench gave no falling edge.
      - The testbench starts with en high.
+
+Logic
+-----
+
+These were found by the unit tests of the logic, run in Icarus around a
+counting stand-in for the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A refused N write stopped the output.
+     - The output's run condition included a pending change of N.
+     - A pending N only holds back a start.
+   * - copy_pending was set after reset while clk ran with the output
+       stopped.
+     - The copy of the start word was requested on every edge while
+       stopped.
+     - The request is gated by the output's run reset.
+   * - The lost_lock status bit lagged the locked pin by one cycle.
+     - The event reached the status register through a register stage.
+     - It reaches the status register on the same edge.
+   * - The trim table chose code 14 where the rule of the nearest code on
+       a log scale chooses 15 (at a divisor of 42).
+     - The table's edges were rounded to the nearest count.
+     - They are rounded up, which is exact for whole divisors, and a test
+       compares the table with the loop bench's rule.
+   * - The logic deadlocked when the reference was lost during a disable.
+     - ref_lost stayed set with the bias off, and the idle state waited for
+       it to clear, which only a running ring can do.
+     - The idle state starts regardless, and the restart goes through the
+       wait for the reference.
+   * - After a forced stop the out domain's copy flag blocked WORD writes.
+     - The flag stays set when a stop leaves a copy unfinished.
+     - It counts as pending only while the output runs.

@@ -41,7 +41,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit c733
 | selector_path_delay and selector_delay_spread (the project's own) | at most 60 ps and 4 ps | 41.30, 0.42 | 55.03, 0.58 | 33.29, 0.32 | selector bench (schematic) |
 | selector high and low times (the project's own) | at least 500 ps | 636.9, 633.4 | 642.6, 630.2 | 634.0, 635.7 | selector bench (schematic) |
 
-The spacing, period, word-change, logic, reset and flow rows are not built yet. The ring is fed from current sources on a decoupled rail, so it moves 0.11 to 0.15% per 10 mV of vdda. Its bias carries its reference at 1.27 mA and the ring's current branches at 32 times their first size, so the bias refers 29 to 34 nV per root hertz to vctrl at 10 MHz, and no node of it is slower than about 10 ns (doc/failures.rst gives the two attempts). The lock voltage moves 1 to 13 mV between 0 and 100 C in the model bench's second staircase, so the sequencer's band rule keeps a band at every corner. The settling run settles in 609, 619 and 280 ns at tt, slow and fast to a static offset of -1.53, -1.59 and -1.76 ps.
+The spacing, period, word-change, logic-bench and flow rows are not built yet. The logic (doc/logic.rst) is built and unit-tested in Icarus around a counting stand-in for the loop, and its reset test runs as the reset bench. The ring is fed from current sources on a decoupled rail, so it moves 0.11 to 0.15% per 10 mV of vdda. Its bias carries its reference at 1.27 mA and the ring's current branches at 32 times their first size, so the bias refers 29 to 34 nV per root hertz to vctrl at 10 MHz, and no node of it is slower than about 10 ns (doc/failures.rst gives the two attempts). The lock voltage moves 1 to 13 mV between 0 and 100 C in the model bench's second staircase, so the sequencer's band rule keeps a band at every corner. The settling run settles in 609, 619 and 280 ns at tt, slow and fast to a static offset of -1.53, -1.59 and -1.76 ps.
 
 The settling run uses the transistor pfd, pump, filter and bias around a behavioural ring and divider fitted at the corner. It starts from the band, trim and preset level that the sequencer would choose, with 0.45 of a reference period of phase error, and lasts 150 ns plus five R C1 at a 3 ps step cap (made again at 2 ps if ngspice gives up on the step, which loop.settle_step_ps prints). It counts as holding lock when no cycle slips after acquisition, the last 40 phase errors lie within 2 ps of their mean, that mean is under 10 ps, and vctrl moves less than 0.5 mV across them. loop.settled is 1 only when the sequencer's band rule also keeps a band, that is when the lock voltage stays inside the window 0.15 V to vdd - 0.15 V from 0 to 100 C. The ten-cycle runs have every block on transistors, selector and accumulator included, and start in lock at the lock voltage of the transistor ring's own fit, with and without a 20 ps reference step. Every step figure comes from their difference.
 
@@ -94,11 +94,11 @@ The spec check took 54 minutes of wall time, the faults check 5 and the whole ru
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a block (pfd, cp, lf, bias, ring, div, selector, outbuf) and the top subcircuit `hanzet` |
-| `rtl/` | `hanzet_acc.sv`, the period accumulator, its d_cosim wrapper, and its synthesis and timing scripts |
+| `rtl/` | the logic: `hanzet_logic.sv` (top), `hanzet_regs.sv`, `hanzet_seq.sv`, `hanzet_watch.sv`, `hanzet_port.sv`, `hanzet_sync.sv` and `hanzet_acc.sv` (the period accumulator), the accumulator's d_cosim wrapper, and its synthesis and timing scripts |
 | `model/` | the event-driven C++ loop model |
 | `benches/` | bench scripts that choose the runs and measure, and `benches/decks/`, the plain ngspice decks they run |
 | `python/hanzet_bench/` | measurement code that the benches share |
 | `scripts/` | set-up and the plot generator |
-| `tests/` | pytest tests of the measurement code, the model and the accumulator; `tests/cases/` holds inputs written here, `tests/faults/` planted design slips |
+| `tests/` | pytest tests of the measurement code, the model and the logic; `tests/cases/` holds inputs and testbenches written here, `tests/faults/` planted design slips |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the datasheet, the model's reference, the design review and the record of design failures |
+| `doc/` | the datasheet, the logic's and the model's references, the design review and the record of design failures |
