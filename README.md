@@ -37,6 +37,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit c733
 | model_agreement, model against the loop on the same step | at most 20% | 4.530 | 6.251 | 5.281 | loop bench (the worse of the model against the ten-cycle step and against the settling run) |
 | pump_mismatch (the project's own), up against down at trim 7 | at most 3% | 0.044 | 0.253 | 0.090 | pump bench (schematic) |
 | divider_errors (the project's own), wrong divide periods at 4.2 GHz | 0 | 0 | 0 | 0 | divider bench (schematic), 72 periods a corner |
+| logic_reset, outputs of hanzet_logic holding x or z after reset | 0 | 0 | | | reset bench (RTL in Icarus, no corner), from the CI run of commit 8d1df9e |
 | selector_period_error (the project's own), worst period against the schedule | at most 4 ps | 0.400 | 0.536 | 0.253 | selector bench (schematic) |
 | selector_path_delay and selector_delay_spread (the project's own) | at most 60 ps and 4 ps | 41.30, 0.42 | 55.03, 0.58 | 33.29, 0.32 | selector bench (schematic) |
 | selector high and low times (the project's own) | at least 500 ps | 636.9, 633.4 | 642.6, 630.2 | 634.0, 635.7 | selector bench (schematic) |
@@ -85,9 +86,10 @@ Each bench prints its own CPU minutes (the script and every ngspice run it waite
 | power | tt | 8.58 | feedback run and the power run; its band fits and fixed runs are the ripple bench's |
 | model | all | 10.1, 8.37, 9.69 | a second temperature, pump, pfd, divider, bias step, impulse sensitivity, .noise, the model; its band runs are the ring bench's staircases |
 | loop | all | 56.2, 61.7, 51.0 | fits, the settling run at a 3 ps cap beside the ten-cycle chain, and the model bench, whose runs (the divider run too) it takes from the model bench's |
+| reset | one run | 0.002 | the whole logic in Icarus, from the CI run of commit 8d1df9e |
 | fault | all | 7.76, 6.52, 9.33 (5.1 minutes of wall time for the three corners) | the model bench on a copy with the pump reference diode fault; every run that the fault does not touch is taken from the spec run |
 
-The spec check took 54 minutes of wall time, the faults check 5 and the whole run 59. Its user time was 403 CPU minutes, 380 of them in the spec benches and 24 in the fault's. The loop bench is the longest chain: it starts 10 to 12 minutes into the run, once the ring benches end, and its settling run at slow (27 CPU minutes at a 3 ps cap) ends 49 minutes in. The selector benches start last, 40 minutes in, and end the spec check at 53 minutes. The benches not built yet (spacing at slow with ten seeds, period jitter with two seeds a corner, word change, the logic bench, the reset test, the flow and the other faults) add about 480 CPU minutes by the architecture's estimates, which would take the run to about 110 minutes. The selector bench (62 CPU minutes) goes when its cases move into the spacing and period benches, and those must share their band fits and the ring's start-up through kept runs, as the benches here do, to keep the whole run under 100 minutes.
+The spec check took 54 minutes of wall time, the faults check 5 and the whole run 59. A second run of `.ci/run`, on a clean clone of commit 8d1df9e (which adds the logic and the reset bench), gave every figure of the first to the last digit, and ended SIGNOFF OPEN with the fault caught. It shared the machine with other simulations and took 73 minutes, so its wall time is no measure of CI. Its user time was 403 CPU minutes, 380 of them in the spec benches and 24 in the fault's. The loop bench is the longest chain: it starts 10 to 12 minutes into the run, once the ring benches end, and its settling run at slow (27 CPU minutes at a 3 ps cap) ends 49 minutes in. The selector benches start last, 40 minutes in, and end the spec check at 53 minutes. The benches not built yet (spacing at slow with ten seeds, period jitter with two seeds a corner, word change, the logic bench, the reset test, the flow and the other faults) add about 480 CPU minutes by the architecture's estimates, which would take the run to about 110 minutes. The selector bench (62 CPU minutes) goes when its cases move into the spacing and period benches, and those must share their band fits and the ring's start-up through kept runs, as the benches here do, to keep the whole run under 100 minutes.
 
 ## Layout of the repository
 
