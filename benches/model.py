@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from hanzet_bench import blockfit, counting, decks, modelfile, noise, sensitivity, spice, tuning, waves  # noqa: E402
+from hanzet_bench import blockfit, counting, decks, logicrun, modelfile, noise, sensitivity, spice, tuning, waves  # noqa: E402
 from hanzet_bench import pump as pumpcheck  # noqa: E402
 
 spice.report_cpu()
@@ -181,6 +181,34 @@ def reference_estimate(corner, divider_delay, reset):
     return noise.sampled_phase_noise(jitter, REFERENCE), jitter
 
 
+def measure_preset(corner, preset):
+    """Preset levels at the end of their holds, and the slowest settling of vctrl and vint onto them."""
+    folder = os.path.join(corner.folder, "preset")
+    settle = preset.measure(folder)
+    names = ["vctrl", "vint", "vpreset_low", "vpreset_mid", "vpreset_high"]
+    data = spice.waves(os.path.join(folder, "preset.txt"), names, preset.CHANGE + len(preset.STEPS) * preset.HOLD)
+    return tuple(data[name][-1] for name in names[2:]), settle
+
+
+# the RTL's own lock windows, which the cold start's steps are split by
+LOCK_WINDOW = 128
+LOCK_WINDOWS = 4
+COLD_START_LIMIT_NS = 60000
+COLD_START_STEPS = ["mid_wait", "search", "low", "high", "preset", "acquire", "lock_windows", "output"]
+
+
+def cold_start(path):
+    """The logic's whole sequence from reset with the output requested, in the model at N = 8."""
+    script = ["reset", "wait 50", f"write {logicrun.CTRL} {logicrun.ctrl(N, out_en=True)}",
+              f"waitfor locked 1 {COLD_START_LIMIT_NS}", "waitfor out_en 1 1000", "wait 100",
+              f"read {logicrun.STATUS}", "pins"]
+    folder = os.path.dirname(path)
+    run = logicrun.run_model(MODEL, path, script, folder, "cold_start", limit_us=2 * COLD_START_LIMIT_NS / 1e3)
+    if run.timeouts or not run.read(logicrun.STATUS) & logicrun.LOCKED:
+        raise logicrun.LogicRunError(f"the loop did not lock within {COLD_START_LIMIT_NS} ns (cold_start.log)")
+    return logicrun.cold_start(run, REFERENCE, LOCK_WINDOW, LOCK_WINDOWS)
+
+
 def run_model(path):
     if not os.path.exists(MODEL):
         raise spice.SimulationError(f"{MODEL} is missing: run make model")
@@ -198,6 +226,7 @@ def main():
         corner = spice.Corner()
         kit = spice.kit_cells(KIT, os.path.join(corner.folder, "kit_cells.sp"))
         ring, pump, divider = spice.bench_module("ring"), spice.bench_module("pump"), spice.bench_module("divider")
+        preset = spice.bench_module("preset")
 
         def ring_step(band):
             return 1 / (50 * ring.expected_frequency(corner, band))
@@ -228,6 +257,8 @@ def main():
         jobs.append((os.path.join(corner.folder, "leak"),
                      decks.standalone(spice.load_deck("pump_leak", {}), corner, kit), "leak"))
         jobs.append((os.path.join(corner.folder, "divider"), divider.deck(corner, DIVIDER_NSEL, kit), "divider"))
+        jobs.append(plain_job(corner, kit, "preset", "preset",
+                              {"hold": f"{preset.HOLD:.6g}", "change": f"{preset.CHANGE:.6g}"}))
         spice.run_many(jobs, corner.jobs)
 
         trims = {}
@@ -248,6 +279,7 @@ def main():
         isf_dc, isf_rms, _ = measure_isf(corner)
         a2, a3 = sensitivity.ring_noise(isf_rms, isf_dc, *noises["ring"], RING_NODES)
         reference_noise, reference_jitter = reference_estimate(corner, divider_delay, reset)
+        preset_levels, preset_settle = measure_preset(corner, preset)
 
         values = {
             "corner": corner.name,
@@ -272,6 +304,8 @@ def main():
             "pump_noise": noises["pump"],
             "bias_noise": noises["bias"],
             "reference_noise": reference_noise,
+            "preset_v": preset_levels,
+            "preset_settle_s": preset_settle,
         }
         comments = [
             f"{corner.name} corner, written by benches/model.py from transistor benches of the schematic",
@@ -305,6 +339,7 @@ def main():
         spice.figure("bias_noise_1mhz_nv_per_rthz", math.sqrt(noises["bias_1mhz"]) * 1e9)
         spice.figure("bias_noise_10mhz_nv_per_rthz", math.sqrt(noises["bias_10mhz"]) * 1e9)
         spice.figure("reference_jitter_estimate_ps", reference_jitter * 1e12)
+        spice.figure("preset_settle_ns", preset_settle * 1e9)
 
         figures, cases = run_model(path)
     except (spice.SimulationError, waves.WaveError, tuning.TuningError, blockfit.BlockError, noise.NoiseError,
@@ -318,6 +353,16 @@ def main():
         spice.figure(name, figures[name])
     for source in modelfile.SOURCES:
         spice.figure(f"jitter_share_{source}_pct", figures[f"jitter_share_{source}_pct"])
+    try:
+        steps = cold_start(path)
+    except logicrun.LogicRunError as error:
+        print(f"model: cold start: {error}", file=sys.stderr)
+        return 1
+    print(f"model: cold start at N = {N} with the RTL's own sequencer parameters, from enable to locked; "
+          f"{steps['bands_counted']} band(s) counted", flush=True)
+    spice.figure("cold_start_us", steps["total"])
+    for name in COLD_START_STEPS:
+        spice.figure(f"cold_start_{name}_us", steps[name])
     return 0
 
 

@@ -445,8 +445,97 @@ with fixed seeds, and every run ends on a cycle or time count.
      - the trim table and the RTL's defaults
 
 The stand-in is a counting model (the ring's rate is set by band, preset and
-a straight tuning line), not the loop model. The logic bench around the loop
-model, which closes the loop with each corner's parameters, is not built.
+a straight tuning line), not the loop model.
+
+Logic bench
+~~~~~~~~~~~
+
+The logic bench (bench ``logic``) runs the Verilated ``hanzet_logic`` inside
+the loop model (``hanzet_model logic``, described in the model's reference)
+with the parameters of each corner. Its inputs are the parameter sets
+``tests/cases/logic_CORNER.params``, which ``make logic-params`` writes from
+the model bench's run folders (``LOGIC_RUN``, by default
+``build/signoff/hanzet/spec/model``). The model's ``make`` target builds one
+binary a corner, with these sequencer parameters taken from that corner's
+set:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Value at the corner
+   * - PRESET_WAIT
+     - the measured preset settling with 10% to spare, in reference cycles
+   * - PRESET_LOW_MV, PRESET_MID_MV, PRESET_HIGH_MV
+     - the measured preset levels
+   * - WINDOW_LOW_MV, WINDOW_HIGH_MV
+     - the pump's window
+   * - ROOM_BELOW_MV, ROOM_ABOVE_MV
+     - the measured drift of the lock voltage over 0 to 100 C, rounded up
+   * - TRIM_EDGES
+     - the trim table for the corner's pump currents at the middle preset
+
+The bench judges each case against the sequencer's rule worked on the curves
+that the model's ``sequence`` command gives. A decision within 1.5 counts of
+its threshold is taken both ways. It prints logic.cases and logic.failures
+(cases with at least one failed check), one line a case with its failed
+checks, and exits non-zero when a parameter set, a model binary or a
+sequence cannot be read. A case whose run fails counts as failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Cases
+     - Checks
+   * - lock_CORNER_nN (N = 7, 8, 9 at each corner)
+     - locked and calibrated, the band the rule allows, KVCO within 2 counts
+       of the curve, the trim code of the table for that KVCO, vctrl inside
+       the window, lock held, every period 128 steps and their mean within
+       0.1% of the word at N times the reference
+   * - placement_CORNER_0 to 7
+     - every band shifted across one band span at N = 8, with the checks of
+       the lock cases
+   * - placement_CORNER_at_least_64
+     - bands placed so that a search for at least 64 counts would end on a
+       band locking under the window (R2). The run must end on another band
+   * - slow_kvco_trim
+     - the slow corner's KVCO, and its trim within 12% of the loop-gain
+       target at the exact Kvco
+   * - n9_refused_after_k64, n9_accepted_after_k72
+     - N = 9 refused against K = 64 with the output left running, and
+       accepted against K = 72 with the output restarted at N = 9
+   * - reference_restart
+     - the reference stopped for 200 ns and restarted at a phase drawn with
+       seed 1. ref_lost, pfd_en, locked and out_en act while it is stopped,
+       the loop locks again, and no period is off the word or shorter than
+       the word less one step
+   * - stop_mid_run, stop_in_high_pulse
+     - out_en falls within the high pulse of the last edge, no edge while
+       stopped, and the restart gives whole periods of the word
+   * - word_while_stopped, word_while_running
+     - an idle word of 90 + 1/3 taken while stopped, and tile words of 150
+       and then 80 taken in order while running
+   * - race_tile_first, race_n_first
+     - P4: a tile word of 64 within 0 to 9.6 ns of an N = 9 write with 72 in
+       use, in both orders. Every run ends in one of the two consistent
+       outcomes, and no period is shorter than 8N
+   * - slow_preset
+     - P3: at the corner with the slowest preset, each low and high preset
+       is held for at least its settling plus the count, and KVCO matches
+       the curve
+   * - bad_n, bad_idle_words, bad_tile_words
+     - every kind of refusal (N outside 7 to 9 and a second N in progress;
+       K, B and M out of range, above their fields, under 8N or written
+       while running; the same at the tile port), each refused and flagged
+       with the word in use unchanged
+   * - cal_fail_no_band, cal_fail_low_gain
+     - bands scaled by 0.6, and curves flattened to 0.2 of their slope:
+       cal_fail set, locked and out_en never asserted, the pfd off
+
+The fault ``tests/faults/sequencer_high_wait.patch`` drops the wait before
+the count at the high preset, and the bench catches it.
 
 The reset test (bench ``reset``) runs the whole of hanzet_logic in Icarus
 from power-up with every input driven and all three clocks running, applies

@@ -2,15 +2,18 @@ Loop model
 ==========
 
 The loop model is an event-driven simulator of the PLL written in C++ under
-``model/``. The period accumulator is the Verilated ``hanzet_acc`` from
-``rtl/``, and the analog blocks are replaced by their measured figures, read
-from a parameter file. The same parameters feed a frequency-domain analysis of
+``model/``. The logic is the Verilated ``hanzet_logic`` from ``rtl/`` (the
+``step`` command uses the Verilated ``hanzet_acc`` alone), and the analog
+blocks are replaced by their measured figures, read from a parameter file. The same parameters feed a frequency-domain analysis of
 the loop (crossover, phase margin, bandwidth, jitter and reference spur).
 Every figure that the model prints is a model figure, and its jitter is an
 estimate.
 
 ``make model`` builds ``build/hanzet_model`` with Verilator and g++, and
-``make`` builds it with the rest.
+``make`` builds it with the rest. Each Verilated top is its own library, so
+the same model objects are also linked with ``hanzet_logic`` built at each
+corner's sequencer parameters, as ``build/logic/hanzet_model_CORNER`` for the
+logic bench.
 
 Time-domain loop
 ----------------
@@ -267,6 +270,12 @@ a number that is not finite is an error.
    * - selector_delay_s
      - t
      - phase to output delay of the selector and output buffer (optional, 0 if absent)
+   * - preset_v
+     - low mid high
+     - the bias's preset levels, as the preset run measured them (optional, with preset_settle_s)
+   * - preset_settle_s
+     - t
+     - slowest settling of vctrl and vint to 1 mV after a preset change (optional, with preset_v)
 
 Commands
 --------
@@ -346,6 +355,116 @@ Every error is a line on stderr beginning ``hanzet_model:``. A bad parameter
 file or command line exits with 2, and a loop that cannot be analysed or run
 exits with 1.
 
+Logic run
+~~~~~~~~~
+
+``build/hanzet_model logic FILE SCRIPT [--limit-us T]`` closes the loop
+around the Verilated ``hanzet_logic`` and runs a script against its pins and
+register port. The parameter file must hold ``preset_v`` and
+``preset_settle_s``. The reference starts at t = 0, and ref_clk falls half a
+period after each rise. A divider edge (fb) is a pulse at the ring phase's
+next multiple of N cycles plus ``divider_delay_s``, and an output edge (clk)
+is a pulse at the accumulator's position plus ``selector_delay_s``. The logic
+is evaluated after every edge, and its pins act on the loop at once:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Pin
+     - Effect in the model
+   * - bias_en
+     - the ring runs (its rate is zero while low). The divider starts N
+       cycles after the first rise
+   * - band, trim
+     - the tuning curve and the pump code in use
+   * - preset
+     - while bias_en is high, vctrl and vint both approach the level from
+       ``preset_v`` with the time constant ``preset_settle_s`` /
+       ln((high - low) / 1 mV), so the widest change settles to 1 mV in the
+       measured time. The pump is ignored meanwhile
+   * - pfd_en
+     - while low, both pfd outputs are off and edges are ignored
+   * - nsel
+     - the divider's next edge comes N cycles after its last
+   * - out_en
+     - on a rise, en is retimed at the next half ring cycle (pc8) and the
+       first edge falls on the next p0 at which the free-running ring-cycle
+       count reads 2. On a fall the next edge is dropped
+
+The script has one step a line:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Step
+     - Action
+   * - reset
+     - rst_n low for 20 ns
+   * - write A D, read A
+     - register write (presented at a falling ref_clk edge, removed at the
+       next) or read (rdata at a falling edge)
+   * - wait NS
+     - simulated time
+   * - tile K B M
+     - a tile word presented after a rising clk edge and taken at the next
+   * - tileat NS K B M
+     - the same, started NS later while the script goes on
+   * - refstop, refstart PS
+     - stops the reference at a falling edge, or restarts it PS later
+   * - waitfor PIN V NS
+     - until the pin reads V, or a ``timeout`` line after NS
+   * - clkrise
+     - until the next rising clk edge
+   * - pins
+     - prints every pin and vctrl
+
+It prints ``event``, ``read``, ``edge`` (time, unwrapped position and N),
+``pins``, ``timeout`` and a last ``done`` line, with times in ns. A run that
+passes its limit of simulated time (200 us by default) exits with 1.
+
+``build/hanzet_model sequence FILE`` prints what the sequencer meets: each
+band's frequency at the three presets, its lock voltage and slope for N = 7,
+8 and 9 (the curve continued straight beyond its measured points), and every
+trim code's mean current at the middle preset.
+
+Cold start
+~~~~~~~~~~
+
+The model bench runs the logic with the RTL's own parameters at N = 8 from
+reset, with enable and out_en written at once, and prints
+``cold_start_us``, the time from bias_en rising to locked, with the time
+spent in each step beside it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Step
+   * - cold_start_mid_wait_us
+     - the middle preset's first settling, bias on
+   * - cold_start_search_us
+     - the binary search over three band bits
+   * - cold_start_low_us, cold_start_high_us
+     - the waits and Kvco counts at the low and high presets, summed over
+       the bands counted
+   * - cold_start_preset_us
+     - the wait at the preset nearest the lock voltage
+   * - cold_start_acquire_us
+     - from release to the first of the lock windows that declare lock
+   * - cold_start_lock_windows_us
+     - the four lock windows
+   * - cold_start_output_us
+     - from locked to the first output edge (not in cold_start_us)
+
+In a ``signoff sim`` run of the model bench at tt (model, on parameters from
+the schematic), the cold start took 6.085 us: 0.3 middle wait, 0.6 search, 1.8 and 1.802 at the low and high presets,
+0.3 at the nearest preset, 0.0025 of acquisition and 1.28 of lock windows.
+The two Kvco counts alone are 3 us, so the stretch row's 2 us is out of reach
+of this sequence.
+
 Not modelled
 ------------
 
@@ -354,6 +473,5 @@ temperature except through ``drift_v`` and the resistor's noise. It has one
 pole between vctrl and the ring, the bias's. The ring rail's own pole (589,
 545 and 554 MHz at tt, slow and fast in the model bench of the CI run of
 commit 7714bbe) is left out, and costs about 1 to 2 degrees of phase margin
-at the crossover. The cold
-start with the logic running its whole sequence is not built, because only
-the accumulator exists as RTL.
+at the crossover. The bias
+and ring start at once when bias_en rises, and a stop is not retimed at pc8.

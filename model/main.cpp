@@ -1,3 +1,5 @@
+#include "curves.h"
+#include "logic.h"
 #include "loop.h"
 #include "params.h"
 #include "sim.h"
@@ -15,7 +17,9 @@ const char *usage =
     "usage: hanzet_model analyse FILE\n"
     "       hanzet_model step FILE --n N --band B --trim T --vctrl V --vint V --phase-error S --step S --cycles K\n"
     "                    [--word K B M --edges FILE]\n"
-    "       hanzet_model noise FILE --n N\n";
+    "       hanzet_model noise FILE --n N\n"
+    "       hanzet_model logic FILE SCRIPT [--limit-us T]\n"
+    "       hanzet_model sequence FILE\n";
 
 struct Options {
     std::map<std::string, std::vector<std::string>> values;
@@ -182,6 +186,50 @@ int step(const Params &params, const Options &options)
     return 0;
 }
 
+int logic(const Params &params, const std::string &script, const Options &options)
+{
+    LogicSettings settings;
+    if (options.has("limit-us")) {
+        settings.limit_s = options.number("limit-us") * 1e-6;
+        if (!(settings.limit_s > 0))
+            throw InputError("--limit-us must be positive");
+    }
+    run_logic(params, read_script(script), settings, stdout);
+    return 0;
+}
+
+// what the sequencer meets at each band and code, from the curves the loop uses
+int sequence(const Params &params)
+{
+    if (!params.has_preset)
+        throw InputError("sequence needs preset_v and preset_settle_s in the parameter file");
+    for (int band = 0; band < 8; ++band) {
+        Tuning tuning(params.bands[band]);
+        std::printf("band %d", band);
+        for (double level : params.preset_v)
+            std::printf(" %.9e", tuning.frequency(level));
+        std::printf("\n");
+        for (int n = 7; n <= 9; ++n) {
+            // beyond the measured points the curve goes on straight, as the loop sees it
+            double target = n * params.reference_hz;
+            auto lock = tuning.vctrl_at(target);
+            double first = params.bands[band].front().vctrl, last = params.bands[band].back().vctrl;
+            double edge = tuning.frequency(first) > target ? first : last;
+            double slope = tuning.slope(edge);
+            if (!lock && slope > 0)
+                lock = edge + (target - tuning.frequency(edge)) / slope;
+            if (lock)
+                std::printf("lock %d %d %.9f %.9e\n", n, band, *lock, tuning.slope(*lock));
+            else
+                std::printf("lock %d %d none\n", n, band);
+        }
+    }
+    Pump pump(params);
+    for (int code = 0; code < params.trim_codes; ++code)
+        std::printf("trim %d %.9e\n", code, pump.mean(code, params.preset_v[1]));
+    return 0;
+}
+
 } // namespace
 
 int main(int argc, char **argv)
@@ -192,13 +240,23 @@ int main(int argc, char **argv)
             return 2;
         }
         std::string command = argv[1];
-        if (command != "analyse" && command != "step" && command != "noise")
+        if (command != "analyse" && command != "step" && command != "noise" && command != "logic"
+            && command != "sequence")
             throw InputError("unknown command '" + command + "'");
         Params params = read_params(argv[2]);
 
         if (command == "analyse") {
             parse_options(argc, argv, 3, {});
             return analyse(params);
+        }
+        if (command == "sequence") {
+            parse_options(argc, argv, 3, {});
+            return sequence(params);
+        }
+        if (command == "logic") {
+            if (argc < 4)
+                throw InputError("logic needs a script");
+            return logic(params, argv[3], parse_options(argc, argv, 4, {{"limit-us", 1}}));
         }
         if (command == "noise")
             return noise(params, parse_options(argc, argv, 3, {{"n", 1}}));

@@ -56,9 +56,9 @@ const std::set<std::string> known_keys = {
     "corner", "temperature_c", "vdd", "reference_hz", "window_v", "drift_v", "filter", "bias_pole_hz",
     "band", "trim", "trim_codes", "divider_delay_s", "pfd_reset_s", "pfd_charge_c", "leak_a",
     "target_crossover_hz", "kvco_error", "ring_noise", "pump_noise", "bias_noise", "reference_noise",
-    "selector_delay_s"};
+    "selector_delay_s", "preset_v", "preset_settle_s"};
 
-const std::set<std::string> optional_keys = {"selector_delay_s"};
+const std::set<std::string> optional_keys = {"selector_delay_s", "preset_v", "preset_settle_s"};
 
 } // namespace
 
@@ -232,6 +232,16 @@ Params read_params(const std::string &path)
         } else if (key == "selector_delay_s") {
             expect_count(entry, 1);
             params.selector_delay_s = x[0];
+        } else if (key == "preset_v") {
+            expect_count(entry, 3);
+            if (!(x[0] > 0 && x[0] < x[1] && x[1] < x[2]))
+                throw InputError(entry.where + ": preset_v must be three rising positive levels");
+            for (int i = 0; i < 3; ++i)
+                params.preset_v[i] = x[i];
+        } else if (key == "preset_settle_s") {
+            expect_count(entry, 1);
+            expect_positive(entry, x[0], "preset_settle_s");
+            params.preset_settle_s = x[0];
         }
         for (double value : x)
             if (value < 0 && (key == "ring_noise" || key == "pump_noise" || key == "reference_noise"))
@@ -245,6 +255,9 @@ Params read_params(const std::string &path)
     for (int band = 0; band < 8; ++band)
         if (!bands_seen.count(band))
             throw InputError(path + ": missing key 'band' for band " + std::to_string(band));
+    if (seen.count("preset_v") != seen.count("preset_settle_s"))
+        throw InputError(path + ": preset_v and preset_settle_s come together");
+    params.has_preset = seen.count("preset_v") > 0;
     if (params.trims.size() < 3)
         throw InputError(path + ": trim needs at least 3 measured codes, got " + std::to_string(params.trims.size()));
     for (const auto &[code, points] : params.trims)

@@ -55,6 +55,9 @@ struct Params {
     std::vector<SpectrumPoint> bias_noise;
     double reference_noise = 0;
     double selector_delay_s = 0;
+    bool has_preset = false;
+    double preset_v[3] = {0, 0, 0};
+    double preset_settle_s = 0;
 };
 
 Params read_params(const std::string &path);

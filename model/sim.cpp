@@ -60,74 +60,6 @@ private:
     std::unique_ptr<Vhanzet_acc> top_;
 };
 
-// ring cycles over [0, h] of a segment, by adaptive gauss-legendre
-class Phase {
-public:
-    Phase(const Segment &segment, const Tuning &tuning) : segment_(segment), tuning_(tuning) {}
-
-    double rate(double t) const { return std::max(0.0, tuning_.frequency(segment_.vbias(t))); }
-
-    double integral(double from, double to) const
-    {
-        if (to <= from)
-            return 0;
-        return refine(from, to, rule(from, to), 0);
-    }
-
-    // time in (from, limit] at which the phase has advanced by goal, or never
-    double reach(double goal, double limit) const
-    {
-        double whole = integral(0, limit);
-        if (whole < goal)
-            return never;
-        double low = 0, high = limit, at_low = 0;
-        double t = std::min(limit, std::max(0.0, goal / std::max(rate(0), 1.0)));
-        for (int i = 0; i < 200; ++i) {
-            if (!(t > low && t < high))
-                t = 0.5 * (low + high);
-            double value = at_low + integral(low, t);
-            if (value < goal) {
-                low = t;
-                at_low = value;
-            } else {
-                high = t;
-            }
-            if (std::fabs(value - goal) < 1e-12)
-                return t;
-            if (high - low < 1e-18)
-                break;
-            double speed = rate(t);
-            t = speed > 0 ? t + (goal - value) / speed : 0.5 * (low + high);
-        }
-        return high;
-    }
-
-private:
-    double rule(double a, double b) const
-    {
-        static const double x[5] = {0, -0.5384693101056831, 0.5384693101056831, -0.9061798459386640,
-                                    0.9061798459386640};
-        static const double w[5] = {0.5688888888888889, 0.4786286704993665, 0.4786286704993665,
-                                    0.2369268850561891, 0.2369268850561891};
-        double middle = 0.5 * (a + b), half = 0.5 * (b - a), sum = 0;
-        for (int i = 0; i < 5; ++i)
-            sum += w[i] * rate(middle + half * x[i]);
-        return sum * half;
-    }
-
-    double refine(double a, double b, double whole, int depth) const
-    {
-        double middle = 0.5 * (a + b);
-        double left = rule(a, middle), right = rule(middle, b);
-        if (depth > 30 || std::fabs(left + right - whole) < 1e-11)
-            return left + right;
-        return refine(a, middle, left, depth + 1) + refine(middle, b, right, depth + 1);
-    }
-
-    const Segment &segment_;
-    const Tuning &tuning_;
-};
-
 } // namespace
 
 Segment::Segment(const Params &params, double current, double vctrl, double vint, double vbias)
@@ -150,6 +82,22 @@ Segment::Segment(const Params &params, double current, double vctrl, double vint
     start_ = vbias - (a_ - b_ / rate_ + follow_);
 }
 
+Segment::Segment(const Params &params, double level, double tau, double vctrl, double vint, double vbias)
+    : c1_(params.c1), c2_(params.c2), total_(params.c1 + params.c2), tau_(tau), preset_(true), level_(level),
+      vint_start_(vint)
+{
+    rate_ = 2 * pi * params.bias_pole_hz;
+    charge_ = c1_ * vint + c2_ * vctrl;
+    difference_ = vctrl - vint;
+    settled_ = 0;
+    a_ = level;
+    b_ = 0;
+    d_ = vctrl - level;
+    matched_ = std::fabs(rate_ * tau_ - 1) < 1e-9;
+    follow_ = matched_ ? 0 : d_ * rate_ / (rate_ - 1 / tau_);
+    start_ = vbias - (a_ + follow_);
+}
+
 double Segment::vctrl(double t) const
 {
     return a_ + b_ * t + d_ * std::exp(-t / tau_);
@@ -157,6 +105,8 @@ double Segment::vctrl(double t) const
 
 double Segment::vint(double t) const
 {
+    if (preset_)
+        return level_ + (vint_start_ - level_) * std::exp(-t / tau_);
     double charge = charge_ + b_ * total_ * t;
     double difference = settled_ + (difference_ - settled_) * std::exp(-t / tau_);
     return (charge - c2_ * difference) / total_;

@@ -15,6 +15,7 @@ module hanzet_acc (
     output logic [3:0] sel,
     output logic [3:0] cyc,
     output logic       word_error,
+    output logic       word_refused,
 
     output logic [7:0] use_k,
     output logic [7:0] use_b,
@@ -162,6 +163,7 @@ module hanzet_acc (
             sel <= '0;
             cyc <= 4'd1;
             word_error <= 1'b0;
+            word_refused <= 1'b0;
         end else begin
             running <= 1'b1;
             sel <= {~early_next[3], early_next[2:0]};
@@ -187,6 +189,8 @@ module hanzet_acc (
             else
                 residue <= residue_next;
 
+            // word_error holds, so each refusal also pulses word_refused
+            word_refused <= we && word_bad;
             if ((we && word_bad) || (!running && idle_bad))
                 word_error <= 1'b1;
         end

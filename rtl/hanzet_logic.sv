@@ -254,6 +254,7 @@ module hanzet_logic #(
     // out domain
     logic       acc_we;
     logic       acc_word_error;
+    logic       acc_word_refused;
     logic [7:0] use_k;
     logic [7:0] use_b;
     logic [8:0] use_m;
@@ -270,6 +271,7 @@ module hanzet_logic #(
         .word_we(tile_we),
         .acc_we(acc_we),
         .acc_word_error(acc_word_error),
+        .acc_word_refused(acc_word_refused),
         .use_k(use_k),
         .use_b(use_b),
         .use_m(use_m),
@@ -298,6 +300,7 @@ module hanzet_logic #(
         .sel(sel),
         .cyc(cyc),
         .word_error(acc_word_error),
+        .word_refused(acc_word_refused),
         .use_k(use_k),
         .use_b(use_b),
         .use_m(use_m)

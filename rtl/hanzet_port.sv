@@ -12,6 +12,7 @@ module hanzet_port (
     input  logic       word_we,
     output logic       acc_we,
     input  logic       acc_word_error,
+    input  logic       acc_word_refused,
     input  logic [7:0] use_k,
     input  logic [7:0] use_b,
     input  logic [8:0] use_m,
@@ -124,7 +125,7 @@ module hanzet_port (
     logic error_waiting;
     logic raise;
 
-    assign error_event = (word_we && !port_open) || (acc_word_error && !error_last);
+    assign error_event = (word_we && !port_open) || (acc_word_error && !error_last) || acc_word_refused;
     assign raise = (error_event || error_waiting) && !error_ack_seen && !port_error;
 
     always_ff @(posedge clk or negedge rst_n) begin

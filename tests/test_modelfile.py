@@ -98,3 +98,12 @@ def test_analysis_refuses_missing_or_garbled_output():
         modelfile.analysis(OUTPUT.split("case")[0])
     with pytest.raises(ModelFileError):
         modelfile.analysis("")
+
+
+def test_parameter_text_takes_the_presets():
+    values = dict(entries(), preset_v=(0.2141, 0.3519, 0.4829), preset_settle_s=153.8e-9)
+    lines = modelfile.parameter_text(values).splitlines()
+    assert "preset_v 0.2141 0.3519 0.4829" in lines and "preset_settle_s 1.538e-07" in lines
+    for change in [dict(preset_v=(0.35, 0.21, 0.49)), dict(preset_v=(0.21, 0.35)), dict(preset_settle_s=0)]:
+        with pytest.raises(ModelFileError):
+            modelfile.parameter_text(dict(values, **change))

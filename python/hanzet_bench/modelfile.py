@@ -46,7 +46,8 @@ def parameter_text(values, comments=()):
     values holds corner (a word), the scalars, the pairs, filter (r, c1, c2),
     bias_noise [(f, density), ...],
     bands {band: [(vctrl, frequency), ...]}, trims {code: [(vctrl, up, down), ...]},
-    reference_noise and optionally selector_delay_s.
+    reference_noise and optionally selector_delay_s, preset_v (low, mid, high) and
+    preset_settle_s.
     """
     lines = [f"# {comment}" for comment in comments]
     corner = values.get("corner")
@@ -74,6 +75,15 @@ def parameter_text(values, comments=()):
     lines.append(f"reference_noise {number(values['reference_noise'], 'reference_noise')}")
     if "selector_delay_s" in values:
         lines.append(f"selector_delay_s {number(values['selector_delay_s'], 'selector_delay_s')}")
+    if "preset_v" in values:
+        levels = values["preset_v"]
+        if len(levels) != 3 or not 0 < levels[0] < levels[1] < levels[2] < values["vdd"]:
+            raise ModelFileError(f"preset_v {levels} is not three rising levels inside the rail")
+        lines.append("preset_v " + " ".join(number(level, "preset_v") for level in levels))
+    if "preset_settle_s" in values:
+        if not float(values["preset_settle_s"]) > 0:
+            raise ModelFileError("preset_settle_s must be positive")
+        lines.append(f"preset_settle_s {number(values['preset_settle_s'], 'preset_settle_s')}")
 
     bands = values.get("bands", {})
     if sorted(bands) != list(range(BANDS)):

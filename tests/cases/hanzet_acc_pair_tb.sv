@@ -20,6 +20,7 @@ module hanzet_acc_pair_tb;
     logic [3:0] sel;
     logic [3:0] cyc;
     logic       word_error;
+    logic       word_refused;
     logic [7:0] use_k;
     logic [7:0] use_b;
     logic [8:0] use_m;
