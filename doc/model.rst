@@ -459,9 +459,11 @@ spent in each step beside it:
    * - cold_start_output_us
      - from locked to the first output edge (not in cold_start_us)
 
-In a ``signoff sim`` run of the model bench at tt (model, on parameters from
-the schematic), the cold start took 6.085 us: 0.3 middle wait, 0.6 search, 1.8 and 1.802 at the low and high presets,
-0.3 at the nearest preset, 0.0025 of acquisition and 1.28 of lock windows.
+In ``signoff sim`` runs of the model bench at tt, slow and fast (model, on
+parameters from the schematic), the cold start took 6.085 us at each corner:
+0.3 middle wait, 0.6 search, 1.8 and 1.802 at the low and high presets, 0.3
+at the nearest preset, 0.0025 of acquisition and 1.28 of lock windows, with
+one band counted. The first output edge followed lock by 3.1, 3.1 and 5.6 ns.
 The two Kvco counts alone are 3 us, so the stretch row's 2 us is out of reach
 of this sequence.
 

@@ -32,6 +32,7 @@ $(MODEL_DIRECTORY)/logic/libVhanzet_logic.a: $(LOGIC_RTL) make/model.mk
 	$(VERILATE) --top-module hanzet_logic --prefix Vhanzet_logic --Mdir $(MODEL_DIRECTORY)/logic $(LOGIC_RTL)
 
 # the sequencer's parameters of each corner come from its committed parameter set
+.SECONDARY: $(LOGIC_CORNERS:%=$(MODEL_DIRECTORY)/logic_%/libVhanzet_logic.a)
 $(MODEL_DIRECTORY)/logic_%/libVhanzet_logic.a: tests/cases/logic_%.params scripts/logic_params.py $(LOGIC_RTL) \
 		make/model.mk
 	rm -rf $(MODEL_DIRECTORY)/logic_$* && mkdir -p $(MODEL_DIRECTORY)/logic_$*
