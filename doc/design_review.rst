@@ -40,8 +40,9 @@ Plan review
        with room for drift. Bands overlap by 20% by design.
      - Ring bench (overlap at every corner), and test_hanzet_seq.py (eight
        placements across a band span, the one that "at least 64" would keep
-       among them) around a counting stand-in for the loop. The logic bench
-       around the model is not built yet.
+       among them) around a counting stand-in for the loop, and the logic
+       bench (the Verilated logic inside the loop model with each corner's
+       parameters, the same placements).
    * - R3
      - fatal
      - Kvco from two 64-cycle counts has a one-count error of 29 to 47%, and
@@ -52,7 +53,8 @@ Plan review
        sets cal_fail.
      - Pump bench (trim steps), the model rows at every corner, and
        test_hanzet_seq.py (the slow corner's Kvco gives the trim that the
-       loop bench's rule gives, and a Kvco under the floor sets cal_fail).
+       loop bench's rule gives, and a Kvco under the floor sets cal_fail),
+       and the logic bench's slow-trim and cal_fail cases.
    * - R4
      - serious
      - K = 64 accepted at N = 8, then N = 9 written: the output restarts at
@@ -60,8 +62,8 @@ Plan review
      - A write of N is refused when the word in use is shorter than 8 times
        the new N, and the sequencer checks again before enabling the output.
      - The accumulator refuses K below 8N (its unit test), and
-       test_hanzet_logic.py (K = 64 then N = 9 refused, K = 72 then N = 9
-       accepted).
+       test_hanzet_logic.py and the logic bench (K = 64 then N = 9
+       refused, K = 72 then N = 9 accepted).
    * - R5
      - serious
      - With the reference stopped, vctrl falls to the rail and locked stays
@@ -70,8 +72,10 @@ Plan review
        disables the pfd, stops the output at a period boundary and clears
        locked, all without the reference clock.
      - pfd en input (pump bench), test_hanzet_watch.py (ref_lost after
-       exactly eight quiet divider cycles) and test_hanzet_logic.py (the
-       reference stopped and restarted at four phases).
+       exactly eight quiet divider cycles), test_hanzet_logic.py (the
+       reference stopped and restarted at four phases), and the logic
+       bench (the reference stopped and restarted at a seeded phase, no
+       period shorter than the word).
    * - R6
      - serious
      - A 25 ns run cannot show the phase margin, and a 0.1% error in the
@@ -418,8 +422,8 @@ input.
        sequencer.
      - The sequencer waits PRESET_WAIT reference cycles (120, so 300 ns,
        against the 266 ns measured at slow) before each count
-       (test_hanzet_seq.py). The logic bench with each corner's settling
-       is not built yet.
+       (test_hanzet_seq.py), and the logic bench's slow preset case, with
+       each corner's measured preset settling in the model.
    * - P4
      - serious
      - An N write accepted within the synchroniser latency of a tile's word
@@ -428,7 +432,8 @@ input.
        then checks 8N, and a failed check at restart starts the output at
        8N + 0/1 with word_error set.
      - test_hanzet_logic.py (the tile's word written 0 to 10 ns before and
-       after an N write, both orders, with no period shorter than 8N), and
+       after an N write, both orders, with no period shorter than 8N), the
+       logic bench's race cases in both orders, and
        the accumulator's unit test (a refused idle word replaced by
        8N + 0/1).
    * - P5

@@ -503,7 +503,7 @@ Logic
 -----
 
 These were found by the unit tests of the logic, run in Icarus around a
-counting stand-in for the loop.
+counting stand-in for the loop, and by the logic bench around the loop model.
 
 .. list-table::
    :header-rows: 1
@@ -536,3 +536,10 @@ counting stand-in for the loop.
    * - After a forced stop the out domain's copy flag blocked WORD writes.
      - The flag stays set when a stop leaves a copy unfinished.
      - It counts as pending only while the output runs.
+   * - Refused tile words after the first were not flagged once
+       STATUS.word_error had been cleared (the logic bench's bad tile word
+       case).
+     - hanzet_acc holds its word_error high for the rest of the run, and the
+       port reacted only to its rising edge.
+     - hanzet_acc gives a one-cycle word_refused for each refused write,
+       and the port adds it to its error event.

@@ -14,7 +14,7 @@ This is a pre-layout design. Every analog block is a hand-written SPICE subcircu
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit c7337fc with an empty HOME (started 2026-12-21 07:37 UTC, 59 minutes), which ran `signoff run signoff/hanzet.toml` and ended SIGNOFF OPEN, with the fault caught. Schematic figures are SPICE netlists with 0.15 fF of wire on every net. Model figures come from the C++ loop model with the parameters that the model bench measured at the same corner, and the jitter is an estimate from .noise and the ring's impulse sensitivity. Rows not met or not built are listed in `signoff/pending` with their reasons, and CI prints that list.
+The figures below come from one run of `.ci/run` on a clean clone of commit 20da51e with an empty HOME (started 2026-12-21 10:18 UTC, 53 minutes), which ran `signoff run signoff/hanzet.toml` and ended SIGNOFF OPEN, with both faults caught. Schematic figures are SPICE netlists with 0.15 fF of wire on every net. Model figures come from the C++ loop model with the parameters that the model bench measured at the same corner, and the jitter is an estimate from .noise and the ring's impulse sensitivity. Rows not met or not built are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -37,12 +37,14 @@ The figures below come from one run of `.ci/run` on a clean clone of commit c733
 | model_agreement, model against the loop on the same step | at most 20% | 4.530 | 6.251 | 5.281 | loop bench (the worse of the model against the ten-cycle step and against the settling run) |
 | pump_mismatch (the project's own), up against down at trim 7 | at most 3% | 0.044 | 0.253 | 0.090 | pump bench (schematic) |
 | divider_errors (the project's own), wrong divide periods at 4.2 GHz | 0 | 0 | 0 | 0 | divider bench (schematic), 72 periods a corner |
-| logic_reset, outputs of hanzet_logic holding x or z after reset | 0 | 0 | | | reset bench (RTL in Icarus, no corner), from the CI run of commit 8d1df9e |
+| logic_reset, outputs of hanzet_logic holding x or z after reset | 0 | 0 | | | reset bench (RTL in Icarus, no corner) |
+| logic_bench and logic_bench_cases, failed and run cases of the logic bench | 0, at least 8 | 0 of 52 | | | logic bench (the Verilated logic inside the loop model with the parameters of all three corners in one run) |
+| cold_start (stretch), enable to lock | at most 2 us | 6.085 | 6.085 | 6.085 | model bench (model): middle preset 0.3, band search 0.6, low preset 1.8, high preset 1.802, release 0.3, lock windows 1.28 us |
 | selector_period_error (the project's own), worst period against the schedule | at most 4 ps | 0.400 | 0.536 | 0.253 | selector bench (schematic) |
 | selector_path_delay and selector_delay_spread (the project's own) | at most 60 ps and 4 ps | 41.30, 0.42 | 55.03, 0.58 | 33.29, 0.32 | selector bench (schematic) |
 | selector high and low times (the project's own) | at least 500 ps | 636.9, 633.4 | 642.6, 630.2 | 634.0, 635.7 | selector bench (schematic) |
 
-The spacing, period, word-change, logic-bench and flow rows are not built yet. The logic (doc/logic.rst) is built and unit-tested in Icarus around a counting stand-in for the loop, and its reset test runs as the reset bench. The ring is fed from current sources on a decoupled rail, so it moves 0.11 to 0.15% per 10 mV of vdda. Its bias carries its reference at 1.27 mA and the ring's current branches at 32 times their first size, so the bias refers 29 to 34 nV per root hertz to vctrl at 10 MHz, and no node of it is slower than about 10 ns (doc/failures.rst gives the two attempts). The lock voltage moves 1 to 13 mV between 0 and 100 C in the model bench's second staircase, so the sequencer's band rule keeps a band at every corner. The settling run settles in 609, 619 and 280 ns at tt, slow and fast to a static offset of -1.53, -1.59 and -1.76 ps.
+The spacing, period, word-change and flow rows are not built yet. The logic (doc/logic.rst) is unit-tested in Icarus around a counting stand-in for the loop, runs as Verilated RTL inside the loop model in the logic bench, and its reset test runs as the reset bench. The cold start misses its stretch row, because the two Kvco counts of 600 reference cycles alone take 3 us. The ring is fed from current sources on a decoupled rail, so it moves 0.11 to 0.15% per 10 mV of vdda. Its bias carries its reference at 1.27 mA and the ring's current branches at 32 times their first size, so the bias refers 29 to 34 nV per root hertz to vctrl at 10 MHz, and no node of it is slower than about 10 ns (doc/failures.rst gives the two attempts). The lock voltage moves 1 to 13 mV between 0 and 100 C in the model bench's second staircase, so the sequencer's band rule keeps a band at every corner. The settling run settles in 609, 619 and 280 ns at tt, slow and fast to a static offset of -1.53, -1.59 and -1.76 ps.
 
 The settling run uses the transistor pfd, pump, filter and bias around a behavioural ring and divider fitted at the corner. It starts from the band, trim and preset level that the sequencer would choose, with 0.45 of a reference period of phase error, and lasts 150 ns plus five R C1 at a 3 ps step cap (made again at 2 ps if ngspice gives up on the step, which loop.settle_step_ps prints). It counts as holding lock when no cycle slips after acquisition, the last 40 phase errors lie within 2 ps of their mean, that mean is under 10 ps, and vctrl moves less than 0.5 mV across them. loop.settled is 1 only when the sequencer's band rule also keeps a band, that is when the lock voltage stays inside the window 0.15 V to vdd - 0.15 V from 0 to 100 C. The ten-cycle runs have every block on transistors, selector and accumulator included, and start in lock at the lock voltage of the transistor ring's own fit, with and without a 20 ps reference step. Every step figure comes from their difference.
 
@@ -65,7 +67,8 @@ A finished run is kept in `build/spice-cache` under a key made of its deck and t
 
 | Target | What it does |
 |---|---|
-| `make model` | builds `build/hanzet_model` from model/ and the Verilated accumulator |
+| `make model` | builds `build/hanzet_model` from model/ and the Verilated logic, and the logic bench's model of each corner under build/logic |
+| `make logic-params` | writes the logic bench's parameter sets under tests/cases/ from a model bench's run folders (`LOGIC_RUN`, default build/signoff/hanzet/spec/model) |
 | `make acc-timing` | synthesises the accumulator at the slow Liberty corner and times it with OpenSTA (report in build/acc_timing) |
 | `make plots` | draws doc/plots/*.png from the run folders of a sign-off run (`PLOT_RUN`, default build/signoff/hanzet); installs matplotlib if it is missing |
 
@@ -77,19 +80,20 @@ Each bench prints its own CPU minutes (the script and every ngspice run it waite
 
 | Bench | Corners in CI | CPU minutes tt, slow, fast | Notes |
 |---|---|---|---|
-| ring | all | 7.39, 7.83, 12.7 | eight bands, one staircase run each, then the supply runs of three bands |
-| pump | all | 4.71, 4.51, 4.85 | 16 trim codes, the pfd run, the preset and the leakage |
-| preset | all | 0.19, 0.20, 0.19 | three preset changes into the filter |
-| divider | all | 3.27, 2.96, 3.57 | N = 7, 8 and 9 at 4.2 GHz |
-| selector | all | 21.1, 19.8, 21.0 | band search, two cases with the accumulator in d_cosim |
-| ripple | all | 21.4, 19.5, 19.3 | two fixed-vctrl runs and three runs of eight periods; its band fits are the ring bench's staircases |
-| power | tt | 8.58 | feedback run and the power run; its band fits and fixed runs are the ripple bench's |
-| model | all | 10.1, 8.37, 9.69 | a second temperature, pump, pfd, divider, bias step, impulse sensitivity, .noise, the model; its band runs are the ring bench's staircases |
-| loop | all | 56.2, 61.7, 51.0 | fits, the settling run at a 3 ps cap beside the ten-cycle chain, and the model bench, whose runs (the divider run too) it takes from the model bench's |
-| reset | one run | 0.002 | the whole logic in Icarus, from the CI run of commit 8d1df9e |
-| fault | all | 7.76, 6.52, 9.33 (5.1 minutes of wall time for the three corners) | the model bench on a copy with the pump reference diode fault; every run that the fault does not touch is taken from the spec run |
+| ring | all | 6.99, 7.41, 8.98 | eight bands, one staircase run each, then the supply runs of three bands |
+| pump | all | 3.98, 4.21, 5.07 | 16 trim codes, the pfd run, the preset and the leakage |
+| preset | all | 0.24, 0.25, 0.22 | three preset changes into the filter |
+| divider | all | 3.21, 2.89, 3.22 | N = 7, 8 and 9 at 4.2 GHz |
+| selector | all | 17.7, 16.6, 18.1 | band search, two cases with the accumulator in d_cosim |
+| ripple | all | 19.3, 17.1, 16.7 | two fixed-vctrl runs and three runs of eight periods; its band fits are the ring bench's staircases |
+| power | tt | 7.56 | feedback run and the power run; its band fits and fixed runs are the ripple bench's |
+| model | all | 9.29, 8.60, 11.3 | a second temperature, pump, pfd, divider, preset, bias step, impulse sensitivity, .noise, the model and the cold start; its band runs are the ring bench's staircases |
+| loop | all | 48.3, 55.1, 43.8 | fits, the settling run at a 3 ps cap beside the ten-cycle chain, and the model bench, whose runs (the divider run too) it takes from the model bench's |
+| logic | one run | 0.08 | 52 cases, the Verilated logic inside the loop model |
+| reset | one run | 0.002 | the whole logic in Icarus |
+| faults | their rows | model 6.76, 5.78, 8.85; logic 0.09 (4.9 minutes of wall time for both) | the model bench on a copy with the pump reference diode fault, taking every run that the fault does not touch from the spec run, and the logic bench on a copy with the sequencer fault |
 
-The spec check took 54 minutes of wall time, the faults check 5 and the whole run 59. A second run of `.ci/run`, on a clean clone of commit 8d1df9e (which adds the logic and the reset bench), gave every figure of the first to the last digit, and ended SIGNOFF OPEN with the fault caught. It shared the machine with other simulations and took 73 minutes, so its wall time is no measure of CI. Its user time was 403 CPU minutes, 380 of them in the spec benches and 24 in the fault's. The loop bench is the longest chain: it starts 10 to 12 minutes into the run, once the ring benches end, and its settling run at slow (27 CPU minutes at a 3 ps cap) ends 49 minutes in. The selector benches start last, 40 minutes in, and end the spec check at 53 minutes. The benches not built yet (spacing at slow with ten seeds, period jitter with two seeds a corner, word change, the logic bench, the reset test, the flow and the other faults) add about 480 CPU minutes by the architecture's estimates, which would take the run to about 110 minutes. The selector bench (62 CPU minutes) goes when its cases move into the spacing and period benches, and those must share their band fits and the ring's start-up through kept runs, as the benches here do, to keep the whole run under 100 minutes.
+The spec check took 46 minutes of wall time, the faults check 5 and the whole run 53. Its user time was 359 CPU minutes, 336 of them in the spec benches and 21 in the faults'. The loop bench is the longest chain: it starts 9 to 11 minutes into the run, once the ring benches end, and its settling run at slow (27 CPU minutes at a 3 ps cap) ends 42 minutes in. The benches not built yet (spacing at slow with ten seeds, period jitter with two seeds a corner, word change, the flow and the second circuit fault) add about 450 CPU minutes by the architecture's estimates, and a first spacing bench took about 100 CPU minutes at slow. The selector bench (52 CPU minutes) goes when its cases move into the spacing and period benches, and those must share their band fits and the ring's start-up through kept runs, as the benches here do, to keep the whole run under 100 minutes.
 
 ## Layout of the repository
 
