@@ -269,18 +269,19 @@ def settle_run(corner, kit, plan, slots):
 
     The caller has taken one slot for it. Returns the job, its timing and the step cap used.
     """
-    for step in (SETTLE_STEP, FALLBACK_STEP):
-        # the same folder, so the plots and the test case find the run that stands
-        job, timing = settle_job(corner, kit, plan, step)
-        try:
-            limited(slots, job, held=step == SETTLE_STEP)
-            return job, timing, step
-        except spice.SimulationError as error:
-            if step == FALLBACK_STEP or "timestep too small" not in str(error).lower():
-                raise
-            print(f"loop bench: settling run at {step * 1e12:g} ps failed ({error}); "
-                  f"made again at {FALLBACK_STEP * 1e12:g} ps", file=sys.stderr)
-    raise AssertionError("unreachable")
+    # both in the same folder, so the plots and the test case find the run that stands
+    job, timing = settle_job(corner, kit, plan, SETTLE_STEP)
+    try:
+        limited(slots, job, held=True)
+        return job, timing, SETTLE_STEP
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"loop bench: settling run at {SETTLE_STEP * 1e12:g} ps failed ({error}); "
+              f"made again at {FALLBACK_STEP * 1e12:g} ps", file=sys.stderr)
+    job, timing = settle_job(corner, kit, plan, FALLBACK_STEP)
+    limited(slots, job)
+    return job, timing, FALLBACK_STEP
 
 
 def judge_settle(corner, folder, timing):
@@ -376,7 +377,6 @@ def limited(slots, job, held=False):
     if not held:
         slots.acquire()
     try:
-        # the settling and ten-cycle runs are the longest chain of the whole signoff run
         return spice.run(*job, urgent=True)
     finally:
         slots.release()
