@@ -15,6 +15,7 @@ BUFFER = "BUFx2_ASAP7_75t_R"
 MAX_STEP = 2e-12
 REFERENCE_PERIOD = 2.5e-9
 N = 8
+TARGET = N / REFERENCE_PERIOD
 WORD = (64, 0, 1)
 
 # the trim range is laid out so that the loop's current sits near its middle code
@@ -37,10 +38,6 @@ VDDD_BLOCKS = ["selector", "outbuf"]
 NAMES = ["ref", "fb", "out", "p0", "en", "enable", "vctrl"] + [f"i_{block}" for block in VDDA_BLOCKS + VDDD_BLOCKS]
 
 
-def ripple_bench():
-    return spice.bench_module("ripple")
-
-
 def first_feedback(corner, kit, band, vctrl):
     """First divider edge after ALIGN_AFTER in a run of ring, bias and divider."""
     folder = os.path.join(corner.folder, "feedback")
@@ -59,7 +56,7 @@ def main():
     try:
         corner = spice.Corner()
         kit = spice.kit_cells([BUFFER], os.path.join(corner.folder, "kit_cells.sp"))
-        band, vctrl, fitted = ripple_bench().lock_point(corner, kit)
+        band, vctrl, fitted = operating.ring_lock_point(corner, kit, TARGET)
         aligned = first_feedback(corner, kit, band, vctrl)
 
         # the window opens at the first output edge after the reference starts

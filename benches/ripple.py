@@ -24,10 +24,6 @@ FIRST_EDGE_CYCLES = 4.5
 FREQUENCY_MARGIN = 0.98
 TAIL = 50e-12
 
-# runs at a fixed control voltage, as in the selector bench's band search
-FIXED_SETTLE = synthesis.RAIL_SETTLE
-FIXED_MEASURE = 1.0e-9
-
 RIPPLE_FREQUENCY = 100e6
 ANALOG_PP = 10e-3
 DIGITAL_PP = 35e-3
@@ -36,41 +32,6 @@ RUNS = {
     "phase": {"ripple_analog": ANALOG_PP, "ripple_digital": DIGITAL_PP, "ripple_digital_phase": 0},
     "opposed": {"ripple_analog": ANALOG_PP, "ripple_digital": DIGITAL_PP, "ripple_digital_phase": 180},
 }
-
-
-def ring_bench():
-    return spice.bench_module("ring")
-
-
-def fixed_frequencies(corner, kit, band, vctrls):
-    """Ring frequency at each fixed control voltage, one short run each."""
-    tstop = FIXED_SETTLE + FIXED_MEASURE
-    jobs = []
-    for index, vctrl in enumerate(vctrls):
-        folder = os.path.join(corner.folder, f"fixed{index}")
-        spice.write_includes(folder, corner, kit)
-        values = {"band": band, "vctrl": f"{vctrl:.6g}", "tstop": f"{tstop:.6g}", "max_step": f"{MAX_STEP:.3g}"}
-        jobs.append((folder, spice.load_deck("band_search", values), "ring"))
-    spice.run_many(jobs, corner.jobs)
-    frequencies = []
-    for folder, _, _ in jobs:
-        data = spice.waves(os.path.join(folder, "ring.txt"), ["p0"], tstop)
-        frequencies.append(waves.frequency(data["time"], data["p0"], corner.vdd / 2, FIXED_SETTLE, tstop))
-    return frequencies
-
-
-def lock_point(corner, kit):
-    """Band for the target nearest mid-window from the ring bench's staircase runs, then its vctrl
-    from two runs at fixed control voltages around the staircase's answer."""
-    bench = ring_bench()
-
-    def measure(bands):
-        rows = bench.run_bands(corner, bands, lambda band: 1 / (50 * bench.expected_frequency(corner, band)), "_fit")
-        return {band: [(row["vctrl"], row["frequency"]) for row in rows[band]] for band in rows}
-
-    (band, fitted), _ = operating.search(measure, TARGET)
-    vctrl = operating.refine(lambda points: fixed_frequencies(corner, kit, band, points), fitted, TARGET)
-    return band, vctrl, fitted
 
 
 def stop_time(frequency):
@@ -84,7 +45,7 @@ def main():
     try:
         corner = spice.Corner()
         kit = spice.kit_cells([BUFFER], os.path.join(corner.folder, "kit_cells.sp"))
-        band, vctrl, fitted = lock_point(corner, kit)
+        band, vctrl, fitted = operating.ring_lock_point(corner, kit, TARGET)
         tstop = stop_time(TARGET)
 
         jobs = []

@@ -1,6 +1,9 @@
 """The band and control voltage at which the ring runs at a target frequency."""
 
-from . import loopfit, tuning
+import os
+
+from . import loopfit, spice, tuning, waves
+from .synthesis import RAIL_SETTLE
 
 
 class OperatingError(Exception):
@@ -87,3 +90,41 @@ def refine(measure, vctrl, target, span=0.05):
         raise OperatingError(f"frequency does not rise with vctrl: {low:.4g} Hz at {points[0]:.4g} V, "
                              f"{high:.4g} Hz at {points[1]:.4g} V")
     return points[0] + (target - low) * span / (high - low)
+
+
+# runs at a fixed control voltage: the rail's settling, then a short window of ring cycles
+FIXED_MEASURE = 1.0e-9
+FIXED_STEP = 2e-12
+
+
+def fixed_frequencies(corner, kit, band, vctrls, prefix="fixed", max_step=FIXED_STEP, urgent=False):
+    """Ring frequency at each fixed control voltage, one short run of the band_search deck each."""
+    tstop = RAIL_SETTLE + FIXED_MEASURE
+    jobs = []
+    for index, vctrl in enumerate(vctrls):
+        folder = os.path.join(corner.folder, f"{prefix}{index}")
+        spice.write_includes(folder, corner, kit)
+        values = {"band": band, "vctrl": f"{vctrl:.6g}", "tstop": f"{tstop:.6g}", "max_step": f"{max_step:.3g}"}
+        jobs.append((folder, spice.load_deck("band_search", values), "ring"))
+    spice.run_many(jobs, corner.jobs, urgent=urgent)
+    frequencies = []
+    for folder, _, _ in jobs:
+        data = spice.waves(os.path.join(folder, "ring.txt"), ["p0"], tstop)
+        frequencies.append(waves.frequency(data["time"], data["p0"], corner.vdd / 2, RAIL_SETTLE, tstop))
+    return frequencies
+
+
+def ring_lock_point(corner, kit, target):
+    """Band for target nearest mid-window from ring staircases, then its vctrl from two fixed runs.
+
+    Returns the band, the refined vctrl and the staircase's own estimate.
+    """
+    bench = spice.bench_module("ring")
+
+    def measure(bands):
+        rows = bench.run_bands(corner, bands, lambda band: 1 / (50 * bench.expected_frequency(corner, band)), "_fit")
+        return {band: [(row["vctrl"], row["frequency"]) for row in rows[band]] for band in rows}
+
+    (band, fitted), _ = search(measure, target)
+    vctrl = refine(lambda points: fixed_frequencies(corner, kit, band, points), fitted, target)
+    return band, vctrl, fitted
