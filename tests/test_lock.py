@@ -24,7 +24,7 @@ def judge(errors, vctrl=None):
 
 
 def test_a_decaying_error_settles_with_its_time_and_offset():
-    errors = [300e-12 * 0.9 ** k + 3e-12 for k in range(120)]
+    errors = [300e-12 * 0.9 ** k + 3e-12 for k in range(160)]
     result = judge(errors)
     assert result["settled"]
     assert result["static_offset"] == pytest.approx(3e-12, abs=0.1e-12)
@@ -36,37 +36,37 @@ def test_a_decaying_error_settles_with_its_time_and_offset():
 
 
 def test_either_sign_of_offset():
-    assert judge([-6e-12] * 60)["settled"]
-    assert judge([6e-12] * 60)["static_offset"] == pytest.approx(6e-12)
-    assert not judge([-11e-12] * 60)["settled"]
-    assert not judge([11e-12] * 60)["settled"]
+    assert judge([-6e-12] * 90)["settled"]
+    assert judge([6e-12] * 90)["static_offset"] == pytest.approx(6e-12)
+    assert not judge([-11e-12] * 90)["settled"]
+    assert not judge([11e-12] * 90)["settled"]
 
 
 def test_an_alternating_error_is_refused():
-    errors = [10e-12 if k % 2 else -10e-12 for k in range(80)]
+    errors = [10e-12 if k % 2 else -10e-12 for k in range(90)]
     result = judge(errors)
     assert not result["settled"]
     assert result["static_offset"] == pytest.approx(0, abs=1e-15)
 
 
 def test_a_limit_cycle_is_refused():
-    errors = [10e-12 * math.sin(2 * math.pi * k / 5) for k in range(80)]
+    errors = [10e-12 * math.sin(2 * math.pi * k / 5) for k in range(90)]
     assert not judge(errors)["settled"]
 
 
 def test_a_slowing_drift_is_refused():
-    errors = [8e-12 * (1 - 0.97 ** k) for k in range(50)]
+    errors = [8e-12 * (1 - 0.97 ** k) for k in range(90)]
     assert not judge(errors)["settled"]
-    # a drift slow enough to stay inside 2 ps still shows in vctrl
-    small = [3e-12 * (1 - 0.97 ** k) for k in range(60)]
-    vctrl = [0.35 + 2e-3 * (1 - 0.97 ** k) for k in range(59)]
-    assert judge(small)["spread"] < 2e-12
+    # a drift slow enough to stay inside 2 ps and 0.5 ps between windows still shows in vctrl
+    small = [3e-12 * (1 - 0.95 ** k) for k in range(100)]
+    vctrl = [0.35 + 16e-3 * (1 - 0.95 ** k) for k in range(99)]
+    assert judge(small)["spread"] < 2e-12 and abs(judge(small)["trend"]) < 0.5e-12
     assert not judge(small, vctrl)["settled"]
     assert judge(small)["settled"]
 
 
 def test_a_cycle_slip_after_acquisition_is_refused():
-    references, feedbacks, means = record([1e-12] * 80)
+    references, feedbacks, means = record([1e-12] * 90)
     del feedbacks[20]
     # the edge before the gap is now paired again, and one period holds no divider edge
     result = lock.settling(references, feedbacks, means, PERIOD / 8, 10e-9)
@@ -81,16 +81,56 @@ def test_an_error_through_zero_is_no_slip():
 
 
 def test_a_run_that_never_acquires_is_refused():
-    result = judge([1.0e-9] * 60)
+    result = judge([1.0e-9] * 90)
     assert result["acquired"] is None and not result["settled"]
 
 
 def test_short_or_mismatched_records_fail():
     with pytest.raises(WaveError):
         judge([1e-12] * 41)
-    references, feedbacks, means = record([1e-12] * 60)
+    references, feedbacks, means = record([1e-12] * 90)
     with pytest.raises(WaveError):
         lock.settling(references, feedbacks, means[:-1], PERIOD / 8, 10e-9)
+
+
+def test_a_record_too_short_for_two_windows_fails():
+    # settled from the first edge, but one edge short of two windows and the two edges around them
+    with pytest.raises(WaveError, match="two windows"):
+        judge([1e-12] * 81)
+    assert judge([1e-12] * 82)["settled"]
+
+
+def zero_tail(cycles, span, sign=1):
+    """-1.5 + 6.5 exp(-t / span) ps, t counted from the first of the last cycles, after a settled approach."""
+    approach = [sign * (-1.5e-12 + 6.5e-12 * math.exp((30 - k) * PERIOD / span)) for k in range(30)]
+    return approach + [sign * (-1.5e-12 + 6.5e-12 * math.exp(-k * PERIOD / span)) for k in range(cycles)]
+
+
+def window_means(errors):
+    return sum(errors[-80:-40]) / 40, sum(errors[-40:]) / 40
+
+
+def test_a_run_still_on_the_zero_tail_is_refused():
+    # the last 40 cycles alone pass spread, offset and vctrl, and only the trend refuses them
+    errors = zero_tail(80, 187e-9)
+    vctrl = [0.35 - 60e-6 * math.exp(-k * PERIOD / 187e-9) for k in range(len(errors) - 1)]
+    result = judge(errors, vctrl)
+    earlier, later = window_means(errors)
+    assert later - earlier == pytest.approx(-2.10e-12, abs=0.01e-12)
+    assert result["trend"] == pytest.approx(later - earlier, rel=1e-9)
+    assert result["spread"] < 2e-12 and abs(result["static_offset"]) < 10e-12 and result["vctrl_move"] < 0.5e-3
+    assert not result["settled"]
+    rising = judge(zero_tail(80, 187e-9, -1), vctrl)
+    assert rising["trend"] == pytest.approx(2.10e-12, abs=0.01e-12)
+    assert not rising["settled"]
+
+
+def test_the_trend_limit_in_both_directions():
+    for step, settled in ((0.4e-12, True), (0.6e-12, False), (-0.4e-12, True), (-0.6e-12, False)):
+        errors = [-1e-12] * 50 + [-1e-12 + step] * 40
+        result = judge(errors)
+        assert result["trend"] == pytest.approx(step, abs=1e-18)
+        assert result["settled"] == settled
 
 
 def read_case(name):
@@ -104,10 +144,76 @@ def read_case(name):
 
 
 def test_a_settled_transistor_run_is_accepted():
+    # the 2 ps run at tt, whose last two windows agree within 0.4 ps
     case = read_case("settle_tt.txt")
     result = lock.settling(case["reference"], case["feedback"], case["vctrl"], PERIOD / 8, case["reference"][0])
+    earlier, later = window_means(result["errors"])
+    assert earlier == pytest.approx(1.30e-12, abs=0.01e-12)
+    assert later == pytest.approx(0.93e-12, abs=0.01e-12)
+    assert result["trend"] == pytest.approx(-0.37e-12, abs=0.01e-12)
     assert result["settled"]
     assert abs(result["static_offset"]) < 10e-12
+
+
+def wave(stop=60e-9, step=7e-12):
+    """ref at 400 MHz and fb 40 ps behind it, with vctrl a ramp; one ref sample touches 0.35 V and falls back."""
+    time = [k * step for k in range(int(stop / step))]
+    ref = [0.35 + 0.35 * math.sin(2 * math.pi * (t - 0.3e-9) / PERIOD) for t in time]
+    fb = [0.35 + 0.35 * math.sin(2 * math.pi * (t - 0.34e-9) / PERIOD) for t in time]
+    vctrl = [0.3 + 1e6 * t for t in time]
+    ref[1113], ref[1114], ref[1115], ref[1116] = 0.344, 0.35, 0.349, 0.356
+    return {"time": time, "ref": ref, "fb": fb, "vctrl": vctrl}
+
+
+def test_a_record_read_in_chunks_equals_the_whole():
+    data = wave()
+    # the whole record but its last sample, which a record keeps for the next chunk
+    references = lock.waves.crossings(data["time"][:-1], data["ref"][:-1], 0.35, "rise", 1e-9)
+    feedbacks = lock.waves.crossings(data["time"][:-1], data["fb"][:-1], 0.35, "rise", 1e-9)
+    means = lock.cycle_means(data["time"], data["vctrl"], references)
+    assert len(references) == 23
+    assert len([edge for edge in references if data["time"][1113] < edge < data["time"][1117]]) == 1
+    # a chunk ending on the sample that touches the level, one just after it, and single samples
+    for cuts in ([1115, 3000, 5000], [1116, 1117, 1118, 6000], list(range(1105, 1125)) + [8000]):
+        record = lock.Record(0.35, 1e-9)
+        bounds = [0] + cuts + [len(data["time"])]
+        for begin, end in zip(bounds, bounds[1:]):
+            record.extend({name: values[begin:end] for name, values in data.items()})
+        assert record.references == references
+        assert record.feedbacks == feedbacks
+        assert record.means == means
+
+
+def test_a_record_takes_the_last_sample_with_the_next_chunk():
+    data = wave(stop=10e-9)
+    edges = lock.waves.crossings(data["time"], data["ref"], 0.35, "rise")
+    # the chunk ends on the first sample past the third reference edge
+    cut = next(index for index, time in enumerate(data["time"]) if time > edges[2]) + 1
+    record = lock.Record(0.35, 0.0)
+    record.extend({name: values[:cut] for name, values in data.items()})
+    assert record.references == edges[:2]
+    record.extend({name: values[cut:] for name, values in data.items()})
+    assert record.references == edges
+    references, feedbacks, means = record.edges(PERIOD)
+    # the last reference edge has no divider edge after it
+    assert references == edges[:-1] and len(means) == len(references) - 1
+    assert means[0] == pytest.approx(0.3 + 1e6 * (edges[0] + edges[1]) / 2, rel=1e-9)
+
+
+def test_a_record_refuses_garbled_chunks():
+    data = wave(stop=10e-9)
+    record = lock.Record(0.35, 0.0)
+    record.extend({name: values[:500] for name, values in data.items()})
+    with pytest.raises(WaveError):
+        record.extend({name: values[400:600] for name, values in data.items()})
+    with pytest.raises(WaveError):
+        record.extend({name: values[600:700] for name, values in data.items() if name != "fb"})
+    with pytest.raises(WaveError):
+        record.extend(dict({name: values[600:700] for name, values in data.items()}, vctrl=[0.3] * 99))
+    backwards = {name: values[600:700] for name, values in data.items()}
+    backwards["time"] = list(reversed(backwards["time"]))
+    with pytest.raises(WaveError):
+        record.extend(backwards)
 
 
 def test_cycle_means():

@@ -1,5 +1,7 @@
 """Lock of the closed loop: the settling run's judgement and the ten-cycle runs' figures."""
 
+import bisect
+
 from . import loopfit, waves
 from .waves import WaveError
 
@@ -8,6 +10,7 @@ TAIL = 40
 TAIL_SPREAD = 2e-12
 TAIL_MEAN = 10e-12
 TAIL_VCTRL = 0.5e-3
+TAIL_TREND = 0.5e-12
 
 
 def reference_source(rises, period, stop, edge=20e-12):
@@ -58,6 +61,26 @@ def cycle_means(time, value, edges):
     return [waves.mean_over(time, value, start, stop) for start, stop in zip(edges, edges[1:])]
 
 
+def slips_after_acquisition(references, feedbacks, errors, acquired_within):
+    """Index of the reference edge where acquisition ends (None if it never does) and the slips after it.
+
+    A slip is a window of one reference period, centred on a reference edge
+    after acquisition, that does not hold exactly one feedback edge, so an
+    error passing through zero is no slip. Only windows that the feedback
+    edges span are counted, so the record may end anywhere.
+    """
+    acquired = next((index for index, error in enumerate(errors) if abs(error) <= acquired_within), None)
+    if acquired is None:
+        return None, [], []
+    period = (references[-1] - references[0]) / (len(references) - 1)
+    bounds = [edge - period / 2 for edge in references[acquired:]] + [references[-1] + period / 2]
+    frame = [edge for edge in bounds if feedbacks[0] < edge < feedbacks[-1]]
+    if len(frame) < 2:
+        return acquired, frame, []
+    counts = loopfit.cycle_counts(feedbacks, frame)
+    return acquired, frame, [edge for edge, count in zip(frame, counts) if count != 1]
+
+
 def settling(references, feedbacks, vctrl_means, acquired_within, release=None):
     """Judge a settling run from its edges.
 
@@ -67,36 +90,29 @@ def settling(references, feedbacks, vctrl_means, acquired_within, release=None):
     feedback edge, and the error is feedback minus reference.
 
     Acquisition ends at the first reference edge whose error lies within
-    acquired_within. After it every window of one reference period centred
-    on a reference edge must hold exactly one feedback edge (no cycle slip). Lock then asks that the last TAIL errors
-    lie within TAIL_SPREAD of their mean, that mean within TAIL_MEAN of zero,
-    and that the per-period mean of vctrl across them move less than
-    TAIL_VCTRL. The settling time runs from release (the first reference edge
-    when release is None) to the first reference edge after which every
-    error stays within TAIL_SPREAD of the tail's mean.
+    acquired_within, and no cycle may slip after it. Lock then asks that the
+    last TAIL errors lie within TAIL_SPREAD of their mean, that mean within
+    TAIL_MEAN of zero, the per-period mean of vctrl across them move less
+    than TAIL_VCTRL, and the mean of the TAIL errors before them differ from
+    theirs by at most TAIL_TREND (trend, last window minus the one before).
+    The settling time runs from release (the first reference edge when
+    release is None) to the first reference edge after which every error
+    stays within TAIL_SPREAD of the tail's mean.
     """
-    if len(references) < TAIL + 2:
-        raise WaveError(f"{len(references)} reference edges, at least {TAIL + 2} are needed")
+    if len(references) < 2 * TAIL + 2:
+        raise WaveError(f"{len(references)} reference edges, at least {2 * TAIL + 2} are needed for two windows")
     if len(vctrl_means) != len(references) - 1:
         raise WaveError(f"{len(vctrl_means)} vctrl means for {len(references)} reference edges")
     errors = loopfit.edge_errors(references, feedbacks)
 
-    acquired = next((index for index, error in enumerate(errors) if abs(error) <= acquired_within), None)
-    slips = []
-    if acquired is not None:
-        # one window a reference edge, centred on it, so an error passing through zero is no slip;
-        # only windows that the divider edges span can be counted
-        period = (references[-1] - references[0]) / (len(references) - 1)
-        bounds = [edge - period / 2 for edge in references[acquired:]] + [references[-1] + period / 2]
-        frame = [edge for edge in bounds if feedbacks[0] < edge < feedbacks[-1]]
-        if len(frame) < TAIL:
-            raise WaveError(f"{len(frame)} reference periods after acquisition lie among the divider edges")
-        counts = loopfit.cycle_counts(feedbacks, frame)
-        slips = [edge for edge, count in zip(frame, counts) if count != 1]
+    acquired, frame, slips = slips_after_acquisition(references, feedbacks, errors, acquired_within)
+    if acquired is not None and len(frame) < TAIL:
+        raise WaveError(f"{len(frame)} reference periods after acquisition lie among the divider edges")
 
     tail = errors[-TAIL:]
     mean = sum(tail) / TAIL
     spread = max(abs(error - mean) for error in tail)
+    trend = mean - sum(errors[-2 * TAIL:-TAIL]) / TAIL
     vctrl_tail = vctrl_means[-(TAIL - 1):]
     vctrl_move = max(vctrl_tail) - min(vctrl_tail)
 
@@ -107,7 +123,7 @@ def settling(references, feedbacks, vctrl_means, acquired_within, release=None):
     settle_time = references[settled_from] - start if settled_from < len(errors) else None
 
     held = (acquired is not None and not slips and spread <= TAIL_SPREAD and abs(mean) < TAIL_MEAN
-            and vctrl_move < TAIL_VCTRL)
+            and vctrl_move < TAIL_VCTRL and abs(trend) <= TAIL_TREND)
     return {
         "settled": held,
         "errors": errors,
@@ -115,10 +131,65 @@ def settling(references, feedbacks, vctrl_means, acquired_within, release=None):
         "slips": slips,
         "static_offset": mean,
         "spread": spread,
+        "trend": trend,
         "worst": max(tail, key=abs),
         "vctrl_move": vctrl_move,
         "settle_time": settle_time,
     }
+
+
+class Record:
+    """Rising edges of ref and fb after start, and the mean vctrl between reference edges, of a growing run.
+
+    Samples arrive in chunks. The last sample of a chunk is scanned with the
+    next one, because a sample that lies exactly on the level counts as an
+    edge only if the one after it leaves the level upwards. So the edges
+    and means equal those of the whole record read at once, up to the
+    second-to-last sample.
+    """
+
+    def __init__(self, level, start):
+        self.level, self.start = level, start
+        self.time, self.ref, self.fb, self.vctrl = [], [], [], []
+        self.references, self.feedbacks, self.means = [], [], []
+        self.scanned = 0
+
+    def extend(self, samples):
+        for name in ("time", "ref", "fb", "vctrl"):
+            if name not in samples:
+                raise WaveError(f"the chunk has no {name}")
+        time = samples["time"]
+        if any(len(samples[name]) != len(time) for name in ("ref", "fb", "vctrl")):
+            raise WaveError("the chunk's vectors differ in length")
+        if self.time and time and time[0] <= self.time[-1]:
+            raise WaveError(f"a chunk starts at {time[0]:.6g} s, not after {self.time[-1]:.6g} s")
+        if any(later < earlier for earlier, later in zip(time, time[1:])):
+            raise WaveError("time runs backwards inside a chunk")
+        self.time += time
+        self.ref += samples["ref"]
+        self.fb += samples["fb"]
+        self.vctrl += samples["vctrl"]
+
+        # pairs of samples up to the second-to-last, from the pair that the last chunk left
+        first, last = max(self.scanned - 1, 0), len(self.time) - 1
+        if last - first < 2:
+            return
+        for edges, values in ((self.references, self.ref), (self.feedbacks, self.fb)):
+            edges += waves.crossings(self.time[first:last + 1], values[first:last + 1], self.level, "rise",
+                                     self.start, self.time[last - 1])
+        self.scanned = last
+        while len(self.means) < len(self.references) - 1:
+            begin, end = self.references[len(self.means)], self.references[len(self.means) + 1]
+            low = max(bisect.bisect_right(self.time, begin) - 1, 0)
+            high = min(bisect.bisect_left(self.time, end) + 1, len(self.time))
+            self.means.append(waves.mean_over(self.time[low:high], self.vctrl[low:high], begin, end))
+
+    def edges(self, period):
+        """Reference edges with a divider edge after them, the divider edges and the means between them."""
+        if not self.feedbacks:
+            return [], [], []
+        references = [edge for edge in self.references if edge < self.feedbacks[-1] - period / 2]
+        return references, list(self.feedbacks), self.means[:max(len(references) - 1, 0)]
 
 
 def ten_figures(runs, n, step, word, cycles, half, start):
