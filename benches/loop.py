@@ -12,7 +12,7 @@ import threading
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from hanzet_bench import agreement, bandfit, lock, logic, loopfit, spice, waves  # noqa: E402
+from hanzet_bench import agreement, bandfit, chunked, lock, logic, loopfit, spice, waves  # noqa: E402
 
 spice.report_cpu()
 
@@ -50,7 +50,8 @@ SETTLE_RELEASE = 10e-9
 SETTLE_LEAD = 0.3e-9
 SETTLE_PHASE_ERROR = 0.45 * PERIOD
 ACQUISITION = 150e-9
-ZERO_SPANS = 5
+CAP_ZERO_SPANS = 8
+CHUNK_CYCLES = 4
 ACQUIRED_WITHIN = PERIOD / 8
 START_TOLERANCE = PERIOD / 8
 # The run takes a 3 ps cap. Above it the step can collapse to 1e-22 s on the first divider edge
@@ -58,6 +59,8 @@ START_TOLERANCE = PERIOD / 8
 # then made again at the 2 ps cap, which no corner has failed. The step check compares the two.
 SETTLE_STEP = 3e-12
 FALLBACK_STEP = 2e-12
+SETTLE_VECTORS = ["ref", "fb", "vctrl", "vint", "vbp"]
+STOP_REASONS = {"settled": 0, "slip": 1, "cap": 2}
 
 # ten-cycle runs
 TEN_CYCLES = 10
@@ -241,9 +244,14 @@ def settle_reference(plan):
     return [first], error, release
 
 
+def settle_cap(corner):
+    """Reference cycles after release at which the settling run is judged with what it has."""
+    return math.ceil((ACQUISITION + CAP_ZERO_SPANS * zero_span(corner)) / PERIOD)
+
+
 def settle_job(corner, kit, plan, max_step, tag=""):
     edges, error, release = settle_reference(plan)
-    stop = release + ACQUISITION + ZERO_SPANS * zero_span(corner)
+    stop = release + settle_cap(corner) * PERIOD
     folder = prepare(os.path.join(corner.folder, "settle" + tag), corner, kit,
                      reference=lock.reference_source(edges, PERIOD, stop))
     coefficients = plan["ring_fit"]
@@ -260,47 +268,94 @@ def settle_job(corner, kit, plan, max_step, tag=""):
     return (folder, deck, "settle"), timing
 
 
-def step_tag(step):
-    return f"_{step * 1e12:g}ps"
+def settle_ends(timing):
+    """Ends of the chunks, whole reference cycles after release, the last at the cap."""
+    chunk = CHUNK_CYCLES * PERIOD
+    count = math.ceil((timing["stop"] - timing["release"]) / chunk - 1e-9)
+    return [timing["release"] + k * chunk for k in range(1, count)] + [timing["stop"]]
+
+
+class SettleJudge:
+    """The settling run's edges as it grows, judged after every chunk.
+
+    A call returns "slip" once a cycle slips after acquisition, and
+    "settled" once the last two windows pass every test of the judge. Only
+    the judgement of the last chunk is kept, so the figures describe the
+    record that the decision was made on.
+    """
+
+    def __init__(self, corner, timing):
+        self.timing = timing
+        self.record = lock.Record(corner.vdd / 2, timing["release"])
+        self.result, self.error = None, "no reference edge with a divider edge after it"
+
+    def __call__(self, samples, reached):
+        self.record.extend({"time": samples["time"], "ref": samples["v(ref)"], "fb": samples["v(fb)"],
+                            "vctrl": samples["v(vctrl)"]})
+        references, feedbacks, means = self.record.edges(PERIOD)
+        if not references:
+            return None
+        errors = loopfit.edge_errors(references, feedbacks)
+        lock.check_start(errors, self.timing["error"], START_TOLERANCE)
+        slipped = bool(lock.slips_after_acquisition(references, feedbacks, errors, ACQUIRED_WITHIN)[2])
+
+        self.result = None
+        try:
+            result = lock.settling(references, feedbacks, means, ACQUIRED_WITHIN, self.timing["release"])
+        except waves.WaveError as error:
+            # too few cycles yet, or too few after acquisition
+            self.error = str(error)
+            return "slip" if slipped else None
+        result["references"], result["feedbacks"], result["vctrl_means"] = references, feedbacks, means
+        self.result = result
+        if slipped:
+            return "slip"
+        return "settled" if result["settled"] else None
+
+
+def settle_once(corner, kit, plan, max_step, tag=""):
+    """The settling run in chunks until its judge decides or the cap; returns the judge and the stop."""
+    job, timing = settle_job(corner, kit, plan, max_step, tag)
+    judge = SettleJudge(corner, timing)
+    vectors = [f"v({name})" for name in SETTLE_VECTORS]
+    _, reason, reached = chunked.run(*job, vectors, settle_ends(timing), judge, urgent=True)
+    return judge, dict(timing, reason=reason or "cap", reached=reached)
+
+
+def holding(slots, work, held=False):
+    if not held:
+        slots.acquire()
+    try:
+        return work()
+    finally:
+        slots.release()
 
 
 def settle_run(corner, kit, plan, slots):
     """The settling run at SETTLE_STEP, made again at FALLBACK_STEP where ngspice gives up on it.
 
-    The caller has taken one slot for it. Returns the job, its timing and the step cap used.
+    The caller has taken one slot for it. Returns the judge, the stop and the step cap used.
     """
     # both in the same folder, so the plots and the test case find the run that stands
-    job, timing = settle_job(corner, kit, plan, SETTLE_STEP)
     try:
-        limited(slots, job, held=True)
-        return job, timing, SETTLE_STEP
+        return holding(slots, lambda: settle_once(corner, kit, plan, SETTLE_STEP), held=True) + (SETTLE_STEP,)
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
         print(f"loop bench: settling run at {SETTLE_STEP * 1e12:g} ps failed ({error}); "
               f"made again at {FALLBACK_STEP * 1e12:g} ps", file=sys.stderr)
-    job, timing = settle_job(corner, kit, plan, FALLBACK_STEP)
-    limited(slots, job)
-    return job, timing, FALLBACK_STEP
+    return holding(slots, lambda: settle_once(corner, kit, plan, FALLBACK_STEP)) + (FALLBACK_STEP,)
 
 
-def judge_settle(corner, folder, timing):
-    data = spice.waves(os.path.join(folder, "settle.txt"), ["ref", "fb", "vctrl", "vint", "vbp"], timing["stop"])
-    half = corner.vdd / 2
-    references = waves.crossings(data["time"], data["ref"], half, "rise", timing["release"])
-    feedbacks = waves.crossings(data["time"], data["fb"], half, "rise", timing["release"])
-    if not feedbacks:
-        raise waves.WaveError("no divider edge after release")
-    # the last reference edge may have no divider edge after it inside the run
-    references = [edge for edge in references if edge < feedbacks[-1] - PERIOD / 2]
-    means = lock.cycle_means(data["time"], data["vctrl"], references)
-    result = lock.settling(references, feedbacks, means, ACQUIRED_WITHIN, timing["release"])
-    lock.check_start(result["errors"], timing["error"], START_TOLERANCE)
-    result["references"], result["feedbacks"], result["vctrl_means"] = references, feedbacks, means
-    return result
+def judge_settle(judge, stop):
+    """The judgement of the last chunk; a run that stopped too short to judge fails."""
+    if judge.result is None:
+        raise waves.WaveError(f"the settling run stopped at {stop['reached'] * 1e9:.1f} ns ({stop['reason']}) "
+                              f"and cannot be judged: {judge.error}")
+    return judge.result
 
 
-def settle_figures(result, calibrated, suffix=""):
+def settle_figures(result, stop, calibrated, suffix=""):
     """Figures of one settling run; lock counts only where the sequencer's calibration succeeds."""
     spice.figure("settle_run_locked" + suffix, int(result["settled"]))
     spice.figure("settled" + suffix, int(result["settled"] and calibrated))
@@ -309,9 +364,14 @@ def settle_figures(result, calibrated, suffix=""):
     spice.figure("static_offset_ps" + suffix, result["static_offset"] * 1e12)
     spice.figure("settle_worst_ps" + suffix, result["worst"] * 1e12)
     spice.figure("settle_spread_ps" + suffix, result["spread"] * 1e12)
+    spice.figure("settle_trend_ps" + suffix, result["trend"] * 1e12)
     spice.figure("settle_vctrl_move_mv" + suffix, result["vctrl_move"] * 1e3)
     spice.figure("settle_slips" + suffix, len(result["slips"]))
     spice.figure("settle_initial_error_ps" + suffix, result["errors"][0] * 1e12)
+    spice.figure("settle_stop_ns" + suffix, stop["reached"] * 1e9)
+    spice.figure("settle_cap_ns" + suffix, stop["stop"] * 1e9)
+    spice.figure("settle_cycles" + suffix, len(result["errors"]))
+    spice.figure("settle_stop_reason" + suffix, STOP_REASONS[stop["reason"]])
 
 
 def write_case(result, corner, path):
@@ -513,11 +573,14 @@ def main():
 
     if options.step_check:
         steps = (FALLBACK_STEP, SETTLE_STEP)
-        made = [settle_job(corner, kit, plan, step, step_tag(step)) for step in steps]
-        side_by_side(slots, [job for job, _ in made])
-        capped, trial = (judge_settle(corner, job[0], timing) for job, timing in made)
-        for result, step in zip((capped, trial), steps):
-            settle_figures(result, plan["fits"], step_tag(step))
+        runs = [Chain(lambda step=step: holding(slots, lambda: settle_once(corner, kit, plan, step, step_tag(step))))
+                for step in steps]
+        for run in runs:
+            run.start()
+        made = [run.outcome() for run in runs]
+        capped, trial = (judge_settle(judge, stop) for judge, stop in made)
+        for result, (_, stop), step in zip((capped, trial), made, steps):
+            settle_figures(result, stop, plan["fits"], step_tag(step))
         count = min(len(capped["errors"]), len(trial["errors"]))
         difference = max(abs(a - b) for a, b in zip(capped["errors"][:count], trial["errors"][:count]))
         spice.figure("settle_step_difference_ps", difference * 1e12)
@@ -531,10 +594,11 @@ def main():
     if tens is not None:
         tens.start()
 
-    job, timing, step = settling.outcome()
+    judge, stop, step = settling.outcome()
     spice.figure("settle_step_ps", step * 1e12)
-    settled = judge_settle(corner, job[0], timing)
-    settle_figures(settled, plan["fits"])
+    print(f"loop bench: settling run stopped at {stop['reached'] * 1e9:.1f} ns ({stop['reason']})", file=sys.stderr)
+    settled = judge_settle(judge, stop)
+    settle_figures(settled, stop, plan["fits"])
     if options.case:
         write_case(settled, corner, options.case)
     ten = None

@@ -97,9 +97,20 @@ def test_settling_needs_the_release(tmp_path):
 
 def test_settling_fails_on_a_run_that_stopped_short(tmp_path):
     shutil.copytree(case("loop_tt"), tmp_path / "loop")
-    deck = tmp_path / "loop" / "settle" / "settle.sp"
-    deck.write_text(deck.read_text().replace(".param tstop = 14n", ".param tstop = 300n"))
+    stop = tmp_path / "loop" / "settle" / "settle.stop"
+    stop.write_text(stop.read_text().replace("reached = 1.4e-08", "reached = 3e-07"))
     with pytest.raises(PlotDataError, match="before"):
+        plotdata.read_settling(str(tmp_path / "loop"))
+
+
+def test_settling_needs_the_time_it_stopped(tmp_path):
+    shutil.copytree(case("loop_tt"), tmp_path / "loop")
+    stop = tmp_path / "loop" / "settle" / "settle.stop"
+    stop.write_text("reason = settled\n")
+    with pytest.raises(PlotDataError, match="reached"):
+        plotdata.read_settling(str(tmp_path / "loop"))
+    stop.unlink()
+    with pytest.raises(PlotDataError, match="cannot read"):
         plotdata.read_settling(str(tmp_path / "loop"))
 
 

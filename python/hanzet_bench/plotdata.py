@@ -20,7 +20,8 @@ BANDS = list(range(8))
 WINDOW_MARGIN = 0.15
 
 # where the loop bench's settling run leaves its waves, inside the corner's run folder
-SETTLE_RUN = dict(folder="settle", waves="settle.txt", deck="settle.sp", vectors=["ref", "fb", "vctrl", "vint", "vbp"])
+SETTLE_RUN = dict(folder="settle", waves="settle.txt", deck="settle.sp", stop="settle.stop",
+                  vectors=["ref", "fb", "vctrl", "vint", "vbp"])
 
 NOISE_SOURCES = ["ring", "pump", "bias", "filter", "reference", "total"]
 
@@ -126,10 +127,23 @@ def deck_parameters(deck_path, names):
     return values
 
 
+def stop_time(path):
+    """Time reached by a run made in chunks, from the stop file that it leaves."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise PlotDataError(f"cannot read {path}: {error}") from None
+    match = re.search(r"^reached = (\S+)$", text, re.MULTILINE)
+    if not match:
+        raise PlotDataError(f"{path}: no reached line")
+    return finite(match.group(1), path)
+
+
 def read_settling(corner_folder):
     """Phase errors per reference cycle and the vctrl trace of the loop bench's settling run.
 
-    The run must reach the deck's tstop. Each reference edge after release is
+    The run must reach the time at which the bench stopped it. Each reference edge after release is
     paired with the nearest divider edge, and the error is divider minus
     reference (positive when the divider is late). Edges are taken at the
     middle of the reference's swing. The last reference edge is left out when
@@ -137,16 +151,16 @@ def read_settling(corner_folder):
     vctrl over each reference period between those edges.
     """
     folder = os.path.join(corner_folder, SETTLE_RUN["folder"])
-    deck = deck_parameters(os.path.join(folder, SETTLE_RUN["deck"]), ["release", "tstop"])
-    release = deck["release"]
+    release = deck_parameters(os.path.join(folder, SETTLE_RUN["deck"]), ["release"])["release"]
+    reached = stop_time(os.path.join(folder, SETTLE_RUN["stop"]))
     try:
         data = waves.read_wrdata(os.path.join(folder, SETTLE_RUN["waves"]), SETTLE_RUN["vectors"])
     except WaveError as error:
         raise PlotDataError(str(error)) from None
 
-    # ngspice can stop short of tstop and still exit 0
-    if data["time"][-1] < deck["tstop"] * (1 - 1e-6):
-        raise PlotDataError(f"{folder}: the run ends at {data['time'][-1]:.4g} s, before {deck['tstop']:.4g} s")
+    # ngspice can stop short and still exit 0
+    if data["time"][-1] < reached * (1 - 1e-6):
+        raise PlotDataError(f"{folder}: the run ends at {data['time'][-1]:.4g} s, before {reached:.4g} s")
 
     low, high = min(data["ref"]), max(data["ref"])
     if high - low < 0.1:
