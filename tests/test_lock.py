@@ -216,6 +216,20 @@ def test_a_record_refuses_garbled_chunks():
         record.extend(backwards)
 
 
+def test_a_transistor_run_still_on_the_zero_tail_is_refused():
+    # the 3 ps run at tt of a fixed 150 ns plus five R C1, which had not settled by its end at 812 ns
+    case = read_case("settle_tt_fixed.txt")
+    result = lock.settling(case["reference"], case["feedback"], case["vctrl"], PERIOD / 8, 11.7918e-9)
+    earlier, later = window_means(result["errors"])
+    assert earlier == pytest.approx(-2.566e-12, abs=0.001e-12)
+    assert later == pytest.approx(-1.526e-12, abs=0.001e-12)
+    assert result["trend"] == pytest.approx(1.039e-12, abs=0.001e-12)
+    # every other test passes
+    assert result["spread"] < 2e-12 and result["vctrl_move"] < 0.5e-3 and not result["slips"]
+    assert result["acquired"] is not None and abs(result["static_offset"]) < 10e-12
+    assert not result["settled"]
+
+
 def test_cycle_means():
     time = [0.0, 1.0, 2.0, 3.0]
     value = [0.0, 1.0, 2.0, 3.0]
