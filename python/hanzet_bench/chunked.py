@@ -1,6 +1,7 @@
 """ngspice runs that pause after chosen times and go on, through the shared library in a child process."""
 
 import array
+import ctypes
 import os
 import re
 import subprocess
@@ -169,17 +170,16 @@ def attempt(folder, deck, name, vectors, ends, decide, urgent, first):
         handle.write(deck)
     child = Child(folder, deck_path, log_path, vectors, urgent)
     try:
-        reason, reached, asked = None, 0.0, False
-        for end in ends:
+        reason, reached = None, 0.0
+        for index, end in enumerate(ends):
             try:
                 state, reached, samples = child.advance(end)
             except ChunkError as error:
                 spice.check_log(without_pauses(read_log(log_path)))
                 raise spice.SimulationError(str(error)) from None
             log = read_log(log_path)
-            if not asked and first and spice.OPERATING_POINT_FAILED.search(log) and spice.other_start(deck):
+            if index == 0 and first and spice.OPERATING_POINT_FAILED.search(log) and spice.other_start(deck):
                 return None
-            asked = True
             spice.check_log(without_pauses(log))
             if state == "exited":
                 raise spice.SimulationError(f"ngspice exited during the run, see {log_path}")
@@ -206,8 +206,6 @@ def attempt(folder, deck, name, vectors, ends, decide, urgent, first):
 # the child
 
 def child_main(deck_path, log_path, vectors):
-    import ctypes
-
     log = os.open(log_path, os.O_WRONLY | os.O_CREAT | os.O_APPEND, 0o644)
     answers = os.fdopen(os.dup(1), "wb")
     os.dup2(log, 1)
