@@ -2,13 +2,10 @@
 
 import atexit
 import concurrent.futures
-import fcntl
-import hashlib
 import importlib.util
 import os
 import re
 import resource
-import shutil
 import subprocess
 
 from .waves import WaveError, read_wrdata
@@ -266,145 +263,6 @@ def run_once(folder, deck, name, urgent=False):
     return result.returncode, result.stdout, log_path
 
 
-# Several benches run the same deck on the same netlist at a corner (the ring's staircases in the
-# ring, model and loop benches, the model bench again inside the loop bench). A finished run is
-# kept under a key made of the deck and the text of everything it includes, comments and unused
-# subcircuits left out, so the second bench takes its outputs instead of running it again. Decks
-# with d_cosim read files that the key does not see, so they always run.
-INCLUDE_LINE = re.compile(r"^\.(include|inc|lib)\s+(\S+)(.*)$", re.IGNORECASE)
-
-
-class Uncached(Exception):
-    pass
-
-
-def cache_folder():
-    """Where finished runs are kept: HANZET_CACHE, off to run everything, or build/spice-cache."""
-    chosen = os.environ.get("HANZET_CACHE", "")
-    if chosen.lower() == "off":
-        return None
-    return chosen or os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "build", "spice-cache")
-
-
-def expand(text, base):
-    """Statements of a deck with continuations joined and includes inlined, comments left out."""
-    statements = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if "d_cosim" in stripped.lower():
-            raise Uncached
-        if stripped.startswith("+") and statements:
-            statements[-1] += " " + stripped[1:].strip()
-            continue
-        match = INCLUDE_LINE.match(stripped)
-        if match:
-            path = match.group(2).strip("\"'")
-            if not os.path.isabs(path):
-                path = os.path.join(base, path)
-            statements += expand_file(path)
-            if match.group(3).strip():
-                statements.append(".lib-section " + match.group(3).strip())
-            continue
-        statements.append(stripped)
-    return statements
-
-
-def expand_file(path):
-    # read afresh each time: a file rewritten within one timestamp tick at the same size would
-    # otherwise keep a stale key
-    try:
-        with open(path, errors="replace") as handle:
-            text = handle.read()
-    except OSError:
-        raise SimulationError(f"{path}, which a deck includes, is missing") from None
-    return expand(text, os.path.dirname(path))
-
-
-def instance_of(statement):
-    """Subcircuit name of an X line: its last word that is neither a parameter nor params:."""
-    words = [word for word in statement.split()[1:] if "=" not in word and word.lower() != "params:"]
-    return words[-1].lower() if words else None
-
-
-def used_statements(statements):
-    """The statements outside subcircuits, and the subcircuits that they reach, in their order."""
-    top, blocks, order, current, depth = [], {}, [], None, 0
-    for statement in statements:
-        lower = statement.lower()
-        if lower.startswith(".subckt"):
-            depth += 1
-            if depth == 1:
-                current = lower.split()[1]
-                order.append(current)
-                blocks[current] = []
-        if depth:
-            blocks[current].append(statement)
-            if lower.startswith(".ends"):
-                depth -= 1
-        else:
-            top.append(statement)
-    reached, waiting = set(), [instance_of(s) for s in top if s[0] in "xX"]
-    while waiting:
-        name = waiting.pop()
-        if name in reached or name not in blocks:
-            continue
-        reached.add(name)
-        waiting += [instance_of(s) for s in blocks[name][1:] if s[0] in "xX"]
-    return top + [statement for name in order if name in reached for statement in blocks[name]]
-
-
-def run_key(folder, deck):
-    """Key of a run: its deck with everything it uses, and the ngspice start-up file; None if not kept."""
-    try:
-        statements = used_statements(expand(deck, folder))
-    except Uncached:
-        return None
-    init = os.path.join(folder, ".spiceinit")
-    start = open(init).read() if os.path.exists(init) else ""
-    return hashlib.sha256("\n".join(statements + [start]).encode()).hexdigest()
-
-
-def outputs(folder):
-    return {entry.name: (entry.stat().st_size, entry.stat().st_mtime_ns)
-            for entry in os.scandir(folder) if entry.is_file()}
-
-
-def kept_run(folder, deck, name, key, store, urgent=False):
-    """The log of a kept run, its outputs copied into folder; a run is made and kept first if there is none."""
-    entry = os.path.join(store, key)
-    os.makedirs(store, exist_ok=True)
-    with open(entry + ".lock", "w") as lock:
-        # a bench that wants a run another bench is making waits for it here
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not os.path.isdir(entry):
-            before = outputs(folder)
-            log = fresh_run(folder, deck, name, urgent)
-            made = [file_name for file_name, state in outputs(folder).items()
-                    if before.get(file_name) != state and file_name not in (name + ".sp", name + ".log")]
-            partial = entry + ".partial"
-            shutil.rmtree(partial, ignore_errors=True)
-            os.makedirs(os.path.join(partial, "files"))
-            for file_name in made:
-                shutil.copy2(os.path.join(folder, file_name),
-                             os.path.join(partial, "files", file_name.replace(name + ".", "@NAME@.", 1)))
-            with open(os.path.join(partial, "log"), "w") as handle:
-                handle.write(log)
-            os.rename(partial, entry)
-            return log
-    with open(os.path.join(folder, name + ".sp"), "w") as handle:
-        handle.write(deck)
-    for file_name in os.listdir(os.path.join(entry, "files")):
-        shutil.copy2(os.path.join(entry, "files", file_name),
-                     os.path.join(folder, file_name.replace("@NAME@.", name + ".", 1)))
-    with open(os.path.join(entry, "log")) as handle:
-        log = handle.read()
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
-    return log
-
-
 def run(folder, deck, name="deck", urgent=False):
     """Run one deck in folder and return its log, failing on any ngspice error.
 
@@ -412,11 +270,7 @@ def run(folder, deck, name="deck", urgent=False):
     """
     os.makedirs(folder, exist_ok=True)
     spiceinit(folder)
-    store = cache_folder()
-    key = run_key(folder, deck) if store else None
-    if key is None:
-        return fresh_run(folder, deck, name, urgent)
-    return kept_run(folder, deck, name, key, store, urgent)
+    return fresh_run(folder, deck, name, urgent)
 
 
 def fresh_run(folder, deck, name, urgent=False):
