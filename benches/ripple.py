@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Period jitter added by supply ripple: ring, bias, selector and output buffer at the locked
-control voltage, each rippled run against the same run without ripple."""
+control voltage, each rail rippled alone against the same run without ripple."""
 
 import os
 import sys
@@ -28,10 +28,11 @@ RIPPLE_FREQUENCY = 100e6
 ANALOG_PP = 10e-3
 DIGITAL_PP = 35e-3
 RUNS = {
-    "clean": {"ripple_analog": 0, "ripple_digital": 0, "ripple_digital_phase": 0},
-    "phase": {"ripple_analog": ANALOG_PP, "ripple_digital": DIGITAL_PP, "ripple_digital_phase": 0},
-    "opposed": {"ripple_analog": ANALOG_PP, "ripple_digital": DIGITAL_PP, "ripple_digital_phase": 180},
+    "clean": {"ripple_analog": 0, "ripple_digital": 0},
+    "vdda": {"ripple_analog": ANALOG_PP, "ripple_digital": 0},
+    "vddd": {"ripple_analog": 0, "ripple_digital": DIGITAL_PP},
 }
+RAILS = ["vdda", "vddd"]
 
 
 def stop_time(frequency):
@@ -58,20 +59,23 @@ def main():
             jobs.append((folder, synthesis.prepare(folder, corner, kit, [(0.0, *WORD)], values), "timing"))
         spice.run_many(jobs, corner.jobs)
 
-        periods, step = {}, None
+        periods, edges, step = {}, {}, None
         for (folder, _, _), name in zip(jobs, RUNS):
             data = spice.waves(os.path.join(folder, synthesis.WAVES), synthesis.PROBES, tstop)
             rises = synthesis.output_rises(data, corner.vddd, PERIODS + 1)
             if len(rises) < PERIODS + 1:
                 raise waves.WaveError(f"{name} run: {len(rises)} output edges, {PERIODS + 1} wanted")
-            periods[name] = waves.differences(rises)
+            periods[name], edges[name] = waves.differences(rises), rises
             if name == "clean":
                 ring = waves.crossings(data["time"], data["p0"], corner.vdd / 2, "rise", rises[0], rises[-1])
                 step = waves.mean_period(ring) / 16
-        rippled = {name: periods[name] for name in RUNS if name != "clean"}
-        added, worst = jitter.worst_added(periods["clean"], rippled, step)
-        spreads = {name: jitter.peak_to_peak(jitter.added_periods(periods["clean"], run, step))
-                   for name, run in rippled.items()}
+
+        # each rail's period errors against the clean run, fitted at the middle of each period
+        added, fits = {}, {}
+        for rail in RAILS:
+            added[rail] = jitter.added_periods(periods["clean"], periods[rail], step)
+            fits[rail] = jitter.fit_ripple(jitter.midpoints(edges[rail]), added[rail], RIPPLE_FREQUENCY)
+        worst = jitter.worst_phase_pp(fits)
     except (spice.SimulationError, waves.WaveError, tuning.TuningError, operating.OperatingError) as error:
         print(f"ripple bench failed: {error}", file=sys.stderr)
         return 1
@@ -83,10 +87,12 @@ def main():
     spice.figure("step_ps", step * 1e12)
     spice.figure("periods", min(len(run) for run in periods.values()))
     spice.figure("clean_pp_ps", jitter.peak_to_peak(periods["clean"]) * 1e12)
-    spice.figure("added_pp_phase_ps", spreads["phase"] * 1e12)
-    spice.figure("added_pp_opposed_ps", spreads["opposed"] * 1e12)
-    spice.figure("added_pp_ps", added * 1e12)
-    print(f"ripple bench: worst run {worst}", file=sys.stderr)
+    for rail in RAILS:
+        spice.figure(f"{rail}_fit_pp_ps", fits[rail]["pp"] * 1e12)
+        spice.figure(f"{rail}_fit_phase_deg", fits[rail]["phase_deg"])
+        spice.figure(f"{rail}_raw_pp_ps", jitter.peak_to_peak(added[rail]) * 1e12)
+        print(f"ripple bench: {rail} fit leaves {fits[rail]['residual_rms'] * 1e12:.3g} ps rms", file=sys.stderr)
+    spice.figure("added_pp_ps", worst * 1e12)
     return 0
 
 

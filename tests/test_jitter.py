@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from hanzet_bench import jitter
@@ -16,26 +18,6 @@ def test_added_periods_keep_order_and_sign():
     assert added == pytest.approx([1e-12, -2e-12, 0.0, 3e-12], abs=1e-18)
 
 
-def test_peak_to_peak_of_added_periods():
-    spread, name = jitter.worst_added(CLEAN, {"phase": moved([1e-12, -2e-12, 0.0, 3e-12])}, STEP)
-    assert spread == pytest.approx(5e-12, abs=1e-18)
-    assert name == "phase"
-
-
-def test_worst_run_in_either_order():
-    small = moved([1e-12, 0.0, 0.0, 0.0])
-    large = moved([4e-12, -4e-12, 0.0, 0.0])
-    for runs in ({"phase": small, "opposed": large}, {"opposed": large, "phase": small}):
-        spread, name = jitter.worst_added(CLEAN, runs, STEP)
-        assert name == "opposed"
-        assert spread == pytest.approx(8e-12, abs=1e-18)
-
-
-def test_a_constant_shift_adds_nothing():
-    spread, _ = jitter.worst_added(CLEAN, {"phase": moved([2e-12] * 4)}, STEP)
-    assert spread == pytest.approx(0.0, abs=1e-18)
-
-
 def test_unequal_counts_fail():
     with pytest.raises(WaveError):
         jitter.added_periods(CLEAN, CLEAN[:3], STEP)
@@ -52,6 +34,108 @@ def test_garbled_periods_fail(bad):
         jitter.added_periods(bad, bad, STEP)
 
 
-def test_no_runs_fail():
+RIPPLE = 100e6
+
+
+def rises(count=9, start=4.3e-9, step=STEP):
+    edges, moment = [start], start
+    for index in range(count - 1):
+        moment += (65 if index % 3 == 2 else 64) * step
+        edges.append(moment)
+    return edges
+
+
+def sinusoid(times, pp, phase_deg, offset=0.0):
+    return [pp / 2 * math.sin(2 * math.pi * RIPPLE * t + math.radians(phase_deg)) + offset for t in times]
+
+
+def test_midpoints_lie_halfway():
+    assert jitter.midpoints([1.0, 3.0, 7.0]) == [2.0, 5.0]
+
+
+@pytest.mark.parametrize("pp, phase_deg", [(6e-12, -90.0), (6e-12, 90.0), (3e-12, 180.0), (4e-12, 30.0)])
+def test_fit_gives_amplitude_and_phase(pp, phase_deg):
+    times = jitter.midpoints(rises())
+    fit = jitter.fit_ripple(times, sinusoid(times, pp, phase_deg, offset=0.4e-12), RIPPLE)
+    assert fit["pp"] == pytest.approx(pp, rel=1e-9)
+    assert math.cos(math.radians(fit["phase_deg"] - phase_deg)) == pytest.approx(1.0, abs=1e-9)
+    assert fit["offset"] == pytest.approx(0.4e-12, abs=1e-21)
+    assert fit["residual_rms"] == pytest.approx(0.0, abs=1e-21)
+
+
+def test_fit_reads_the_sinusoid_between_its_samples():
+    # the samples of one ripple cycle in eighths miss a peak, which the raw spread reads low
+    times = jitter.midpoints(rises())
+    values = sinusoid(times, 6e-12, 25.0)
+    assert jitter.peak_to_peak(values) < 5.6e-12
+    assert jitter.fit_ripple(times, values, RIPPLE)["pp"] == pytest.approx(6e-12, rel=1e-9)
+
+
+def test_fit_leaves_what_is_not_at_the_ripple_frequency():
+    times = jitter.midpoints(rises())
+    values = [value + (0.5e-12 if index % 2 else -0.5e-12)
+              for index, value in enumerate(sinusoid(times, 5e-12, 45.0))]
+    fit = jitter.fit_ripple(times, values, RIPPLE)
+    assert fit["pp"] == pytest.approx(5e-12, abs=0.3e-12)
+    assert fit["residual_rms"] > 0.3e-12
+
+
+def test_two_rails_add_at_their_worst_relative_phase():
+    times = jitter.midpoints(rises())
+    for analog, digital in ((3e-12, 5e-12), (5e-12, 3e-12)):
+        fits = {"vdda": jitter.fit_ripple(times, sinusoid(times, analog, 180.0), RIPPLE),
+                "vddd": jitter.fit_ripple(times, sinusoid(times, digital, -90.0), RIPPLE)}
+        assert fits["vdda"]["pp"] == pytest.approx(analog, rel=1e-9)
+        assert fits["vddd"]["pp"] == pytest.approx(digital, rel=1e-9)
+        worst = jitter.worst_phase_pp(fits)
+        assert worst == pytest.approx(8e-12, rel=1e-9)
+
+        # the sum of the two sinusoids at every relative phase never spreads further
+        dense = [index * 1e-11 for index in range(1000)]
+        spreads = []
+        for shift in range(0, 360, 5):
+            summed = [a + b for a, b in zip(sinusoid(dense, analog, 0.0), sinusoid(dense, digital, shift))]
+            spreads.append(jitter.peak_to_peak(summed))
+        assert max(spreads) == pytest.approx(worst, rel=1e-3)
+
+
+def test_no_fits_fail():
     with pytest.raises(WaveError):
-        jitter.worst_added(CLEAN, {}, STEP)
+        jitter.worst_phase_pp({})
+
+
+def test_too_few_points_fail():
+    times = jitter.midpoints(rises(count=5))
+    with pytest.raises(WaveError):
+        jitter.fit_ripple(times, sinusoid(times, 6e-12, 0.0), RIPPLE)
+
+
+def test_a_span_under_half_a_ripple_cycle_fails():
+    # eight periods of 16 steps span 2.5 ns, a quarter of the 10 ns ripple cycle
+    edges = [4.3e-9 + index * 16 * STEP for index in range(9)]
+    times = jitter.midpoints(edges)
+    with pytest.raises(WaveError):
+        jitter.fit_ripple(times, sinusoid(times, 6e-12, 0.0), RIPPLE)
+
+
+def test_periods_of_a_whole_ripple_cycle_fail():
+    times = [4.3e-9 + index / RIPPLE for index in range(8)]
+    with pytest.raises(WaveError):
+        jitter.fit_ripple(times, [1e-12] * 8, RIPPLE)
+
+
+@pytest.mark.parametrize("garble", ["nan", "length", "order", "frequency"])
+def test_garbled_fit_inputs_fail(garble):
+    times = jitter.midpoints(rises())
+    values = sinusoid(times, 6e-12, 0.0)
+    frequency = RIPPLE
+    if garble == "nan":
+        values[3] = float("nan")
+    elif garble == "length":
+        values = values[:-1]
+    elif garble == "order":
+        times[2], times[3] = times[3], times[2]
+    else:
+        frequency = 0.0
+    with pytest.raises(WaveError):
+        jitter.fit_ripple(times, values, frequency)

@@ -15,7 +15,6 @@ timing: ring, bias, selector and output buffer into 20 fF, accumulator in d_cosi
 .param ripple_analog = 0
 .param ripple_digital = 0
 .param ripple_frequency = 100meg
-.param ripple_digital_phase = 0
 .param edge = 20p
 .param source_ohms = 200
 .param c2 = 0.52p
@@ -26,7 +25,7 @@ timing: ring, bias, selector and output buffer into 20 fF, accumulator in d_cosi
 
 * rails, each block's supply through its own ammeter
 Vvdda vdda 0 sin({vdd} {ripple_analog/2} {ripple_frequency} 0 0 0)
-Vvddd vddd 0 sin({vddd} {ripple_digital/2} {ripple_frequency} 0 0 {ripple_digital_phase})
+Vvddd vddd 0 sin({vddd} {ripple_digital/2} {ripple_frequency} 0 0 0)
 Vring vdda vdda_ring 0
 Vbias vdda vdda_bias 0
 Vselector vddd vddd_selector 0
