@@ -39,3 +39,23 @@ def test_bit_expressions_decode_every_code(name, width):
     assert sorted(expressions) == list(range(width))
     for code in range(1 << width):
         assert [bits(expressions[bit], code) for bit in range(width)] == [(code >> bit) & 1 for bit in range(width)]
+
+
+STATIC_BITS = {
+    "timing": ["bias_en", "band0", "band1", "band2"],
+    "band_search": ["bias_en", "band0", "band1", "band2"],
+    "feedback": ["bias_en", "band0", "band1", "band2", "nsel0", "nsel1"],
+    "power": ["bias_en", "band0", "band1", "band2", "trim0", "trim1", "trim2", "trim3",
+              "preset0", "preset1", "nsel0", "nsel1"],
+}
+SWITCHING = {"timing": ["en"], "band_search": [], "feedback": [], "power": ["en", "pfd_en"]}
+
+
+@pytest.mark.parametrize("name", sorted(STATIC_BITS))
+def test_static_bits_come_through_a_resistor_and_enables_through_a_buffer(name):
+    lines = spice.load_deck(name).splitlines()
+    resistors = {line.split()[2] for line in lines if re.match(r"Rset_\w+ set_\w+ \w+ \{bit_ohms\}$", line)}
+    buffered = {line.split()[4] for line in lines if re.match(r"Xbuffer_\w+ 0 vddd set_\w+ \w+ BUFx2_ASAP7_75t_R$", line)}
+    assert resistors == set(STATIC_BITS[name])
+    assert buffered == set(SWITCHING[name])
+    assert ".param bit_ohms = 1k" in lines

@@ -10,6 +10,8 @@ feedback: ring, bias and divider at one band and control voltage
 .param nsel = 1
 .param tstop = 4n
 .param max_step = 2p
+* about a kit buffer's output resistance (BUFx2 at tt: 1.0 kOhm pulling down, 1.5 kOhm up)
+.param bit_ohms = 1k
 .param source_ohms = 200
 .param c2 = 0.52p
 
@@ -19,19 +21,19 @@ feedback: ring, bias and divider at one band and control voltage
 Vvdda vdda 0 {vdd}
 Vvddd vddd 0 {vddd}
 
-* control bits through kit buffers
+* static control bits through bit_ohms, standing in for a kit buffer since they never switch
 Vset_bias_en set_bias_en 0 {vddd}
-Xbuffer_bias_en 0 vddd set_bias_en bias_en BUFx2_ASAP7_75t_R
+Rset_bias_en set_bias_en bias_en {bit_ohms}
 Vset_band0 set_band0 0 {vddd*(band-2*floor(band/2))}
-Xbuffer_band0 0 vddd set_band0 band0 BUFx2_ASAP7_75t_R
+Rset_band0 set_band0 band0 {bit_ohms}
 Vset_band1 set_band1 0 {vddd*(floor(band/2)-2*floor(band/4))}
-Xbuffer_band1 0 vddd set_band1 band1 BUFx2_ASAP7_75t_R
+Rset_band1 set_band1 band1 {bit_ohms}
 Vset_band2 set_band2 0 {vddd*floor(band/4)}
-Xbuffer_band2 0 vddd set_band2 band2 BUFx2_ASAP7_75t_R
+Rset_band2 set_band2 band2 {bit_ohms}
 Vset_nsel0 set_nsel0 0 {vddd*(nsel-2*floor(nsel/2))}
-Xbuffer_nsel0 0 vddd set_nsel0 nsel0 BUFx2_ASAP7_75t_R
+Rset_nsel0 set_nsel0 nsel0 {bit_ohms}
 Vset_nsel1 set_nsel1 0 {vddd*floor(nsel/2)}
-Xbuffer_nsel1 0 vddd set_nsel1 nsel1 BUFx2_ASAP7_75t_R
+Rset_nsel1 set_nsel1 nsel1 {bit_ohms}
 
 * control voltage on the filter's C2, fed from a source resistance
 Vsource source 0 {vctrl}

@@ -17,6 +17,8 @@ power: the analog blocks, selector and output buffer in lock at 3.2 GHz, each on
 .param en_time = 0.6n
 .param tstop = 14n
 .param max_step = 2p
+* about a kit buffer's output resistance (BUFx2 at tt: 1.0 kOhm pulling down, 1.5 kOhm up)
+.param bit_ohms = 1k
 .param load = 20f
 .param edge = 20p
 
@@ -39,35 +41,37 @@ Voutbuf vddd vddd_outbuf 0
 Vref_source ref_source 0 pulse(0 {vdd} {ref_delay-edge/2} {edge} {edge} {ref_period/2-edge} {ref_period})
 Rref ref_source ref 50
 
-* control bits through kit buffers
-Vset_bias_en set_bias_en 0 {vddd}
-Xbuffer_bias_en 0 vddd set_bias_en bias_en BUFx2_ASAP7_75t_R
+* enables through kit buffers
 Vset_pfd_en set_pfd_en 0 pwl(0 0 {pfd_enable} 0 {pfd_enable+edge} {vddd})
 Xbuffer_pfd_en 0 vddd set_pfd_en pfd_en BUFx2_ASAP7_75t_R
 Vset_en set_en 0 pwl(0 0 {en_time} 0 {en_time+edge} {vddd})
 Xbuffer_en 0 vddd set_en en BUFx2_ASAP7_75t_R
+
+* static control bits through bit_ohms, standing in for a kit buffer since they never switch
+Vset_bias_en set_bias_en 0 {vddd}
+Rset_bias_en set_bias_en bias_en {bit_ohms}
 Vset_band0 set_band0 0 {vddd*(band-2*floor(band/2))}
-Xbuffer_band0 0 vddd set_band0 band0 BUFx2_ASAP7_75t_R
+Rset_band0 set_band0 band0 {bit_ohms}
 Vset_band1 set_band1 0 {vddd*(floor(band/2)-2*floor(band/4))}
-Xbuffer_band1 0 vddd set_band1 band1 BUFx2_ASAP7_75t_R
+Rset_band1 set_band1 band1 {bit_ohms}
 Vset_band2 set_band2 0 {vddd*floor(band/4)}
-Xbuffer_band2 0 vddd set_band2 band2 BUFx2_ASAP7_75t_R
+Rset_band2 set_band2 band2 {bit_ohms}
 Vset_trim0 set_trim0 0 {vddd*(trim-2*floor(trim/2))}
-Xbuffer_trim0 0 vddd set_trim0 trim0 BUFx2_ASAP7_75t_R
+Rset_trim0 set_trim0 trim0 {bit_ohms}
 Vset_trim1 set_trim1 0 {vddd*(floor(trim/2)-2*floor(trim/4))}
-Xbuffer_trim1 0 vddd set_trim1 trim1 BUFx2_ASAP7_75t_R
+Rset_trim1 set_trim1 trim1 {bit_ohms}
 Vset_trim2 set_trim2 0 {vddd*(floor(trim/4)-2*floor(trim/8))}
-Xbuffer_trim2 0 vddd set_trim2 trim2 BUFx2_ASAP7_75t_R
+Rset_trim2 set_trim2 trim2 {bit_ohms}
 Vset_trim3 set_trim3 0 {vddd*floor(trim/8)}
-Xbuffer_trim3 0 vddd set_trim3 trim3 BUFx2_ASAP7_75t_R
+Rset_trim3 set_trim3 trim3 {bit_ohms}
 Vset_preset0 set_preset0 0 0
-Xbuffer_preset0 0 vddd set_preset0 preset0 BUFx2_ASAP7_75t_R
+Rset_preset0 set_preset0 preset0 {bit_ohms}
 Vset_preset1 set_preset1 0 0
-Xbuffer_preset1 0 vddd set_preset1 preset1 BUFx2_ASAP7_75t_R
+Rset_preset1 set_preset1 preset1 {bit_ohms}
 Vset_nsel0 set_nsel0 0 {vddd*(nsel-2*floor(nsel/2))}
-Xbuffer_nsel0 0 vddd set_nsel0 nsel0 BUFx2_ASAP7_75t_R
+Rset_nsel0 set_nsel0 nsel0 {bit_ohms}
 Vset_nsel1 set_nsel1 0 {vddd*floor(nsel/2)}
-Xbuffer_nsel1 0 vddd set_nsel1 nsel1 BUFx2_ASAP7_75t_R
+Rset_nsel1 set_nsel1 nsel1 {bit_ohms}
 
 * loop
 Xpfd ref fb pfd_en up upb dn dnb vdda_pfd 0 pfd

@@ -11,6 +11,8 @@ timing: ring, bias, selector and output buffer into 20 fF, accumulator in d_cosi
 .param en_time = 0.6n
 .param tstop = 12n
 .param max_step = 2p
+* about a kit buffer's output resistance (BUFx2 at tt: 1.0 kOhm pulling down, 1.5 kOhm up)
+.param bit_ohms = 1k
 .param load = 20f
 .param ripple_analog = 0
 .param ripple_digital = 0
@@ -31,15 +33,15 @@ Vbias vdda vdda_bias 0
 Vselector vddd vddd_selector 0
 Voutbuf vddd vddd_outbuf 0
 
-* control bits through kit buffers
+* static control bits through bit_ohms, standing in for a kit buffer since they never switch
 Vset_bias_en set_bias_en 0 {vddd}
-Xbuffer_bias_en 0 vddd set_bias_en bias_en BUFx2_ASAP7_75t_R
+Rset_bias_en set_bias_en bias_en {bit_ohms}
 Vset_band0 set_band0 0 {vddd*(band-2*floor(band/2))}
-Xbuffer_band0 0 vddd set_band0 band0 BUFx2_ASAP7_75t_R
+Rset_band0 set_band0 band0 {bit_ohms}
 Vset_band1 set_band1 0 {vddd*(floor(band/2)-2*floor(band/4))}
-Xbuffer_band1 0 vddd set_band1 band1 BUFx2_ASAP7_75t_R
+Rset_band1 set_band1 band1 {bit_ohms}
 Vset_band2 set_band2 0 {vddd*floor(band/4)}
-Xbuffer_band2 0 vddd set_band2 band2 BUFx2_ASAP7_75t_R
+Rset_band2 set_band2 band2 {bit_ohms}
 
 * control voltage on the filter's C2, fed from a source resistance
 Vsource source 0 {vctrl}
