@@ -12,7 +12,7 @@ from hanzet_bench import logic, operating, spice, supply, synthesis, tuning, wav
 spice.report_cpu()
 
 BUFFER = "BUFx2_ASAP7_75t_R"
-MAX_STEP = 2e-12
+MAX_STEP = 3e-12
 REFERENCE_PERIOD = 2.5e-9
 N = 8
 TARGET = N / REFERENCE_PERIOD

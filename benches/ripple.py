@@ -13,7 +13,7 @@ spice.report_cpu()
 
 TARGET = 3.2e9
 BUFFER = "BUFx2_ASAP7_75t_R"
-MAX_STEP = 2e-12
+MAX_STEP = 3e-12
 WORD = (64, 1, 3)
 NSEL = 1
 
