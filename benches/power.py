@@ -12,6 +12,8 @@ from hanzet_bench import logic, operating, spice, supply, synthesis, tuning, wav
 spice.report_cpu()
 
 BUFFER = "BUFx2_ASAP7_75t_R"
+# 3 ps reads analog_mw within 0.001 mW of a 2 ps run at tt. The feedback run keeps this step, so
+# the divider's edges fall where they do in the power run.
 MAX_STEP = 3e-12
 REFERENCE_PERIOD = 2.5e-9
 N = 8

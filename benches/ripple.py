@@ -13,6 +13,7 @@ spice.report_cpu()
 
 TARGET = 3.2e9
 BUFFER = "BUFx2_ASAP7_75t_R"
+# 3 ps reads added_pp_ps and each rail's fit within 0.02 ps of a 2 ps run at slow
 MAX_STEP = 3e-12
 WORD = (64, 1, 3)
 NSEL = 1
