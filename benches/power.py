@@ -26,14 +26,19 @@ TRIM = 7
 # the reference's first edge is put on a divider edge found by a run of ring, bias and divider
 # alone, so the pump starts in lock and vctrl stays near its start
 ALIGN_AFTER = synthesis.RAIL_SETTLE
-FEEDBACK_STOP = synthesis.RAIL_SETTLE + 3.0e-9
 PFD_LEAD = 0.5e-9
 EN_TIME = 0.6e-9
-
-# 8 output periods are 4 reference periods, so the window spans whole periods of every clock
-PERIODS = 8
 FREQUENCY_MARGIN = 0.98
 TAIL = 50e-12
+
+# the divider's first edge after ALIGN_AFTER comes within one reference period in lock
+FEEDBACK_STOP = ALIGN_AFTER + REFERENCE_PERIOD / FREQUENCY_MARGIN + TAIL
+
+# The window is 4 reference periods from the reference's first edge, which in lock are 8 output
+# periods and 32 ring cycles, so it spans whole periods of every clock. The run then ends at a
+# known time, where a window opened by an output edge would wait up to an output period for it.
+REFERENCE_PERIODS = 4
+OUTPUT_EDGES = 8
 
 VDDA_BLOCKS = ["ring", "bias", "pump", "pfd", "divider", "filter"]
 VDDD_BLOCKS = ["selector", "outbuf"]
@@ -61,9 +66,7 @@ def main():
         band, vctrl, fitted = operating.ring_lock_point(corner, kit, TARGET)
         aligned = first_feedback(corner, kit, band, vctrl)
 
-        # the window opens at the first output edge after the reference starts
-        tstop = aligned + (PERIODS + 1) * WORD[0] / (16 * N / REFERENCE_PERIOD * FREQUENCY_MARGIN) + TAIL
-        tstop = round(tstop * 1e12) * 1e-12
+        tstop = round((aligned + REFERENCE_PERIODS * REFERENCE_PERIOD + TAIL) * 1e12) * 1e-12
         folder = os.path.join(corner.folder, "power")
         spice.write_includes(folder, corner, kit)
         with open(os.path.join(folder, "acc.sp"), "w") as handle:
@@ -75,23 +78,26 @@ def main():
         spice.run(folder, spice.load_deck("power", values), "power")
         data = spice.waves(os.path.join(folder, "power.txt"), NAMES, tstop)
 
-        half = corner.vddd / 2
-        outputs = waves.crossings(data["time"], data["out"], half, "rise", aligned)
-        if len(outputs) < PERIODS + 1:
-            raise waves.WaveError(f"{len(outputs)} output edges after the reference starts, {PERIODS + 1} wanted")
-        window = outputs[:PERIODS + 1]
+        half = corner.vdd / 2
+        references = waves.crossings(data["time"], data["ref"], half, "rise", aligned - REFERENCE_PERIOD / 2)
+        if len(references) < REFERENCE_PERIODS + 1:
+            raise waves.WaveError(f"{len(references)} reference edges, {REFERENCE_PERIODS + 1} wanted")
+        window = references[:REFERENCE_PERIODS + 1]
+        outputs = waves.crossings(data["time"], data["out"], corner.vddd / 2, "rise", window[0], window[-1])
+        if len(outputs) < OUTPUT_EDGES:
+            raise waves.WaveError(f"{len(outputs)} output edges in {REFERENCE_PERIODS} reference periods, "
+                                  f"{OUTPUT_EDGES} wanted")
         powers = {}
         for block in VDDA_BLOCKS:
-            powers[block] = supply.mean_power(data["time"], data[f"i_{block}"], corner.vdd, window, PERIODS)
+            powers[block] = supply.mean_power(data["time"], data[f"i_{block}"], corner.vdd, window,
+                                              REFERENCE_PERIODS)
         for block in VDDD_BLOCKS:
-            powers[block] = supply.mean_power(data["time"], data[f"i_{block}"], corner.vddd, window, PERIODS)
+            powers[block] = supply.mean_power(data["time"], data[f"i_{block}"], corner.vddd, window,
+                                              REFERENCE_PERIODS)
 
-        ring = waves.crossings(data["time"], data["p0"], corner.vdd / 2, "rise", window[0], window[-1])
-        references = waves.crossings(data["time"], data["ref"], corner.vdd / 2, "rise", window[0], window[-1])
-        feedbacks = waves.crossings(data["time"], data["fb"], corner.vdd / 2, "rise", window[0] - REFERENCE_PERIOD / 2)
-        errors = [min(feedbacks, key=lambda edge: abs(edge - moment)) - moment for moment in references]
-        if not errors:
-            raise waves.WaveError("no reference edge inside the window")
+        ring = waves.crossings(data["time"], data["p0"], half, "rise", window[0], window[-1])
+        feedbacks = waves.crossings(data["time"], data["fb"], half, "rise", window[0] - REFERENCE_PERIOD / 2)
+        errors = [min(feedbacks, key=lambda edge: abs(edge - moment)) - moment for moment in window[:-1]]
         shares = supply.shares(powers)
     except (spice.SimulationError, waves.WaveError, tuning.TuningError, operating.OperatingError) as error:
         print(f"power bench failed: {error}", file=sys.stderr)
@@ -102,7 +108,7 @@ def main():
     spice.figure("vctrl_v", vctrl)
     spice.figure("trim", TRIM)
     spice.figure("ring_ghz", 1 / waves.mean_period(ring) / 1e9)
-    spice.figure("out_mhz", 1 / waves.mean_period(window) / 1e6)
+    spice.figure("out_mhz", 1 / waves.mean_period(outputs) / 1e6)
     spice.figure("phase_error_ps", max(errors, key=abs) * 1e12)
     for block, value in powers.items():
         spice.figure(f"{block}_mw", value * 1e3)

@@ -21,9 +21,13 @@ NSEL = 1
 # 8 periods span 514.7 steps, about one whole cycle of the ripple (512 steps at 3.2 GHz)
 PERIODS = 8
 EN_TIME = synthesis.RAIL_SETTLE
-FIRST_EDGE_CYCLES = 4.5
-FREQUENCY_MARGIN = 0.98
 TAIL = 50e-12
+
+# The first output edge comes 2.75 or 3.75 ring cycles after en at slow, as the enable flops catch
+# en on one ring edge or the next, so the run allows 4. The ring ran 0.34% slower here than in its
+# fixed-vctrl runs at slow, and 1% is left for it.
+FIRST_EDGE_CYCLES = 4
+FREQUENCY_MARGIN = 0.99
 
 RIPPLE_FREQUENCY = 100e6
 ANALOG_PP = 10e-3
@@ -37,7 +41,7 @@ RAILS = ["vdda", "vddd"]
 
 
 def stop_time(frequency):
-    """En, the wait for the first edge, and the periods, with the ring up to 2% slow."""
+    """En, the wait for the first edge, and the periods, with the ring up to 1% slow."""
     steps = FIRST_EDGE_CYCLES * 16 + PERIODS * WORD[0] + (PERIODS * WORD[1]) // WORD[2] + 1
     end = EN_TIME + steps / (16 * frequency * FREQUENCY_MARGIN) + TAIL
     return round(end * 1e12) * 1e-12
