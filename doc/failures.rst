@@ -357,6 +357,31 @@ Loop bench
        conditions, the ring's rail 0.3 V below vdda among them, so the
        divider edge that the feedback run finds falls where the power run
        has it.
+   * - The settling run at tt was judged locked at 812 ns, although its
+       last two 40-cycle means were -2.57 and -1.53 ps. Run: the loop bench
+       at tt on commit 9661f04, kept as tests/cases/settle_tt_fixed.txt.
+     - The lock test read the spread, the mean and the vctrl movement of
+       the last 40 cycles, and along the zero's tail vctrl moves only tens
+       of microvolts while the phase error is still a picosecond or more
+       from rest.
+     - Lock also asks that the means of the last two 40-cycle windows agree
+       within 0.5 ps, and the run goes on in chunks of four reference
+       cycles until the judge decides, up to 150 ns plus eight R C1.
+   * - The chunked settling run did not follow the run made in one piece.
+     - A "stop when time > T" breakpoint makes ngspice place a time point at
+       T, so every pause changed the step sequence.
+     - The child stops after a count of time points ("stop after N"),
+       estimated from the last chunk. A small RC deck run that way is
+       identical to the batch run, and the tt settling deck cut to 150 ns
+       agreed with it within 6e-5 ps over 54 cycles.
+   * - The chunked settling run failed at its first pause with "simulation
+       interrupted".
+     - ngspice reports each requested pause in three lines, and the log
+       check refuses an interrupted simulation. The middle line repeats the
+       last error met before the pause, which at tt was an old one from the
+       operating point.
+     - Exactly those three-line blocks are dropped before the log check, and
+       every other line is checked as before.
 
 Selector and output buffer
 --------------------------
@@ -419,6 +444,16 @@ Selector and output buffer
        and the shunt moves the ring about 4% with the present bias.
      - The band search, feedback and power decks carried the timing deck's
        shunt. No deck carries one now.
+   * - The ripple bench's worst run (both rails rippled in phase or
+       opposed) read less than the worst relative phase of the rails.
+     - vdda ripple moves the output periods through the ring's frequency and
+       vddd ripple through the selector's delay, so the two period errors
+       are out of phase and two runs at 0 and 180 degrees read
+       sqrt(A^2 + B^2 + 2AB cos theta), not A + B. The fits of the separate
+       rails put them 4.5, 41 and 11 degrees apart at tt, slow and fast.
+     - Each rail is rippled alone, a 100 MHz sinusoid is fitted to each
+       run's added periods, and ripple.added_pp_ps is the sum of the two
+       fitted peak-to-peak amplitudes (jitter.fit_ripple, with tests).
 
 Loop model
 ----------

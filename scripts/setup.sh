@@ -31,6 +31,10 @@ for tool in ngspice iverilog verilator yosys sta signoff; do
         status=1
     fi
 done
+if ! python3 -c 'import ctypes; ctypes.CDLL("libngspice.so")' 2>/dev/null; then
+    echo "setup: ngspice's shared library (libngspice.so) cannot be loaded" >&2
+    status=1
+fi
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/asap7" ]; then
     echo "setup: the ASAP7 kit is not under PDK_ROOT" >&2
     status=1

@@ -63,7 +63,7 @@ The project needs `signoff`, the sign-off command installed on these machines, t
 
 One bench can be run at one corner while designing, for example `signoff sim signoff/hanzet.toml loop --corner tt`. `HANZET_JOBS` sets how many ngspice runs a bench starts side by side (2 by default, because signoff starts every bench and corner at once). The loop bench runs its settling run beside the ten-cycle runs, up to `LOOP_SLOTS` at once (3 by default). Each ngspice run has one thread. The loop bench's own runs keep the normal priority and every other run is started at nice 5, because the loop bench is the longest chain of the sign-off run.
 
-A finished run is kept in `build/spice-cache` under a key made of its deck and the text of everything the deck includes, comments and the subcircuits it does not use left out. A bench that needs the same run at the same corner takes the kept outputs instead of running it again, and one that needs a run another bench is making waits for it. The model bench that the loop bench starts takes all its runs from the model bench this way, the model, ripple and power benches take their band fits from the ring bench's staircases, and a fault's copy of the project takes every run that the fault leaves unchanged. Decks with the accumulator in d_cosim always run. `HANZET_CACHE=off` runs everything, and `HANZET_CACHE=DIR` keeps the runs elsewhere. Other targets:
+Every bench makes its own ngspice runs, and none keeps a run for another bench or for a later CI run. The ripple and power benches find their own band and lock voltage, the loop bench measures the blocks its model comparison reads in runs of its own, and a fault's copy of the project makes all its runs again. The settling run of the loop bench goes through ngspice's shared library (`libngspice.so`, which ngspice 45 installs), so that the bench can judge it every four reference cycles and end it once the lock test decides. Other targets:
 
 | Target | What it does |
 |---|---|
