@@ -153,6 +153,7 @@ int step(const Params &params, const Options &options)
     settings.n = options.integer("n", 7, 9);
     settings.band = options.integer("band", 0, 7);
     settings.trim = options.integer("trim", 0, params.trim_codes - 1);
+    require_step(params, settings.band, settings.trim);
     settings.vctrl = options.number("vctrl");
     settings.vint = options.number("vint");
     settings.phase_error = options.number("phase-error");
@@ -244,6 +245,9 @@ int main(int argc, char **argv)
             && command != "sequence")
             throw InputError("unknown command '" + command + "'");
         Params params = read_params(argv[2]);
+
+        if (command != "step")
+            require_analysis(params, command);
 
         if (command == "analyse") {
             parse_options(argc, argv, 3, {});

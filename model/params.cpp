@@ -58,7 +58,23 @@ const std::set<std::string> known_keys = {
     "target_crossover_hz", "kvco_error", "ring_noise", "pump_noise", "bias_noise", "reference_noise",
     "selector_delay_s", "preset_v", "preset_settle_s"};
 
-const std::set<std::string> optional_keys = {"selector_delay_s", "preset_v", "preset_settle_s"};
+// every file has these, at least one band and one trim code
+const std::vector<std::string> step_keys = {
+    "corner", "temperature_c", "vdd", "reference_hz", "window_v", "filter", "bias_pole_hz", "trim_codes",
+    "divider_delay_s", "pfd_reset_s", "pfd_charge_c", "leak_a"};
+
+const std::vector<std::string> analysis_keys = {
+    "drift_v", "target_crossover_hz", "kvco_error", "ring_noise", "pump_noise", "bias_noise", "reference_noise"};
+
+const size_t least_trims = 3;
+
+std::string join(const std::vector<std::string> &words)
+{
+    std::string text;
+    for (const std::string &word : words)
+        text += (text.empty() ? "" : ", ") + word;
+    return text;
+}
 
 } // namespace
 
@@ -101,6 +117,7 @@ Params read_params(const std::string &path)
     }
 
     Params params;
+    params.path = path;
     std::set<std::string> seen;
     std::set<int> bands_seen;
     for (const Entry &entry : entries) {
@@ -249,20 +266,57 @@ Params read_params(const std::string &path)
     }
 
     // completeness
-    for (const std::string &key : known_keys)
-        if (!optional_keys.count(key) && !seen.count(key))
+    for (const std::string &key : step_keys)
+        if (!seen.count(key))
             throw InputError(path + ": missing key '" + key + "'");
-    for (int band = 0; band < 8; ++band)
-        if (!bands_seen.count(band))
-            throw InputError(path + ": missing key 'band' for band " + std::to_string(band));
+    if (bands_seen.empty())
+        throw InputError(path + ": missing key 'band'");
+    if (params.trims.empty())
+        throw InputError(path + ": missing key 'trim'");
     if (seen.count("preset_v") != seen.count("preset_settle_s"))
         throw InputError(path + ": preset_v and preset_settle_s come together");
     params.has_preset = seen.count("preset_v") > 0;
-    if (params.trims.size() < 3)
-        throw InputError(path + ": trim needs at least 3 measured codes, got " + std::to_string(params.trims.size()));
+    for (const std::string &key : analysis_keys)
+        if (!seen.count(key))
+            params.missing.push_back(key);
+    for (int band = 0; band < 8; ++band)
+        if (!bands_seen.count(band))
+            params.missing.push_back("band " + std::to_string(band));
     for (const auto &[code, points] : params.trims)
         if (code < 0 || code >= params.trim_codes)
             throw InputError(path + ": trim code " + std::to_string(code) + " is outside 0 to "
                              + std::to_string(params.trim_codes - 1));
     return params;
+}
+
+void require_analysis(const Params &params, const std::string &command)
+{
+    size_t trims = params.trims.size();
+    if (params.missing.empty() && trims >= least_trims)
+        return;
+    std::string found = params.missing.empty() ? "the file" : "the file lacks " + join(params.missing) + " and";
+    throw InputError(params.path + ": " + command + " needs every band, the noises and at least "
+                     + std::to_string(least_trims) + " trim codes, and " + found + " has " + std::to_string(trims)
+                     + (trims == 1 ? " trim code" : " trim codes") + " (a file of step scope serves the step command only)");
+}
+
+void require_step(const Params &params, int band, int trim)
+{
+    if (params.bands[band].empty()) {
+        std::vector<std::string> bands;
+        for (int code = 0; code < 8; ++code)
+            if (!params.bands[code].empty())
+                bands.push_back(std::to_string(code));
+        throw InputError(params.path + ": step at band " + std::to_string(band)
+                         + " needs that band's tuning curve, and the file has band " + join(bands) + " only");
+    }
+    int lowest = params.trims.begin()->first, highest = params.trims.rbegin()->first;
+    if (!params.trims.count(trim) && !(lowest < trim && trim < highest)) {
+        std::vector<std::string> codes;
+        for (const auto &[code, points] : params.trims)
+            codes.push_back(std::to_string(code));
+        throw InputError(params.path + ": step at trim " + std::to_string(trim)
+                         + " needs that code measured or between two measured codes, and the file has trim "
+                         + join(codes));
+    }
 }

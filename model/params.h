@@ -27,6 +27,7 @@ struct PumpPoint {
 };
 
 struct Params {
+    std::string path;
     std::string corner;
     double temperature_c = 0;
     double vdd = 0;
@@ -58,6 +59,10 @@ struct Params {
     bool has_preset = false;
     double preset_v[3] = {0, 0, 0};
     double preset_settle_s = 0;
+    // what analyse, noise, logic and sequence need that a file of step scope leaves out
+    std::vector<std::string> missing;
 };
 
 Params read_params(const std::string &path);
+void require_analysis(const Params &params, const std::string &command);
+void require_step(const Params &params, int band, int trim);

@@ -436,3 +436,91 @@ def test_bad_command_line_fails(model):
         result = run(model, *arguments, check=False)
         assert result.returncode != 0
         assert result.stderr.startswith("hanzet_model: ")
+
+
+STEP_SCOPE = os.path.join(CASES, "model_step.params")
+STEP_START = ["--n", 8, "--vctrl", 0.3, "--vint", 0.29, "--phase-error", 30e-12, "--step", 20e-12, "--cycles", 12]
+
+
+def without_lines(tmp_path, source, prefixes):
+    path = tmp_path / "reduced.params"
+    with open(source) as file:
+        path.write_text("".join(line for line in file if not line.startswith(tuple(prefixes))))
+    return str(path)
+
+
+def test_step_scope_file_steps_as_the_whole_file(model):
+    whole = run(model, "step", LINEAR, "--band", 5, "--trim", 7, *STEP_START).stdout
+    scoped = run(model, "step", STEP_SCOPE, "--band", 5, "--trim", 7, *STEP_START).stdout
+    assert len(cycles(scoped)) == 12
+    assert scoped == whole
+
+
+@pytest.mark.parametrize("command", [["analyse"], ["noise", "--n", 8], ["sequence"]])
+def test_step_scope_file_is_refused_by_the_analysis(model, command):
+    result = run(model, command[0], STEP_SCOPE, *command[1:], check=False)
+    assert result.returncode == 2 and result.stdout == ""
+    assert f"{command[0]} needs every band, the noises and at least 3 trim codes" in result.stderr
+    for missing in ("drift_v", "ring_noise", "bias_noise", "reference_noise", "band 0", "band 7"):
+        assert missing in result.stderr
+    assert "band 5" not in result.stderr
+    assert "has 1 trim code (a file of step scope serves the step command only)" in result.stderr
+
+
+def test_two_trim_codes_are_refused_by_the_analysis(model, tmp_path):
+    path = without_lines(tmp_path, LINEAR, ["trim 15 "])
+    result = run(model, "analyse", path, check=False)
+    assert result.returncode == 2
+    assert "and the file has 2 trim codes" in result.stderr
+    run(model, "step", path, "--band", 5, "--trim", 3, *STEP_START)
+
+
+@pytest.mark.parametrize("source, band, trim, message", [
+    (STEP_SCOPE, 4, 7, "step at band 4 needs that band's tuning curve, and the file has band 5 only"),
+    (STEP_SCOPE, 5, 8, "step at trim 8 needs that code measured or between two measured codes, and the file has trim 7"),
+    (STEP_SCOPE, 5, 6, "step at trim 6 needs that code measured"),
+])
+def test_step_without_its_band_or_trim_fails(model, source, band, trim, message):
+    result = run(model, "step", source, "--band", band, "--trim", trim, *STEP_START, check=False)
+    assert result.returncode == 2 and result.stdout == ""
+    assert message in result.stderr
+
+
+def test_step_past_the_measured_trims_fails(model, tmp_path):
+    path = without_lines(tmp_path, LINEAR, ["trim 15 "])
+    result = run(model, "step", path, "--band", 5, "--trim", 9, *STEP_START, check=False)
+    assert result.returncode == 2
+    assert "and the file has trim 0, 7" in result.stderr
+
+
+@pytest.mark.parametrize("prefix, message", [
+    ("band ", "missing key 'band'"),
+    ("trim ", "missing key 'trim'"),
+    ("bias_pole_hz ", "missing key 'bias_pole_hz'"),
+])
+def test_step_scope_file_without_a_step_entry_fails(model, tmp_path, prefix, message):
+    path = without_lines(tmp_path, STEP_SCOPE, [prefix])
+    result = run(model, "step", path, "--band", 5, "--trim", 7, *STEP_START, check=False)
+    assert result.returncode == 2
+    assert message in result.stderr
+
+
+def test_step_scope_text_of_the_bench_steps_in_the_model(model, tmp_path):
+    from hanzet_bench import modelfile
+
+    values = {"corner": "tt", "temperature_c": 27, "vdd": 0.7, "reference_hz": 4e8, "window_v": (0.15, 0.55),
+              "filter": (10e3, 53e-12, 0.1325e-12), "bias_pole_hz": 1e13, "trim_codes": 16,
+              "divider_delay_s": 60e-12, "pfd_reset_s": 40e-12, "pfd_charge_c": 0, "leak_a": 0,
+              "bands": {5: [(0, 2.775e9), (0.2, 3.075e9), (0.4, 3.375e9), (0.6, 3.675e9), (0.7, 3.825e9)]},
+              "trims": {7: [(0.1, 1.975777735e-05, 1.975777735e-05), (0.6, 1.975777735e-05, 1.975777735e-05)]}}
+    path = tmp_path / "step.params"
+    path.write_text(modelfile.parameter_text(values, scope="step"))
+    # the writer keeps six digits, so the pump current differs from the case's in the seventh
+    written = cycles(run(model, "step", str(path), "--band", 5, "--trim", 7, *STEP_START).stdout)
+    expected = cycles(run(model, "step", STEP_SCOPE, "--band", 5, "--trim", 7, *STEP_START).stdout)
+    assert len(written) == len(expected) == 12
+    for row, other in zip(written, expected):
+        assert row[:2] == pytest.approx(other[:2], rel=0, abs=1e-15)
+        assert row[3] == pytest.approx(other[3], abs=1e-8)
+    result = run(model, "analyse", str(path), check=False)
+    assert result.returncode == 2 and "step scope" in result.stderr

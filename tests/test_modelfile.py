@@ -107,3 +107,50 @@ def test_parameter_text_takes_the_presets():
     for change in [dict(preset_v=(0.35, 0.21, 0.49)), dict(preset_v=(0.21, 0.35)), dict(preset_settle_s=0)]:
         with pytest.raises(ModelFileError):
             modelfile.parameter_text(dict(values, **change))
+
+
+def step_entries():
+    values = entries()
+    for key in ("drift_v", "target_crossover_hz", "kvco_error", "ring_noise", "pump_noise", "bias_noise",
+                "reference_noise"):
+        values.pop(key)
+    values["bands"] = {3: values["bands"][3]}
+    values["trims"] = {7: values["trims"][7]}
+    return values
+
+
+def test_step_scope_text_holds_its_band_and_trim_and_no_noise():
+    text = modelfile.parameter_text(step_entries(), ["tt corner"], scope="step")
+    keys = [line.split()[0] for line in text.splitlines()[1:]]
+    assert keys.count("band") == 1 and keys.count("trim") == 1
+    assert any(line.startswith("band 3 ") for line in text.splitlines())
+    for key in ("corner", "filter", "window_v", "leak_a", "pfd_charge_c", "bias_pole_hz", "divider_delay_s"):
+        assert keys.count(key) == 1, key
+    for key in ("drift_v", "ring_noise", "pump_noise", "bias_noise", "reference_noise", "kvco_error"):
+        assert key not in keys
+
+
+def test_step_scope_text_is_refused_as_an_analysis_file():
+    with pytest.raises(ModelFileError, match="target_crossover_hz is missing"):
+        modelfile.parameter_text(step_entries())
+    full = entries()
+    full["bands"] = {3: full["bands"][3]}
+    with pytest.raises(ModelFileError, match="are not 0 to 7"):
+        modelfile.parameter_text(full)
+
+
+def test_step_scope_text_refuses_missing_or_bad_entries():
+    for change in [
+        lambda values: values.update(bands={}),
+        lambda values: values.update(bands={8: values["bands"][3]}),
+        lambda values: values.update(trims={}),
+        lambda values: values.pop("leak_a"),
+        lambda values: values.pop("window_v"),
+        lambda values: values.update(divider_delay_s="late"),
+    ]:
+        values = step_entries()
+        change(values)
+        with pytest.raises(ModelFileError):
+            modelfile.parameter_text(values, scope="step")
+    with pytest.raises(ModelFileError, match="scope"):
+        modelfile.parameter_text(step_entries(), scope="loop")

@@ -7,6 +7,11 @@ SCALARS = ["temperature_c", "vdd", "reference_hz", "bias_pole_hz", "trim_codes",
            "pfd_reset_s", "pfd_charge_c", "leak_a", "target_crossover_hz", "kvco_error"]
 PAIRS = ["window_v", "drift_v", "ring_noise", "pump_noise"]
 BANDS = 8
+LEAST_TRIMS = 3
+
+# entries that only the analysis reads, which a file of step scope leaves out with the noises
+SCOPES = ("analysis", "step")
+ANALYSIS_ONLY = {"target_crossover_hz", "kvco_error", "drift_v", "ring_noise", "pump_noise"}
 SOURCES = ["ring", "pump", "bias", "filter", "reference"]
 ANALYSIS = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_rms_ps", "spur_dbc"]
 
@@ -40,39 +45,49 @@ def spectrum_text(points, key):
     return " ".join(f"{number(f, key)} {number(density, key)}" for f, density in points)
 
 
-def parameter_text(values, comments=()):
+def parameter_text(values, comments=(), scope="analysis"):
     """Text of a parameter file from a dict of entries, checked as the model checks it.
 
     values holds corner (a word), the scalars, the pairs, filter (r, c1, c2),
     bias_noise [(f, density), ...],
     bands {band: [(vctrl, frequency), ...]}, trims {code: [(vctrl, up, down), ...]},
     reference_noise and optionally selector_delay_s, preset_v (low, mid, high) and
-    preset_settle_s.
+    preset_settle_s. A file of step scope leaves out the noises, the drift and
+    the trim rule's targets, and needs one band and one trim code at least.
     """
+    if scope not in SCOPES:
+        raise ModelFileError(f"scope {scope!r} is not one of {', '.join(SCOPES)}")
+    analysis = scope == "analysis"
     lines = [f"# {comment}" for comment in comments]
     corner = values.get("corner")
     if not isinstance(corner, str) or not re.fullmatch(r"\w+", corner):
         raise ModelFileError(f"corner: {corner!r} is not one word")
     lines.append(f"corner {corner}")
     for key in SCALARS:
+        if not analysis and key in ANALYSIS_ONLY:
+            continue
         if key not in values:
             raise ModelFileError(f"{key} is missing")
         lines.append(f"{key} {number(values[key], key)}")
     for key in PAIRS + ["filter"]:
+        if not analysis and key in ANALYSIS_ONLY:
+            continue
         entry = values.get(key)
         size = 3 if key == "filter" else 2
         if entry is None or len(entry) != size:
             raise ModelFileError(f"{key} needs {size} numbers")
         lines.append(f"{key} " + " ".join(number(item, key) for item in entry))
-    if values.get("bias_noise") is None:
-        raise ModelFileError("bias_noise is missing")
-    lines.append("bias_noise " + spectrum_text(values["bias_noise"], "bias_noise"))
+    if analysis:
+        if values.get("bias_noise") is None:
+            raise ModelFileError("bias_noise is missing")
+        lines.append("bias_noise " + spectrum_text(values["bias_noise"], "bias_noise"))
     low, high = values["window_v"]
     if not 0 < low < high < values["vdd"]:
         raise ModelFileError(f"window_v {low} to {high} does not lie inside the rail")
-    if "reference_noise" not in values:
-        raise ModelFileError("reference_noise is missing")
-    lines.append(f"reference_noise {number(values['reference_noise'], 'reference_noise')}")
+    if analysis:
+        if "reference_noise" not in values:
+            raise ModelFileError("reference_noise is missing")
+        lines.append(f"reference_noise {number(values['reference_noise'], 'reference_noise')}")
     if "selector_delay_s" in values:
         lines.append(f"selector_delay_s {number(values['selector_delay_s'], 'selector_delay_s')}")
     if "preset_v" in values:
@@ -86,9 +101,11 @@ def parameter_text(values, comments=()):
         lines.append(f"preset_settle_s {number(values['preset_settle_s'], 'preset_settle_s')}")
 
     bands = values.get("bands", {})
-    if sorted(bands) != list(range(BANDS)):
+    if analysis and sorted(bands) != list(range(BANDS)):
         raise ModelFileError(f"bands {sorted(bands)} are not 0 to {BANDS - 1}")
-    for band in range(BANDS):
+    if not bands or not set(bands) <= set(range(BANDS)):
+        raise ModelFileError(f"bands {sorted(bands)} are not one or more of 0 to {BANDS - 1}")
+    for band in sorted(bands):
         points = sorted(bands[band])
         if len(points) < 4:
             raise ModelFileError(f"band {band} has {len(points)} points, at least 4 needed")
@@ -97,8 +114,9 @@ def parameter_text(values, comments=()):
         lines.append(f"band {band} " + " ".join(f"{number(v, 'band')} {number(f, 'band')}" for v, f in points))
 
     trims = values.get("trims", {})
-    if len(trims) < 3:
-        raise ModelFileError(f"{len(trims)} trim codes, at least 3 needed")
+    least = LEAST_TRIMS if analysis else 1
+    if len(trims) < least:
+        raise ModelFileError(f"{len(trims)} trim codes, at least {least} needed")
     for code in sorted(trims):
         if not 0 <= code < values["trim_codes"]:
             raise ModelFileError(f"trim code {code} is outside 0 to {values['trim_codes'] - 1}")
