@@ -1,9 +1,6 @@
-#!/usr/bin/env python3
 """Closed loop at one corner: band, trim and preset as the sequencer chooses them, the settling run,
-the ten-cycle runs on transistors and the model's agreement with both."""
+the ten-cycle runs on transistors and the model's agreement with both. benches/model.py --loop runs them."""
 
-import argparse
-import importlib.util
 import math
 import os
 import subprocess
@@ -12,9 +9,7 @@ import threading
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from hanzet_bench import agreement, bandfit, chunked, lock, logic, loopfit, spice, waves  # noqa: E402
-
-spice.report_cpu()
+from hanzet_bench import agreement, bandfit, chunked, lock, logic, loopfit, operating, spice, waves  # noqa: E402
 
 REFERENCE = 400e6
 PERIOD = 1 / REFERENCE
@@ -66,9 +61,15 @@ STOP_REASONS = {"settled": 0, "slip": 1, "cap": 2}
 TEN_CYCLES = 10
 TIMING_STEP = 2e-12
 OUT_ENABLE = 1.0e-9
-PFD_ENABLE = 2.5e-9
-PRERUN_STOP = PFD_ENABLE + 3.2e-9
 TEN_TAIL = 0.5e-9
+NEVER = 1.0
+
+# lock runs: the loop deck with vctrl held at two voltages around the fit's lock voltage and the pfd
+# off; the ring has settled to within 1e-5 of its frequency 4 ns after its kick
+LOCK_SPAN = 0.02
+LOCK_MEASURE = 4e-9
+LOCK_STOP = 6e-9
+FIRST_EARLIEST = 3.2e-9
 
 
 def window(corner):
@@ -86,20 +87,6 @@ def prepare(folder, corner, kit, **generated):
         with open(os.path.join(folder, name + ".sp"), "w") as handle:
             handle.write(text)
     return folder
-
-
-def load_bench(name):
-    """Another bench script as a module, for its decks and measurements."""
-    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), name + ".py")
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    # each bench registers its own CPU figure when loaded, which would print it again here
-    register, spice.report_cpu = spice.report_cpu, lambda: None
-    try:
-        spec.loader.exec_module(module)
-    finally:
-        spice.report_cpu = register
-    return module
 
 
 # block measurements
@@ -173,7 +160,7 @@ def gate_capacitance(corner, kit, band, vbn, vbp):
 
 def choose_trim(corner, kit, kvco):
     """Trim whose pump current, measured at the window's middle, sets the planned crossover."""
-    bench = load_bench("pump")
+    bench = spice.bench_module("pump")
     jobs = [(os.path.join(corner.folder, f"trim{code}"), bench.current_deck(corner, code, kit), "pump")
             for code in TRIM_CODES]
     spice.run_many(jobs, corner.jobs, urgent=True)
@@ -189,7 +176,7 @@ def choose_trim(corner, kit, kvco):
 
 def divider_delay(corner, kit):
     """Clock-to-fb delay of the transistor divider at N, from the divider bench's own run."""
-    bench = load_bench("divider")
+    bench = spice.bench_module("divider")
     folder = os.path.join(corner.folder, "divider")
     spice.run(folder, bench.deck(corner, N - 7, kit), "divider", urgent=True)
     errors, delay = bench.measure(corner, folder, N - 7)
@@ -217,7 +204,7 @@ def plan_loop(corner, kit):
     vring_lock = loopfit.polyval(loopfit.polyfit(vbps, [point["vring"] for point in points], 2), vbp_lock)
     cvbn, cvbp = gate_capacitance(corner, kit, choice["band"], vbn, vbp_lock)
     return dict(choice, trim=trim, icp=icp, icp_target=target, kvco=kvco, preset=preset,
-                preset_level=presets[preset], presets=presets, tuning=tuning, ring_fit=ring_fit,
+                preset_level=presets[preset], presets=presets, points=points, tuning=tuning, ring_fit=ring_fit,
                 vbp_range=(min(vbps), max(vbps)), vbp_lock=vbp_lock, vring_lock=vring_lock, cvbn=cvbn, cvbp=cvbp,
                 delay=divider_delay(corner, kit))
 
@@ -386,14 +373,27 @@ def write_case(result, corner, path):
 
 # ten reference cycles on transistors
 
-def ten_job(corner, kit, plan, name, edges, stop, pfd_enable):
+def start_state(corner, kit, plan, vctrl, name, slots):
+    """Initial conditions of the loop deck from a short run of the pfd, pump, filter and bias at vctrl."""
+    folder = prepare(os.path.join(corner.folder, name), corner, kit)
+    deck = spice.load_deck("loop_start", {"trim": plan["trim"], "vlock": f"{vctrl:.6f}"})
+    limited(slots, (folder, deck, "start"))
+    path = os.path.join(folder, "start_nodes.txt")
+    try:
+        with open(path) as handle:
+            return lock.initial_conditions(handle.read())
+    except OSError as error:
+        raise spice.SimulationError(f"the start run left no node voltages: {error}") from None
+
+
+def ten_job(corner, kit, plan, name, vctrl, start, edges, stop, pfd_enable):
     folder = os.path.join(corner.folder, name)
     hanzet = f".include {os.path.join(corner.root, 'spice', 'hanzet.sp')}\n"
     acc = logic.acc_subcircuit([(0.0,) + WORD], folder, corner.root)
-    prepare(folder, corner, kit, reference=lock.reference_source(edges, PERIOD, stop), acc=acc, hanzet=hanzet)
+    prepare(folder, corner, kit, reference=lock.reference_source(edges, PERIOD, stop), acc=acc, hanzet=hanzet,
+            start=start)
     deck = spice.load_deck("loop_ten", {
-        "band": plan["band"], "trim": plan["trim"], "nsel": N - 7,
-        "vctrl_start": f"{plan['lock']:.6f}", "vint_start": f"{plan['lock']:.6f}",
+        "band": plan["band"], "trim": plan["trim"], "nsel": N - 7, "vlock": f"{vctrl:.6f}",
         "vring_start": f"{plan['vring_lock']:.6f}",
         "pfd_enable": f"{pfd_enable:.6g}", "out_enable": f"{OUT_ENABLE:.6g}",
         "tstop": f"{stop:.6g}", "max_step": f"{TIMING_STEP:.4g}",
@@ -404,23 +404,52 @@ def ten_job(corner, kit, plan, name, edges, stop, pfd_enable):
 TEN_NAMES = ["ref", "fb", "pc0", "clk", "vctrl"]
 
 
+def lock_runs(corner, kit, plan, slots):
+    """Lock voltage of the ring in the loop deck, and the first divider edge after FIRST_EARLIEST there.
+
+    Two runs hold vctrl at voltages LOCK_SPAN apart around the fit's lock
+    voltage with the pfd off. The ring's frequency in each sets the lock
+    voltage, and the divider edge is placed at it on a straight line between
+    its times in the two runs.
+    """
+    half = corner.vdd / 2
+    made = {}
+
+    def measure(voltages):
+        jobs = [ten_job(corner, kit, plan, f"lock{index}", vctrl,
+                        start_state(corner, kit, plan, vctrl, f"start_lock{index}", slots),
+                        [LOCK_STOP + PERIOD], LOCK_STOP, NEVER)
+                for index, vctrl in enumerate(voltages)]
+        side_by_side(slots, jobs)
+        made["records"] = [spice.waves(os.path.join(job[0], "ten.txt"), TEN_NAMES, LOCK_STOP) for job in jobs]
+        made["voltages"] = voltages
+        made["frequencies"] = [waves.frequency(record["time"], record["pc0"], half, LOCK_MEASURE, LOCK_STOP)
+                               for record in made["records"]]
+        return made["frequencies"]
+
+    vctrl = operating.refine(measure, plan["lock"], TARGET, LOCK_SPAN)
+    feedbacks = [waves.crossings(record["time"], record["fb"], half, "rise", FIRST_EARLIEST)
+                 for record in made["records"]]
+    first = lock.edge_between(feedbacks, made["voltages"], vctrl, PERIOD / 4)
+    return vctrl, first, made["frequencies"]
+
+
 def ten_cycles(corner, kit, plan, slots):
-    """The prerun that finds the divider's phase, then the runs with and without the step."""
-    never = 1.0
-    job = ten_job(corner, kit, plan, "prerun", [PRERUN_STOP + PERIOD], PRERUN_STOP, never)
-    limited(slots, job)
-    data = spice.waves(os.path.join(job[0], "ten.txt"), TEN_NAMES, PRERUN_STOP)
-    feedback = waves.crossings(data["time"], data["fb"], corner.vdd / 2, "rise", PFD_ENABLE + 0.1e-9)
-    if not feedback:
-        raise spice.SimulationError("no divider edge after the pfd's enable time in the prerun")
-    first = feedback[0]
+    """The lock runs, then the runs with and without the step from the same start at the lock voltage.
+
+    The pfd is enabled, and vctrl and vint let go, half a reference period
+    before the first reference edge, which meets the divider edge that the
+    lock runs place.
+    """
+    vctrl, first, frequencies = lock_runs(corner, kit, plan, slots)
+    start = start_state(corner, kit, plan, vctrl, "start", slots)
     # rounded as the deck prints it, so the check of the run's end agrees with the deck
     stop = float(f"{first + TEN_CYCLES * PERIOD + TEN_TAIL:.6g}")
-    jobs = [ten_job(corner, kit, plan, name, [first + shift], stop, PFD_ENABLE)
+    jobs = [ten_job(corner, kit, plan, name, vctrl, start, [first + shift], stop, first - PERIOD / 2)
             for name, shift in (("nostep", 0.0), ("step", STEP))]
     side_by_side(slots, jobs)
     runs = [spice.waves(os.path.join(job[0], "ten.txt"), TEN_NAMES, stop) for job in jobs]
-    return first, runs
+    return {"vctrl": vctrl, "first": first, "frequencies": frequencies, "runs": runs}
 
 
 def ten_start_error(corner, run, first):
@@ -482,34 +511,6 @@ class Chain(threading.Thread):
 
 # model
 
-def model_parameters(corner):
-    """The model's parameter file at this corner, from a run of the model bench in its own folder.
-
-    Its figures go to its log, not to this bench's output, so that none of
-    them is taken for a figure of the loop. The file counts once written,
-    even if the model's own analysis then fails, since that is judged by the
-    model bench's rows.
-    """
-    folder = os.path.join(corner.folder, "model")
-    path = os.path.join(folder, "model.params")
-    os.makedirs(folder, exist_ok=True)
-    if os.path.exists(path):
-        os.remove(path)
-    script = os.path.join(os.path.dirname(os.path.abspath(__file__)), "model.py")
-    if not os.path.exists(script):
-        raise spice.SimulationError("benches/model.py, which writes the model's parameters, is not in this tree")
-    log = os.path.join(folder, "model_bench.log")
-    with open(log, "w") as handle:
-        done = subprocess.run([sys.executable, script], cwd=corner.root, stdout=handle, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, env=dict(os.environ, SIGNOFF_DIR=folder))
-    if not os.path.exists(path):
-        raise spice.SimulationError(f"the model bench wrote no parameter file (exit {done.returncode}), see {log}")
-    if done.returncode != 0:
-        print(f"loop bench: the model bench exited {done.returncode} after writing its parameters, see {log}",
-              file=sys.stderr)
-    return path
-
-
 def model_step(corner, parameters, plan, vctrl, vint, phase_error, step, cycles):
     executable = os.path.join(corner.root, "build", "hanzet_model")
     if not os.access(executable, os.X_OK):
@@ -537,93 +538,3 @@ def model_error(parameters, corner, plan, settled, ten):
     step_pct = agreement.step_error_pct(moved, agreement.moved(runs[0], runs[1], TEN_CYCLES))
     spice.figure("model_step_error_pct", step_pct)
     return max(settle_pct, step_pct)
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stage", choices=["settle", "all"], default="all",
-                        help="make only the fits and the settling run")
-    parser.add_argument("--step-check", action="store_true",
-                        help="make the settling run at the fallback and the normal step cap and compare their errors")
-    parser.add_argument("--case", metavar="PATH", help="write the settling run's edges to PATH as a test case")
-    options = parser.parse_args()
-    corner = spice.Corner()
-    kit = spice.kit_cells([KIT], os.path.join(corner.folder, "kit.sp"))
-
-    # the model bench needs nothing of this bench's runs, so it starts first, beside the fits
-    parameters = Chain(lambda: model_parameters(corner)) if options.stage == "all" and not options.step_check else None
-    if parameters is not None:
-        parameters.start()
-
-    # block measurements
-    plan = plan_loop(corner, kit)
-    for name, value in [("band_found", plan["found"]), ("band", plan["band"]), ("calibrated", int(plan["fits"])),
-                        ("lock_vctrl_v", plan["lock"]), ("lock_drift_mv", plan["drift"] * 1e3),
-                        ("band_margin_mv", plan["margin"] * 1e3), ("kvco_ghz_per_v", plan["kvco"] / 1e9),
-                        ("trim", plan["trim"]), ("icp_ua", plan["icp"] * 1e6),
-                        ("icp_target_ua", plan["icp_target"] * 1e6), ("preset_v", plan["preset_level"]),
-                        ("divider_delay_ps", plan["delay"] * 1e12), ("lock_vbp_v", plan["vbp_lock"]),
-                        ("lock_vring_v", plan["vring_lock"]),
-                        ("ring_cvbn_ff", plan["cvbn"] * 1e15),
-                        ("ring_cvbp_ff", plan["cvbp"] * 1e15)]:
-        spice.figure(name, value)
-    # the settling run holds one slot for its whole length, so the bench keeps three by default and
-    # the two ten-cycle runs go side by side beside it; LOOP_SLOTS lowers that on a shared machine
-    slots = threading.BoundedSemaphore(max(corner.jobs, LOOP_SLOTS))
-
-    if options.step_check:
-        steps = (FALLBACK_STEP, SETTLE_STEP)
-        runs = [Chain(lambda step=step: holding(slots, lambda: settle_once(corner, kit, plan, step, step_tag(step))))
-                for step in steps]
-        for run in runs:
-            run.start()
-        made = [run.outcome() for run in runs]
-        capped, trial = (judge_settle(judge, stop) for judge, stop in made)
-        for result, (_, stop), step in zip((capped, trial), made, steps):
-            settle_figures(result, stop, plan["fits"], step_tag(step))
-        count = min(len(capped["errors"]), len(trial["errors"]))
-        difference = max(abs(a - b) for a, b in zip(capped["errors"][:count], trial["errors"][:count]))
-        spice.figure("settle_step_difference_ps", difference * 1e12)
-        return 0
-
-    # the settling run, longest, takes its slot first and the ten-cycle chain starts beside it
-    slots.acquire()
-    settling = Chain(lambda: settle_run(corner, kit, plan, slots))
-    settling.start()
-    tens = Chain(lambda: ten_cycles(corner, kit, plan, slots)) if options.stage == "all" else None
-    if tens is not None:
-        tens.start()
-
-    judge, stop, step = settling.outcome()
-    spice.figure("settle_step_ps", step * 1e12)
-    print(f"loop bench: settling run stopped at {stop['reached'] * 1e9:.1f} ns ({stop['reason']})", file=sys.stderr)
-    settled = judge_settle(judge, stop)
-    settle_figures(settled, stop, plan["fits"])
-    if options.case:
-        write_case(settled, corner, options.case)
-    ten = None
-    if tens is not None:
-        first, runs = tens.outcome()
-        figures = lock.ten_figures(runs, N, STEP, WORD, TEN_CYCLES, corner.vdd / 2, first - PERIOD / 2)
-        spice.figure("count_error", figures["count_error"])
-        spice.figure("correction_pct", figures["correction_pct"])
-        spice.figure("moved_ps", figures["moved"] * 1e12)
-        spice.figure("out_period_error_ps", figures["out_period_error"] * 1e12)
-        ten = (ten_start_error(corner, runs[0], first), figures["moved"])
-
-    # the model's figure is left out when it cannot be made, so model_agreement fails and the rest stand
-    try:
-        if parameters is None:
-            raise spice.SimulationError("the settling stage runs no model")
-        spice.figure("model_error_pct", model_error(parameters.outcome(), corner, plan, settled, ten))
-    except (spice.SimulationError, agreement.AgreementError) as error:
-        print(f"loop bench: no model_error_pct: {error}", file=sys.stderr)
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, loopfit.FitError, waves.WaveError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)

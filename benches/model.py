@@ -1,15 +1,21 @@
 #!/usr/bin/env python3
-"""Block measurements at the corner, the loop model's parameter file, and the model's figures."""
+"""Block measurements at the corner, the loop model's parameter file, and the model's figures.
 
+With --loop it measures only what the loop's step comparison reads and goes
+on to the loop bench's runs on transistors."""
+
+import argparse
 import copy
 import math
 import os
 import subprocess
 import sys
+import threading
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from hanzet_bench import blockfit, counting, decks, logicrun, modelfile, noise, sensitivity, spice, tuning, waves  # noqa: E402
+from hanzet_bench import (agreement, blockfit, counting, decks, lock, logicrun, loopfit, modelfile, noise,  # noqa: E402
+                          operating, sensitivity, spice, tuning, waves)
 from hanzet_bench import pump as pumpcheck  # noqa: E402
 
 spice.report_cpu()
@@ -221,7 +227,19 @@ def run_model(path):
     return modelfile.analysis(result.stdout)
 
 
-def main():
+def pump_table(corner, pump, codes):
+    """Up and down currents at the window's middle and ends for each trim code, from the runs trimCODE."""
+    trims = {}
+    for code in codes:
+        folder = os.path.join(corner.folder, f"trim{code}")
+        rows, _ = pump.measure_currents(corner, folder)
+        margin = decks.run_parameters(folder, "pump", ["margin"])["margin"]
+        levels = [corner.vdd / 2, margin, corner.vdd - margin]
+        trims[code] = [(level, up, down) for level, (up, down) in zip(levels, rows)]
+    return trims
+
+
+def model_bench():
     try:
         corner = spice.Corner()
         kit = spice.kit_cells(KIT, os.path.join(corner.folder, "kit_cells.sp"))
@@ -261,13 +279,7 @@ def main():
                               {"hold": f"{preset.HOLD:.6g}", "change": f"{preset.CHANGE:.6g}"}))
         spice.run_many(jobs, corner.jobs)
 
-        trims = {}
-        for code in MEASURED_CODES:
-            folder = os.path.join(corner.folder, f"trim{code}")
-            rows, _ = pump.measure_currents(corner, folder)
-            margin = decks.run_parameters(folder, "pump", ["margin"])["margin"]
-            levels = [corner.vdd / 2, margin, corner.vdd - margin]
-            trims[code] = [(level, up, down) for level, (up, down) in zip(levels, rows)]
+        trims = pump_table(corner, pump, MEASURED_CODES)
         charges, _, _ = pump.measure_pfd(corner, os.path.join(corner.folder, "pfd"))
         reset = measure_reset(pump, corner)
         leak = measure_leak(corner, vlock)
@@ -364,6 +376,200 @@ def main():
     for name in COLD_START_STEPS:
         spice.figure(f"cold_start_{name}_us", steps[name])
     return 0
+
+
+# the loop bench
+
+LOOP_FAILURES = (spice.SimulationError, waves.WaveError, blockfit.BlockError, modelfile.ModelFileError,
+                 pumpcheck.PumpError)
+
+
+def pfd_and_leak_jobs(corner, kit, pump):
+    return [(os.path.join(corner.folder, "pfd"),
+             decks.standalone(spice.load_deck("pump_pfd", {"trim": pump.LOOP_TRIM}), corner, kit), "pfd"),
+            (os.path.join(corner.folder, "leak"), decks.standalone(spice.load_deck("pump_leak", {}), corner, kit),
+             "leak")]
+
+
+def loop_parameters(loop, corner, kit, plan, slots):
+    """The model's parameter file of step scope, from this bench's own runs at the loop's band and trim.
+
+    The band's tuning curve is the loop's own staircase fit, and the pump
+    table holds the codes that choosing the trim measured and the chosen one.
+    """
+    pump = spice.bench_module("pump")
+    jobs = [plain_job(corner, kit, "bias_step", "model_bias_step",
+                      {"vstart": f"{plan['lock']:.5f}", "vstep": STEP_VOLTS, "tstep": STEP_AT, "tstop": STEP_STOP,
+                       "maxstep": STEP_MAX, **line_levels(corner, plan["band"])})]
+    codes = sorted(set(loop.TRIM_CODES) | {plan["trim"]})
+    if plan["trim"] not in loop.TRIM_CODES:
+        jobs.append((os.path.join(corner.folder, f"trim{plan['trim']}"),
+                     pump.current_deck(corner, plan["trim"], kit), "pump"))
+    for job in jobs:
+        loop.limited(slots, job)
+
+    charges, _, _ = pump.measure_pfd(corner, os.path.join(corner.folder, "pfd"))
+    reset = measure_reset(pump, corner)
+    leak = measure_leak(corner, plan["lock"])
+    pole, pole_rail = measure_step(corner)
+    values = {
+        "corner": corner.name,
+        "temperature_c": corner.temp,
+        "vdd": corner.vdd,
+        "reference_hz": REFERENCE,
+        "window_v": (WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN),
+        "filter": (FILTER_R * corner.rfilter_scale, FILTER_C1 * corner.cfilter_scale,
+                   FILTER_C2 * corner.cfilter_scale),
+        "bias_pole_hz": pole,
+        "bands": {plan["band"]: [(point["vctrl"], point["frequency"]) for point in plan["points"]]},
+        "trims": pump_table(corner, pump, codes),
+        "trim_codes": TRIM_CODES,
+        "divider_delay_s": plan["delay"],
+        "pfd_reset_s": reset,
+        "pfd_charge_c": charges[0],
+        "leak_a": leak,
+    }
+    comments = [
+        f"{corner.name} corner, written by benches/model.py --loop from transistor benches of the schematic",
+        f"step scope: band {plan['band']} from the loop's staircase fit, trims {', '.join(map(str, codes))}",
+    ]
+    path = os.path.join(corner.folder, "model.params")
+    with open(path, "w") as handle:
+        handle.write(modelfile.parameter_text(values, comments, scope="step"))
+    spice.figure("bias_pole_mhz", pole / 1e6)
+    spice.figure("rail_pole_mhz", pole_rail / 1e6)
+    spice.figure("pfd_reset_ps", reset * 1e12)
+    spice.figure("pfd_charge_fc", charges[0] * 1e15)
+    spice.figure("leak_na", leak * 1e9)
+    return path
+
+
+def plan_figures(plan):
+    for name, value in [("band_found", plan["found"]), ("band", plan["band"]), ("calibrated", int(plan["fits"])),
+                        ("lock_vctrl_v", plan["lock"]), ("lock_drift_mv", plan["drift"] * 1e3),
+                        ("band_margin_mv", plan["margin"] * 1e3), ("kvco_ghz_per_v", plan["kvco"] / 1e9),
+                        ("trim", plan["trim"]), ("icp_ua", plan["icp"] * 1e6),
+                        ("icp_target_ua", plan["icp_target"] * 1e6), ("preset_v", plan["preset_level"]),
+                        ("divider_delay_ps", plan["delay"] * 1e12), ("lock_vbp_v", plan["vbp_lock"]),
+                        ("lock_vring_v", plan["vring_lock"]),
+                        ("ring_cvbn_ff", plan["cvbn"] * 1e15),
+                        ("ring_cvbp_ff", plan["cvbp"] * 1e15)]:
+        spice.figure(name, value)
+
+
+def ten_figures(loop, corner, plan, ten):
+    """Figures of the ten-cycle runs; returns the start error and the movement that the model is held to."""
+    runs, first = ten["runs"], ten["first"]
+    spice.figure("ten_vctrl_v", ten["vctrl"])
+    spice.figure("ten_vctrl_from_fit_mv", (ten["vctrl"] - plan["lock"]) * 1e3)
+    figures = lock.ten_figures(runs, loop.N, loop.STEP, loop.WORD, loop.TEN_CYCLES, corner.vdd / 2,
+                                    first - loop.PERIOD / 2)
+    spice.figure("count_error", figures["count_error"])
+    spice.figure("correction_pct", figures["correction_pct"])
+    spice.figure("moved_ps", figures["moved"] * 1e12)
+    spice.figure("out_period_error_ps", figures["out_period_error"] * 1e12)
+    drift, errors = lock.drift(runs[0], loop.TEN_CYCLES, corner.vdd / 2, first - loop.PERIOD / 2)
+    spice.figure("ten_start_error_ps", errors[0] * 1e12)
+    spice.figure("drift_ps", drift * 1e12)
+    return errors[0], figures["moved"]
+
+
+def step_tag(step):
+    return f"_{step * 1e12:g}ps"
+
+
+def loop_bench(options):
+    corner = spice.Corner()
+    kit = spice.kit_cells(KIT, os.path.join(corner.folder, "kit.sp"))
+    loop = spice.bench_module("loop")
+    pump = spice.bench_module("pump")
+    # the settling run holds one slot for its whole length, so the bench keeps three by default and
+    # the two ten-cycle runs go side by side beside it; LOOP_SLOTS lowers that on a shared machine
+    slots = threading.BoundedSemaphore(max(corner.jobs, loop.LOOP_SLOTS))
+    model = options.stage == "all" and not options.step_check
+
+    # the pfd and leakage runs need nothing of the plan, so they go one at a time beside the fits
+    blocks = None
+    if model:
+        blocks = loop.Chain(lambda: [loop.limited(slots, job) for job in pfd_and_leak_jobs(corner, kit, pump)])
+        blocks.start()
+
+    plan = loop.plan_loop(corner, kit)
+    plan_figures(plan)
+
+    if options.step_check:
+        steps = (loop.FALLBACK_STEP, loop.SETTLE_STEP)
+        runs = [loop.Chain(lambda step=step: loop.holding(
+                    slots, lambda: loop.settle_once(corner, kit, plan, step, step_tag(step)))) for step in steps]
+        for run in runs:
+            run.start()
+        made = [run.outcome() for run in runs]
+        capped, trial = (loop.judge_settle(judge, stop) for judge, stop in made)
+        for result, (_, stop), step in zip((capped, trial), made, steps):
+            loop.settle_figures(result, stop, plan["fits"], step_tag(step))
+        count = min(len(capped["errors"]), len(trial["errors"]))
+        difference = max(abs(a - b) for a, b in zip(capped["errors"][:count], trial["errors"][:count]))
+        spice.figure("settle_step_difference_ps", difference * 1e12)
+        return 0
+
+    # the settling run, longest, takes its slot first and the ten-cycle chain starts beside it
+    slots.acquire()
+    settling = loop.Chain(lambda: loop.settle_run(corner, kit, plan, slots))
+    settling.start()
+    tens = loop.Chain(lambda: loop.ten_cycles(corner, kit, plan, slots)) if model else None
+    if tens is not None:
+        tens.start()
+
+    judge, stop, step = settling.outcome()
+    spice.figure("settle_step_ps", step * 1e12)
+    print(f"loop bench: settling run stopped at {stop['reached'] * 1e9:.1f} ns ({stop['reason']})", file=sys.stderr)
+    settled = loop.judge_settle(judge, stop)
+    loop.settle_figures(settled, stop, plan["fits"])
+    if options.case:
+        loop.write_case(settled, corner, options.case)
+    if not model:
+        return 0
+
+    # the model's own runs take the settling run's slot
+    parameters = None
+    try:
+        blocks.outcome()
+        parameters = loop_parameters(loop, corner, kit, plan, slots)
+    except LOOP_FAILURES as error:
+        print(f"loop bench: no parameter file for the model: {error}", file=sys.stderr)
+
+    ten = ten_figures(loop, corner, plan, tens.outcome())
+
+    # the model's figure is left out when it cannot be made, so model_agreement fails and the rest stand
+    try:
+        if parameters is None:
+            raise spice.SimulationError("the model has no parameter file")
+        spice.figure("model_error_pct", loop.model_error(parameters, corner, plan, settled, ten))
+    except (spice.SimulationError, agreement.AgreementError) as error:
+        print(f"loop bench: no model_error_pct: {error}", file=sys.stderr)
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--loop", action="store_true",
+                        help="measure what the loop's step comparison reads, then make the loop bench's runs")
+    parser.add_argument("--stage", choices=["settle", "all"], default="all",
+                        help="with --loop, make only the fits and the settling run")
+    parser.add_argument("--step-check", action="store_true",
+                        help="with --loop, make the settling run at the fallback and the normal step cap and "
+                             "compare their errors")
+    parser.add_argument("--case", metavar="PATH", help="with --loop, write the settling run's edges to PATH")
+    options = parser.parse_args()
+    if not options.loop:
+        if options.stage != "all" or options.step_check or options.case:
+            parser.error("--stage, --step-check and --case go with --loop")
+        return model_bench()
+    try:
+        return loop_bench(options)
+    except LOOP_FAILURES + (loopfit.FitError, operating.OperatingError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -337,3 +337,118 @@ def test_start_of_the_settling_run():
         lock.check_start([1125e-12], -1125e-12, 312e-12)
     with pytest.raises(lock.WaveError):
         lock.check_start([], -1125e-12, 312e-12)
+
+
+def drift_run(errors, first=3.3e-9, stop=30e-9):
+    """ref from first every period and fb following each by its error, sampled every picosecond."""
+    grid = [k * 1e-12 for k in range(int(stop / 1e-12))]
+    references = [first + k * PERIOD for k in range(int((stop - first) / PERIOD) + 1)]
+    feedbacks = [reference + errors[min(k, len(errors) - 1)] for k, reference in enumerate(references)]
+    return {"time": grid, "ref": square(grid, references, PERIOD / 2), "fb": square(grid, feedbacks, 1.25e-9)}
+
+
+def test_drift_of_a_steady_walk_in_either_direction():
+    for slope in (0.8e-12, -0.6e-12):
+        errors = [1.5e-12 + slope * k for k in range(11)]
+        drift, found = lock.drift(drift_run(errors), 10, 0.35, 3.3e-9 - PERIOD / 2)
+        assert drift == pytest.approx(abs(slope) * 10, abs=0.02e-12)
+        assert found[0] == pytest.approx(1.5e-12, abs=0.02e-12)
+        assert len(found) == 11
+
+
+def test_drift_takes_the_larger_side_in_both_orders():
+    up_first = [0, 3e-12, -4e-12, 1e-12] + [0.0] * 7
+    down_first = [0, -3e-12, 4e-12, -1e-12] + [0.0] * 7
+    for errors in (up_first, down_first):
+        drift, _ = lock.drift(drift_run(errors), 10, 0.35, 3.3e-9 - PERIOD / 2)
+        assert drift == pytest.approx(4e-12, abs=0.02e-12)
+    # the eleventh edge is out of the ten cycles
+    drift, _ = lock.drift(drift_run([0.0] * 11 + [9e-12]), 10, 0.35, 3.3e-9 - PERIOD / 2)
+    assert drift < 0.02e-12
+
+
+def test_drift_refuses_garbled_records():
+    still = drift_run([0.0] * 11)
+    broken = dict(still)
+    del broken["ref"]
+    with pytest.raises(WaveError):
+        lock.drift(broken, 10, 0.35, 3.3e-9 - PERIOD / 2)
+    with pytest.raises(WaveError):
+        lock.drift(drift_run([0.0] * 11, stop=20e-9), 10, 0.35, 3.3e-9 - PERIOD / 2)
+    silent = dict(still, fb=[0.0] * len(still["time"]))
+    with pytest.raises(WaveError):
+        lock.drift(silent, 10, 0.35, 3.3e-9 - PERIOD / 2)
+    # a divider edge missing in the middle pairs two reference edges with one divider edge
+    grid = still["time"]
+    feedbacks = [3.3e-9 + k * PERIOD for k in range(11) if k != 5]
+    with pytest.raises(WaveError):
+        lock.drift(dict(still, fb=square(grid, feedbacks, 1.25e-9)), 10, 0.35, 3.3e-9 - PERIOD / 2)
+
+
+START_NODES = """* Intermediate Transient Solution
+* Circuit: bias, pump, pfd and filter held at the lock voltage
+* Recorded at simulation time: 5e-09
+.ic v(vdda) = 0.7
+.ic v(set_bias_en) = 0.7
+.ic v(xbuf_bias_en.x_pm_bufx2_asap7_75t_r%4_54) = 1.1574e-07
+.ic v(bias_en) = 0.7
+.ic v(trim3) = 0.7
+.ic v(ref) = 0
+.ic v(xpfd.rst) = 0.7
+.ic v(up) = 1.2e-07
+.ic v(xcp.vbp) = 0.418955
+.ic v(xcp.xmatch.pa) = 0.41
+.ic v(vctrl) = 0.2836
+.ic v(vint) = 0.2836
+.ic v(xlf.p0b) = 0.7
+.ic v(xbias.gref) = 0.2
+.ic v(vbp) = 0.374533
+"""
+
+
+def test_initial_conditions_move_the_blocks_into_the_loop():
+    lines = lock.initial_conditions(START_NODES).splitlines()
+    assert ".ic v(xdut.xcp.vbp)=0.418955" in lines
+    assert ".ic v(xdut.xcp.xmatch.pa)=0.41" in lines
+    assert ".ic v(xdut.vctrl)=0.2836" in lines and ".ic v(xdut.vint)=0.2836" in lines
+    assert ".ic v(xdut.vbp)=0.374533" in lines and ".ic v(xdut.up)=1.2e-07" in lines
+    assert ".ic v(xdut.xpfd.rst)=0.7" in lines and ".ic v(xdut.xbias.gref)=0.2" in lines
+    assert ".ic v(bias_en)=0.7" in lines and ".ic v(trim3)=0.7" in lines
+    assert ".ic v(xbuf_bias_en.x_pm_bufx2_asap7_75t_r%4_54)=1.1574e-07" in lines
+    # supplies, sources and the pfd's inputs are the loop deck's own
+    assert not any("vdda" in line or "set_" in line or "(ref)" in line for line in lines)
+    assert len(lines) == 12
+
+
+def test_initial_conditions_refuse_a_garbled_or_partial_run():
+    with pytest.raises(WaveError, match="xcp"):
+        lock.initial_conditions("\n".join(line for line in START_NODES.splitlines() if "xcp." not in line))
+    with pytest.raises(WaveError, match="vint"):
+        lock.initial_conditions(START_NODES.replace(".ic v(vint) = 0.2836\n", ""))
+    with pytest.raises(WaveError, match="not an .ic line"):
+        lock.initial_conditions(START_NODES + "Node data saved\n")
+    with pytest.raises(WaveError, match="not a number"):
+        lock.initial_conditions(START_NODES.replace("= 0.374533", "= high"))
+    with pytest.raises(WaveError, match="not finite"):
+        lock.initial_conditions(START_NODES.replace("= 0.374533", "= nan"))
+    with pytest.raises(WaveError):
+        lock.initial_conditions("")
+
+
+def test_edge_between_two_lock_runs():
+    edges = [[3.30e-9, 5.80e-9], [3.2e-9, 3.34e-9, 5.84e-9]]
+    assert lock.edge_between(edges, [0.27, 0.29], 0.285, PERIOD / 4) == pytest.approx(3.33e-9, abs=1e-16)
+    assert lock.edge_between(edges, [0.29, 0.27], 0.285, PERIOD / 4) == pytest.approx(3.31e-9, abs=1e-16)
+    # beyond the two voltages the line goes on
+    assert lock.edge_between(edges, [0.27, 0.29], 0.30, PERIOD / 4) == pytest.approx(3.36e-9, abs=1e-16)
+
+
+def test_edge_between_refuses_runs_that_disagree():
+    with pytest.raises(WaveError, match="apart"):
+        lock.edge_between([[3.30e-9], [3.30e-9 + PERIOD / 2]], [0.27, 0.29], 0.28, PERIOD / 4)
+    with pytest.raises(WaveError):
+        lock.edge_between([[3.30e-9], []], [0.27, 0.29], 0.28, PERIOD / 4)
+    with pytest.raises(WaveError):
+        lock.edge_between([[3.30e-9], [3.31e-9]], [0.28, 0.28], 0.28, PERIOD / 4)
+    with pytest.raises(WaveError):
+        lock.edge_between([[3.30e-9]], [0.27], 0.28, PERIOD / 4)

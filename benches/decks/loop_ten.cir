@@ -7,8 +7,7 @@ loop with every block on transistors, selector and accumulator included
 .param band = 3
 .param trim = 8
 .param nsel = 1
-.param vctrl_start = 0.35
-.param vint_start = 0.35
+.param vlock = 0.35
 .param vring_start = 0.45
 .param pfd_enable = 2.5n
 .param out_enable = 1n
@@ -75,9 +74,20 @@ Xacc clk out_en nsel0 nsel1 sel0 sel1 sel2 sel3 cyc0 cyc1 cyc2 cyc3 vddd 0 acc
 Cfb fb 0 {cwire}
 Ctile clk 0 20f
 
-* the loop starts at its lock voltage, the ring rail at its level there from the ring's own fit,
-* and the ring from a kick into its 16-phase mode
-.ic v(xdut.vctrl)={vctrl_start} v(xdut.vint)={vint_start} v(xdut.xring.vring)={vring_start}
+* the pfd, pump, filter and bias at their operating point at vlock, from the bench's start run
+.include start.sp
+
+* ngspice sets up the kit's compiled devices under uic from charges that do not match the .ic
+* voltages, so on the first step every node leaves its start (vbp by 0.36 V). vctrl and vint are
+* therefore held at vlock until the pfd is enabled, and the blocks are back at the start run's
+* point within 2 ns. The hold's current is exactly zero from 20 ps after the enable on
+Vhold hold 0 {vlock}
+Vholding holding 0 pwl(0 1 {pfd_enable} 1 {pfd_enable+20p} 0)
+Bhold_ctrl xdut.vctrl 0 i=v(holding)*(v(xdut.vctrl)-v(hold))*0.1
+Bhold_int xdut.vint 0 i=v(holding)*(v(xdut.vint)-v(hold))*0.1
+
+* the ring rail at its level at the lock voltage, and the ring from a kick into its 16-phase mode
+.ic v(xdut.xring.vring)={vring_start}
 .ic v(xdut.xring.n0)={vdd} v(xdut.xring.n1)={0} v(xdut.xring.n2)={0} v(xdut.xring.n3)={0} v(xdut.xring.n4)={0} v(xdut.xring.n5)={0} v(xdut.xring.n6)={0} v(xdut.xring.n7)={0}
 .ic v(xdut.xring.n8)={vdd} v(xdut.xring.n9)={vdd} v(xdut.xring.n10)={vdd} v(xdut.xring.n11)={vdd} v(xdut.xring.n12)={vdd} v(xdut.xring.n13)={vdd} v(xdut.xring.n14)={vdd} v(xdut.xring.n15)={vdd}
 
@@ -88,7 +98,7 @@ Ctile clk 0 20f
 * Without shunts this deck has no operating point: Newton, gmin and source stepping fail, and a
 * transient operating point converges once, then fails on the selector's floating nodes when the
 * accumulator's event loop asks for another. So the run starts from the .ic values with every
-* other node at 0 V; the bias, pump and ring have started by the time the pfd is enabled
+* other node at 0 V
 .tran {max_step} {tstop} 0 {max_step} uic
 
 .control

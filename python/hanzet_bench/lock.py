@@ -1,6 +1,8 @@
 """Lock of the closed loop: the settling run's judgement and the ten-cycle runs' figures."""
 
 import bisect
+import math
+import re
 
 from . import loopfit, waves
 from .waves import WaveError
@@ -237,3 +239,87 @@ def ten_figures(runs, n, step, word, cycles, half, start):
     figures["moved"] = moved
     figures["correction_pct"] = 100 * moved / step
     return figures
+
+
+# nodes of the start run that the loop deck holds inside xdut, and the logic bits with their buffers
+START_BLOCKS = ("xpfd.", "xcp.", "xlf.", "xbias.")
+START_NETS = ("vctrl", "vint", "up", "upb", "dn", "dnb", "ibias", "vbn", "vbp", "vpreset_low", "vpreset_mid",
+              "vpreset_high")
+START_BITS = ("bias_en", "pfd_en", "preset0", "preset1", "trim0", "trim1", "trim2", "trim3")
+START_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def initial_conditions(text, prefix="xdut."):
+    """.ic lines for the loop deck from the node voltages that wrnodev wrote at the end of the start run.
+
+    The pfd, pump, filter and bias nodes and the nets between them move
+    under prefix; the logic bits and their buffers keep their names. Every
+    block must be there, and so must vctrl and vint.
+    """
+    lines, seen = [], set()
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = START_LINE.match(line.strip())
+        if not match:
+            raise WaveError(f"start node line {number} is not an .ic line: {line.strip()[:80]}")
+        node, value = match.group(1).lower(), match.group(2)
+        try:
+            volts = float(value)
+        except ValueError:
+            raise WaveError(f"start node line {number} has a value that is not a number") from None
+        if not math.isfinite(volts):
+            raise WaveError(f"start node line {number} has a value that is not finite")
+        block = next((name for name in START_BLOCKS if node.startswith(name)), None)
+        if block or node in START_NETS:
+            seen.add(block or node)
+            lines.append(f".ic v({prefix}{node})={volts:.9g}")
+        elif node in START_BITS or node.startswith(tuple(f"xbuf_{bit}." for bit in START_BITS)):
+            lines.append(f".ic v({node})={volts:.9g}")
+    missing = [name for name in START_BLOCKS + ("vctrl", "vint") if name not in seen]
+    if missing:
+        raise WaveError(f"the start run has no node of {', '.join(name.rstrip('.') for name in missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def edge_between(edges, voltages, vctrl, tolerance):
+    """Time of the first edge of edges[0] at vctrl, on a straight line between two runs.
+
+    edges holds the divider edges of two runs at the control voltages in
+    voltages. The same edge of the second run is the one nearest in time,
+    and it must lie within tolerance, or the two runs count the divider
+    differently.
+    """
+    if len(edges) != 2 or len(voltages) != 2:
+        raise WaveError(f"{len(edges)} edge lists for {len(voltages)} voltages, expected two of each")
+    if voltages[0] == voltages[1]:
+        raise WaveError("the two runs are at the same control voltage")
+    if not edges[0] or not edges[1]:
+        raise WaveError("a run has no divider edge after its earliest time")
+    first = edges[0][0]
+    other = min(edges[1], key=lambda edge: abs(edge - first))
+    if abs(other - first) > tolerance:
+        raise WaveError(f"the runs' divider edges lie {abs(other - first) * 1e12:.1f} ps apart, "
+                        f"more than {tolerance * 1e12:.1f} ps")
+    return first + (other - first) * (vctrl - voltages[0]) / (voltages[1] - voltages[0])
+
+
+def drift(run, cycles, half, start):
+    """Phase drift of a run over cycles reference cycles from the first reference edge after start.
+
+    Each of the cycles + 1 reference edges is paired with its nearest
+    divider edge, and the drift is the largest distance of their phase
+    error from the first one's. Returns the drift and the errors.
+    """
+    for name in ("time", "ref", "fb"):
+        if name not in run:
+            raise WaveError(f"the ten-cycle record has no {name}")
+    references = waves.crossings(run["time"], run["ref"], half, "rise", start)[:cycles + 1]
+    feedbacks = waves.crossings(run["time"], run["fb"], half, "rise", start)
+    if len(references) <= cycles:
+        raise WaveError(f"{len(references)} reference edges in the ten-cycle record, expected {cycles + 1}")
+    errors = loopfit.edge_errors(references, feedbacks)
+    paired = [reference + error for reference, error in zip(references, errors)]
+    if len(set(paired)) != len(paired):
+        raise WaveError("two reference edges pair with the same divider edge")
+    return max(abs(error - errors[0]) for error in errors), errors
