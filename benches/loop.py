@@ -365,7 +365,7 @@ def write_case(result, corner, path):
     """The settling run's edges and vctrl means as a test case for the lock judgement."""
     with open(path, "w") as handle:
         handle.write(f"# settling run at {corner.name} (schematic, behavioural ring and divider), "
-                     "written by benches/loop.py --case\n")
+                     "written by benches/model.py --loop --case\n")
         for name, values in (("reference", result["references"]), ("feedback", result["feedbacks"]),
                              ("vctrl", result["vctrl_means"])):
             handle.writelines(f"{name} {value:.12e}\n" for value in values)
@@ -450,14 +450,6 @@ def ten_cycles(corner, kit, plan, slots):
     side_by_side(slots, jobs)
     runs = [spice.waves(os.path.join(job[0], "ten.txt"), TEN_NAMES, stop) for job in jobs]
     return {"vctrl": vctrl, "first": first, "frequencies": frequencies, "runs": runs}
-
-
-def ten_start_error(corner, run, first):
-    """Phase error at the edge where the step falls, in the run without the step."""
-    half = corner.vdd / 2
-    references = waves.crossings(run["time"], run["ref"], half, "rise", first - PERIOD / 2)
-    feedbacks = waves.crossings(run["time"], run["fb"], half, "rise", first - PERIOD / 2)
-    return loopfit.edge_errors(references[:1], feedbacks)[0]
 
 
 # runs side by side within the corner's share of the machine

@@ -381,7 +381,7 @@ def model_bench():
 # the loop bench
 
 LOOP_FAILURES = (spice.SimulationError, waves.WaveError, blockfit.BlockError, modelfile.ModelFileError,
-                 pumpcheck.PumpError)
+                 pumpcheck.PumpError, counting.CountError)
 
 
 def pfd_and_leak_jobs(corner, kit, pump):
