@@ -12,30 +12,33 @@ bias, pump, pfd and filter held at the lock voltage with the pfd disabled, for t
 Vvdda vdda 0 {vdd}
 Vvddd vddd 0 {vddd}
 
-* logic bits through kit buffers as in the loop deck, the pfd and the output disabled
-Vsetbias_en set_bias_en 0 {vddd}
-Xbuf_bias_en 0 vddd set_bias_en bias_en BUFx2_ASAP7_75t_R
-Cbias_en bias_en 0 {cwire}
+* pfd_en through a kit buffer, disabled, as in the loop deck
 Vsetpfd_en set_pfd_en 0 0
 Xbuf_pfd_en 0 vddd set_pfd_en pfd_en BUFx2_ASAP7_75t_R
 Cpfd_en pfd_en 0 {cwire}
+
+* the other logic bits never switch in the run, so each comes from its source through 1 kOhm,
+* about a kit buffer's output resistance near ground, in place of a kit buffer
+Vsetbias_en set_bias_en 0 {vddd}
+Rbias_en set_bias_en bias_en 1k
+Cbias_en bias_en 0 {cwire}
 Vsetpreset0 set_preset0 0 0
-Xbuf_preset0 0 vddd set_preset0 preset0 BUFx2_ASAP7_75t_R
+Rpreset0 set_preset0 preset0 1k
 Cpreset0 preset0 0 {cwire}
 Vsetpreset1 set_preset1 0 0
-Xbuf_preset1 0 vddd set_preset1 preset1 BUFx2_ASAP7_75t_R
+Rpreset1 set_preset1 preset1 1k
 Cpreset1 preset1 0 {cwire}
 Vsettrim0 set_trim0 0 {vddd*(trim-2*floor(trim/2))}
-Xbuf_trim0 0 vddd set_trim0 trim0 BUFx2_ASAP7_75t_R
+Rtrim0 set_trim0 trim0 1k
 Ctrim0 trim0 0 {cwire}
 Vsettrim1 set_trim1 0 {vddd*(floor(trim/2)-2*floor(trim/4))}
-Xbuf_trim1 0 vddd set_trim1 trim1 BUFx2_ASAP7_75t_R
+Rtrim1 set_trim1 trim1 1k
 Ctrim1 trim1 0 {cwire}
 Vsettrim2 set_trim2 0 {vddd*(floor(trim/4)-2*floor(trim/8))}
-Xbuf_trim2 0 vddd set_trim2 trim2 BUFx2_ASAP7_75t_R
+Rtrim2 set_trim2 trim2 1k
 Ctrim2 trim2 0 {cwire}
 Vsettrim3 set_trim3 0 {vddd*floor(trim/8)}
-Xbuf_trim3 0 vddd set_trim3 trim3 BUFx2_ASAP7_75t_R
+Rtrim3 set_trim3 trim3 1k
 Ctrim3 trim3 0 {cwire}
 
 * the reference and the divider's output low, as at the start of the loop deck

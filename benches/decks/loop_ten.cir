@@ -20,48 +20,51 @@ loop with every block on transistors, selector and accumulator included
 Vvdda vdda 0 {vdd}
 Vvddd vddd 0 {vddd}
 
-* logic bits through kit buffers
-Vsetbias_en set_bias_en 0 {vddd}
-Xbuf_bias_en 0 vddd set_bias_en bias_en BUFx2_ASAP7_75t_R
-Cbias_en bias_en 0 {cwire}
+* pfd_en and out_en switch in the run, so they come through kit buffers
 Vsetpfd_en set_pfd_en 0 pwl(0 0 {pfd_enable} 0 {pfd_enable+20p} {vddd})
 Xbuf_pfd_en 0 vddd set_pfd_en pfd_en BUFx2_ASAP7_75t_R
 Cpfd_en pfd_en 0 {cwire}
 Vsetout_en set_out_en 0 pwl(0 0 {out_enable} 0 {out_enable+20p} {vddd})
 Xbuf_out_en 0 vddd set_out_en out_en BUFx2_ASAP7_75t_R
 Cout_en out_en 0 {cwire}
+
+* the other logic bits never switch in the run, so each comes from its source through 1 kOhm,
+* about a kit buffer's output resistance near ground, in place of a kit buffer
+Vsetbias_en set_bias_en 0 {vddd}
+Rbias_en set_bias_en bias_en 1k
+Cbias_en bias_en 0 {cwire}
 Vsetpreset0 set_preset0 0 0
-Xbuf_preset0 0 vddd set_preset0 preset0 BUFx2_ASAP7_75t_R
+Rpreset0 set_preset0 preset0 1k
 Cpreset0 preset0 0 {cwire}
 Vsetpreset1 set_preset1 0 0
-Xbuf_preset1 0 vddd set_preset1 preset1 BUFx2_ASAP7_75t_R
+Rpreset1 set_preset1 preset1 1k
 Cpreset1 preset1 0 {cwire}
 Vsetband0 set_band0 0 {vddd*(band-2*floor(band/2))}
-Xbuf_band0 0 vddd set_band0 band0 BUFx2_ASAP7_75t_R
+Rband0 set_band0 band0 1k
 Cband0 band0 0 {cwire}
 Vsetband1 set_band1 0 {vddd*(floor(band/2)-2*floor(band/4))}
-Xbuf_band1 0 vddd set_band1 band1 BUFx2_ASAP7_75t_R
+Rband1 set_band1 band1 1k
 Cband1 band1 0 {cwire}
 Vsetband2 set_band2 0 {vddd*floor(band/4)}
-Xbuf_band2 0 vddd set_band2 band2 BUFx2_ASAP7_75t_R
+Rband2 set_band2 band2 1k
 Cband2 band2 0 {cwire}
 Vsettrim0 set_trim0 0 {vddd*(trim-2*floor(trim/2))}
-Xbuf_trim0 0 vddd set_trim0 trim0 BUFx2_ASAP7_75t_R
+Rtrim0 set_trim0 trim0 1k
 Ctrim0 trim0 0 {cwire}
 Vsettrim1 set_trim1 0 {vddd*(floor(trim/2)-2*floor(trim/4))}
-Xbuf_trim1 0 vddd set_trim1 trim1 BUFx2_ASAP7_75t_R
+Rtrim1 set_trim1 trim1 1k
 Ctrim1 trim1 0 {cwire}
 Vsettrim2 set_trim2 0 {vddd*(floor(trim/4)-2*floor(trim/8))}
-Xbuf_trim2 0 vddd set_trim2 trim2 BUFx2_ASAP7_75t_R
+Rtrim2 set_trim2 trim2 1k
 Ctrim2 trim2 0 {cwire}
 Vsettrim3 set_trim3 0 {vddd*floor(trim/8)}
-Xbuf_trim3 0 vddd set_trim3 trim3 BUFx2_ASAP7_75t_R
+Rtrim3 set_trim3 trim3 1k
 Ctrim3 trim3 0 {cwire}
 Vsetnsel0 set_nsel0 0 {vddd*(nsel-2*floor(nsel/2))}
-Xbuf_nsel0 0 vddd set_nsel0 nsel0 BUFx2_ASAP7_75t_R
+Rnsel0 set_nsel0 nsel0 1k
 Cnsel0 nsel0 0 {cwire}
 Vsetnsel1 set_nsel1 0 {vddd*floor(nsel/2)}
-Xbuf_nsel1 0 vddd set_nsel1 nsel1 BUFx2_ASAP7_75t_R
+Rnsel1 set_nsel1 nsel1 1k
 Cnsel1 nsel1 0 {cwire}
 
 * reference from 50 ohm with 20 ps edges, written by the bench
