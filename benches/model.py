@@ -463,7 +463,7 @@ def ten_figures(loop, corner, plan, ten):
     spice.figure("ten_vctrl_v", ten["vctrl"])
     spice.figure("ten_vctrl_from_fit_mv", (ten["vctrl"] - plan["lock"]) * 1e3)
     figures = lock.ten_figures(runs, loop.N, loop.STEP, loop.WORD, loop.TEN_CYCLES, corner.vdd / 2,
-                                    first - loop.PERIOD / 2)
+                               first - loop.PERIOD / 2)
     spice.figure("count_error", figures["count_error"])
     spice.figure("correction_pct", figures["correction_pct"])
     spice.figure("moved_ps", figures["moved"] * 1e12)
