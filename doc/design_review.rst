@@ -444,3 +444,105 @@ input.
        bandwidth near 9.6 MHz.
      - KVCO holds the difference of two 600-cycle counts, and the slow
        corner's Kvco gives 52 counts (test_hanzet_seq.py).
+
+Review of the loop model and the logic
+--------------------------------------
+
+The landed loop model and logic were read with a whole CI run of the landed
+commit on a clean clone, the netlists, the tests and held-out checks of the
+logic and the model. The rows below are the findings fixed so far. Q1 (ring
+and phase paths too small for the spacing row) and Q5 to Q11 (the ring's
+phase noise factor, the logic's own picks in the model, one shipped
+parameter set, the spur, the model's spacing, the watchdog count and the
+measurement tests) are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Q2
+     - serious
+     - Benches shared ngspice runs through a store of kept runs, and a
+       fault's copy took the spec run's runs, so no bench's figure or CPU
+       minutes stood alone.
+     - The store and its key are gone. The ripple and power benches find
+       their own band and lock voltage, and the loop bench is the model
+       bench's script going on (benches/model.py --loop), measuring in its
+       own runs only what its model comparison reads.
+     - test_spice.py (every run is made), test_modelfile.py and
+       test_model.py (a parameter file of step scope serves the step
+       command and is refused by analyse), and the CPU minutes of each
+       bench in the CI run.
+   * - Q3
+     - serious
+     - The ten-cycle runs started from a staircase's lock voltage, which
+       reads the ring slow, with the bias, pump and pfd at 0 V, and the run
+       without the step drifted about 80 ps in ten cycles.
+     - The lock voltage comes from two fixed-vctrl runs of the transistor
+       ring at the 2 ps step, and the bias, pump, pfd and filter start from
+       every node voltage at the end of a short run of those blocks held at
+       that voltage.
+     - loop.drift_ps, a row of the project's own (loop_drift, at most 5 ps)
+       at every corner, with tests of lock.drift.
+   * - Q4
+     - serious
+     - e = -1.5 + 6.5 exp(-t / 187 ns) ps over the last 40 cycles passed the
+       lock test with 4.75 ps still to go.
+     - The means of the last two 40-cycle windows must agree within 0.5 ps,
+       and the settling run goes on in chunks of four reference cycles until
+       the test decides, or to a cap of 150 ns plus eight R C1.
+     - test_lock.py (the exponential fails, settled cases pass, the
+       fixed-length tt run of commit 9661f04 is refused),
+       test_loop_settle_step.py and test_chunked.py, and loop.settled at
+       every corner.
+
+Review of the plan revised after the loop model
+-----------------------------------------------
+
+The plan was revised after the loop model and reviewed again with only the
+specification and the revised plan. V3 (every band in the bandwidth rows)
+and V5 (the cold start's counts) are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - A single ten-cycle run with a straight-line drift correction misses
+       the tenth cycle by 27 to 47% of the correction for a start 1 mV off.
+     - Two ten-cycle runs from the same start, with and without the step,
+       and every step figure from their cycle-by-cycle difference, with the
+       start in lock (Q3).
+     - lock.ten_figures and its tests, loop.correction_pct and
+       loop.drift_ps at every corner.
+   * - V2
+     - serious
+     - The bench table came to about 870 to 950 CPU minutes without shared
+       runs, about 119 minutes of CI.
+     - Each cut kept only where a comparison moved no figure by more than a
+       tenth of its margin: the ripple, power and ten-cycle decks at the
+       step the comparison allowed, static logic bits through 1 kOhm in
+       place of kit buffers, runs that end at the last edge they read, the
+       loop bench's model part cut to what its comparison reads, and the
+       settling run ended once its judge decides.
+     - The CPU minutes of every bench and the wall time of the CI run in
+       the README.
+   * - V4
+     - serious
+     - vdda and vddd ripple act through different paths, so runs with the
+       rails in phase or opposed read less than the worst relative phase.
+     - Each rail rippled alone, a 100 MHz sinusoid fitted to each run's
+       added periods, and the sum of the two peak-to-peak amplitudes.
+     - test_jitter.py (known amplitudes and phases, both orders, garbled
+       and too-short inputs) and ripple_jitter at every corner.

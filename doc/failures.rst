@@ -288,10 +288,14 @@ Loop bench
      - Each count window is centred on its reference edge, with a test of
        the case.
    * - The ten-cycle run without the step drifts about 80 ps in ten cycles.
-     - The loop settles 12 to 13 mV below the lock voltage of the ring's
-       staircase fit, where the ten-cycle runs start.
-     - None needed: every step figure is the difference of the two runs,
-       which cancels the drift.
+     - The runs started at the lock voltage of the ring's staircase fit,
+       whose 3.33 ps step reads the ring slow, with the bias, pump and pfd
+       at 0 V, so the loop was not in lock when the step fell.
+     - The start voltage comes from two fixed-vctrl runs of the transistor
+       ring at the 2 ps step, and the bias, pump, pfd and filter start from
+       their node voltages at the end of a short run of those blocks held at
+       that voltage. The drift is a row of its own (loop_drift, at most
+       5 ps).
    * - The ten-cycle prerun at slow stopped with "no simulations run" in
        the CI run of commit 57a84f7.
      - With 1 GOhm on every node, the selector's dynamic nodes at 100 C
