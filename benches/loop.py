@@ -386,7 +386,7 @@ def start_state(corner, kit, plan, vctrl, name, slots):
         raise spice.SimulationError(f"the start run left no node voltages: {error}") from None
 
 
-def ten_job(corner, kit, plan, name, vctrl, start, edges, stop, pfd_enable):
+def ten_job(corner, kit, plan, name, vctrl, start, edges, stop, pfd_enable, max_step=TIMING_STEP):
     folder = os.path.join(corner.folder, name)
     hanzet = f".include {os.path.join(corner.root, 'spice', 'hanzet.sp')}\n"
     acc = logic.acc_subcircuit([(0.0,) + WORD], folder, corner.root)
@@ -396,7 +396,7 @@ def ten_job(corner, kit, plan, name, vctrl, start, edges, stop, pfd_enable):
         "band": plan["band"], "trim": plan["trim"], "nsel": N - 7, "vlock": f"{vctrl:.6f}",
         "vring_start": f"{plan['vring_lock']:.6f}",
         "pfd_enable": f"{pfd_enable:.6g}", "out_enable": f"{OUT_ENABLE:.6g}",
-        "tstop": f"{stop:.6g}", "max_step": f"{TIMING_STEP:.4g}",
+        "tstop": f"{stop:.6g}", "max_step": f"{max_step:.4g}",
     })
     return folder, deck, "ten"
 
@@ -434,22 +434,25 @@ def lock_runs(corner, kit, plan, slots):
     return vctrl, first, made["frequencies"]
 
 
-def ten_cycles(corner, kit, plan, slots):
+def ten_cycles(corner, kit, plan, slots, steps=(TIMING_STEP,)):
     """The lock runs, then the runs with and without the step from the same start at the lock voltage.
 
     The pfd is enabled, and vctrl and vint let go, half a reference period
     before the first reference edge, which meets the divider edge that the
-    lock runs place.
+    lock runs place. Each step cap in steps gets its own pair of runs.
     """
     vctrl, first, frequencies = lock_runs(corner, kit, plan, slots)
     start = start_state(corner, kit, plan, vctrl, "start", slots)
     # rounded as the deck prints it, so the check of the run's end agrees with the deck
     stop = float(f"{first + TEN_CYCLES * PERIOD + TEN_TAIL:.6g}")
-    jobs = [ten_job(corner, kit, plan, name, vctrl, start, [first + shift], stop, first - PERIOD / 2)
-            for name, shift in (("nostep", 0.0), ("step", STEP))]
+    tags = {step: "" if len(steps) == 1 else f"_{step * 1e12:g}ps" for step in steps}
+    jobs = [ten_job(corner, kit, plan, name + tags[step], vctrl, start, [first + shift], stop, first - PERIOD / 2,
+                    step)
+            for step in steps for name, shift in (("nostep", 0.0), ("step", STEP))]
     side_by_side(slots, jobs)
     runs = [spice.waves(os.path.join(job[0], "ten.txt"), TEN_NAMES, stop) for job in jobs]
-    return {"vctrl": vctrl, "first": first, "frequencies": frequencies, "runs": runs}
+    pairs = {step: runs[2 * index:2 * index + 2] for index, step in enumerate(steps)}
+    return {"vctrl": vctrl, "first": first, "frequencies": frequencies, "runs": pairs[steps[0]], "pairs": pairs}
 
 
 # runs side by side within the corner's share of the machine

@@ -457,21 +457,34 @@ def plan_figures(plan):
         spice.figure(name, value)
 
 
-def ten_figures(loop, corner, plan, ten):
+def ten_figures(loop, corner, plan, ten, runs=None, tag=""):
     """Figures of the ten-cycle runs; returns the start error and the movement that the model is held to."""
-    runs, first = ten["runs"], ten["first"]
+    runs, first = ten["runs"] if runs is None else runs, ten["first"]
     spice.figure("ten_vctrl_v", ten["vctrl"])
     spice.figure("ten_vctrl_from_fit_mv", (ten["vctrl"] - plan["lock"]) * 1e3)
     figures = lock.ten_figures(runs, loop.N, loop.STEP, loop.WORD, loop.TEN_CYCLES, corner.vdd / 2,
                                first - loop.PERIOD / 2)
-    spice.figure("count_error", figures["count_error"])
-    spice.figure("correction_pct", figures["correction_pct"])
-    spice.figure("moved_ps", figures["moved"] * 1e12)
-    spice.figure("out_period_error_ps", figures["out_period_error"] * 1e12)
     drift, errors = lock.drift(runs[0], loop.TEN_CYCLES, corner.vdd / 2, first - loop.PERIOD / 2)
-    spice.figure("ten_start_error_ps", errors[0] * 1e12)
-    spice.figure("drift_ps", drift * 1e12)
-    return errors[0], figures["moved"]
+    made = {"count_error": figures["count_error"], "correction_pct": figures["correction_pct"],
+            "moved_ps": figures["moved"] * 1e12, "out_period_error_ps": figures["out_period_error"] * 1e12,
+            "ten_start_error_ps": errors[0] * 1e12, "drift_ps": drift * 1e12}
+    for name, value in made.items():
+        spice.figure(name + tag, value)
+    return errors[0], figures["moved"], made
+
+
+# at 3 ps the run without the step drifted 12.6 ps in ten cycles at fast, against 1.9 ps at 2 ps,
+# because the lock voltage is the ring's at 2 ps
+TEN_STEP_TRIAL = 3e-12
+
+
+def ten_step_check(loop, corner, kit, plan, slots):
+    """The ten-cycle pairs at the 2 ps cap and at TEN_STEP_TRIAL from one start, and each figure's difference."""
+    steps = (loop.TIMING_STEP, TEN_STEP_TRIAL)
+    ten = loop.ten_cycles(corner, kit, plan, slots, steps)
+    made = [ten_figures(loop, corner, plan, ten, ten["pairs"][step], step_tag(step))[2] for step in steps]
+    for name in made[0]:
+        spice.figure(name + "_step_difference", abs(made[1][name] - made[0][name]))
 
 
 def step_tag(step):
@@ -486,7 +499,7 @@ def loop_bench(options):
     # the settling run holds one slot for its whole length, so the bench keeps three by default and
     # the two ten-cycle runs go side by side beside it; LOOP_SLOTS lowers that on a shared machine
     slots = threading.BoundedSemaphore(max(corner.jobs, loop.LOOP_SLOTS))
-    model = options.stage == "all" and not options.step_check
+    model = options.stage == "all" and not (options.step_check or options.ten_step_check)
 
     # the pfd and leakage runs need nothing of the plan, so they go one at a time beside the fits
     blocks = None
@@ -496,6 +509,10 @@ def loop_bench(options):
 
     plan = loop.plan_loop(corner, kit)
     plan_figures(plan)
+
+    if options.ten_step_check:
+        ten_step_check(loop, corner, kit, plan, slots)
+        return 0
 
     if options.step_check:
         steps = (loop.FALLBACK_STEP, loop.SETTLE_STEP)
@@ -538,7 +555,7 @@ def loop_bench(options):
     except LOOP_FAILURES as error:
         print(f"loop bench: no parameter file for the model: {error}", file=sys.stderr)
 
-    ten = ten_figures(loop, corner, plan, tens.outcome())
+    ten = ten_figures(loop, corner, plan, tens.outcome())[:2]
 
     # the model's figure is left out when it cannot be made, so model_agreement fails and the rest stand
     try:
@@ -559,11 +576,14 @@ def main():
     parser.add_argument("--step-check", action="store_true",
                         help="with --loop, make the settling run at the fallback and the normal step cap and "
                              "compare their errors")
+    parser.add_argument("--ten-step-check", action="store_true",
+                        help="with --loop, make the ten-cycle runs at the 2 ps and the trial step cap from one "
+                             "start and compare their figures")
     parser.add_argument("--case", metavar="PATH", help="with --loop, write the settling run's edges to PATH")
     options = parser.parse_args()
     if not options.loop:
-        if options.stage != "all" or options.step_check or options.case:
-            parser.error("--stage, --step-check and --case go with --loop")
+        if options.stage != "all" or options.step_check or options.ten_step_check or options.case:
+            parser.error("--stage, --step-check, --ten-step-check and --case go with --loop")
         return model_bench()
     try:
         return loop_bench(options)
