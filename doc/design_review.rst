@@ -531,11 +531,12 @@ and V5 (the cold start's counts) are open.
      - The bench table came to about 870 to 950 CPU minutes without shared
        runs, about 119 minutes of CI.
      - Each cut kept only where a comparison moved no figure by more than a
-       tenth of its margin: the ripple, power and ten-cycle decks at the
-       step the comparison allowed, static logic bits through 1 kOhm in
-       place of kit buffers, runs that end at the last edge they read, the
-       loop bench's model part cut to what its comparison reads, and the
-       settling run ended once its judge decides.
+       tenth of its margin: the ripple and power decks at a 3 ps step cap,
+       static logic bits through 1 kOhm in place of kit buffers, runs that
+       end at the last edge they read, the loop bench's model part cut to
+       what its comparison reads, and the settling run ended once its judge
+       decides. The ten-cycle runs stay at 2 ps, because at 3 ps the drift
+       moved from 1.90 to 12.6 ps at fast.
      - The CPU minutes of every bench and the wall time of the CI run in
        the README.
    * - V4

@@ -296,6 +296,18 @@ Loop bench
        their node voltages at the end of a short run of those blocks held at
        that voltage. The drift is a row of its own (loop_drift, at most
        5 ps).
+   * - At a 3 ps step cap the ten-cycle run without the step drifted
+       12.6 ps in ten cycles at fast, against 1.90 ps at 2 ps from the same
+       start, and its first error was 3.26 ps against -0.16 ps. Run:
+       ``benches/model.py --loop --ten-step-check`` at fast on commit
+       fd9bf46, outside CI.
+     - The start is the lock voltage of the ring at the 2 ps step. At 3 ps
+       the same ring runs at another frequency, so the loop is not in lock
+       when it is let go. The step figures moved less (correction 73.74
+       against 75.79%, moved 14.75 against 15.16 ps), and the pair of runs
+       took 14 minutes of wall time against 19.
+     - The ten-cycle runs keep the 2 ps cap, because the drift moved by far
+       more than a tenth of its margin.
    * - The ten-cycle prerun at slow stopped with "no simulations run" in
        the CI run of commit 57a84f7.
      - With 1 GOhm on every node, the selector's dynamic nodes at 100 C
