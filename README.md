@@ -14,7 +14,7 @@ This is a pre-layout design. Every analog block is a hand-written SPICE subcircu
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 20da51e with an empty HOME (started 2026-12-21 10:18 UTC, 53 minutes), which ran `signoff run signoff/hanzet.toml` and ended SIGNOFF OPEN, with both faults caught. Schematic figures are SPICE netlists with 0.15 fF of wire on every net. Model figures come from the C++ loop model with the parameters that the model bench measured at the same corner, and the jitter is an estimate from .noise and the ring's impulse sensitivity. Rows not met or not built are listed in `signoff/pending` with their reasons, and CI prints that list.
+The figures below come from one run of `.ci/run` on a clean clone of commit c925dfc with an empty HOME (started 2026-12-21 21:52 UTC, 80 minutes), which ran `signoff run signoff/hanzet.toml` and ended SIGNOFF OPEN, with both faults caught. Later commits change only documents and plots. Schematic figures are SPICE netlists with 0.15 fF of wire on every net. Model figures come from the C++ loop model with the parameters that the model bench measured at the same corner, and the jitter is an estimate from .noise and the ring's impulse sensitivity. Rows not met or not built are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -28,25 +28,26 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 20da
 | phase_margin, least phase margin | at least 55 deg | 64.83 | 63.47 | 62.32 | model bench (model) |
 | jitter_rms, integrated 100 kHz to 200 MHz at 3.2 GHz | at most 4 ps | 2.024 | 2.559 | 1.707 | model bench (model, an estimate from .noise and the impulse sensitivity; bias 53, 55 and 52%, ring 38, 33 and 40%) |
 | reference_spur (stretch) | at most -35 dBc | -106.8 | -120.2 | -102.8 | model bench (model) |
-| ripple_jitter, added p-p period jitter at 64 + 1/3 | at most 12 ps | 3.958 | 5.675 | 2.650 | ripple bench (schematic) |
-| power_analog, analog blocks and selector, 800 MHz out | at most 24 mW | 5.089 | | | power bench (schematic): bias 4.628, ring 0.270, pump 0.112, selector 0.052, divider 0.014, outbuf 0.011, pfd 0.003 |
+| ripple_jitter, added p-p period jitter at 64 + 1/3 | at most 12 ps | 4.229 | 6.328 | 3.125 | ripple bench (schematic): the sum of the 100 MHz fits to vdda alone (1.244, 1.952, 1.083) and vddd alone (2.985, 4.375, 2.041) |
+| power_analog, analog blocks and selector, 800 MHz out | at most 24 mW | 5.090 | | | power bench (schematic): bias 4.628, ring 0.270, pump 0.112, selector 0.052, divider 0.014, outbuf 0.011, pfd 0.003 |
 | lock_settles_tt and lock_settles, settling run holds lock | 1 | 1 | 1 | 1 | loop bench, settling run (behavioural ring and divider, the rest transistors) |
 | lock_count_tt and lock_count, ring cycles per divider cycle against N | 0 | 0 | 0 | 0 | loop bench, ten-cycle runs (every block on transistors) |
-| lock_correction_tt and lock_correction, share of a 20 ps step removed in ten cycles | at least 10% | 65.32 | 64.28 | 74.38 | loop bench, ten-cycle runs |
-| lock_output_period, mean output period at 64 + 1/3 against the word | at most 2 ps | 0.0317 | 0.0261 | 0.0443 | loop bench, ten-cycle runs |
-| model_agreement, model against the loop on the same step | at most 20% | 4.530 | 6.251 | 5.281 | loop bench (the worse of the model against the ten-cycle step and against the settling run) |
+| lock_correction_tt and lock_correction, share of a 20 ps step removed in ten cycles | at least 10% | 66.22 | 66.91 | 75.79 | loop bench, ten-cycle runs |
+| loop_drift (the project's own), drift of the run without the step over ten cycles | at most 5 ps | 2.181 | 1.904 | 1.901 | loop bench, ten-cycle runs |
+| lock_output_period, mean output period at 64 + 1/3 against the word | at most 2 ps | 0.0066 | 0.0063 | 0.0143 | loop bench, ten-cycle runs |
+| model_agreement, model against the loop on the same step | at most 20% | 2.935 | 6.340 | 6.136 | loop bench (the worse of the model against the ten-cycle step and against the settling run) |
 | pump_mismatch (the project's own), up against down at trim 7 | at most 3% | 0.044 | 0.253 | 0.090 | pump bench (schematic) |
 | divider_errors (the project's own), wrong divide periods at 4.2 GHz | 0 | 0 | 0 | 0 | divider bench (schematic), 72 periods a corner |
 | logic_reset, outputs of hanzet_logic holding x or z after reset | 0 | 0 | | | reset bench (RTL in Icarus, no corner) |
 | logic_bench and logic_bench_cases, failed and run cases of the logic bench | 0, at least 8 | 0 of 52 | | | logic bench (the Verilated logic inside the loop model with the parameters of all three corners in one run) |
 | cold_start (stretch), enable to lock | at most 2 us | 6.085 | 6.085 | 6.085 | model bench (model): middle preset 0.3, band search 0.6, low preset 1.8, high preset 1.802, release 0.3, lock windows 1.28 us |
-| selector_period_error (the project's own), worst period against the schedule | at most 4 ps | 0.400 | 0.536 | 0.253 | selector bench (schematic) |
-| selector_path_delay and selector_delay_spread (the project's own) | at most 60 ps and 4 ps | 41.30, 0.42 | 55.03, 0.58 | 33.29, 0.32 | selector bench (schematic) |
+| selector_period_error (the project's own), worst period against the schedule | at most 4 ps | 0.377 | 0.567 | 0.248 | selector bench (schematic) |
+| selector_path_delay and selector_delay_spread (the project's own) | at most 60 ps and 4 ps | 41.30, 0.41 | 55.03, 0.60 | 33.31, 0.33 | selector bench (schematic) |
 | selector high and low times (the project's own) | at least 500 ps | 636.9, 633.4 | 642.6, 630.2 | 634.0, 635.7 | selector bench (schematic) |
 
-The spacing, period, word-change and flow rows are not built yet. The logic (doc/logic.rst) is unit-tested in Icarus around a counting stand-in for the loop, runs as Verilated RTL inside the loop model in the logic bench, and its reset test runs as the reset bench. The cold start misses its stretch row, because the two Kvco counts of 600 reference cycles alone take 3 us. The ring is fed from current sources on a decoupled rail, so it moves 0.11 to 0.15% per 10 mV of vdda. Its bias carries its reference at 1.27 mA and the ring's current branches at 32 times their first size, so the bias refers 29 to 34 nV per root hertz to vctrl at 10 MHz, and no node of it is slower than about 10 ns (doc/failures.rst gives the two attempts). The lock voltage moves 1 to 13 mV between 0 and 100 C in the model bench's second staircase, so the sequencer's band rule keeps a band at every corner. The settling run settles in 609, 619 and 280 ns at tt, slow and fast to a static offset of -1.53, -1.59 and -1.76 ps.
+The spacing, period, word-change and flow rows are not built yet. The logic (doc/logic.rst) is unit-tested in Icarus around a counting stand-in for the loop, runs as Verilated RTL inside the loop model in the logic bench, and its reset test runs as the reset bench. The cold start misses its stretch row, because the two Kvco counts of 600 reference cycles alone take 3 us. The ripple bench ripples each rail alone by 100 MHz, fits a sinusoid to each run's added periods and adds the two peak-to-peak amplitudes, which is the worst over every relative phase of the rails. The fitted phases of the two rails lay 4.5, 41 and 11 degrees apart at tt, slow and fast, not the 90 degrees that the plan expected, and the sum does not depend on them. The ring is fed from current sources on a decoupled rail, so it moves 0.11 to 0.15% per 10 mV of vdda. Its bias carries its reference at 1.27 mA and the ring's current branches at 32 times their first size, so the bias refers 29 to 34 nV per root hertz to vctrl at 10 MHz, and no node of it is slower than about 10 ns (doc/failures.rst gives the two attempts). The lock voltage moves 1 to 13 mV between 0 and 100 C in the model bench's second staircase, so the sequencer's band rule keeps a band at every corner. The settling run settles in 611, 576 and 278 ns at tt, slow and fast to a static offset of -1.48, -2.36 and -1.81 ps, and its judge decided at 852, 873 and 502 ns, with the last two 40-cycle means 0.37, 0.49 and 0.50 ps apart.
 
-The settling run uses the transistor pfd, pump, filter and bias around a behavioural ring and divider fitted at the corner. It starts from the band, trim and preset level that the sequencer would choose, with 0.45 of a reference period of phase error, and lasts 150 ns plus five R C1 at a 3 ps step cap (made again at 2 ps if ngspice gives up on the step, which loop.settle_step_ps prints). It counts as holding lock when no cycle slips after acquisition, the last 40 phase errors lie within 2 ps of their mean, that mean is under 10 ps, and vctrl moves less than 0.5 mV across them. loop.settled is 1 only when the sequencer's band rule also keeps a band, that is when the lock voltage stays inside the window 0.15 V to vdd - 0.15 V from 0 to 100 C. The ten-cycle runs have every block on transistors, selector and accumulator included, and start in lock at the lock voltage of the transistor ring's own fit, with and without a 20 ps reference step. Every step figure comes from their difference.
+The settling run uses the transistor pfd, pump, filter and bias around a behavioural ring and divider fitted at the corner. It starts from the band, trim and preset level that the sequencer would choose, with 0.45 of a reference period of phase error, at a 3 ps step cap (made again at 2 ps if ngspice gives up on the step, which loop.settle_step_ps prints). It goes on in chunks of four reference cycles and is judged after each, and ends once the judge holds lock, at a cycle slip, or at a cap of 150 ns plus eight R C1 (loop.settle_stop_ns, settle_cap_ns and settle_stop_reason). It counts as holding lock when no cycle slips after acquisition, the last 40 phase errors lie within 2 ps of their mean, that mean is under 10 ps, vctrl moves less than 0.5 mV across them, and the means of the last two 40-cycle windows agree within 0.5 ps (loop.settle_trend_ps), so a loop still on the zero's tail is not passed. loop.settled is 1 only when the sequencer's band rule also keeps a band, that is when the lock voltage stays inside the window 0.15 V to vdd - 0.15 V from 0 to 100 C. The ten-cycle runs have every block on transistors, selector and accumulator included, with and without a 20 ps reference step. Both start in lock: vctrl and vint at the lock voltage that two fixed-vctrl runs of the transistor ring at the 2 ps step give, and the bias, pump, pfd and filter at the node voltages that a short run of those blocks held at that voltage ends with. Every step figure comes from their cycle-by-cycle difference, and loop.drift_ps is the drift of the run without the step.
 
 ## Using it
 
@@ -72,28 +73,30 @@ Every bench makes its own ngspice runs, and none keeps a run for another bench o
 | `make acc-timing` | synthesises the accumulator at the slow Liberty corner and times it with OpenSTA (report in build/acc_timing) |
 | `make plots` | draws doc/plots/*.png from the run folders of a sign-off run (`PLOT_RUN`, default build/signoff/hanzet); installs matplotlib if it is missing |
 
-The timing benches keep a 2 ps maximum step. The selector's K = 65 case at 1.2 ps (a 1 ps run stops at 8.257 ns with "timestep too small") agreed with the 2 ps run within 0.046 ps of phase spacing and 0.035 ps of period, each against its own measured step, and took 1.7 times the CPU.
+The selector, divider and ring decks, the fixed-vctrl runs that set a lock voltage and the ten-cycle runs keep a 2 ps maximum step. The selector's K = 65 case at 1.2 ps (a 1 ps run stops at 8.257 ns with "timestep too small") agreed with the 2 ps run within 0.046 ps of phase spacing and 0.035 ps of period, each against its own measured step, and took 1.7 times the CPU. The ripple and power decks take a 3 ps cap, which moved the slow ripple sum from 6.339 to 6.328 ps and the tt power from 5.089 to 5.090 mW (commit 15d4381 against its parent, outside CI). The ten-cycle runs stay at 2 ps, because at 3 ps the run without the step drifted 12.6 ps in ten cycles at fast against 1.90 ps (`benches/model.py --loop --ten-step-check` on commit fd9bf46, outside CI, recorded in doc/failures.rst). Static control bits that never switch in a run come from their source through 1 kOhm in place of a kit buffer. In the loop decks at tt that moved the correction from 66.24 to 66.22%, the drift from 2.166 to 2.181 ps and the model error from 2.972 to 2.935% (commit f693539 against its parent, outside CI).
 
 ## CPU time of the benches
 
-Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes. The figures below are from the CI run named above. In that run signoff kept up to eight bench corners going at once, in the order of the specification's rows (the ring, model and ripple benches first, the loop bench once the ring benches had ended), and each bench runs two or three ngspice runs side by side. The loop bench's own runs keep the normal priority and the others run at nice 5, so the loop bench's chain is not slowed by the rest.
+Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes, and every bench makes all of its runs itself. The figures below are from the CI run named above. signoff keeps up to eight bench corners going at once, in the order of the specification's rows, and each bench runs two ngspice runs side by side (the loop bench three), so the load average stood between 12 and 17 on the 8 cores for most of the spec check. CPU minutes measured that way are larger than on a quiet machine: the ring bench took 12 to 15 minutes a corner here against 7 to 9 in the CI run of commit 20da51e, which started fewer benches beside it.
 
 | Bench | Corners in CI | CPU minutes tt, slow, fast | Notes |
 |---|---|---|---|
-| ring | all | 6.99, 7.41, 8.98 | eight bands, one staircase run each, then the supply runs of three bands |
-| pump | all | 3.98, 4.21, 5.07 | 16 trim codes, the pfd run, the preset and the leakage |
-| preset | all | 0.24, 0.25, 0.22 | three preset changes into the filter |
-| divider | all | 3.21, 2.89, 3.22 | N = 7, 8 and 9 at 4.2 GHz |
-| selector | all | 17.7, 16.6, 18.1 | band search, two cases with the accumulator in d_cosim |
-| ripple | all | 19.3, 17.1, 16.7 | two fixed-vctrl runs and three runs of eight periods; its band fits are the ring bench's staircases |
-| power | tt | 7.56 | feedback run and the power run; its band fits and fixed runs are the ripple bench's |
-| model | all | 9.29, 8.60, 11.3 | a second temperature, pump, pfd, divider, preset, bias step, impulse sensitivity, .noise, the model and the cold start; its band runs are the ring bench's staircases |
-| loop | all | 48.3, 55.1, 43.8 | fits, the settling run at a 3 ps cap beside the ten-cycle chain, and the model bench, whose runs (the divider run too) it takes from the model bench's |
-| logic | one run | 0.08 | 52 cases, the Verilated logic inside the loop model |
-| reset | one run | 0.002 | the whole logic in Icarus |
-| faults | their rows | model 6.76, 5.78, 8.85; logic 0.09 (4.9 minutes of wall time for both) | the model bench on a copy with the pump reference diode fault, taking every run that the fault does not touch from the spec run, and the logic bench on a copy with the sequencer fault |
+| ring | all | 13.4, 12.0, 15.1 | eight bands, one staircase run each, then the supply runs of three bands |
+| pump | all | 5.81, 6.40, 6.37 | 16 trim codes, the pfd run, the preset and the leakage |
+| preset | all | 0.39, 0.35, 0.30 | three preset changes into the filter |
+| divider | all | 3.44, 3.19, 3.62 | N = 7, 8 and 9 at 4.2 GHz |
+| selector | all | 21.1, 19.8, 21.6 | band search, two cases with the accumulator in d_cosim |
+| ripple | all | 20.7, 18.7, 20.2 | its own band fits, two fixed-vctrl runs, and three runs of eight periods at 3 ps (no ripple, vdda alone, vddd alone) |
+| power | tt | 12.7 | its own band fits and fixed-vctrl runs, the feedback run and the power run at 3 ps |
+| model | all | 19.8, 17.7, 22.0 | band staircases at two temperatures, pump, pfd, divider, preset, bias step, impulse sensitivity, .noise, the model and the cold start |
+| loop | all | 74.6, 73.8, 65.4 | its own fits, pump at four trim codes, pfd, leakage and bias step, the settling run in chunks at a 3 ps cap beside the two lock runs, the start runs and the two ten-cycle runs |
+| logic | one run | 0.15 | 52 cases, the Verilated logic inside the loop model |
+| reset | one run | 0.006 | the whole logic in Icarus |
+| faults | their rows | model 22.6, 19.3, 26.5; logic 0.15 | the model bench on a copy with the pump reference diode fault, making all its own runs, and the logic bench on a copy with the sequencer fault |
 
-The spec check took 46 minutes of wall time, the faults check 5 and the whole run 53. Its user time was 359 CPU minutes, 336 of them in the spec benches and 21 in the faults'. The loop bench is the longest chain: it starts 9 to 11 minutes into the run, once the ring benches end, and its settling run at slow (27 CPU minutes at a 3 ps cap) ends 42 minutes in. The benches not built yet (spacing at slow with ten seeds, period jitter with two seeds a corner, word change, the flow and the second circuit fault) add about 450 CPU minutes by the architecture's estimates, and a first spacing bench took about 100 CPU minutes at slow. The selector bench (52 CPU minutes) goes when its cases move into the spacing and period benches, and those must share their band fits and the ring's start-up through kept runs, as the benches here do, to keep the whole run under 100 minutes.
+The set-up and the tests took about 2 minutes, the spec check 64 minutes (3826 s), the faults check 14 minutes (846 s) and the whole run 80 minutes. The spec benches took 479 CPU minutes and the faults 68.6. The loop bench is the longest chain: its slow corner (73.8 CPU minutes, three runs at once) ended 61 minutes into the spec check, and the three selector corners, started last, ended at 62 to 64 minutes.
+
+That leaves 20 minutes under 100, about 160 CPU minutes on 8 cores, against the 400 CPU minutes that the plan gives the spacing, period and word-change benches, so those benches do not fit yet. The selector bench's 62.5 CPU minutes go when its cases move into the spacing and period benches, and the model fault's 68.4 would shrink if a row of a shorter bench caught it. Even so, about 110 CPU minutes must still come from the new benches' own length or from other cuts that no row reads.
 
 ## Layout of the repository
 
