@@ -445,7 +445,7 @@ def ten_cycles(corner, kit, plan, slots, steps=(TIMING_STEP,)):
     start = start_state(corner, kit, plan, vctrl, "start", slots)
     # rounded as the deck prints it, so the check of the run's end agrees with the deck
     stop = float(f"{first + TEN_CYCLES * PERIOD + TEN_TAIL:.6g}")
-    tags = {step: "" if len(steps) == 1 else f"_{step * 1e12:g}ps" for step in steps}
+    tags = {step: "" if len(steps) == 1 else step_tag(step) for step in steps}
     jobs = [ten_job(corner, kit, plan, name + tags[step], vctrl, start, [first + shift], stop, first - PERIOD / 2,
                     step)
             for step in steps for name, shift in (("nostep", 0.0), ("step", STEP))]
@@ -453,6 +453,10 @@ def ten_cycles(corner, kit, plan, slots, steps=(TIMING_STEP,)):
     runs = [spice.waves(os.path.join(job[0], "ten.txt"), TEN_NAMES, stop) for job in jobs]
     pairs = {step: runs[2 * index:2 * index + 2] for index, step in enumerate(steps)}
     return {"vctrl": vctrl, "first": first, "frequencies": frequencies, "runs": pairs[steps[0]], "pairs": pairs}
+
+
+def step_tag(step):
+    return f"_{step * 1e12:g}ps"
 
 
 # runs side by side within the corner's share of the machine

@@ -482,13 +482,9 @@ def ten_step_check(loop, corner, kit, plan, slots):
     """The ten-cycle pairs at the 2 ps cap and at TEN_STEP_TRIAL from one start, and each figure's difference."""
     steps = (loop.TIMING_STEP, TEN_STEP_TRIAL)
     ten = loop.ten_cycles(corner, kit, plan, slots, steps)
-    made = [ten_figures(loop, corner, plan, ten, ten["pairs"][step], step_tag(step))[2] for step in steps]
+    made = [ten_figures(loop, corner, plan, ten, ten["pairs"][step], loop.step_tag(step))[2] for step in steps]
     for name in made[0]:
         spice.figure(name + "_step_difference", abs(made[1][name] - made[0][name]))
-
-
-def step_tag(step):
-    return f"_{step * 1e12:g}ps"
 
 
 def loop_bench(options):
@@ -517,13 +513,13 @@ def loop_bench(options):
     if options.step_check:
         steps = (loop.FALLBACK_STEP, loop.SETTLE_STEP)
         runs = [loop.Chain(lambda step=step: loop.holding(
-                    slots, lambda: loop.settle_once(corner, kit, plan, step, step_tag(step)))) for step in steps]
+                    slots, lambda: loop.settle_once(corner, kit, plan, step, loop.step_tag(step)))) for step in steps]
         for run in runs:
             run.start()
         made = [run.outcome() for run in runs]
         capped, trial = (loop.judge_settle(judge, stop) for judge, stop in made)
         for result, (_, stop), step in zip((capped, trial), made, steps):
-            loop.settle_figures(result, stop, plan["fits"], step_tag(step))
+            loop.settle_figures(result, stop, plan["fits"], loop.step_tag(step))
         count = min(len(capped["errors"]), len(trial["errors"]))
         difference = max(abs(a - b) for a, b in zip(capped["errors"][:count], trial["errors"][:count]))
         spice.figure("settle_step_difference_ps", difference * 1e12)
@@ -585,6 +581,8 @@ def main():
         if options.stage != "all" or options.step_check or options.ten_step_check or options.case:
             parser.error("--stage, --step-check, --ten-step-check and --case go with --loop")
         return model_bench()
+    if options.ten_step_check and (options.step_check or options.stage != "all" or options.case):
+        parser.error("--ten-step-check goes alone with --loop")
     try:
         return loop_bench(options)
     except LOOP_FAILURES + (loopfit.FitError, operating.OperatingError) as error:
