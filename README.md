@@ -14,7 +14,7 @@ This is a pre-layout design. Every analog block is a hand-written SPICE subcircu
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit c925dfc with an empty HOME (started 2026-12-21 21:52 UTC, 80 minutes), which ran `signoff run signoff/hanzet.toml` and ended SIGNOFF OPEN, with both faults caught. Later commits change only documents, plots, and the loop bench's ten-cycle step check (where its step tag is kept and which options it refuses), which CI does not run. Schematic figures are SPICE netlists with 0.15 fF of wire on every net. Model figures come from the C++ loop model with the parameters that the model bench measured at the same corner, and the jitter is an estimate from .noise and the ring's impulse sensitivity. Rows not met or not built are listed in `signoff/pending` with their reasons, and CI prints that list.
+The figures below come from one run of `.ci/run` on a clean clone of commit c925dfc with an empty HOME (started 2026-12-21 21:52 UTC, 80 minutes), which ran `signoff run signoff/hanzet.toml` and ended SIGNOFF OPEN, with both faults caught. Later commits change only documents, plots, and the loop bench's two step checks (where their step tag is kept, and which options the ten-cycle one refuses), which CI does not run. Schematic figures are SPICE netlists with 0.15 fF of wire on every net. Model figures come from the C++ loop model with the parameters that the model bench measured at the same corner, and the jitter is an estimate from .noise and the ring's impulse sensitivity. Rows not met or not built are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
