@@ -96,7 +96,7 @@ Each bench prints its own CPU minutes (the script and every ngspice run it waite
 
 The set-up and the tests took about 2 minutes, the spec check 64 minutes (3826 s), the faults check 14 minutes (846 s) and the whole run 80 minutes. The spec benches took 479 CPU minutes and the faults 68.6. The loop bench is the longest chain: its slow corner (73.8 CPU minutes, three runs at once) ended 61 minutes into the spec check, and the three selector corners, started last, ended at 62 to 64 minutes.
 
-That leaves 20 minutes under 100, about 160 CPU minutes on 8 cores, against the 400 CPU minutes that the plan gives the spacing, period and word-change benches, so those benches do not fit yet. The selector bench's 62.5 CPU minutes go when its cases move into the spacing and period benches, and the model fault's 68.4 would shrink if a row of a shorter bench caught it. Even so, about 110 CPU minutes must still come from the new benches' own length or from other cuts that no row reads.
+That leaves 20 minutes under 100, about 160 CPU minutes on 8 cores, against the 400 CPU minutes that the plan gives the spacing, period and word-change benches, so those benches do not fit yet. The selector bench's 62.5 CPU minutes go when its cases move into the spacing and period benches, and the model fault's 68.4 would shrink if a row of a shorter bench caught it. Even with both gone whole, about 110 CPU minutes must still come from the new benches' own length or from other cuts that no row reads.
 
 ## Layout of the repository
 
