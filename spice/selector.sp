@@ -105,6 +105,52 @@ Cs3 s3 vss {cwire}
 Cq qn vss {cwire}
 .ends
 
+* flop as above, qn held low while stop is high. x is pulled low so y keeps its precharge and the
+* pull-up of qn stays off, which leaves no fight on y or qn. The clear of x does fight the input
+* stack while clk is low, only during a stop.
+.subckt sel_flop_clear d clk run stop qn vdd vss
+Np1 s1 d vdd vdd pmos_rvt nfin=2 l=20n $ minimum logic drive
+Np2 x clk s1 vdd pmos_rvt nfin=2 l=20n $ minimum logic drive
+Nn1 x d vss vss nmos_rvt nfin=2 l=20n $ minimum logic drive
+Nxc x stop vss vss nmos_rvt nfin=4 l=20n $ overrides the input stack
+Np3 y clk vdd vdd pmos_rvt nfin=2 l=20n $ minimum logic drive
+Nyc y run vdd vdd pmos_rvt nfin=2 l=20n $ holds y high during a stop
+Nn2 y x s2 vss nmos_rvt nfin=2 l=20n $ minimum logic drive
+Nn3 s2 clk vss vss nmos_rvt nfin=2 l=20n $ minimum logic drive
+Np4 qn y vdd vdd pmos_rvt nfin=3 l=20n $ output drives a few gates
+Nn4 qn clk s3 vss nmos_rvt nfin=3 l=20n $ output drives a few gates
+Nn5 s3 y vss vss nmos_rvt nfin=3 l=20n $ output drives a few gates
+Nqc qn stop vss vss nmos_rvt nfin=2 l=20n $ clear, not timed
+Cs1 s1 vss {cwire}
+Cx x vss {cwire}
+Cy y vss {cwire}
+Cs2 s2 vss {cwire}
+Cs3 s3 vss {cwire}
+Cq qn vss {cwire}
+.ends
+
+* slice flop with a clear and a wide output, it drives the 15-fin gate of its phase gate
+.subckt sel_flop_gate d clk run stop qn vdd vss
+Np1 s1 d vdd vdd pmos_rvt nfin=2 l=20n $ minimum logic drive
+Np2 x clk s1 vdd pmos_rvt nfin=2 l=20n $ minimum logic drive
+Nn1 x d vss vss nmos_rvt nfin=2 l=20n $ minimum logic drive
+Nxc x stop vss vss nmos_rvt nfin=4 l=20n $ overrides the input stack
+Np3 y clk vdd vdd pmos_rvt nfin=2 l=20n $ minimum logic drive
+Nyc y run vdd vdd pmos_rvt nfin=2 l=20n $ holds y high during a stop
+Nn2 y x s2 vss nmos_rvt nfin=2 l=20n $ minimum logic drive
+Nn3 s2 clk vss vss nmos_rvt nfin=2 l=20n $ minimum logic drive
+Np4 qn y vdd vdd pmos_rvt nfin=6 l=20n $ settles the phase gate within four steps
+Nn4 qn clk s3 vss nmos_rvt nfin=6 l=20n $ settles the phase gate within four steps
+Nn5 s3 y vss vss nmos_rvt nfin=6 l=20n $ settles the phase gate within four steps
+Nqc qn stop vss vss nmos_rvt nfin=4 l=20n $ clear, not timed
+Cs1 s1 vss {cwire}
+Cx x vss {cwire}
+Cy y vss {cwire}
+Cs2 s2 vss {cwire}
+Cs3 s3 vss {cwire}
+Cq qn vss {cwire}
+.ends
+
 * window flop with a stronger output, it drives eight gates
 .subckt sel_flop8 d clk qn vdd vss
 Np1 s1 d vdd vdd pmos_rvt nfin=2 l=20n $ minimum logic drive
@@ -124,17 +170,46 @@ Cs3 s3 vss {cwire}
 Cq qn vss {cwire}
 .ends
 
-.subckt sel_capture d clk q qn vdd vss
-Xflop d clk qn vdd vss sel_flop
+.subckt sel_flop8_clear d clk run stop qn vdd vss
+Np1 s1 d vdd vdd pmos_rvt nfin=2 l=20n $ minimum logic drive
+Np2 x clk s1 vdd pmos_rvt nfin=2 l=20n $ minimum logic drive
+Nn1 x d vss vss nmos_rvt nfin=2 l=20n $ minimum logic drive
+Nxc x stop vss vss nmos_rvt nfin=4 l=20n $ overrides the input stack
+Np3 y clk vdd vdd pmos_rvt nfin=3 l=20n $ drives the wide output stage
+Nyc y run vdd vdd pmos_rvt nfin=2 l=20n $ holds y high during a stop
+Nn2 y x s2 vss nmos_rvt nfin=3 l=20n $ drives the wide output stage
+Nn3 s2 clk vss vss nmos_rvt nfin=3 l=20n $ drives the wide output stage
+Np4 qn y vdd vdd pmos_rvt nfin=6 l=20n $ fanout of eight
+Nn4 qn clk s3 vss nmos_rvt nfin=6 l=20n $ fanout of eight
+Nn5 s3 y vss vss nmos_rvt nfin=6 l=20n $ fanout of eight
+Nqc qn stop vss vss nmos_rvt nfin=4 l=20n $ clear, not timed
+Cs1 s1 vss {cwire}
+Cx x vss {cwire}
+Cy y vss {cwire}
+Cs2 s2 vss {cwire}
+Cs3 s3 vss {cwire}
+Cq qn vss {cwire}
+.ends
+
+* captured bit, held at 0 while run is low
+.subckt sel_capture d clk run stop q qn vdd vss
+Xin d dn vdd vss sel_inv
+Xflop dn clk run stop q vdd vss sel_flop_clear
+Xout q qn vdd vss sel_inv
+.ends
+
+* captured bit, held at 1 while run is low
+.subckt sel_capture_one d clk run stop q qn vdd vss
+Xflop d clk run stop qn vdd vss sel_flop_clear
 Xout qn q vdd vss sel_inv
 .ends
 
 * phase gate, the timed edge is the falling output
 .subckt sel_pass p open y vdd vss
-Npp y p vdd vdd pmos_rvt nfin=2 l=20n $ same load on every phase
+Npp y p vdd vdd pmos_rvt nfin=15 l=20n $ mismatch, and the same load on every phase
 Npo y open vdd vdd pmos_rvt nfin=2 l=20n $ minimum logic drive
-Nnp y p s vss nmos_rvt nfin=3 l=20n $ timed edge through a stack of two
-Nno s open vss vss nmos_rvt nfin=3 l=20n $ timed edge through a stack of two
+Nnp y p s vss nmos_rvt nfin=15 l=20n $ mismatch, 0.36 ps a sigma at 3 fins
+Nno s open vss vss nmos_rvt nfin=15 l=20n $ mismatch, in the timed stack
 Cy y vss {cwire}
 Cs s vss {cwire}
 .ends
@@ -142,12 +217,12 @@ Cs s vss {cwire}
 * two phase gates into one, the timed edge is the rising output. The pull-down is two stacks in
 * opposite order, so both inputs see the same stack charge and neither phase is systematically late.
 .subckt sel_pair a b y vdd vss
-Npa y a vdd vdd pmos_rvt nfin=3 l=20n $ timed edge, one device
-Npb y b vdd vdd pmos_rvt nfin=3 l=20n $ timed edge, one device
-Nna1 y a s vss nmos_rvt nfin=2 l=20n $ half of a stack of two, not timed
-Nnb1 s b vss vss nmos_rvt nfin=2 l=20n $ half of a stack of two, not timed
-Nnb2 y b r vss nmos_rvt nfin=2 l=20n $ half of a stack of two, not timed
-Nna2 r a vss vss nmos_rvt nfin=2 l=20n $ half of a stack of two, not timed
+Npa y a vdd vdd pmos_rvt nfin=15 l=20n $ mismatch, 0.46 ps a sigma at 3 fins
+Npb y b vdd vdd pmos_rvt nfin=15 l=20n $ mismatch, 0.46 ps a sigma at 3 fins
+Nna1 y a s vss nmos_rvt nfin=4 l=20n $ restores the steering inputs, not timed
+Nnb1 s b vss vss nmos_rvt nfin=4 l=20n $ restores the steering inputs, not timed
+Nnb2 y b r vss nmos_rvt nfin=4 l=20n $ restores the steering inputs, not timed
+Nna2 r a vss vss nmos_rvt nfin=4 l=20n $ restores the steering inputs, not timed
 Cy y vss {cwire}
 Cs s vss {cwire}
 Cr r vss {cwire}
@@ -159,23 +234,23 @@ Cr r vss {cwire}
 .subckt sel_steer en b0 b1 b2 b3 b4 b5 b6 b7 pulse y vdd vss
 Npe y en vdd vdd pmos_rvt nfin=2 l=20n $ off the timing path
 Npp y pulse vdd vdd pmos_rvt nfin=1 l=20n $ weak, it only restores y after the pulse
-Nne y en s vss nmos_rvt nfin=6 l=20n $ timed edge through a stack of two
-Nn0 s b0 vss vss nmos_rvt nfin=4 l=20n $ timed edge through a stack of two
-Nn1 s b1 vss vss nmos_rvt nfin=4 l=20n $ timed edge through a stack of two
-Nn2 s b2 vss vss nmos_rvt nfin=4 l=20n $ timed edge through a stack of two
-Nn3 s b3 vss vss nmos_rvt nfin=4 l=20n $ timed edge through a stack of two
-Nn4 s b4 vss vss nmos_rvt nfin=4 l=20n $ timed edge through a stack of two
-Nn5 s b5 vss vss nmos_rvt nfin=4 l=20n $ timed edge through a stack of two
-Nn6 s b6 vss vss nmos_rvt nfin=4 l=20n $ timed edge through a stack of two
-Nn7 s b7 vss vss nmos_rvt nfin=4 l=20n $ timed edge through a stack of two
+Nne y en s vss nmos_rvt nfin=20 l=20n $ matches the steering inputs
+Nn0 s b0 vss vss nmos_rvt nfin=20 l=20n $ mismatch, timed edge
+Nn1 s b1 vss vss nmos_rvt nfin=20 l=20n $ mismatch, timed edge
+Nn2 s b2 vss vss nmos_rvt nfin=20 l=20n $ mismatch, timed edge
+Nn3 s b3 vss vss nmos_rvt nfin=20 l=20n $ mismatch, timed edge
+Nn4 s b4 vss vss nmos_rvt nfin=20 l=20n $ mismatch, timed edge
+Nn5 s b5 vss vss nmos_rvt nfin=20 l=20n $ mismatch, timed edge
+Nn6 s b6 vss vss nmos_rvt nfin=20 l=20n $ mismatch, timed edge
+Nn7 s b7 vss vss nmos_rvt nfin=20 l=20n $ mismatch, timed edge
 Cy y vss {cwire}
 Cs s vss {cwire}
 .ends
 
 * one phase: its gate enable is retimed on the phase four steps earlier
-.subckt sel_slice p early low high window open passn vdd vss
+.subckt sel_slice p early low high window run stop open passn vdd vss
 Xwant low high window wantn vdd vss sel_nand3
-Xflop wantn early open vdd vss sel_flop
+Xflop wantn early run stop open vdd vss sel_flop_gate
 Xpass p open passn vdd vss sel_pass
 .ends
 
@@ -189,6 +264,13 @@ Xclock0 clock0n clock0 vddd vss sel_inv4
 Xclock8n pc8 clock8n vddd vss sel_inv
 Xclock8 clock8n clock8 vddd vss sel_inv4
 
+* raw en clears the terminal count and the gates, so nothing is armed during a stop
+Xrunn en runn vddd vss sel_inv
+Xrun runn run vddd vss sel_inv4
+* two in parallel, stop clears 22 flops
+Xstop_a run stop vddd vss sel_inv4
+Xstop_b run stop vddd vss sel_inv4
+
 * enable retiming and the late copy that ends a stop
 Xen1 en clock8 en_meta vddd vss sel_flop
 Xen2 en_meta clock8 enable vddd vss sel_flop
@@ -198,19 +280,21 @@ Xen5 en_delay2 clock8 en_delay3 vddd vss sel_flop
 Xen6 en_delay3 clock0 en_late vddd vss sel_flop
 Xidle enable en_late idle vddd vss sel_nor2
 Xidlen idle idlen vddd vss sel_inv
+Xstart_hold enable start_hold vddd vss sel_inv4
+Xstart_free start_hold start_free vddd vss sel_inv4
 
-* capture of sel and cyc on the falling output edge, and once more when idle ends
+* capture of sel and cyc on the falling output edge, held at sel 0 and cyc 1 while enable is low
 Xcapture clkout idle capture_raw vddd vss sel_nor2
 Xcapture1 capture_raw capture_n vddd vss sel_inv
 Xcapture2 capture_n capture vddd vss sel_inv4
-Xsel0 sel0 capture phase0 phasen0 vddd vss sel_capture
-Xsel1 sel1 capture phase1 phasen1 vddd vss sel_capture
-Xsel2 sel2 capture phase2 phasen2 vddd vss sel_capture
-Xsel3 sel3 capture phase3 phasen3 vddd vss sel_capture
-Xcyc0 cyc0 capture cycle0 cyclen0 vddd vss sel_capture
-Xcyc1 cyc1 capture cycle1 cyclen1 vddd vss sel_capture
-Xcyc2 cyc2 capture cycle2 cyclen2 vddd vss sel_capture
-Xcyc3 cyc3 capture cycle3 cyclen3 vddd vss sel_capture
+Xsel0 sel0 capture start_free start_hold phase0 phasen0 vddd vss sel_capture
+Xsel1 sel1 capture start_free start_hold phase1 phasen1 vddd vss sel_capture
+Xsel2 sel2 capture start_free start_hold phase2 phasen2 vddd vss sel_capture
+Xsel3 sel3 capture start_free start_hold phase3 phasen3 vddd vss sel_capture
+Xcyc0 cyc0 capture start_free start_hold cycle0 cyclen0 vddd vss sel_capture_one
+Xcyc1 cyc1 capture start_free start_hold cycle1 cyclen1 vddd vss sel_capture
+Xcyc2 cyc2 capture start_free start_hold cycle2 cyclen2 vddd vss sel_capture
+Xcyc3 cyc3 capture start_free start_hold cycle3 cyclen3 vddd vss sel_capture
 
 * ring-cycle counter, held at 0 while enable is low
 Xcount0 loadn0 clock0 count0 vddd vss sel_flop
@@ -264,16 +348,16 @@ Xlow_hit low_hitn1 low_hitn2 low_hit vddd vss sel_nor2
 Xlow_hitn low_hit low_hitn vddd vss sel_inv
 
 * windows: one ring cycle for the rising edge, a gap, one for the falling edge
-Xhigh_first high_hitn clock0 high_first vddd vss sel_flop
+Xhigh_first high_hitn clock0 run stop high_first vddd vss sel_flop_clear
 Xhigh_firstd high_first high_firstd vddd vss sel_inv
-Xhigh_gap high_firstd clock0 high_gap vddd vss sel_flop
+Xhigh_gap high_firstd clock0 run stop high_gap vddd vss sel_flop_clear
 Xhigh_open high_hit high_gap high_openn vddd vss sel_nor2
-Xhigh_window high_openn pc0 high_window vddd vss sel_flop8
-Xlow_first low_hitn clock8 low_first vddd vss sel_flop
+Xhigh_window high_openn pc0 run stop high_window vddd vss sel_flop8_clear
+Xlow_first low_hitn clock8 run stop low_first vddd vss sel_flop_clear
 Xlow_firstd low_first low_firstd vddd vss sel_inv
-Xlow_gap low_firstd clock8 low_gap vddd vss sel_flop
+Xlow_gap low_firstd clock8 run stop low_gap vddd vss sel_flop_clear
 Xlow_open low_hit low_gap low_openn vddd vss sel_nor2
-Xlow_window low_openn pc8 low_window vddd vss sel_flop8
+Xlow_window low_openn pc8 run stop low_window vddd vss sel_flop8_clear
 
 * phase decode
 Xlow0 phase1 phase0 low0 vddd vss sel_nor2
@@ -286,22 +370,22 @@ Xhigh2 phasen3 phase2 high2 vddd vss sel_nor2
 Xhigh3 phasen3 phasen2 high3 vddd vss sel_nor2
 
 * sixteen phase slices
-Xslice0 p0 p12 low0 high0 low_window open0 passn0 vddd vss sel_slice
-Xslice1 p1 p13 low1 high0 low_window open1 passn1 vddd vss sel_slice
-Xslice2 p2 p14 low2 high0 low_window open2 passn2 vddd vss sel_slice
-Xslice3 p3 p15 low3 high0 low_window open3 passn3 vddd vss sel_slice
-Xslice4 p4 p0 low0 high1 low_window open4 passn4 vddd vss sel_slice
-Xslice5 p5 p1 low1 high1 low_window open5 passn5 vddd vss sel_slice
-Xslice6 p6 p2 low2 high1 low_window open6 passn6 vddd vss sel_slice
-Xslice7 p7 p3 low3 high1 low_window open7 passn7 vddd vss sel_slice
-Xslice8 p8 p4 low0 high2 high_window open8 passn8 vddd vss sel_slice
-Xslice9 p9 p5 low1 high2 high_window open9 passn9 vddd vss sel_slice
-Xslice10 p10 p6 low2 high2 high_window open10 passn10 vddd vss sel_slice
-Xslice11 p11 p7 low3 high2 high_window open11 passn11 vddd vss sel_slice
-Xslice12 p12 p8 low0 high3 high_window open12 passn12 vddd vss sel_slice
-Xslice13 p13 p9 low1 high3 high_window open13 passn13 vddd vss sel_slice
-Xslice14 p14 p10 low2 high3 high_window open14 passn14 vddd vss sel_slice
-Xslice15 p15 p11 low3 high3 high_window open15 passn15 vddd vss sel_slice
+Xslice0 p0 p12 low0 high0 low_window run stop open0 passn0 vddd vss sel_slice
+Xslice1 p1 p13 low1 high0 low_window run stop open1 passn1 vddd vss sel_slice
+Xslice2 p2 p14 low2 high0 low_window run stop open2 passn2 vddd vss sel_slice
+Xslice3 p3 p15 low3 high0 low_window run stop open3 passn3 vddd vss sel_slice
+Xslice4 p4 p0 low0 high1 low_window run stop open4 passn4 vddd vss sel_slice
+Xslice5 p5 p1 low1 high1 low_window run stop open5 passn5 vddd vss sel_slice
+Xslice6 p6 p2 low2 high1 low_window run stop open6 passn6 vddd vss sel_slice
+Xslice7 p7 p3 low3 high1 low_window run stop open7 passn7 vddd vss sel_slice
+Xslice8 p8 p4 low0 high2 high_window run stop open8 passn8 vddd vss sel_slice
+Xslice9 p9 p5 low1 high2 high_window run stop open9 passn9 vddd vss sel_slice
+Xslice10 p10 p6 low2 high2 high_window run stop open10 passn10 vddd vss sel_slice
+Xslice11 p11 p7 low3 high2 high_window run stop open11 passn11 vddd vss sel_slice
+Xslice12 p12 p8 low0 high3 high_window run stop open12 passn12 vddd vss sel_slice
+Xslice13 p13 p9 low1 high3 high_window run stop open13 passn13 vddd vss sel_slice
+Xslice14 p14 p10 low2 high3 high_window run stop open14 passn14 vddd vss sel_slice
+Xslice15 p15 p11 low3 high3 high_window run stop open15 passn15 vddd vss sel_slice
 
 * wide or
 Xpair0 passn0 passn1 pair0 vddd vss sel_pair
