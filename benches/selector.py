@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from hanzet_bench import spice, supply, synthesis, waves  # noqa: E402
+from hanzet_bench import restarts, spice, synthesis, waves  # noqa: E402
 
 spice.report_cpu()
 
@@ -30,11 +30,24 @@ TAIL = 0.75e-9
 FREQUENCY_MARGIN = 0.98
 NSEL = 1
 
-# one whole repeat of M from phase 0, and all 16 phases with the wrap back to phase 0
+# one whole repeat of M from phase 0
 CASES = {
     "fraction": {"word": (170, 2, 3), "periods": 3},
-    "stepping": {"word": (65, 0, 1), "periods": 16},
 }
+
+# Stops and restarts in one run at K = 184: a stop late in a high pulse whose fall comes as the
+# counter reaches 15 (T3), then after a restart a stop of two ring cycles in a low time, too short
+# for idle, so the captured bits still hold the next edge's cycle 8 (T2). Times are in ring cycles
+# from the predicted edges, and each event lies at least half a cycle inside its pulse.
+EVENT_WORD = (184, 0, 1)
+FIRST_EDGE_CYCLES = 3.5
+HIGH_CYCLES = 2
+T3_STOP_AFTER = 1.5
+STOP_CYCLES = 10
+T2_STOP_AFTER = HIGH_CYCLES + 2.0
+SHORT_STOP_CYCLES = 2
+LEAST_PULSE = 500e-12
+PERIOD_TOLERANCE = 4e-12
 
 
 def ring_frequency(corner, kit, name, band, vctrl):
@@ -85,6 +98,69 @@ def tstop_for(case, frequency):
     return round(end * 1e12) * 1e-12
 
 
+def event_times(frequency):
+    """Raw en as (time, level) corners, and the end of the run, from the predicted edges."""
+    cycle = 1 / frequency
+    period = EVENT_WORD[0] * cycle / 16
+    first = FIRST_EDGE_CYCLES * cycle
+
+    stop1 = EN_TIME + first + period + T3_STOP_AFTER * cycle
+    start2 = stop1 + STOP_CYCLES * cycle
+    stop2 = start2 + first + period + T2_STOP_AFTER * cycle
+    start3 = stop2 + SHORT_STOP_CYCLES * cycle
+    end = start3 + first + period + TAIL
+    levels = [(EN_TIME, 1), (stop1, 0), (start2, 1), (stop2, 0), (start3, 1)]
+    return levels, round(end * 1e12) * 1e-12
+
+
+def en_source(levels, supply, edge=20e-12):
+    """The deck's en source line for a list of (time, level) steps from 0 V."""
+    points = ["0 0"]
+    level_before = 0
+    for moment, level in levels:
+        points.append(f"{moment:.6g} {level_before * supply:.6g}")
+        points.append(f"{moment + edge:.6g} {level * supply:.6g}")
+        level_before = level
+    return f"Vset_en set_en 0 pwl({' '.join(points)})"
+
+
+def events_deck(deck, levels, supply):
+    lines = deck.splitlines()
+    found = [index for index, line in enumerate(lines) if line.startswith("Vset_en ")]
+    if len(found) != 1:
+        raise spice.SimulationError(f"the timing deck has {len(found)} en sources, one is needed")
+    lines[found[0]] = en_source(levels, supply)
+    return "\n".join(lines) + "\n"
+
+
+def measure_events(data, supply):
+    """Capture faults of the events run."""
+    time, half = data["time"], supply / 2
+    en_rises = synthesis.held_rises(time, data["en"], half)
+    if len(en_rises) != 3:
+        raise waves.WaveError(f"en rises {len(en_rises)} times, 3 are planned")
+    stops = waves.crossings(time, data["en"], half, "fall", start=en_rises[0])
+    starts = []
+    for moment in en_rises:
+        found = synthesis.held_rises(time, data["enable"], half, start=moment)
+        if not found:
+            raise waves.WaveError(f"the retimed enable never rises after {moment:.4g} s")
+        starts.append(found[0])
+    rises = waves.crossings(time, data["out"], half, "rise", start=starts[0])
+    falls = waves.crossings(time, data["out"], half, "fall", start=rises[0] if rises else starts[0])
+    pc0_rises = waves.crossings(time, data["pc0"], half, "rise", start=starts[0])
+    p0_rises = waves.crossings(time, data["p0"], half, "rise", start=starts[0])
+    step = waves.mean_period(p0_rises) / 16
+    errors = restarts.capture_errors(starts, stops, rises, falls, pc0_rises, EVENT_WORD[0] * step,
+                                     LEAST_PULSE, PERIOD_TOLERANCE)
+    counts = restarts.first_cycles(starts, rises, pc0_rises)
+    return {
+        "errors": errors, "first_cycles": counts, "rises": len(rises),
+        "high_min": min(waves.pulse_widths(rises, falls)),
+        "low_min": min(waves.pulse_widths(falls, rises)),
+    }
+
+
 def main():
     try:
         corner = spice.Corner()
@@ -101,19 +177,22 @@ def main():
             deck = synthesis.prepare(folder, corner, kit, [(0.0, *plan["word"])], values)
             jobs.append((folder, deck, "timing"))
             plans.append((folder, case, tstop))
+
+        events_folder = os.path.join(corner.folder, "events")
+        levels, events_stop = event_times(expected)
+        values = {"band": band, "vctrl": f"{vctrl:.6g}", "nsel": NSEL, "en_time": f"{EN_TIME:.6g}",
+                  "tstop": f"{events_stop:.6g}", "max_step": f"{MAX_STEP:.3g}"}
+        deck = synthesis.prepare(events_folder, corner, kit, [(0.0, *EVENT_WORD)], values)
+        jobs.append((events_folder, events_deck(deck, levels, corner.vddd), "timing"))
         spice.run_many(jobs, corner.jobs)
 
-        results, power = {}, {}
+        results = {}
         for folder, case, tstop in plans:
             data = spice.waves(os.path.join(folder, synthesis.WAVES), synthesis.PROBES, tstop)
             plan = CASES[case]
             results[case] = synthesis.measure(data, corner.vddd, plan["word"], plan["periods"])
-            if case == "stepping":
-                # over whole output periods, leaving out the first after the enable
-                edges = results[case]["rises"][1:]
-                for name in ("selector", "outbuf"):
-                    power[name] = supply.mean_power(data["time"], data[f"i_{name}"], corner.vddd, edges,
-                                                    len(edges) - 1)
+        data = spice.waves(os.path.join(events_folder, synthesis.WAVES), synthesis.PROBES, events_stop)
+        events = measure_events(data, corner.vddd)
     except (spice.SimulationError, waves.WaveError) as error:
         print(f"selector bench failed: {error}", file=sys.stderr)
         return 1
@@ -123,8 +202,8 @@ def main():
     delays = [delay for result in every for delay in result["delays"]]
     spice.figure("band", band)
     spice.figure("vctrl_v", vctrl)
-    spice.figure("ring_ghz", 1 / results["stepping"]["ring_period"] / 1e9)
-    spice.figure("step_ps", results["stepping"]["step"] * 1e12)
+    spice.figure("ring_ghz", 1 / results["fraction"]["ring_period"] / 1e9)
+    spice.figure("step_ps", results["fraction"]["step"] * 1e12)
     spice.figure("periods", len(periods))
     spice.figure("period_min_ns", min(periods) * 1e9)
     spice.figure("period_max_ns", max(periods) * 1e9)
@@ -137,9 +216,16 @@ def main():
     spice.figure("delay_spread_ps", (max(delays) - min(delays)) * 1e12)
     spice.figure("first_edge_cycle_error", max(abs(r["first_cycle"] - 2) for r in every))
     spice.figure("out_edge_max_ps", max(e for r in every for e in r["edges"]) * 1e12)
-    spice.figure("power_mw", power["selector"] * 1e3)
-    spice.figure("outbuf_power_mw", power["outbuf"] * 1e3)
-    spice.figure("out_mhz", results["stepping"]["frequency"] / 1e6)
+    spice.figure("out_mhz", results["fraction"]["frequency"] / 1e6)
+    for kind, moment in events["errors"]:
+        print(f"capture fault: {kind} at {moment * 1e9:.4f} ns", file=sys.stderr)
+    # a restart with no edge after it reads -1
+    for number, count in enumerate(events["first_cycles"], 1):
+        spice.figure(f"restart{number}_pc0_edges", -1 if count is None else count)
+    spice.figure("event_edges", events["rises"])
+    spice.figure("event_high_min_ps", events["high_min"] * 1e12)
+    spice.figure("event_low_min_ps", events["low_min"] * 1e12)
+    spice.figure("capture_errors", len(events["errors"]))
     return 0
 
 
