@@ -35,17 +35,22 @@ CASES = {
     "fraction": {"word": (170, 2, 3), "periods": 3},
 }
 
-# Stops and restarts in one run at K = 184: a stop late in a high pulse whose fall comes as the
-# counter reaches 15 (T3), then after a restart a stop of two ring cycles in a low time, too short
-# for idle, so the captured bits still hold the next edge's cycle 8 (T2). Times are in ring cycles
-# from the predicted edges, and each event lies at least half a cycle inside its pulse.
-EVENT_WORD = (184, 0, 1)
-FIRST_EDGE_CYCLES = 3.5
-HIGH_CYCLES = 2
-T3_STOP_AFTER = 1.5
-STOP_CYCLES = 10
-T2_STOP_AFTER = HIGH_CYCLES + 2.0
-SHORT_STOP_CYCLES = 2
+# Stops and restarts in one run. The first edge lies at position 32 and the second, after the
+# start word, at 213 (sel 5, cycle 12), whose fall is captured at about the pc8 edge where the
+# counter reads 15. In the first run en falls inside that high pulse (T3) and stays low for one
+# reference period, the shortest stop that the logic makes. After the restart the port takes 110,
+# 76 and 64: the fall of 213 then loads cycle 3 over cycle 12 at that pc8 edge, and the two can
+# mix into 15 (T1), and 64 from sel 15 to sel 15 puts the terminal count 49 steps after the edge
+# before, the earliest of any legal word. Times are in ring cycles from the predicted edges. The
+# first edge comes 2.5 to 3.5 ring cycles after en, so each event keeps half a cycle either side.
+EVENT_WORD = (181, 0, 1)
+RESTART_WORDS = (110, 76, 64)
+FIRST_EDGE_CYCLES = 3.0
+FIRST_EDGE_SPREAD = 0.5
+STOP_AFTER = 1.0
+STOP_TIME = 2.5e-9
+WRITE_AFTER_START = 50e-12
+WRITE_GAP = 1.3e-9
 LEAST_PULSE = 500e-12
 PERIOD_TOLERANCE = 4e-12
 
@@ -99,18 +104,26 @@ def tstop_for(case, frequency):
 
 
 def event_times(frequency):
-    """Raw en as (time, level) corners, and the end of the run, from the predicted edges."""
+    """Raw en as (time, level) corners, the word program and the end of the run, from the predicted edges."""
     cycle = 1 / frequency
-    period = EVENT_WORD[0] * cycle / 16
+    step = cycle / 16
     first = FIRST_EDGE_CYCLES * cycle
 
-    stop1 = EN_TIME + first + period + T3_STOP_AFTER * cycle
-    start2 = stop1 + STOP_CYCLES * cycle
-    stop2 = start2 + first + period + T2_STOP_AFTER * cycle
-    start3 = stop2 + SHORT_STOP_CYCLES * cycle
-    end = start3 + first + period + TAIL
-    levels = [(EN_TIME, 1), (stop1, 0), (start2, 1), (stop2, 0), (start3, 1)]
-    return levels, round(end * 1e12) * 1e-12
+    stop = EN_TIME + first + EVENT_WORD[0] * step + STOP_AFTER * cycle
+    start = stop + STOP_TIME
+    writes = [start + WRITE_AFTER_START, start + WRITE_AFTER_START + WRITE_GAP,
+              start + first + EVENT_WORD[0] * step + STOP_AFTER * cycle]
+    program = [(0.0, *EVENT_WORD)] + [(moment, word, 0, 1) for moment, word in zip(writes, RESTART_WORDS)]
+
+    steps = EVENT_WORD[0] + sum(RESTART_WORDS)
+    last = start + (FIRST_EDGE_CYCLES + FIRST_EDGE_SPREAD) * cycle + steps * step / FREQUENCY_MARGIN
+    levels = [(EN_TIME, 1), (stop, 0), (start, 1)]
+    return levels, program, round((last + TAIL) * 1e12) * 1e-12
+
+
+def event_schedules(step):
+    """Periods that each run of the events deck must give, in s."""
+    return [[EVENT_WORD[0] * step], [word * step for word in (EVENT_WORD[0], *RESTART_WORDS)]]
 
 
 def en_source(levels, supply, edge=20e-12):
@@ -137,8 +150,8 @@ def measure_events(data, supply):
     """Capture faults of the events run."""
     time, half = data["time"], supply / 2
     en_rises = synthesis.held_rises(time, data["en"], half)
-    if len(en_rises) != 3:
-        raise waves.WaveError(f"en rises {len(en_rises)} times, 3 are planned")
+    if len(en_rises) != 2:
+        raise waves.WaveError(f"en rises {len(en_rises)} times, 2 are planned")
     stops = waves.crossings(time, data["en"], half, "fall", start=en_rises[0])
     starts = []
     for moment in en_rises:
@@ -151,7 +164,7 @@ def measure_events(data, supply):
     pc0_rises = waves.crossings(time, data["pc0"], half, "rise", start=starts[0])
     p0_rises = waves.crossings(time, data["p0"], half, "rise", start=starts[0])
     step = waves.mean_period(p0_rises) / 16
-    errors = restarts.capture_errors(starts, stops, rises, falls, pc0_rises, EVENT_WORD[0] * step,
+    errors = restarts.capture_errors(starts, stops, rises, falls, pc0_rises, event_schedules(step),
                                      LEAST_PULSE, PERIOD_TOLERANCE)
     counts = restarts.first_cycles(starts, rises, pc0_rises)
     return {
@@ -179,10 +192,10 @@ def main():
             plans.append((folder, case, tstop))
 
         events_folder = os.path.join(corner.folder, "events")
-        levels, events_stop = event_times(expected)
+        levels, program, events_stop = event_times(expected)
         values = {"band": band, "vctrl": f"{vctrl:.6g}", "nsel": NSEL, "en_time": f"{EN_TIME:.6g}",
                   "tstop": f"{events_stop:.6g}", "max_step": f"{MAX_STEP:.3g}"}
-        deck = synthesis.prepare(events_folder, corner, kit, [(0.0, *EVENT_WORD)], values)
+        deck = synthesis.prepare(events_folder, corner, kit, program, values)
         jobs.append((events_folder, events_deck(deck, levels, corner.vddd), "timing"))
         spice.run_many(jobs, corner.jobs)
 
