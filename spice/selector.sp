@@ -204,6 +204,22 @@ Xflop d clk run stop qn vdd vss sel_flop_clear
 Xout qn q vdd vss sel_inv
 .ends
 
+* twelve minimum inverters, about 80 ps at slow and 45 ps at fast
+.subckt sel_delay a y vdd vss
+X1 a n1 vdd vss sel_inv
+X2 n1 n2 vdd vss sel_inv
+X3 n2 n3 vdd vss sel_inv
+X4 n3 n4 vdd vss sel_inv
+X5 n4 n5 vdd vss sel_inv
+X6 n5 n6 vdd vss sel_inv
+X7 n6 n7 vdd vss sel_inv
+X8 n7 n8 vdd vss sel_inv
+X9 n8 n9 vdd vss sel_inv
+X10 n9 n10 vdd vss sel_inv
+X11 n10 n11 vdd vss sel_inv
+X12 n11 y vdd vss sel_inv
+.ends
+
 * phase gate, the timed edge is the falling output
 .subckt sel_pass p open y vdd vss
 Npp y p vdd vdd pmos_rvt nfin=15 l=20n $ mismatch, and the same load on every phase
@@ -323,7 +339,8 @@ Xload2 enable next2 loadn2 vddd vss sel_nand2
 Xload3 enable next3 loadn3 vddd vss sel_nand2
 
 * terminal count. The high phases take it from the next count at pc0, the low phases from the
-* count itself at pc8, so both sample it at least 17 steps after sel and cyc are captured.
+* count itself at pc8. With no word under 64 steps, the first sample for the next edge comes 17
+* steps after the phase edge whose falling output edge captures sel and cyc.
 Xmatch_next0 countn0 cyclen0 count0 cycle0 match_next0 vddd vss sel_aoi22
 Xmatch_next1 next1 cyclen1 nextn1 cycle1 match_next1 vddd vss sel_aoi22
 Xmatch_next2 next2 cyclen2 nextn2 cycle2 match_next2 vddd vss sel_aoi22
@@ -333,10 +350,17 @@ Xmatch1 count1 cyclen1 countn1 cycle1 match1 vddd vss sel_aoi22
 Xmatch2 count2 cyclen2 countn2 cycle2 match2 vddd vss sel_aoi22
 Xmatch3 count3 cyclen3 countn3 cycle3 match3 vddd vss sel_aoi22
 
-* a hit counts only while the output stage is armed, which masks the capture of new sel and cyc
-Xready_high armed enable phase3 ready_highn vddd vss sel_nand3
+* A hit counts only while primed is high. primed falls with the capture clock and rises a delay
+* after it, once the captured bits, the phase decode and the match gates have settled. armed, which
+* rises at the end of the falling pulse, is too late for the earliest sample (K = 64 from sel 15 to
+* sel 15 at slow), so it only steers the latch. The hits also take the retimed enable, which rises
+* two pc8 edges after raw en, so no sample sees the clears on raw en release.
+Xprime capture prime_late vddd vss sel_delay
+Xprimedn capture prime_late primedn vddd vss sel_nand2
+Xprimed primedn primed vddd vss sel_inv
+Xready_high primed enable phase3 ready_highn vddd vss sel_nand3
 Xready_highp ready_highn ready_high vddd vss sel_inv
-Xready_low armed enable phasen3 ready_lown vddd vss sel_nand3
+Xready_low primed enable phasen3 ready_lown vddd vss sel_nand3
 Xready_lowp ready_lown ready_low vddd vss sel_inv
 Xhigh_hit1 match_next0 match_next1 match_next2 high_hitn1 vddd vss sel_nand3
 Xhigh_hit2 match_next3 ready_high high_hitn2 vddd vss sel_nand2

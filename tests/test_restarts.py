@@ -138,3 +138,18 @@ def test_garbled_input_fails(broken):
         schedules = schedules[:1]
     with pytest.raises(WaveError):
         capture_errors(starts, stops, rises, falls, pc0, schedules, 500e-12, 4e-12)
+
+
+def test_output_held_high_through_a_stop():
+    starts, stops, rises, falls, pc0 = two_runs()
+    # the stopped pulse falls only after the restart
+    falls[1] = starts[1] + 100e-12
+    errors = judge(starts, stops, rises, falls, pc0)
+    assert ("no fall after stop", stops[0]) in errors
+
+
+def test_stop_in_a_low_time_needs_no_fall():
+    starts, stops, rises, falls, pc0 = two_runs()
+    falls[1] = rises[1] + HIGH
+    stops = [falls[1] + 100e-12]
+    assert judge(starts, stops, rises, falls, pc0) == []

@@ -26,7 +26,8 @@ def capture_errors(starts, stops, rises, falls, pc0_rises, schedules, least_puls
     first edge before its stop or the end of the run. Each restart must give
     its first edge at pc0 edge first_cycle, each run must hold exactly its
     scheduled edges, each period must be its scheduled length within
-    tolerance, and every high and low time must be at least least_pulse. A
+    tolerance, the output must not rise between a stop and the next start,
+    and must fall there if it was high at the stop, and every high and low time must be at least least_pulse. A
     stop may lengthen the pulse it falls in, never shorten one.
     """
     if len(stops) < len(starts) - 1:
@@ -56,6 +57,10 @@ def capture_errors(starts, stops, rises, falls, pc0_rises, schedules, least_puls
         if index < len(stops):
             restart = starts[index + 1] if index + 1 < len(starts) else float("inf")
             errors += [("edge after stop", rise) for rise in rises if end < rise < restart]
+            last = max((rise for rise in rises if rise < end), default=None)
+            high = last is not None and not any(last < fall < end for fall in falls)
+            if high and not any(end < fall < restart for fall in falls):
+                errors.append(("no fall after stop", end))
 
     edges = sorted([(rise, "rise") for rise in rises] + [(fall, "fall") for fall in falls])
     for (moment, kind), (after, next_kind) in zip(edges, edges[1:]):
