@@ -130,6 +130,6 @@ def measure(data, supply, word, wanted):
     return {
         "ring_period": ring_period, "step": step, "periods": periods, "errors": errors,
         "mean_error": mean_error, "delays": delays, "first_cycle": len(pc0_rises),
-        "highs": highs, "lows": lows, "edges": edges, "rises": rises,
+        "highs": highs, "lows": lows, "edges": edges, "rises": rises, "positions": positions,
         "frequency": 1 / waves.mean_period(rises),
     }
