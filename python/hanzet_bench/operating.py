@@ -128,3 +128,46 @@ def ring_lock_point(corner, kit, target):
     (band, fitted), _ = search(measure, target)
     vctrl = refine(lambda points: fixed_frequencies(corner, kit, band, points), fitted, target)
     return band, vctrl, fitted
+
+
+# band search at the middle preset, then a second point in the chosen band for its slope
+SEARCH_MEASURE = 0.8e-9
+SLOPE_STEP = 0.08
+MIDDLE = 0.5
+WINDOW_MARGIN = 0.15
+
+
+def search_runs(corner, kit, name, band, vctrl, max_step):
+    folder = os.path.join(corner.folder, name)
+    tstop = RAIL_SETTLE + SEARCH_MEASURE
+    spice.write_includes(folder, corner, kit)
+    values = {"band": band, "vctrl": f"{vctrl:.6g}", "tstop": f"{tstop:.6g}", "max_step": f"{max_step:.3g}"}
+    return folder, spice.load_deck("band_search", values), tstop
+
+
+def search_frequency(corner, folder, tstop):
+    data = spice.waves(os.path.join(folder, "ring.txt"), ["p0"], tstop)
+    return waves.frequency(data["time"], data["p0"], corner.vdd / 2, RAIL_SETTLE, tstop)
+
+
+def middle_search(corner, kit, target, max_step=FIXED_STEP):
+    """Band nearest target at the middle preset, then vctrl for target on a chord in that band.
+
+    Returns the band, the vctrl (kept WINDOW_MARGIN inside the rails) and the
+    frequency that the chord expects there.
+    """
+    vctrl = MIDDLE * corner.vdd
+    runs = [search_runs(corner, kit, f"search{band}", band, vctrl, max_step) for band in BANDS]
+    spice.run_many([(folder, deck, "ring") for folder, deck, _ in runs], corner.jobs)
+    found = {band: search_frequency(corner, folder, tstop) for band, (folder, _, tstop) in zip(BANDS, runs)}
+    band = min(found, key=lambda key: abs(found[key] - target))
+    frequency = found[band]
+
+    other = vctrl + (SLOPE_STEP if frequency < target else -SLOPE_STEP)
+    folder, deck, tstop = search_runs(corner, kit, "slope", band, other, max_step)
+    spice.run(folder, deck, "ring")
+    slope = (search_frequency(corner, folder, tstop) - frequency) / (other - vctrl)
+    if not slope > 0:
+        raise OperatingError(f"band {band}: frequency does not rise with vctrl")
+    chosen = min(max(vctrl + (target - frequency) / slope, WINDOW_MARGIN), corner.vdd - WINDOW_MARGIN)
+    return band, chosen, frequency + slope * (chosen - vctrl)
