@@ -147,7 +147,7 @@ def search_runs(corner, kit, name, band, vctrl, max_step):
 
 def search_frequency(corner, folder, tstop):
     data = spice.waves(os.path.join(folder, "ring.txt"), ["p0"], tstop)
-    return waves.frequency(data["time"], data["p0"], corner.vdd / 2, RAIL_SETTLE, tstop)
+    return waves.frequency(data["time"], data["p0"], corner.vdd / 2, RAIL_SETTLE, tstop, edges=2)
 
 
 def middle_search(corner, kit, target, max_step=FIXED_STEP):
