@@ -25,9 +25,12 @@ SEEDS = list(range(1, 11))
 SLOTS = 4
 
 # 65 steps a period moves the selected phase on by one, so 16 periods cover every spacing and
-# the wrap from p15 back to p0
+# the wrap from p15 back to p0. The first edge after en passes the selector 0.55 ps later than the
+# rest at slow (its delay is held by spacing_delay_spread), so the spacings are read from the
+# second edge on and the run goes one period further.
 WORD = (65, 0, 1)
 PERIODS = 16
+SKIPPED = 1
 NSEL = 1
 
 # The first output edge comes 2.75 or 3.75 ring cycles after en at slow, so the run allows 4,
@@ -40,7 +43,7 @@ TAIL = 100e-12
 
 
 def stop_time(frequency):
-    steps = FIRST_EDGE_CYCLES * 16 + PERIODS * WORD[0] + 1
+    steps = FIRST_EDGE_CYCLES * 16 + (SKIPPED + PERIODS) * WORD[0] + 1
     end = EN_TIME + steps / (16 * frequency * FREQUENCY_MARGIN) + TAIL
     return round(end * 1e12) * 1e-12
 
@@ -72,13 +75,14 @@ def prepare(corner, kit, name, values, seed=None):
 
 def measure(corner, folder, tstop):
     data = spice.waves(os.path.join(folder, synthesis.WAVES), synthesis.PROBES, tstop)
-    result = synthesis.measure(data, corner.vddd, WORD, PERIODS)
-    if len(result["rises"]) != PERIODS + 1:
-        raise waves.WaveError(f"{folder}: {len(result['rises']) - 1} output periods, {PERIODS} wanted")
-    result["spacing"], result["spacing_step"] = spacing.output_spacing(result["rises"], result["positions"])
+    result = synthesis.measure(data, corner.vddd, WORD, SKIPPED + PERIODS)
+    if len(result["rises"]) != SKIPPED + PERIODS + 1:
+        raise waves.WaveError(f"{folder}: {len(result['rises']) - 1} output periods, {SKIPPED + PERIODS} wanted")
+    rises = result["rises"][SKIPPED:]
+    result["spacing"], result["spacing_step"] = spacing.output_spacing(rises, result["positions"][SKIPPED:])
     half = corner.vdd / 2
     phase_rises = {k: waves.crossings(data["time"], data[f"p{k}"], half, "rise") for k in range(16)}
-    result["ring_spacing"], _ = spacing.ring_spacing(phase_rises, result["rises"][0], result["rises"][-1])
+    result["ring_spacing"], _ = spacing.ring_spacing(phase_rises, rises[0], rises[-1])
     return result
 
 

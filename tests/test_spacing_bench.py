@@ -18,8 +18,8 @@ def test_slots():
 
 
 def test_the_run_stops_after_the_last_edge():
-    # en at 3 ns, 4 ring cycles and 16 periods of 65 steps at 3.2 GHz with 1% to spare, then 100 ps
-    steps = 4 * 16 + 16 * 65 + 1
+    # en at 3 ns, 4 ring cycles and 17 periods of 65 steps at 3.2 GHz with 1% to spare, then 100 ps
+    steps = 4 * 16 + 17 * 65 + 1
     assert bench.stop_time(3.2e9) == pytest.approx(3e-9 + steps / (16 * 3.2e9 * 0.99) + 100e-12, abs=1e-12)
 
 
