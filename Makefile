@@ -7,6 +7,7 @@ include make/cosim.mk
 include make/model.mk
 include make/acc_timing.mk
 include make/plots.mk
+include make/sensitivity.mk
 
 setup:
 	bash scripts/setup.sh
