@@ -218,12 +218,13 @@ def main(table_path):
     spice.figure("vctrl_v", vctrl)
     spice.figure("ring_ghz", 1 / ring_period / 1e9)
     spice.figure("current_ratio", ratio)
+    # signoff's summary drops figure names with a dot
     for row in rows:
         key = row["name"].replace(" ", "_")
-        spice.figure(f"{key}.fins", row["fins"])
-        spice.figure(f"{key}.shift_ps", row["shift"] * 1e12)
-        spice.figure(f"{key}.sigma_ps", row["sigma"] * 1e12)
-        spice.figure(f"{key}.share_pct", row["share"] * 100)
+        spice.figure(f"{key}_fins", row["fins"])
+        spice.figure(f"{key}_shift_ps", row["shift"] * 1e12)
+        spice.figure(f"{key}_sigma_ps", row["sigma"] * 1e12)
+        spice.figure(f"{key}_share_pct", row["share"] * 100)
     for group in ("ring", "path", "both"):
         spice.figure(f"{group}_sigma_ps", overall[group] * 1e12)
     return 0
