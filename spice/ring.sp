@@ -1,50 +1,55 @@
 * ring oscillator: eight current-fed differential stages, 16 phases
 
 .subckt ring_stage ina inb outa outb vbn vbp line0 line1 line2 vring vdda vss
+* every device of the stage is five times its first size, so the 20 mV over root nfin mismatch
+* leaves about 0.55 ps sigma on an adjacent spacing at slow; all scale together, so range and
+* Kvco hold and only the fixed wire load shrinks against the stage
 * current source into the shared ring rail; four times minimum length, so its output resistance
 * keeps the frequency within 0.1% per 10 mV of vdda while it has 150 mV or more across it
-Ntailp vring vbp vdda vdda pmos_rvt nfin=96 l=80n
+Ntailp vring vbp vdda vdda pmos_rvt nfin=480 l=80n
 * enable switch, held fully on; twice minimum length for flicker
-Ntailn vbot vbn vss vss nmos_rvt nfin=64 l=40n
+Ntailn vbot vbn vss vss nmos_rvt nfin=320 l=40n
 * inverters at minimum length, since the top band needs the speed; lvt, so the rail stays low
-* and leaves the current sources their headroom; 24 fins and more for matching
-Ninvpa outa ina vring vdda pmos_lvt nfin=32 l=20n
-Ninvna outa ina vbot vss nmos_lvt nfin=24 l=20n
-Ninvpb outb inb vring vdda pmos_lvt nfin=32 l=20n
-Ninvnb outb inb vbot vss nmos_lvt nfin=24 l=20n
+* and leaves the current sources their headroom; the nmos sets most of the edge's mismatch
+Ninvpa outa ina vring vdda pmos_lvt nfin=160 l=20n
+Ninvna outa ina vbot vss nmos_lvt nfin=120 l=20n
+Ninvpb outb inb vring vdda pmos_lvt nfin=160 l=20n
+Ninvnb outb inb vbot vss nmos_lvt nfin=120 l=20n
 * cross-coupled keepers at a third of the inverters: enough to hold the halves in antiphase
-Nkeeppa outa outb vring vdda pmos_rvt nfin=12 l=20n
-Nkeepna outa outb vbot vss nmos_rvt nfin=8 l=20n
-Nkeeppb outb outa vring vdda pmos_rvt nfin=12 l=20n
-Nkeepnb outb outa vbot vss nmos_rvt nfin=8 l=20n
+Nkeeppa outa outb vring vdda pmos_rvt nfin=60 l=20n
+Nkeepna outa outb vbot vss nmos_rvt nfin=40 l=20n
+Nkeeppb outb outa vring vdda pmos_rvt nfin=60 l=20n
+Nkeepnb outb outa vbot vss nmos_rvt nfin=40 l=20n
 * band capacitors, binary, at four times minimum length for a large on-to-off ratio;
 * a channel forms only while its line is low, and slvt lets it form under the ring's low rail
-Ncapa0 line0 outa line0 vss nmos_slvt nfin=10 l=80n
-Ncapa1 line1 outa line1 vss nmos_slvt nfin=20 l=80n
-Ncapa2 line2 outa line2 vss nmos_slvt nfin=40 l=80n
-Ncapb0 line0 outb line0 vss nmos_slvt nfin=10 l=80n
-Ncapb1 line1 outb line1 vss nmos_slvt nfin=20 l=80n
-Ncapb2 line2 outb line2 vss nmos_slvt nfin=40 l=80n
+Ncapa0 line0 outa line0 vss nmos_slvt nfin=50 l=80n
+Ncapa1 line1 outa line1 vss nmos_slvt nfin=100 l=80n
+Ncapa2 line2 outa line2 vss nmos_slvt nfin=200 l=80n
+Ncapb0 line0 outb line0 vss nmos_slvt nfin=50 l=80n
+Ncapb1 line1 outb line1 vss nmos_slvt nfin=100 l=80n
+Ncapb2 line2 outb line2 vss nmos_slvt nfin=200 l=80n
 * fixed share, so the band steps stay inside the tuning range at the fast corner
-Ncapfa vss outa vss vss nmos_rvt nfin=10 l=80n
-Ncapfb vss outb vss vss nmos_rvt nfin=10 l=80n
+Ncapfa vss outa vss vss nmos_rvt nfin=50 l=80n
+Ncapfb vss outb vss vss nmos_rvt nfin=50 l=80n
 Cvbot vbot vss {cwire}
 Couta outa vss {cwire}
 Coutb outb vss {cwire}
 .ends ring_stage
 
 .subckt ring_buffer in out vdda vss
-* small against the ring node, strong enough for 1 fF and a wire; the slvt pull-down puts the
-* threshold under the ring rail, which sits 180 to 350 mV below vdda
-Nbufp out in vdda vdda pmos_rvt nfin=6 l=20n
-Nbufn out in vss vss nmos_slvt nfin=4 l=20n
+* 30/20 fins, so its threshold mismatch adds about 0.25 ps sigma to the phase and the buffer stays
+* the same share of the ring node as at 6/4; the slvt pull-down puts the threshold under the ring
+* rail, which sits 180 to 350 mV below vdda
+Nbufp out in vdda vdda pmos_rvt nfin=30 l=20n
+Nbufn out in vss vss nmos_slvt nfin=20 l=20n
 Cout out vss {cwire}
 .ends ring_buffer
 
-* stands in for a selector input (about 1 fF) on the dummy buffers
+* stands in for a selector phase input on the dummy buffers: a 15/15-fin phase gate and a flop
+* clock input of about 9 fins
 .subckt ring_load in vdda vss
-Nloadp vdda in vdda vdda pmos_rvt nfin=10 l=20n
-Nloadn vss in vss vss nmos_rvt nfin=10 l=20n
+Nloadp vdda in vdda vdda pmos_rvt nfin=17 l=20n
+Nloadn vss in vss vss nmos_rvt nfin=22 l=20n
 .ends ring_load
 
 .subckt ring vbn vbp band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
@@ -52,12 +57,12 @@ Nloadn vss in vss vss nmos_rvt nfin=10 l=20n
 
 * band lines, inverted and driven from vdda so vddd noise stays off the capacitors;
 * each driver is sized to its share of the bank
-Nline0p line0 band0 vdda vdda pmos_rvt nfin=8 l=20n
-Nline0n line0 band0 vss vss nmos_rvt nfin=6 l=20n
-Nline1p line1 band1 vdda vdda pmos_rvt nfin=16 l=20n
-Nline1n line1 band1 vss vss nmos_rvt nfin=12 l=20n
-Nline2p line2 band2 vdda vdda pmos_rvt nfin=32 l=20n
-Nline2n line2 band2 vss vss nmos_rvt nfin=24 l=20n
+Nline0p line0 band0 vdda vdda pmos_rvt nfin=40 l=20n
+Nline0n line0 band0 vss vss nmos_rvt nfin=30 l=20n
+Nline1p line1 band1 vdda vdda pmos_rvt nfin=80 l=20n
+Nline1n line1 band1 vss vss nmos_rvt nfin=60 l=20n
+Nline2p line2 band2 vdda vdda pmos_rvt nfin=160 l=20n
+Nline2n line2 band2 vss vss nmos_rvt nfin=120 l=20n
 Cline0 line0 vss {cwire}
 Cline1 line1 vss {cwire}
 Cline2 line2 vss {cwire}
@@ -73,8 +78,9 @@ X6 n13 n5 n6 n14 vbn vbp line0 line1 line2 vring vdda vss ring_stage
 X7 n14 n6 n7 n15 vbn vbp line0 line1 line2 vring vdda vss ring_stage
 
 * ring rail: the stages run on the current of their sources alone, so vdda ripple reaches the
-* frequency only through the sources' output resistance
-Ndecap vss vring vss vss nmos_slvt nfin=4000 l=100n
+* frequency only through the sources' output resistance. The decoupling grew five times with the
+* stages, because the rail carries five times the current and switching charge
+Ndecap vss vring vss vss nmos_slvt nfin=20000 l=100n
 Cvring vring vss {cwire}
 
 * phase buffers, inverting, so p[k] rises as node k falls

@@ -48,7 +48,7 @@ xs5 a5 b5 a5 b5 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
 xs6 a6 b6 a6 b6 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
 xs7 a7 b7 a7 b7 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
 * the ring's whole rail capacitor, since the eight stages share one rail
-ndecap 0 vring 0 0 nmos_slvt nfin=4000 l=100n
+ndecap 0 vring 0 0 nmos_slvt nfin=20000 l=100n
 
 .tran {maxstep} {tstop} 0 {maxstep}
 .control

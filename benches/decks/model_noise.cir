@@ -37,7 +37,7 @@ vline0 sline0 0 {line0}
 vline1 sline1 0 {line1}
 vline2 sline2 0 {line2}
 xstage outa outb outa outb quietn quietp sline0 sline1 sline2 stagering vdda 0 ring_stage
-ndecapstage 0 stagering 0 0 nmos_slvt nfin=500 l=100n
+ndecapstage 0 stagering 0 0 nmos_slvt nfin=2500 l=100n
 xs1 a1 b1 a1 b1 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
 xs2 a2 b2 a2 b2 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
 xs3 a3 b3 a3 b3 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
@@ -45,7 +45,7 @@ xs4 a4 b4 a4 b4 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
 xs5 a5 b5 a5 b5 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
 xs6 a6 b6 a6 b6 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
 xs7 a7 b7 a7 b7 vbn vbp sline0 sline1 sline2 vring vdda 0 ring_stage
-ndecap 0 vring 0 0 nmos_slvt nfin=3500 l=100n
+ndecap 0 vring 0 0 nmos_slvt nfin=17500 l=100n
 iring 0 outa dc 0 ac 1
 
 * pump on its own bias with both sides conducting, its output held through a noiseless resistor

@@ -20,7 +20,7 @@ Vvbp vbp 0 {vbp} ac 0
 * a running ring takes no ac analysis, so one stage is held at its switching point, each input on
 * its own output, on its own rail with an eighth of the ring's decoupling
 Xstage outa outb outa outb vbn vbp line0 line1 line2 vring vdda 0 ring_stage
-Ndecap 0 vring 0 0 nmos_slvt nfin=500 l=100n
+Ndecap 0 vring 0 0 nmos_slvt nfin=2500 l=100n
 
 .ac lin 1 {frequency} {frequency}
 
