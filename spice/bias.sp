@@ -81,7 +81,7 @@ Nhighlb vpreset_high highfold vdda vdda pmos_lvt nfin=16 l=40n
 * ring current: the diode is their gate (vbp) and 1.6 times the ring's current sources (3840 fins),
 * so the ring takes about 0.6 of the summed current. The diode's noise and the noise of every
 * branch that it sums fall as the square root of its size. The sources grew five times for
-* matching while the diode stayed, because scaling the bias with them would cost about 18 mW
+* matching while the diode stayed, because scaling the bias with them would add about 18 mW
 Nsum vbp vbp vdda vdda pmos_rvt nfin=6144 l=80n
 Nsumoff vbp en vdda vdda pmos_rvt nfin=16 l=20n
 

@@ -1,9 +1,8 @@
 * ring oscillator: eight current-fed differential stages, 16 phases
 
 .subckt ring_stage ina inb outa outb vbn vbp line0 line1 line2 vring vdda vss
-* every device of the stage is five times its first size, so the 20 mV over root nfin mismatch
-* leaves about 0.55 ps sigma on an adjacent spacing at slow; all scale together, so range and
-* Kvco hold and only the fixed wire load shrinks against the stage
+* every device is five times its first size, for about 0.55 ps sigma of mismatch per adjacent
+* spacing at slow; they scale together, so range and Kvco hold
 * current source into the shared ring rail; four times minimum length, so its output resistance
 * keeps the frequency within 0.1% per 10 mV of vdda while it has 150 mV or more across it
 Ntailp vring vbp vdda vdda pmos_rvt nfin=480 l=80n
@@ -37,9 +36,9 @@ Coutb outb vss {cwire}
 .ends ring_stage
 
 .subckt ring_buffer in out vdda vss
-* 30/20 fins, so its threshold mismatch adds about 0.25 ps sigma to the phase and the buffer stays
-* the same share of the ring node as at 6/4; the slvt pull-down puts the threshold under the ring
-* rail, which sits 180 to 350 mV below vdda
+* 30/20 fins for matching (the pmos at 6 fins moved its phase 0.53 ps per sigma), and the same
+* share of the ring node as before the ring grew; the slvt pull-down puts the threshold under the
+* ring rail, which sits 180 to 350 mV below vdda
 Nbufp out in vdda vdda pmos_rvt nfin=30 l=20n
 Nbufn out in vss vss nmos_slvt nfin=20 l=20n
 Cout out vss {cwire}
