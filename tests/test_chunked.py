@@ -27,9 +27,10 @@ wrdata chunked.txt v(out) v(x)
 # step (state, time reached, lines for the log), in 1 ps samples of out = time and x = -time
 STAND_IN = textwrap.dedent("""
     import array, json, os, sys
+    REST_START = "REST"
     deck_path, log_path = sys.argv[1], sys.argv[2]
     plan = json.load(open(os.path.join(os.path.dirname(deck_path), "plan.json")))
-    restarted = "optran 0 0 0 10p 5n 0" in open(deck_path).read()
+    restarted = REST_START in open(deck_path).read()
     steps = plan["restarted" if restarted else "steps"]
     log = open(log_path, "a")
     answers = os.fdopen(os.dup(1), "wb")
@@ -58,7 +59,7 @@ STAND_IN = textwrap.dedent("""
         for column in (times, times, [-t for t in times]):
             answers.write(array.array("d", column).tobytes())
         answers.flush()
-""")
+""").replace('"REST"', repr(spice.REST_START))
 
 PAUSED = ["1 : condition met: stop  after 1000", "doAnalyses: pause requested", "run simulation interrupted"]
 
@@ -190,9 +191,9 @@ def test_pause_lines_are_left_out_only_in_their_own_order():
 
 
 def test_split_control():
-    circuit, before, after = chunked.split_control(DECK.replace(".control\n", ".control\noptran 0 0 0 10p 5n 0\n"))
+    circuit, before, after = chunked.split_control(DECK.replace(".control\n", ".control\n" + spice.REST_START + "\n"))
     assert circuit[0] == "chunked test" and circuit[-1] == ".end" and ".control" not in circuit
-    assert before == ["optran 0 0 0 10p 5n 0"] and after == ["wrdata chunked.txt v(out) v(x)"]
+    assert before == [spice.REST_START] and after == ["wrdata chunked.txt v(out) v(x)"]
     with pytest.raises(ValueError):
         chunked.split_control(DECK.replace("run\n", "run\nrun\n"))
 

@@ -70,7 +70,7 @@ Xcp up upb dn dnb trim0 trim1 trim2 trim3 ibias vctrl vdda 0 cp
 * At some codes the matrix is singular at the mos capacitors' internal drain nodes, and Newton,
 * gmin and source stepping all fail, so the operating point comes from a 5 ns transient from
 * rest, which leaves nothing unsettled because vctrl is held by a source
-optran 0 0 0 10p 5n 0
+optran 0 0 0 5p 5n 0
 run
 wrdata pump.txt i(Vhold) i(Vvdda)
 .endc

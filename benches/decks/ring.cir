@@ -69,7 +69,7 @@ Cload_pc8 pc8 0 {1f+cwire}
 .control
 * Without shunts Newton, gmin and source stepping fail on some bands (the kit models' internal
 * nodes go singular), so the operating point comes from a 5 ns transient from rest instead
-optran 0 0 0 10p 5n 0
+optran 0 0 0 5p 5n 0
 run
 wrdata ring.txt v(p0) v(p1) v(p8) v(vctrl) i(Vring)
 wrdata bias.txt v(vbn) v(vbp) v(vpreset_low) v(vpreset_mid) v(vpreset_high) v(xring.vring)

@@ -223,8 +223,9 @@ def check_log(text):
 # The two ways the decks find an operating point without shunts: ngspice's own steps with the
 # .spiceinit fallback to a 1 ps transient, or a 5 ns transient from rest. Neither serves every deck
 # at every corner (the timing deck at slow needs the first, some ring decks the second), so a run
-# whose operating point fails is run once more with the other.
-REST_START = "optran 0 0 0 10p 5n 0"
+# whose operating point fails is run once more with the other. The rest start takes 5 ps steps,
+# because at 10 ps the ring at five times its first size failed at fast in band 5.
+REST_START = "optran 0 0 0 5p 5n 0"
 OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
 
 
