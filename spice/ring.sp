@@ -44,11 +44,11 @@ Nbufn out in vss vss nmos_slvt nfin=20 l=20n
 Cout out vss {cwire}
 .ends ring_buffer
 
-* stands in for a selector phase input on the dummy buffers: a 15/15-fin phase gate and a flop
-* clock input of about 9 fins
+* stands in for a selector phase input on the dummy buffers: the 15/15-fin phase gate and the
+* 4/8-fin clock of the next slice's flop, about 1.9 fF
 .subckt ring_load in vdda vss
-Nloadp vdda in vdda vdda pmos_rvt nfin=17 l=20n
-Nloadn vss in vss vss nmos_rvt nfin=22 l=20n
+Nloadp vdda in vdda vdda pmos_rvt nfin=19 l=20n
+Nloadn vss in vss vss nmos_rvt nfin=23 l=20n
 .ends ring_load
 
 .subckt ring vbn vbp band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15

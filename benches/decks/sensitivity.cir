@@ -41,23 +41,23 @@ Nibias ibias ibias 0 0 nmos_rvt nfin=4 l=40n
 Xring vbn vbp band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + pdiv pc0 pc8 vdda 0 ring
 
-* a selector input on every output: 1 fF of gate and a wire
-Cload_p0 p0 0 {1f+cwire}
-Cload_p1 p1 0 {1f+cwire}
-Cload_p2 p2 0 {1f+cwire}
-Cload_p3 p3 0 {1f+cwire}
-Cload_p4 p4 0 {1f+cwire}
-Cload_p5 p5 0 {1f+cwire}
-Cload_p6 p6 0 {1f+cwire}
-Cload_p7 p7 0 {1f+cwire}
-Cload_p8 p8 0 {1f+cwire}
-Cload_p9 p9 0 {1f+cwire}
-Cload_p10 p10 0 {1f+cwire}
-Cload_p11 p11 0 {1f+cwire}
-Cload_p12 p12 0 {1f+cwire}
-Cload_p13 p13 0 {1f+cwire}
-Cload_p14 p14 0 {1f+cwire}
-Cload_p15 p15 0 {1f+cwire}
+* a selector phase input on every phase (about 2 fF of gate) and 1 fF on the clocks, each with a wire
+Cload_p0 p0 0 {2f+cwire}
+Cload_p1 p1 0 {2f+cwire}
+Cload_p2 p2 0 {2f+cwire}
+Cload_p3 p3 0 {2f+cwire}
+Cload_p4 p4 0 {2f+cwire}
+Cload_p5 p5 0 {2f+cwire}
+Cload_p6 p6 0 {2f+cwire}
+Cload_p7 p7 0 {2f+cwire}
+Cload_p8 p8 0 {2f+cwire}
+Cload_p9 p9 0 {2f+cwire}
+Cload_p10 p10 0 {2f+cwire}
+Cload_p11 p11 0 {2f+cwire}
+Cload_p12 p12 0 {2f+cwire}
+Cload_p13 p13 0 {2f+cwire}
+Cload_p14 p14 0 {2f+cwire}
+Cload_p15 p15 0 {2f+cwire}
 Cload_pdiv pdiv 0 {1f+cwire}
 Cload_pc0 pc0 0 {1f+cwire}
 Cload_pc8 pc8 0 {1f+cwire}
@@ -70,7 +70,7 @@ Cload_pc8 pc8 0 {1f+cwire}
 .control
 * Without shunts Newton, gmin and source stepping fail on some bands (the kit models' internal
 * nodes go singular), so the operating point comes from a 5 ns transient from rest instead
-optran 0 0 0 10p 5n 0
+optran 0 0 0 5p 5n 0
 tran $&max_step $&tstop 0 $&max_step
 wrdata phases.txt v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11)
 + v(p12) v(p13) v(p14) v(p15)
