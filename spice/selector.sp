@@ -151,25 +151,7 @@ Cs3 s3 vss {cwire}
 Cq qn vss {cwire}
 .ends
 
-* window flop with a stronger output, it drives eight gates
-.subckt sel_flop8 d clk qn vdd vss
-Np1 s1 d vdd vdd pmos_rvt nfin=2 l=20n $ minimum logic drive
-Np2 x clk s1 vdd pmos_rvt nfin=2 l=20n $ minimum logic drive
-Nn1 x d vss vss nmos_rvt nfin=2 l=20n $ minimum logic drive
-Np3 y clk vdd vdd pmos_rvt nfin=3 l=20n $ drives the wide output stage
-Nn2 y x s2 vss nmos_rvt nfin=3 l=20n $ drives the wide output stage
-Nn3 s2 clk vss vss nmos_rvt nfin=3 l=20n $ drives the wide output stage
-Np4 qn y vdd vdd pmos_rvt nfin=6 l=20n $ fanout of eight
-Nn4 qn clk s3 vss nmos_rvt nfin=6 l=20n $ fanout of eight
-Nn5 s3 y vss vss nmos_rvt nfin=6 l=20n $ fanout of eight
-Cs1 s1 vss {cwire}
-Cx x vss {cwire}
-Cy y vss {cwire}
-Cs2 s2 vss {cwire}
-Cs3 s3 vss {cwire}
-Cq qn vss {cwire}
-.ends
-
+* window flop, it drives eight phase gates
 .subckt sel_flop8_clear d clk run stop qn vdd vss
 Np1 s1 d vdd vdd pmos_rvt nfin=2 l=20n $ minimum logic drive
 Np2 x clk s1 vdd pmos_rvt nfin=2 l=20n $ minimum logic drive
