@@ -38,11 +38,12 @@ CASES = {
 # Stops and restarts in one run. The first edge lies at position 32 and the second, after the
 # start word, at 213 (sel 5, cycle 12), whose fall is captured at about the pc8 edge where the
 # counter reads 15. In the first run en falls inside that high pulse (T3) and stays low for one
-# reference period, the shortest stop that the logic makes. After the restart the port takes 110,
-# 76 and 64: the fall of 213 then loads cycle 3 over cycle 12 at that pc8 edge, and the two can
-# mix into 15 (T1), and 64 from sel 15 to sel 15 puts the terminal count 49 steps after the edge
-# before, the earliest of any legal word. Times are in ring cycles from the predicted edges. The
-# first edge comes 2.5 to 3.5 ring cycles after en, so each event keeps half a cycle either side.
+# reference period, the shortest stop that the logic makes, and idle must end the pulse before the
+# restart. After the restart the port takes 110, 76 and 64. The fall of 213 then loads cycle 3
+# over cycle 12 near that pc8 edge, and the two can mix into 15 (T1). 64 from sel 15 to sel 15
+# puts the terminal count 49 steps after the edge before, the earliest of any legal word. Times
+# are in ring cycles from the predicted edges. The first edge comes 2.5 to 3.5 ring cycles after
+# en, so each event keeps half a cycle either side.
 EVENT_WORD = (181, 0, 1)
 RESTART_WORDS = (110, 76, 64)
 FIRST_EDGE_CYCLES = 3.0
