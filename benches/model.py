@@ -35,6 +35,8 @@ FILTER_C2 = 0.52e-12
 WINDOW_MARGIN = 0.15
 TRIM_CODES = 16
 MEASURED_CODES = [3, 7, 11]
+# the model bench alone is also a fault's whole run, so it keeps more of its runs going at once
+MODEL_SLOTS = int(os.environ.get("MODEL_SLOTS", "4"))
 DIVIDER_NSEL = N - 7
 TEMPERATURE_RANGE = (0.0, 100.0)
 
@@ -242,6 +244,7 @@ def pump_table(corner, pump, codes):
 def model_bench():
     try:
         corner = spice.Corner()
+        corner.jobs = max(corner.jobs, MODEL_SLOTS)
         kit = spice.kit_cells(KIT, os.path.join(corner.folder, "kit_cells.sp"))
         ring, pump, divider = spice.bench_module("ring"), spice.bench_module("pump"), spice.bench_module("divider")
         preset = spice.bench_module("preset")
