@@ -3,8 +3,9 @@
 the selector, the output buffer into 20 fF and the accumulator in d_cosim, stepping one phase a
 period through all 16 phases, once without mismatch and once for each seed.
 
-SPACING_SLOTS sets how many of its timing runs go side by side (4 by default), because this bench
-is one of the longest chains of the sign-off run; the band search keeps to HANZET_JOBS.
+SPACING_SLOTS sets how many of its timing runs go side by side (all eleven by default, at nice 5
+like every run outside the loop bench), so that they fill the machine from early in the sign-off
+run instead of leaving a last round at its end; the band search keeps to HANZET_JOBS.
 --seeds N runs the first N seeds only, which no row accepts.
 """
 
@@ -22,7 +23,7 @@ TARGET = 3.2e9
 BUFFER = "BUFx2_ASAP7_75t_R"
 MAX_STEP = 2e-12
 SEEDS = list(range(1, 11))
-SLOTS = 4
+SLOTS = len(SEEDS) + 1
 
 # 65 steps a period moves the selected phase on by one, so 16 periods cover every spacing and
 # the wrap from p15 back to p0. The first edge after en passes the selector 0.55 ps later than the

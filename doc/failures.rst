@@ -168,6 +168,53 @@ Ring and bias
      - KLU, which the merged options carried, took 12 Newton iterations a
        time point on the timing deck against 3.7 with the default solver.
      - KLU is left out of the options.
+   * - Once every ring device was five times larger, the ring bench stopped
+       at fast in band 5 with "timestep too small" at the enable's kit
+       buffer, and its retry without the rest start stopped at 14 ps.
+     - The scaled stages and buffers together with the kick that sets the
+       ring's initial node voltages. Each group of scaled devices started
+       alone, and the deck without the kick started.
+     - The rest start takes 5 ps steps in place of 10 ps (55 CPU seconds
+       for the deck, against 64 at 2 ps), and all eight bands at fast ran
+       with it.
+
+Phase spacing
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A first spacing bench, on a branch that did not land, saw -5.99 ps
+       at 8 of 10 seeds at slow, with 1.59 ps rms per spacing.
+     - Every ring device and the phase paths were about five times too
+       small. With 20 mV on one fin, the sensitivity target put 1.23 ps
+       per spacing on the ring and 1.22 ps on the path (Q1).
+     - The ring's devices are five times larger, the ring buffers 30/20
+       fins, the phase gate and pair 15 and the steering inputs 20 fins.
+   * - The spacing bench's mismatch-free run gave -0.53 ps on the spacing
+       from p0 to p1 against a 0.5 ps budget.
+     - The first edge after en passes the selector 0.55 ps later than the
+       rest (55.03 against 54.48 ps at slow). The 16 spacings of the
+       phase buffers lay within 0.04 ps, so the ring and its loads add no
+       systematic term.
+     - The spacings are read from the second edge on and the run goes one
+       period further. The first edge's delay stays in the delay spread
+       row.
+   * - The spacing bench's band search stopped with two rising edges where
+       it needed three.
+     - A slow band gives two edges in the 0.8 ns window at slow.
+     - The search reads the frequency from two edges, as the selector
+       bench did.
+   * - A threshold offset written as delvtrand moved the current the wrong
+       way.
+     - In the kit's BSIM-CMG a positive delvtrand lowers the threshold
+       (+20 mV raised an nmos current from 10.1 to 13.2 uA at tt).
+     - Offsets are written as delvtrand = -offset, and a short ngspice
+       test and the sensitivity target's first run check the direction.
 
 Phase detector, pump, filter and divider
 ----------------------------------------

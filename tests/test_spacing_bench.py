@@ -10,7 +10,7 @@ def test_ten_fixed_seeds():
 
 
 def test_slots():
-    assert bench.slots({}) == 4
+    assert bench.slots({}) == 11
     assert bench.slots({"SPACING_SLOTS": "2"}) == 2
     for bad in ("0", "two"):
         with pytest.raises(spice.SimulationError):
