@@ -87,6 +87,116 @@ The results table is kept in the README, with every row's figure at tt, slow
 and fast and the run that made it. Rows that are not met or not built yet are
 listed in signoff/pending with their reasons.
 
+Phase spacing
+-------------
+
+Every transistor has a threshold offset of 20 mV over the square root of its
+fin count. The sensitivity target (``make sensitivity CORNER=slow``, outside
+CI) raises the threshold of one device at a time by 20 mV at the slow corner,
+reads the 16 phases at the ring buffers or the selected edge at the output,
+and scales each shift to that device's own sigma. The table gives the sigma
+per adjacent spacing that each device type adds over all its instances, and
+its share of the variance (schematic). The first column is the landed design
+before the resize (commit ec8c611 with the target of commit b174178), the
+second the resized ring and phase paths (commit 795f7e2). Each run took the
+band that gives 3.2 GHz at the middle preset (band 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 12 12
+
+   * - Device type
+     - Fins before
+     - Sigma before (ps)
+     - Share before (%)
+     - Fins after
+     - Sigma after (ps)
+     - Share after (%)
+   * - Ring inverter nmos
+     - 24
+     - 1.066
+     - 37.9
+     - 120
+     - 0.476
+     - 51.5
+   * - Ring inverter pmos
+     - 32
+     - 0.594
+     - 11.8
+     - 160
+     - 0.272
+     - 16.8
+   * - Ring keepers, capacitors, source and enable
+     - 8 to 96
+     - 0.156
+     - 0.7
+     - 40 to 480
+     - 0.069
+     - 1.1
+   * - Ring buffer pmos
+     - 6
+     - 0.596
+     - 11.8
+     - 30
+     - 0.232
+     - 12.2
+   * - Ring buffer nmos
+     - 4
+     - 0.157
+     - 0.8
+     - 20
+     - 0.116
+     - 3.1
+   * - Phase gate (three devices)
+     - 2 and 3
+     - 0.510
+     - 8.7
+     - 15
+     - 0.142
+     - 4.5
+   * - Pair pmos
+     - 3
+     - 0.758
+     - 19.1
+     - 15
+     - 0.169
+     - 6.5
+   * - Steering input
+     - 4
+     - 0.520
+     - 9.0
+     - 20
+     - 0.138
+     - 4.3
+   * - Ring in all
+     -
+     - 1.230
+     -
+     -
+     - 0.553
+     -
+   * - Path in all (ring buffers to output)
+     -
+     - 1.219
+     -
+     -
+     - 0.367
+     -
+   * - Both
+     -
+     - 1.732
+     -
+     -
+     - 0.663
+     -
+
+The steering enable and the output latch's set devices carry every phase's
+edge, so they shift every edge alike and add nothing to the spacing. The
+ring's tail source feeds the shared rail and adds nothing either. The
+spacing bench puts the offsets on every transistor at once from ten fixed
+seeds and reads all 16 spacings at the output; its figures are in the
+README's results table.
+
 Plots
 -----
 

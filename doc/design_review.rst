@@ -450,11 +450,10 @@ Review of the loop model and the logic
 
 The landed loop model and logic were read with a whole CI run of the landed
 commit on a clean clone, the netlists, the tests and held-out checks of the
-logic and the model. The rows below are the findings fixed so far. Q1 (ring
-and phase paths too small for the spacing row) and Q5 to Q11 (the ring's
-phase noise factor, the logic's own picks in the model, one shipped
-parameter set, the spur, the model's spacing, the watchdog count and the
-measurement tests) are open.
+logic and the model. The rows below are the findings fixed so far. Q5 to
+Q11 (the ring's phase noise factor, the logic's own picks in the model, one
+shipped parameter set, the spur, the model's spacing, the watchdog count and
+the measurement tests) are open.
 
 .. list-table::
    :header-rows: 1
@@ -465,6 +464,25 @@ measurement tests) are open.
      - Failing case
      - Fix
      - Covered by
+   * - Q1
+     - fatal
+     - Ring and phase-path devices were about five times too small for the
+       spacing row. With 20 mV on one fin at slow, the ring gave 1.23 ps
+       and the path 1.22 ps per adjacent spacing, 1.73 ps in all, and a
+       first spacing bench saw -5.99 ps at 8 of 10 seeds.
+     - Every ring device five times larger (sources, inverters, keepers,
+       bank, fixed capacitors, line drivers and the rail's decoupling), the
+       ring buffers 30/20 fins, the phase gate and pair 15 and the steering
+       inputs 20 fins, and the dummies sized like a phase input. The bias's
+       diode stays, so the ring's current grows five times and its mirror
+       ratio falls from 8 to 1.6. The sensitivity target now gives 0.55 ps
+       from the ring and 0.37 ps from the path, 0.66 ps in all.
+     - The spacing bench at slow (phase_spacing, its seeds and sigma, and
+       spacing_systematic, at most 0.5 ps without mismatch), and the
+       sensitivity table in the datasheet. The mismatch-free run showed no
+       systematic term near 2 ps: the phase buffers' 16 spacings lay
+       within 0.05 ps, and the only offset, 0.55 ps on the first edge after
+       en, is left out by reading from the second edge.
    * - Q2
      - serious
      - Benches shared ngspice runs through a store of kept runs, and a
