@@ -62,7 +62,7 @@ Two commands do all the set-up on a fresh machine of this kind, from the project
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, Icarus Verilog, Verilator, Yosys, OpenSTA, the OpenROAD flow scripts under `FLOW_HOME` and the ASAP7 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`, and the design is not signed off.
 
-One bench can be run at one corner while designing, for example `signoff sim signoff/hanzet.toml loop --corner tt`. `HANZET_JOBS` sets how many ngspice runs a bench starts side by side (2 by default, because signoff starts every bench and corner at once). The loop bench runs its settling run beside the ten-cycle runs, up to `LOOP_SLOTS` at once (3 by default). Each ngspice run has one thread. The loop bench's own runs keep the normal priority and every other run is started at nice 5, because the loop bench is the longest chain of the sign-off run.
+One bench can be run at one corner while designing, for example `signoff sim signoff/hanzet.toml loop --corner tt`. `HANZET_JOBS` sets how many ngspice runs a bench starts side by side (2 by default, because signoff starts every bench and corner at once). The loop bench runs its settling run beside the ten-cycle runs, up to `LOOP_SLOTS` at once (3 by default). The model bench keeps up to `MODEL_SLOTS` runs going (4 by default), because it is also the model fault's whole run, and the spacing bench starts its eleven timing runs at once (`SPACING_SLOTS`). Each ngspice run has one thread. The loop bench's own runs keep the normal priority and every other run is started at nice 5, because the loop bench is the longest chain of the sign-off run.
 
 Every bench makes its own ngspice runs, and none keeps a run for another bench or for a later CI run. The ripple and power benches find their own band and lock voltage, the loop bench measures the blocks its model comparison reads in runs of its own, and a fault's copy of the project makes all its runs again. The settling run of the loop bench goes through ngspice's shared library (`libngspice.so`, which ngspice 45 installs), so that the bench can judge it every four reference cycles and end it once the lock test decides. Other targets:
 
@@ -71,6 +71,7 @@ Every bench makes its own ngspice runs, and none keeps a run for another bench o
 | `make model` | builds `build/hanzet_model` from model/ and the Verilated logic, and the logic bench's model of each corner under build/logic |
 | `make logic-params` | writes the logic bench's parameter sets under tests/cases/ from a model bench's run folders (`LOGIC_RUN`, default build/signoff/hanzet/spec/model) |
 | `make acc-timing` | synthesises the accumulator at the slow Liberty corner and times it with OpenSTA (report in build/acc_timing) |
+| `make sensitivity` | raises one device's threshold by 20 mV at a time at a corner (`CORNER`, default slow) and prints each device type's sigma per adjacent spacing and its share, with the ring's and the path's totals (table in build/sensitivity/CORNER.txt); about 40 CPU minutes at slow |
 | `make plots` | draws doc/plots/*.png from the run folders of a sign-off run (`PLOT_RUN`, default build/signoff/hanzet); installs matplotlib if it is missing |
 
 The selector, divider and ring decks, the fixed-vctrl runs that set a lock voltage and the ten-cycle runs keep a 2 ps maximum step. The selector's K = 65 case at 1.2 ps (a 1 ps run stops at 8.257 ns with "timestep too small") agreed with the 2 ps run within 0.046 ps of phase spacing and 0.035 ps of period, each against its own measured step, and took 1.7 times the CPU. The ripple and power decks take a 3 ps cap, which moved the slow ripple sum from 6.339 to 6.328 ps and the tt power from 5.089 to 5.090 mW (commit 15d4381 against its parent, outside CI). The ten-cycle runs stay at 2 ps, because at 3 ps the run without the step drifted 12.6 ps in ten cycles at fast against 1.90 ps (`benches/model.py --loop --ten-step-check` on commit fd9bf46, outside CI, recorded in doc/failures.rst). Static control bits that never switch in a run come from their source through 1 kOhm in place of a kit buffer. In the loop decks at tt that moved the correction from 66.24 to 66.22%, the drift from 2.166 to 2.181 ps and the model error from 2.972 to 2.935% (commit f693539 against its parent, outside CI).
