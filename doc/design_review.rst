@@ -175,17 +175,27 @@ to 206, path delays of 20 to 80 ps, N = 7, 8 and 9, and both wraps.
        N = 8 and 59 ps, an edge on sel 5 followed by K = 110 can open the
        gate of p3 a full counter period early, a 46-step period with a
        273 ps low time.
-     - sel and cycles are captured into a shadow register on the falling
-       edge and moved to the compare register on the next pc0 when the old
-       sel is 0 to 7, and on the next pc8 when it is 8 to 15.
-     - Selector bench, K = 65 through all 16 phases at each corner.
+     - Planned as a shadow register moved on the next pc0 or pc8. Built
+       instead as a hold on the hits (primed, reviewed below): sel and cyc
+       are captured straight into the compare registers, and a hit counts
+       only from twelve inverters after the capture clock until the next
+       rising output edge.
+     - Selector bench, events run at every corner (the edge on sel 5
+       followed by K = 110, and K = 64 from sel 15 to sel 15). The landed
+       netlist did not show the race: its hits waited for armed, 109 to
+       171 ps after the captured bits settled, and the case passed there.
    * - T2
      - serious
      - The captured cycles has no start value, so the first edge after power
        or a long stop can fall at position 48 (a 937 ps second period).
      - While the retimed en is low the captured sel and cycles are loaded
        with 0 and 1 in static flip-flops.
-     - Selector bench, first periods after en rises.
+     - Selector bench, first edge after each restart of the events run. The
+       landed netlist already captured sel 0 and cyc 1 when idle ended, so
+       only a stop shorter than idle left a stale cycle (first edge on pc0
+       edge 9). The logic cannot make such a stop: out_en stays low for at
+       least one reference period, 7 to 9 ring cycles, and idle comes 3.5
+       ring cycles after the retimed enable falls. The case was dropped.
    * - T3
      - serious
      - A stop during a high pulse lets the falling-edge capture load the
@@ -194,7 +204,11 @@ to 206, path delays of 20 to 80 ps, N = 7, 8 and 9, and both wraps.
      - The terminal-count flip-flops and the gates are cleared
        asynchronously while the raw en is low, so nothing is armed during a
        stop.
-     - A stop case in the word-change bench, not built yet.
+     - Selector bench, events run at every corner: en falls inside a high
+       pulse for one reference period, the output stays high until idle
+       (1.84 ns at slow) and the restart's first edge is on pc0 edge 2. The
+       runt did not appear on the landed netlist in the two stops tried,
+       because it needs en to fall within about 55 ps of one instant.
    * - T4
      - serious
      - With a sampled word, a word in use and the position as three
@@ -218,6 +232,55 @@ to 206, path delays of 20 to 80 ps, N = 7, 8 and 9, and both wraps.
        before the port closed, a flag left by a forced stop) and
        test_hanzet_logic.py (copy-back of tile words, random tile words and
        N writes).
+
+Review of the changed capture
+-----------------------------
+
+The resized phase paths moved the hit that armed released to 20 ps before
+the earliest legal sample (K = 64 from sel 15 to sel 15 at slow, 49 steps
+after the edge before), and the edge went out two ring cycles late. The
+plan was changed before design work on it: sel and cyc are captured straight
+into the compare registers, and a hit counts only while primed is high,
+which falls with the capture clock and rises twelve inverters and an and
+gate later. One reviewer, given only the specification and the changed
+plan, swept every old sel, words from the larger of 64 and 8N to 206 steps
+at N = 7, 8 and 9, and path delays up to 80 ps, and found the sample timing,
+the fall, the first edge and the plan's margins consistent. Its two faults
+were read against a plan text that left out the idle reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - fatal
+     - A stop during a high pulse: the clears on raw en remove the fall, and
+       with neither the latch nor armed cleared and primed low, the output
+       stays high for good.
+     - The netlist resets the latch and sets armed while idle, and primed
+       rises after idle ends, so a stop in a high pulse holds the output
+       high until idle and then restarts cleanly. The plan text now says
+       so.
+     - Selector bench, events run (the stop in a high pulse, the fall
+       before the restart and its first edge) at every corner.
+   * - U2
+     - minor
+     - The clears release on raw en, asynchronously to the pc8 sample of
+       the first edge's hit, so a restart could go metastable.
+     - The hits also take the retimed enable, which rises two pc8 edges
+       after raw en, so no sample sees the release.
+     - The same run's restarts.
+
+With twelve inverters the hits are released 52 ps (slow) and 29 ps (fast)
+after the captured bits, the decode and the match gates have settled, and
+93 ps before the earliest sample at N = 8 and slow (141 and 195 ps at N = 7
+and 9), from schematic probe runs of the selector on the ring before its
+resize.
 
 Review of the first loop
 ------------------------

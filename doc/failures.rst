@@ -494,6 +494,16 @@ Selector and output buffer
        0.8 to 1.4% slow against the 2 ps step of the timing deck.
      - The staircase only chooses the band and a start. vctrl is then set
        from two 1.3 ns runs at fixed vctrl 50 mV apart (3.19 GHz).
+   * - With the phase paths widened for mismatch, K = 64 from sel 15 to
+       sel 15 gave a 96-step period at slow (a probe run, on the ring
+       before its resize).
+     - armed, which released the terminal-count hits, rises at the end of
+       the falling pulse. The hit settled 20 ps before the earliest legal
+       sample at pc0, the window flip-flop missed it, and the edge went out
+       through the gap window two ring cycles late.
+     - The hits wait for primed, twelve inverters after the capture clock,
+       which leaves 93 ps at N = 8 and slow, and armed only steers the
+       output latch.
    * - A 1 ps run of the K = 65 case stopped at 8.257 ns with "timestep too
        small" on the branch of the source of nsel1.
      - That source drives a kit buffer's input with no source impedance.
