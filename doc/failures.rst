@@ -528,6 +528,30 @@ Selector and output buffer
        run's added periods, and ripple.added_pp_ps is the sum of the two
        fitted peak-to-peak amplitudes (jitter.fit_ripple, with tests).
 
+Sign-off run
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The CI run of commit 953b238 ended SIGNOFF FAIL after 108 minutes:
+       the ring bench at fast, the ripple bench at every corner and the
+       power bench at tt ran past signoff's time-outs (30, 60 and 45
+       minutes), so their rows gave no value.
+     - The spacing bench's eleven runs, the loop bench's and the other
+       bench corners held the load near 25 on the 8 cores for the first
+       hour, so every run had about a third of a core. Every figure those
+       benches gave in signoff sim runs of the same commit outside CI met
+       its row.
+     - The time-outs are raised (ring 60, selector 90, ripple 120 and power
+       90 minutes). The whole run stays over the 100 minutes that CI must
+       keep to until about 15% of its CPU is cut where no row reads; that
+       is listed in signoff/pending.
+
 Loop model
 ----------
 
