@@ -544,13 +544,25 @@ Sign-off run
        minutes), so their rows gave no value.
      - The spacing bench's eleven runs, the loop bench's and the other
        bench corners held the load near 25 on the 8 cores for the first
-       hour, so every run had about a third of a core. Every figure those
-       benches gave in signoff sim runs of the same commit outside CI met
-       its row.
+       hour, so every run had about a third of a core. In signoff sim runs
+       of the same commit outside CI, the ring at fast, the power at tt and
+       the ripple at tt and slow met their rows; the ripple at fast failed
+       (next entry).
      - The time-outs are raised (ring 60, selector 90, ripple 120 and power
        90 minutes). The whole run stays over the 100 minutes that CI must
        keep to until about 15% of its CPU is cut where no row reads; that
        is listed in signoff/pending.
+   * - The ripple bench at fast on commit 953b238 (signoff sim outside CI)
+       failed: the run with vdda ripple stopped with "timestep too small"
+       at 13.0 ns at its 3 ps cap, and at 10.5 ns at a 2.9 ps cap. The same
+       deck at a 2 ps cap ran to the end.
+     - Not found yet. The 3 ps cap was chosen on the ring before its resize
+       and the selector before its widening; the vddd and clean runs at
+       fast and every run at tt and slow finished at 3 ps.
+     - None yet; ripple_jitter stays in signoff/pending. A 2 ps cap, or a
+       retry of all three runs at 2 ps, is the candidate, at about a
+       quarter more CPU for this bench.
+
 
 Loop model
 ----------

@@ -14,38 +14,43 @@ This is a pre-layout design. Every analog block is a hand-written SPICE subcircu
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit c925dfc with an empty HOME (started 2026-12-21 21:52 UTC, 80 minutes), which ran `signoff run signoff/hanzet.toml` and ended SIGNOFF OPEN, with both faults caught. Later commits change only documents, plots, and the loop bench's two step checks (where their step tag is kept, and which options the ten-cycle one refuses), which CI does not run. Schematic figures are SPICE netlists with 0.15 fF of wire on every net. Model figures come from the C++ loop model with the parameters that the model bench measured at the same corner, and the jitter is an estimate from .noise and the ring's impulse sensitivity. Rows not met or not built are listed in `signoff/pending` with their reasons, and CI prints that list.
+The figures below come from one run of `.ci/run` on a clean clone of commit 953b238 with an empty HOME (started 2026-12-22 02:52 UTC, 108 minutes), which ran `signoff run signoff/hanzet.toml` and ended SIGNOFF FAIL. Five bench corners ran past signoff's time-out on a machine loaded to about 25 on its 8 cores (the ring bench at fast after 30 minutes, the ripple bench at every corner after 60, the power bench at tt after 45), so their rows gave no value. Both faults were caught. The figures of those five bench corners come from `signoff sim` runs of the same commit outside CI, one bench at one corner, and the table says so; the ripple bench failed there at fast. Schematic figures are SPICE netlists with 0.15 fF of wire on every net. Model figures come from the C++ loop model with the parameters that the model bench measured at the same corner, and the jitter is an estimate from .noise and the ring's impulse sensitivity. Rows not met or not built are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| ring_low, lowest band's lowest frequency in the window | at most 2.8 GHz | 2.390 | 2.279 | 2.523 | ring bench (schematic) |
-| ring_high, highest band's highest frequency in the window | at least 3.6 GHz | 4.511 | 4.020 | 5.134 | ring bench (schematic) |
-| ring_overlap, least overlap of adjacent bands | at least 10% | 69.48 | 68.63 | 65.02 | ring bench (schematic) |
-| ring_supply (the project's own), frequency change per 10 mV of vdda | at most 0.35% | 0.105 | 0.153 | 0.125 | ring bench (schematic), the band at 3.2 GHz and both end bands |
+| ring_low, lowest band's lowest frequency in the window | at most 2.8 GHz | 2.409 | 2.297 | 2.541 | ring bench (schematic), fast from signoff sim |
+| ring_high, highest band's highest frequency in the window | at least 3.6 GHz | 4.556 | 4.058 | 5.182 | ring bench (schematic), fast from signoff sim |
+| ring_overlap, least overlap of adjacent bands | at least 10% | 68.97 | 68.10 | 64.34 | ring bench (schematic), fast from signoff sim |
+| ring_supply (the project's own), frequency change per 10 mV of vdda | at most 0.35% | 0.129 | 0.151 | 0.126 | ring bench (schematic), the band at 3.2 GHz and both end bands, fast from signoff sim |
 | preset_settle (the project's own), vctrl and vint to 1 mV after a preset change | at most 300 ns | 153.8 | 265.8 | 89.2 | preset bench (schematic) |
-| bandwidth_low, least closed-loop bandwidth | at least 7 MHz | 8.206 | 8.296 | 8.455 | model bench (model) |
-| bandwidth_high, greatest closed-loop bandwidth | at most 13 MHz | 10.01 | 10.13 | 10.14 | model bench (model) |
-| phase_margin, least phase margin | at least 55 deg | 64.83 | 63.47 | 62.32 | model bench (model) |
-| jitter_rms, integrated 100 kHz to 200 MHz at 3.2 GHz | at most 4 ps | 2.024 | 2.559 | 1.707 | model bench (model, an estimate from .noise and the impulse sensitivity; bias 53, 55 and 52%, ring 38, 33 and 40%) |
-| reference_spur (stretch) | at most -35 dBc | -106.8 | -120.2 | -102.8 | model bench (model) |
-| ripple_jitter, added p-p period jitter at 64 + 1/3 | at most 12 ps | 4.229 | 6.328 | 3.125 | ripple bench (schematic): the sum of the 100 MHz fits to vdda alone (1.244, 1.952, 1.083) and vddd alone (2.985, 4.375, 2.041) |
-| power_analog, analog blocks and selector, 800 MHz out | at most 24 mW | 5.090 | | | power bench (schematic): bias 4.628, ring 0.270, pump 0.112, selector 0.052, divider 0.014, outbuf 0.011, pfd 0.003 |
+| bandwidth_low, least closed-loop bandwidth | at least 7 MHz | 8.223 | 8.697 | 8.445 | model bench (model) |
+| bandwidth_high, greatest closed-loop bandwidth | at most 13 MHz | 9.976 | 9.991 | 10.05 | model bench (model) |
+| phase_margin, least phase margin | at least 55 deg | 64.82 | 63.57 | 62.30 | model bench (model) |
+| jitter_rms, integrated 100 kHz to 200 MHz at 3.2 GHz | at most 4 ps | 1.680 | 2.218 | 1.406 | model bench (model, an estimate from .noise and the impulse sensitivity; bias 75, 76 and 76%, ring 11, 9 and 12%) |
+| reference_spur (stretch) | at most -35 dBc | -107.5 | -123.5 | -103.4 | model bench (model) |
+| ripple_jitter, added p-p period jitter at 64 + 1/3 | at most 12 ps | 3.471 | 5.411 | failed | ripple bench (schematic) from signoff sim: the sum of the 100 MHz fits to vdda alone (1.032, 1.758) and vddd alone (2.439, 3.653); at fast the run with vdda ripple stopped with "timestep too small" at 13.0 ns (signoff/pending) |
+| power_analog, analog blocks and selector, 800 MHz out | at most 24 mW | 6.065 | | | power bench (schematic) from signoff sim: bias 4.622, ring 1.244, pump 0.113, selector 0.059, divider 0.014, outbuf 0.011, pfd 0.003 |
 | lock_settles_tt and lock_settles, settling run holds lock | 1 | 1 | 1 | 1 | loop bench, settling run (behavioural ring and divider, the rest transistors) |
 | lock_count_tt and lock_count, ring cycles per divider cycle against N | 0 | 0 | 0 | 0 | loop bench, ten-cycle runs (every block on transistors) |
-| lock_correction_tt and lock_correction, share of a 20 ps step removed in ten cycles | at least 10% | 66.22 | 66.91 | 75.79 | loop bench, ten-cycle runs |
-| loop_drift (the project's own), drift of the run without the step over ten cycles | at most 5 ps | 2.181 | 1.904 | 1.901 | loop bench, ten-cycle runs |
-| lock_output_period, mean output period at 64 + 1/3 against the word | at most 2 ps | 0.0066 | 0.0063 | 0.0143 | loop bench, ten-cycle runs |
-| model_agreement, model against the loop on the same step | at most 20% | 2.935 | 6.340 | 6.136 | loop bench (the worse of the model against the ten-cycle step and against the settling run) |
+| lock_correction_tt and lock_correction, share of a 20 ps step removed in ten cycles | at least 10% | 66.66 | 65.42 | 76.81 | loop bench, ten-cycle runs |
+| loop_drift (the project's own), drift of the run without the step over ten cycles | at most 5 ps | 2.116 | 1.802 | 1.981 | loop bench, ten-cycle runs |
+| lock_output_period, mean output period at 64 + 1/3 against the word | at most 2 ps | 0.0137 | 0.0093 | 0.0290 | loop bench, ten-cycle runs |
+| model_agreement, model against the loop on the same step | at most 20% | 3.952 | 4.644 | 7.337 | loop bench (the worse of the model against the ten-cycle step and against the settling run) |
 | pump_mismatch (the project's own), up against down at trim 7 | at most 3% | 0.044 | 0.253 | 0.090 | pump bench (schematic) |
 | divider_errors (the project's own), wrong divide periods at 4.2 GHz | 0 | 0 | 0 | 0 | divider bench (schematic), 72 periods a corner |
 | logic_reset, outputs of hanzet_logic holding x or z after reset | 0 | 0 | | | reset bench (RTL in Icarus, no corner) |
 | logic_bench and logic_bench_cases, failed and run cases of the logic bench | 0, at least 8 | 0 of 52 | | | logic bench (the Verilated logic inside the loop model with the parameters of all three corners in one run) |
 | cold_start (stretch), enable to lock | at most 2 us | 6.085 | 6.085 | 6.085 | model bench (model): middle preset 0.3, band search 0.6, low preset 1.8, high preset 1.802, release 0.3, lock windows 1.28 us |
-| selector_period_error (the project's own), worst period against the schedule | at most 4 ps | 0.377 | 0.567 | 0.248 | selector bench (schematic) |
-| selector_path_delay and selector_delay_spread (the project's own) | at most 60 ps and 4 ps | 41.30, 0.41 | 55.03, 0.60 | 33.31, 0.33 | selector bench (schematic) |
-| selector high and low times (the project's own) | at least 500 ps | 636.9, 633.4 | 642.6, 630.2 | 634.0, 635.7 | selector bench (schematic) |
+| phase_spacing, worst spacing error of the 16 phases at the output, ten mismatch seeds | at most 4 ps | | 2.213 | | spacing bench (schematic), 20 mV for one fin (phase_spacing_sigma) over the square root of nfin on every transistor, 10 seeds (phase_spacing_seeds) |
+| spacing_systematic (the project's own), the same without mismatch | at most 0.5 ps | | 0.148 | | spacing bench (schematic) |
+| spacing K = 65 rows (the project's own): period error, path delay, delay spread | at most 4, 60 and 4 ps | | 0.874, 39.72, 0.775 | | spacing bench without mismatch (schematic) |
+| spacing K = 65 high and low times (the project's own) | at least 500 ps | | 641.9, 628.4 | | spacing bench without mismatch (schematic) |
+| selector_period_error (the project's own), worst period against the schedule | at most 4 ps | 0.320 | 0.529 | 0.342 | selector bench (schematic), K = 170 + 2/3 from phase 0 |
+| selector_path_delay and selector_delay_spread (the project's own) | at most 60 ps and 4 ps | 29.85, 0.22 | 39.72, 0.31 | 24.26, 0.37 | selector bench (schematic) |
+| selector_capture (the project's own), missed, extra or mistimed edges over stops, restarts and word changes | 0 | 0 | 0 | 0 | selector bench, events run (schematic) |
+| selector high and low times (the project's own) | at least 500 ps | 636.7, 2683 | 641.9, 2682 | 634.2, 2687 | selector bench (schematic), K = 170 + 2/3 |
 
-The spacing, period, word-change and flow rows are not built yet. The logic (doc/logic.rst) is unit-tested in Icarus around a counting stand-in for the loop, runs as Verilated RTL inside the loop model in the logic bench, and its reset test runs as the reset bench. The cold start misses its stretch row, because the two Kvco counts of 600 reference cycles alone take 3 us. The ripple bench ripples each rail alone by 100 MHz, fits a sinusoid to each run's added periods and adds the two peak-to-peak amplitudes, which is the worst over every relative phase of the rails. The fitted phases of the two rails lay 4.5, 41 and 11 degrees apart at tt, slow and fast, not the 90 degrees that the plan expected, and the sum does not depend on them. The ring is fed from current sources on a decoupled rail, so it moves 0.11 to 0.15% per 10 mV of vdda. Its bias carries its reference at 1.27 mA and the ring's current branches at 32 times their first size, so the bias refers 29 to 34 nV per root hertz to vctrl at 10 MHz, and no node of it is slower than about 10 ns (doc/failures.rst gives the two attempts). The lock voltage moves 1 to 13 mV between 0 and 100 C in the model bench's second staircase, so the sequencer's band rule keeps a band at every corner. The settling run settles in 611, 576 and 278 ns at tt, slow and fast to a static offset of -1.48, -2.36 and -1.81 ps, and its judge decided at 852, 873 and 502 ns, with the last two 40-cycle means 0.37, 0.49 and 0.50 ps apart.
+The period, word-change and flow rows are not built yet. The phase spacing is met at slow with 1.8 ps of margin: every ring device is five times its first size and the phase paths are widened (doc/datasheet.rst has the sensitivity table before and after), so the ring adds 0.55 ps and each path 0.37 ps of sigma per spacing, and the spacing bench measured 0.66 ps rms per spacing over the ten seeds, with the worst, 2.213 ps, on seed 5 between p1 and p2. Without mismatch the 16 spacings lie within 0.15 ps. The selector's events run stops the output in a high pulse, restarts it, and writes words of 181, 110, 76 and 64 steps, among them an edge on sel 5 followed by 110 steps and 64 steps from sel 15 to sel 15, the earliest terminal-count sample there is. The logic (doc/logic.rst) is unit-tested in Icarus around a counting stand-in for the loop, runs as Verilated RTL inside the loop model in the logic bench, and its reset test runs as the reset bench. The cold start misses its stretch row, because the two Kvco counts of 600 reference cycles alone take 3 us. The ripple bench ripples each rail alone by 100 MHz, fits a sinusoid to each run's added periods and adds the two peak-to-peak amplitudes, which is the worst over every relative phase of the rails. The ring is fed from current sources on a decoupled rail, so it moves 0.13 to 0.15% per 10 mV of vdda. Its bias carries its reference at 1.27 mA and a vbp diode of 6144 fins, 1.6 times the ring's sources, so the ring draws about 1.2 mW at tt and the bias refers 29 to 35 nV per root hertz to vctrl at 10 MHz. The lock voltage moves 1 to 13 mV between 0 and 100 C in the model bench's second staircase, so the sequencer's band rule keeps a band at every corner. The settling run settles in 590, 776 and 300 ns at tt, slow and fast to a static offset of -1.35, -2.84 and -1.73 ps, and its judge decided at 892, 1052 and 522 ns, with the last two 40-cycle means 0.48, 0.49 and 0.43 ps apart.
 
 The settling run uses the transistor pfd, pump, filter and bias around a behavioural ring and divider fitted at the corner. It starts from the band, trim and preset level that the sequencer would choose, with 0.45 of a reference period of phase error, at a 3 ps step cap (made again at 2 ps if ngspice gives up on the step, which loop.settle_step_ps prints). It goes on in chunks of four reference cycles and is judged after each, and ends once the judge holds lock, at a cycle slip, or at a cap of 150 ns plus eight R C1 (loop.settle_stop_ns, settle_cap_ns and settle_stop_reason). It counts as holding lock when no cycle slips after acquisition, the last 40 phase errors lie within 2 ps of their mean, that mean is under 10 ps, vctrl moves less than 0.5 mV across them, and the means of the last two 40-cycle windows agree within 0.5 ps (loop.settle_trend_ps), so a loop still on the zero's tail is not passed. loop.settled is 1 only when the sequencer's band rule also keeps a band, that is when the lock voltage stays inside the window 0.15 V to vdd - 0.15 V from 0 to 100 C. The ten-cycle runs have every block on transistors, selector and accumulator included, with and without a 20 ps reference step. Both start in lock: vctrl and vint at the lock voltage that two fixed-vctrl runs of the transistor ring at the 2 ps step give, and the bias, pump, pfd and filter at the node voltages that a short run of those blocks held at that voltage ends with. Every step figure comes from their cycle-by-cycle difference, and loop.drift_ps is the drift of the run without the step.
 
@@ -78,26 +83,25 @@ The selector, divider and ring decks, the fixed-vctrl runs that set a lock volta
 
 ## CPU time of the benches
 
-Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes, and every bench makes all of its runs itself. The figures below are from the CI run named above. signoff keeps up to eight bench corners going at once, in the order of the specification's rows, and each bench runs two ngspice runs side by side (the loop bench three), so the load average stood between 12 and 17 on the 8 cores for most of the spec check. CPU minutes measured that way are larger than on a quiet machine: the ring bench took 12 to 15 minutes a corner here against 7 to 9 in the CI run of commit 20da51e, which started fewer benches beside it.
+Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes, and every bench makes all of its runs itself. The figures below are from the CI run named above. signoff keeps up to eight bench corners going at once, in the order of the specification's rows, and each bench runs two ngspice runs side by side (the loop bench three, the model bench four, the spacing bench all eleven), so the load average stood between 20 and 29 on the 8 cores for the first hour of the spec check. CPU minutes measured that way are larger than on a quiet machine: the loop bench took 79 to 95 minutes a corner here against 65 to 75 in the CI run of commit c925dfc, at a load of 12 to 17.
 
 | Bench | Corners in CI | CPU minutes tt, slow, fast | Notes |
 |---|---|---|---|
-| ring | all | 13.4, 12.0, 15.1 | eight bands, one staircase run each, then the supply runs of three bands |
-| pump | all | 5.81, 6.40, 6.37 | 16 trim codes, the pfd run, the preset and the leakage |
-| preset | all | 0.39, 0.35, 0.30 | three preset changes into the filter |
-| divider | all | 3.44, 3.19, 3.62 | N = 7, 8 and 9 at 4.2 GHz |
-| selector | all | 21.1, 19.8, 21.6 | band search, two cases with the accumulator in d_cosim |
-| ripple | all | 20.7, 18.7, 20.2 | its own band fits, two fixed-vctrl runs, and three runs of eight periods at 3 ps (no ripple, vdda alone, vddd alone) |
-| power | tt | 12.7 | its own band fits and fixed-vctrl runs, the feedback run and the power run at 3 ps |
-| model | all | 19.8, 17.7, 22.0 | band staircases at two temperatures, pump, pfd, divider, preset, bias step, impulse sensitivity, .noise, the model and the cold start |
-| loop | all | 74.6, 73.8, 65.4 | its own fits, pump at four trim codes, pfd, leakage and bias step, the settling run in chunks at a 3 ps cap beside the two lock runs, the start runs and the two ten-cycle runs |
-| logic | one run | 0.15 | 52 cases, the Verilated logic inside the loop model |
+| ring | all | 16.5, 15.0, timed out | eight bands, one staircase run each, then the supply runs of three bands; 14.8 at fast in signoff sim outside CI |
+| pump | all | 6.99, 7.06, 7.16 | 16 trim codes, the pfd run, the preset and the leakage |
+| preset | all | 0.28, 0.29, 0.34 | three preset changes into the filter |
+| divider | all | 3.82, 3.49, 3.87 | N = 7, 8 and 9 at 4.2 GHz |
+| selector | all | 22.1, 22.5, 22.2 | band search, K = 170 + 2/3 from phase 0, and the events run (stop in a high pulse, restart, four word changes) |
+| spacing | slow | 155 | band search, then eleven runs of 26 ns (without mismatch and ten seeds) |
+| ripple | all | timed out at each | its own band fits, two fixed-vctrl runs, and three runs of eight periods at 3 ps (no ripple, vdda alone, vddd alone); 20.3 at tt and 16.1 at slow in signoff sim outside CI, and at fast the vdda run failed after 17.2 |
+| power | tt | timed out | its own band fits and fixed-vctrl runs, the feedback run and the power run at 3 ps; 12.9 in signoff sim outside CI |
+| model | all | 23.2, 21.6, 25.3 | band staircases at two temperatures, pump, pfd, divider, preset, bias step, impulse sensitivity, .noise, the model and the cold start |
+| loop | all | 90.9, 95.3, 79.4 | its own fits, pump at four trim codes, pfd, leakage and bias step, the settling run in chunks at a 3 ps cap beside the two lock runs, the start runs and the two ten-cycle runs |
+| logic | one run | 0.17 | 52 cases, the Verilated logic inside the loop model |
 | reset | one run | 0.006 | the whole logic in Icarus |
-| faults | their rows | model 22.6, 19.3, 26.5; logic 0.15 | the model bench on a copy with the pump reference diode fault, making all its own runs, and the logic bench on a copy with the sequencer fault |
+| faults | their rows | model 18.4, 16.2, 19.8; logic 0.10 | the model bench on a copy with the pump reference diode fault, making all its own runs, and the logic bench on a copy with the sequencer fault |
 
-The set-up and the tests took about 2 minutes, the spec check 64 minutes (3826 s), the faults check 14 minutes (846 s) and the whole run 80 minutes. The spec benches took 479 CPU minutes and the faults 68.6. The loop bench is the longest chain: its slow corner (73.8 CPU minutes, three runs at once) ended 61 minutes into the spec check, and the three selector corners, started last, ended at 62 to 64 minutes.
-
-That leaves 20 minutes under 100, about 160 CPU minutes on 8 cores, against the 400 CPU minutes that the plan gives the spacing, period and word-change benches, so those benches do not fit yet. The selector bench's 62.5 CPU minutes go when its cases move into the spacing and period benches, and the model fault's 68.4 would shrink if a row of a shorter bench caught it. Even with both gone whole, about 110 CPU minutes must still come from the new benches' own length or from other cuts that no row reads.
+The set-up and the tests took about 2.5 minutes, the spec check 95 minutes (5692 s), the faults check 11 minutes (652 s) and the whole run 108 minutes, over the 100 minutes that CI must stay under, though inside its 120-minute cut-off. The benches that finished took 622 CPU minutes in the spec check, and the four that timed out would have added about 90. Against the CI run of commit c925dfc the spacing bench added 155 CPU minutes and the selector bench, with its K = 65 case moved to the spacing bench and its events run added, about 4, while the heavier load stretched the loop bench by about 50. The time-outs have since been raised (ring 60, selector 90, ripple 120 and power 90 minutes), which keeps the rows judged but does not shorten the run. About 15% of the CPU must still come from simulated time that no row reads, and more before the period and word-change benches can be added. One candidate is the 3 ns that every timing, band-search and fixed-vctrl run spends on the ring's rail before it reads an edge.
 
 ## Layout of the repository
 
