@@ -7,21 +7,13 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from hanzet_bench import restarts, spice, synthesis, waves  # noqa: E402
+from hanzet_bench import operating, restarts, spice, synthesis, waves  # noqa: E402
 
 spice.report_cpu()
 
 TARGET = 3.2e9
 BUFFER = "BUFx2_ASAP7_75t_R"
 MAX_STEP = 2e-12
-
-# band search at the middle preset, then one more point in the chosen band for the slope
-BANDS = list(range(8))
-SEARCH_SETTLE = synthesis.RAIL_SETTLE
-SEARCH_MEASURE = 0.8e-9
-SLOPE_STEP = 0.08
-MIDDLE = 0.5
-WINDOW_MARGIN = 0.15
 
 # en rises once the ring has settled. Each run ends 0.75 ns after the last scheduled edge, which
 # covers its high time and the bus read at its fall.
@@ -54,45 +46,6 @@ WRITE_AFTER_START = 50e-12
 WRITE_GAP = 1.3e-9
 LEAST_PULSE = 500e-12
 PERIOD_TOLERANCE = 4e-12
-
-
-def ring_frequency(corner, kit, name, band, vctrl):
-    folder = os.path.join(corner.folder, name)
-    tstop = SEARCH_SETTLE + SEARCH_MEASURE
-    spice.write_includes(folder, corner, kit)
-    deck = spice.load_deck("band_search", {"band": band, "vctrl": f"{vctrl:.6g}", "tstop": f"{tstop:.6g}",
-                                           "max_step": f"{MAX_STEP:.3g}"})
-    return folder, deck, tstop
-
-
-def measured_frequency(corner, folder, tstop):
-    data = spice.waves(os.path.join(folder, "ring.txt"), ["p0"], tstop)
-    rises = waves.crossings(data["time"], data["p0"], corner.vdd / 2, "rise", SEARCH_SETTLE, tstop)
-    return 1 / waves.mean_period(rises)
-
-
-def search_band(corner, kit):
-    """Band whose frequency at the middle preset lies nearest the target, with its frequency."""
-    vctrl = MIDDLE * corner.vdd
-    runs = [ring_frequency(corner, kit, f"search{band}", band, vctrl) for band in BANDS]
-    spice.run_many([(folder, deck, "ring") for folder, deck, _ in runs], corner.jobs)
-    found = {band: measured_frequency(corner, folder, tstop) for band, (folder, _, tstop) in zip(BANDS, runs)}
-    band = min(found, key=lambda key: abs(found[key] - TARGET))
-    return band, vctrl, found[band]
-
-
-def trim_vctrl(corner, kit, band, vctrl, frequency):
-    """Second point in the chosen band, then the control voltage for the target on that chord."""
-    other = vctrl + (SLOPE_STEP if frequency < TARGET else -SLOPE_STEP)
-    folder, deck, tstop = ring_frequency(corner, kit, "slope", band, other)
-    spice.run(folder, deck, "ring")
-    second = measured_frequency(corner, folder, tstop)
-    slope = (second - frequency) / (other - vctrl)
-    if slope <= 0:
-        raise spice.SimulationError(f"band {band}: frequency does not rise with vctrl")
-    chosen = vctrl + (TARGET - frequency) / slope
-    chosen = min(max(chosen, WINDOW_MARGIN), corner.vdd - WINDOW_MARGIN)
-    return chosen, frequency + slope * (chosen - vctrl)
 
 
 def tstop_for(case, frequency):
@@ -179,8 +132,7 @@ def main():
     try:
         corner = spice.Corner()
         kit = spice.kit_cells([BUFFER], os.path.join(corner.folder, "kit_cells.sp"))
-        band, vctrl, frequency = search_band(corner, kit)
-        vctrl, expected = trim_vctrl(corner, kit, band, vctrl, frequency)
+        band, vctrl, expected = operating.middle_search(corner, kit, TARGET, MAX_STEP)
 
         jobs, plans = [], []
         for case, plan in CASES.items():
@@ -207,7 +159,7 @@ def main():
             results[case] = synthesis.measure(data, corner.vddd, plan["word"], plan["periods"])
         data = spice.waves(os.path.join(events_folder, synthesis.WAVES), synthesis.PROBES, events_stop)
         events = measure_events(data, corner.vddd)
-    except (spice.SimulationError, waves.WaveError) as error:
+    except (spice.SimulationError, waves.WaveError, operating.OperatingError) as error:
         print(f"selector bench failed: {error}", file=sys.stderr)
         return 1
 
