@@ -628,3 +628,47 @@ and V5 (the cold start's counts) are open.
        added periods, and the sum of the two peak-to-peak amplitudes.
      - test_jitter.py (known amplitudes and phases, both orders, garbled
        and too-short inputs) and ripple_jitter at every corner.
+
+Review of the resize for mismatch
+---------------------------------
+
+A whole CI run of the resized design on a clean clone, and the plan revised
+after it, were reviewed with only the specification and the plan. The rows
+below are those whose fix has landed. S2 (the ripple row at fast) and the
+cuts of S1's run list are open and listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1, U3
+     - fatal
+     - Up to eight bench corners start at once with two to eleven ngspice
+       runs each, so 25 to 34 runs shared the 8 cores and the loop's
+       settling chain got about a third of a core.
+     - One pool of run slots for the machine, one a core. The process that
+       simulates takes a lock on one of the slot files and then becomes
+       ngspice (or the libngspice child), so the kernel frees the slot on
+       any exit. A waiting loop run goes first, and the loop holds at most
+       six slots.
+     - test_slot.py (never more runs than slots, a killed holder frees its
+       slot, a waiting loop run goes first, the loop's share, a folder that
+       cannot be made) and the load average of the next CI run.
+   * - U1
+     - fatal
+     - The locked file listed the loop's rows near the end, so its slow
+       corner started about 20th of 25 bench corners.
+     - The locked limits, copied again, list the loop's rows first. No
+       limit, figure or corner changed.
+     - signoff lock.
+   * - S3, U2
+     - serious
+     - Time-outs of 120 and 150 minutes could not fire inside CI's 120.
+     - Every bench's time-out is at most 75 minutes. The time-outs have not
+       yet been set from each bench's wall time in a CI run with the pool.
+     - The next CI run's report.

@@ -192,8 +192,9 @@ def test_only_urgent_runs_keep_the_normal_priority(tmp_path, monkeypatch):
     deck = "title\n.control\nrun\n.endc\n.end"
     spice.run(str(tmp_path), deck, "ring")
     spice.run(str(tmp_path), deck, "settle", urgent=True)
-    assert commands[0][:3] == ["nice", "-n", str(spice.BACKGROUND_NICE)] and commands[0][3:5] == ["ngspice", "-b"]
-    assert commands[1][:2] == ["ngspice", "-b"]
+    assert commands[0][:3] == ["nice", "-n", str(spice.BACKGROUND_NICE)] and commands[0][-3:-1] == ["ngspice", "-b"]
+    assert commands[0][4:7] == ["-m", "hanzet_bench.slot", "--"]
+    assert commands[1][1:5] == ["-m", "hanzet_bench.slot", "--loop", "--"] and commands[1][-3:-1] == ["ngspice", "-b"]
 
 
 def test_background_prefix_adds_its_niceness():

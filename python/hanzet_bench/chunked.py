@@ -7,7 +7,7 @@ import re
 import subprocess
 import sys
 
-from . import spice
+from . import slot, spice
 
 LIBRARY = "libngspice.so"
 HEADER = re.compile(r"^(paused|ended|exited) (\d+) (\S+)$")
@@ -63,7 +63,7 @@ PACKAGE_ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def child_command(deck_path, log_path, vectors, urgent):
-    command = [sys.executable, "-m", "hanzet_bench.chunked", deck_path, log_path] + list(vectors)
+    command = slot.wrap([sys.executable, "-m", "hanzet_bench.chunked", deck_path, log_path] + list(vectors), loop=urgent)
     return command if urgent else ["nice", "-n", str(spice.BACKGROUND_NICE)] + command
 
 

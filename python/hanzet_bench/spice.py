@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 
+from . import slot
 from .waves import WaveError, read_wrdata
 
 
@@ -247,8 +248,17 @@ BACKGROUND_NICE = 5
 
 
 def ngspice_command(deck_path, urgent=False):
-    command = ["ngspice", "-b", deck_path]
+    command = slot.wrap(["ngspice", "-b", deck_path], loop=urgent)
     return command if urgent else ["nice", "-n", str(BACKGROUND_NICE)] + command
+
+
+PACKAGE_ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def package_environment():
+    """The environment with this package importable, for the slot wrapper in a run folder."""
+    path = os.pathsep.join(filter(None, [PACKAGE_ROOT, os.environ.get("PYTHONPATH")]))
+    return dict(os.environ, PYTHONPATH=path)
 
 
 def run_once(folder, deck, name, urgent=False):
@@ -256,7 +266,7 @@ def run_once(folder, deck, name, urgent=False):
     log_path = os.path.join(folder, name + ".log")
     with open(deck_path, "w") as handle:
         handle.write(deck)
-    result = subprocess.run(ngspice_command(deck_path, urgent), cwd=folder,
+    result = subprocess.run(ngspice_command(deck_path, urgent), cwd=folder, env=package_environment(),
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                             stdin=subprocess.DEVNULL, text=True, errors="replace")
     with open(log_path, "w") as handle:

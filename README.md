@@ -67,7 +67,7 @@ Two commands do all the set-up on a fresh machine of this kind, from the project
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, Icarus Verilog, Verilator, Yosys, OpenSTA, the OpenROAD flow scripts under `FLOW_HOME` and the ASAP7 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`, and the design is not signed off.
 
-One bench can be run at one corner while designing, for example `signoff sim signoff/hanzet.toml loop --corner tt`. `HANZET_JOBS` sets how many ngspice runs a bench starts side by side (2 by default, because signoff starts every bench and corner at once). The loop bench runs its settling run beside the ten-cycle runs, up to `LOOP_SLOTS` at once (3 by default). The model bench keeps up to `MODEL_SLOTS` runs going (4 by default), because it is also the model fault's whole run, and the spacing bench starts its eleven timing runs at once (`SPACING_SLOTS`). Each ngspice run has one thread. The loop bench's own runs keep the normal priority and every other run is started at nice 5, because the loop bench is the longest chain of the sign-off run.
+One bench can be run at one corner while designing, for example `signoff sim signoff/hanzet.toml loop --corner tt`. `HANZET_JOBS` sets how many ngspice runs a bench starts side by side (2 by default, because signoff starts every bench and corner at once). The loop bench runs its settling run beside the ten-cycle runs, up to `LOOP_SLOTS` at once (3 by default). The model bench keeps up to `MODEL_SLOTS` runs going (4 by default), because it is also the model fault's whole run, and the spacing bench starts its eleven timing runs at once (`SPACING_SLOTS`). Each ngspice run has one thread and holds one run slot of a pool for the whole machine while it runs. The pool has as many slots as cores (`HANZET_SLOTS` sets another count) and lives in `/tmp/hanzet-slots` (`HANZET_SLOTS_DIR`), as one lock file a slot. The loop bench's runs are served first and hold at most six slots, and every other run is also started at nice 5, because the loop bench is the longest chain of the sign-off run. `HANZET_JOBS`, `LOOP_SLOTS`, `MODEL_SLOTS` and `SPACING_SLOTS` only cap how many runs a bench starts; the pool decides how many simulate.
 
 Every bench makes its own ngspice runs, and none keeps a run for another bench or for a later CI run. The ripple and power benches find their own band and lock voltage, the loop bench measures the blocks its model comparison reads in runs of its own, and a fault's copy of the project makes all its runs again. The settling run of the loop bench goes through ngspice's shared library (`libngspice.so`, which ngspice 45 installs), so that the bench can judge it every four reference cycles and end it once the lock test decides. Other targets:
 
