@@ -83,25 +83,25 @@ The selector, divider and ring decks, the fixed-vctrl runs that set a lock volta
 
 ## CPU time of the benches
 
-Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes, and every bench makes all of its runs itself. The figures below are from the CI run named above. signoff keeps up to eight bench corners going at once, in the order of the specification's rows, and each bench runs two ngspice runs side by side (the loop bench three, the model bench four, the spacing bench all eleven), so the load average stood between 20 and 29 on the 8 cores for the first hour of the spec check. CPU minutes measured that way are larger than on a quiet machine: the loop bench took 79 to 95 minutes a corner here against 65 to 75 in the CI run of commit c925dfc, at a load of 12 to 17.
+Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes, and every bench makes all of its runs itself. The figures below are from a CI run of commit bfef4df (.ci/run on a clean clone with an empty HOME, SIGNOFF OPEN). Every ngspice run holds one slot of the machine's pool of eight while it simulates, the loop bench's runs first, so the load average stayed between 6 and 8.9 through the spec check (sampled once a minute), against 20 to 29 in the CI run of commit 953b238, whose column is kept beside it. No run has been cut yet, so the difference is the load alone.
 
-| Bench | Corners in CI | CPU minutes tt, slow, fast | Notes |
-|---|---|---|---|
-| ring | all | 16.5, 15.0, timed out | eight bands, one staircase run each, then the supply runs of three bands; 14.8 at fast in signoff sim outside CI |
-| pump | all | 6.99, 7.06, 7.16 | 16 trim codes, the pfd run, the preset and the leakage |
-| preset | all | 0.28, 0.29, 0.34 | three preset changes into the filter |
-| divider | all | 3.82, 3.49, 3.87 | N = 7, 8 and 9 at 4.2 GHz |
-| selector | all | 22.1, 22.5, 22.2 | band search, K = 170 + 2/3 from phase 0, and the events run (stop in a high pulse, restart, four word changes) |
-| spacing | slow | 155 | band search, then eleven runs of 26 ns (without mismatch and ten seeds) |
-| ripple | all | timed out at each | its own band fits, two fixed-vctrl runs, and three runs of eight periods at 3 ps (no ripple, vdda alone, vddd alone); 20.3 at tt and 16.1 at slow in signoff sim outside CI, and at fast the vdda run failed after 17.2 |
-| power | tt | timed out | its own band fits and fixed-vctrl runs, the feedback run and the power run at 3 ps; 12.9 in signoff sim outside CI |
-| model | all | 23.2, 21.6, 25.3 | band staircases at two temperatures, pump, pfd, divider, preset, bias step, impulse sensitivity, .noise, the model and the cold start |
-| loop | all | 90.9, 95.3, 79.4 | its own fits, pump at four trim codes, pfd, leakage and bias step, the settling run in chunks at a 3 ps cap beside the two lock runs, the start runs and the two ten-cycle runs |
-| logic | one run | 0.17 | 52 cases, the Verilated logic inside the loop model |
-| reset | one run | 0.006 | the whole logic in Icarus |
-| faults | their rows | model 18.4, 16.2, 19.8; logic 0.10 | the model bench on a copy with the pump reference diode fault, making all its own runs, and the logic bench on a copy with the sequencer fault |
+| Bench | Corners in CI | CPU minutes tt, slow, fast (bfef4df) | CPU minutes tt, slow, fast (953b238, load 20 to 29) | Notes |
+|---|---|---|---|---|
+| ring | all | 8.31, 6.98, 9.40 | 16.5, 15.0, timed out | eight bands, one staircase run each, then the supply runs of three bands |
+| pump | all | 3.51, 3.17, 3.26 | 6.99, 7.06, 7.16 | 16 trim codes, the pfd run, the preset and the leakage |
+| preset | all | 0.17, 0.21, 0.15 | 0.28, 0.29, 0.34 | three preset changes into the filter |
+| divider | all | 1.82, 1.64, 1.97 | 3.82, 3.49, 3.87 | N = 7, 8 and 9 at 4.2 GHz |
+| selector | all | 15.0, 14.9, 15.9 | 22.1, 22.5, 22.2 | band search, K = 170 + 2/3 from phase 0, and the events run |
+| spacing | slow | 91.5 | 155 | band search, then eleven runs of 26 ns (without mismatch and ten seeds) |
+| ripple | all | 14.7, 14.5, 14.7 (fast failed) | timed out at each | its own band fits, two fixed-vctrl runs, and three runs of eight periods at 3 ps; at fast the vdda run stops with "timestep too small" |
+| power | tt | 8.49 | timed out | its own band fits and fixed-vctrl runs, the feedback run and the power run at 3 ps |
+| model | all | 12.4, 10.9, 12.5 | 23.2, 21.6, 25.3 | band staircases at two temperatures, pump, pfd, divider, preset, bias step, impulse sensitivity, .noise, the model and the cold start |
+| loop | all | 51.7, 54.2, 42.3 | 90.9, 95.3, 79.4 | its own fits, pump at four trim codes, pfd, leakage and bias step, the settling run in chunks beside the lock runs, the start runs and the two ten-cycle runs |
+| logic | one run | 0.06 | 0.17 | 52 cases, the Verilated logic inside the loop model |
+| reset | one run | 0.003 | 0.006 | the whole logic in Icarus |
+| faults | their rows | model 12.6, 15.2, 16.6; logic 0.06 | model 18.4, 16.2, 19.8; logic 0.10 | the model bench on a copy with the pump reference diode fault, and the logic bench on a copy with the sequencer fault |
 
-The set-up and the tests took about 2.5 minutes, the spec check 95 minutes (5692 s), the faults check 11 minutes (652 s) and the whole run 108 minutes, over the 100 minutes that CI must stay under, though inside its 120-minute cut-off. The benches that finished took 622 CPU minutes in the spec check, and the four that timed out would have added about 90. Against the CI run of commit c925dfc the spacing bench added 155 CPU minutes and the selector bench, with its K = 65 case moved to the spacing bench and its events run added, about 4, while the heavier load stretched the loop bench by about 50. The time-outs have since been raised (ring 60, selector 90, ripple 120 and power 90 minutes), which keeps the rows judged but does not shorten the run. About 15% of the CPU must still come from simulated time that no row reads, and more before the period and word-change benches can be added. One candidate is the 3 ns that every timing, band-search and fixed-vctrl run spends on the ring's rail before it reads an edge.
+In the run of bfef4df the set-up and the tests took about 2 minutes, the spec check 55 minutes (3325 s), the faults check 6.4 minutes (386 s) and the whole run 63 minutes, with 462 CPU minutes in all (the time command's user and system time). The loop bench's three corners ended about 40 minutes into the spec check. The two columns may come from different machines of the same kind, so they show the effect of the load but are not a before-and-after comparison on one machine. Every bench's time-out is 75 minutes or less, so each can fire inside CI's 120. Room for the period and word-change benches (about 155 CPU minutes on the scale of the 953b238 run) must still come from simulated time that no row reads: the spacing seeds at a 3 ps cap, the rail settling and the optran start of every run, the eight-band searches and the pump's unread trims.
 
 ## Layout of the repository
 
