@@ -655,10 +655,13 @@ cuts of S1's run list are open and listed in signoff/pending.
        simulates takes a lock on one of the slot files and then becomes
        ngspice (or the libngspice child), so the kernel frees the slot on
        any exit. A waiting loop run goes first, and the loop holds at most
-       six slots.
+       six slots. Every run asks the kernel to kill it when the bench that
+       started it ends, so a bench stopped by its time-out takes its
+       running and waiting runs with it.
      - test_slot.py (never more runs than slots, a killed holder frees its
        slot, a waiting loop run goes first, the loop's share, a folder that
-       cannot be made) and the load average of the next CI run.
+       cannot be made, a stopped stand-in bench whose running and waiting
+       runs end with it) and the load average of the next CI run.
    * - U1
      - fatal
      - The locked file listed the loop's rows near the end, so its slow

@@ -102,3 +102,32 @@ def test_a_missing_command_fails(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode == 127
     assert "cannot start" in run.stderr
+
+
+def test_a_stopped_bench_takes_its_waiting_and_running_runs_with_it(tmp_path):
+    log, pids = tmp_path / "log", tmp_path / "pids"
+    # a stand-in bench that starts two runs on a pool of one slot, so one runs and one waits
+    bench = (f"import subprocess, sys, time; sys.path.insert(0, {os.path.abspath(PYTHON_PATH)!r}); "
+             f"from hanzet_bench import slot; "
+             f"runs = [subprocess.Popen(slot.wrap([sys.executable, '-c', 'import time; time.sleep(60)'])) "
+             f"for _ in range(2)]; "
+             f"open({str(pids)!r}, 'w').write(' '.join(str(run.pid) for run in runs)); time.sleep(60)")
+    started = subprocess.Popen([sys.executable, "-c", bench], env=environment(tmp_path / "pool", 1))
+    deadline = time.time() + 20
+    while not (pids.exists() and pids.read_text()):
+        assert time.time() < deadline
+        time.sleep(0.05)
+    runs = [int(pid) for pid in pids.read_text().split()]
+    time.sleep(1.0)
+    assert all(os.path.exists(f"/proc/{pid}") for pid in runs)
+
+    started.send_signal(signal.SIGTERM)
+    started.wait()
+    deadline = time.time() + 10
+    while any(os.path.exists(f"/proc/{pid}") and "zombie" not in open(f"/proc/{pid}/status").read()
+              for pid in runs):
+        assert time.time() < deadline, "a run outlived its bench"
+        time.sleep(0.05)
+
+    follower = stand_in(tmp_path / "pool", 1, log, 0.1, name="follower")
+    assert follower.wait(timeout=20) == 0

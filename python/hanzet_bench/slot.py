@@ -1,8 +1,10 @@
 """Run slots shared by every ngspice run on the machine, as locks on files in one folder."""
 
+import ctypes
 import errno
 import fcntl
 import os
+import signal
 import sys
 import time
 
@@ -70,8 +72,6 @@ def acquire(loop=False, environ=None):
         os.makedirs(pool, mode=0o777, exist_ok=True)
     except OSError as error:
         raise SlotError(f"cannot make the run slot folder {pool}: {error.strerror}") from None
-    if not os.path.isdir(pool):
-        raise SlotError(f"the run slot folder {pool} is not a folder")
     held = []
 
     while loop:
@@ -107,6 +107,23 @@ def wrap(command, loop=False):
     return [sys.executable, "-m", "hanzet_bench.slot"] + (["--loop"] if loop else []) + ["--"] + list(command)
 
 
+PR_SET_PDEATHSIG = 1
+
+
+def die_with_parent():
+    """Have the kernel kill this process, and the simulator it becomes, when the bench that started it ends.
+
+    A bench stopped by its time-out would otherwise leave its runs holding
+    slots. The signal survives exec, so it reaches ngspice itself.
+    """
+    parent = os.getppid()
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        raise SlotError(f"cannot tie the run to its bench: {os.strerror(ctypes.get_errno())}")
+    if os.getppid() != parent:
+        raise SlotError("the bench ended before its run started")
+
+
 def main(arguments):
     loop = False
     if arguments[:1] == ["--loop"]:
@@ -115,6 +132,7 @@ def main(arguments):
         print("usage: python3 -m hanzet_bench.slot [--loop] -- COMMAND ...", file=sys.stderr)
         return 2
     try:
+        die_with_parent()
         acquire(loop)
     except SlotError as error:
         print(f"slot: {error}", file=sys.stderr)
