@@ -687,3 +687,25 @@ counting stand-in for the loop, and by the logic bench around the loop model.
        port reacted only to its rising edge.
      - hanzet_acc gives a one-cycle word_refused for each refused write,
        and the port adds it to its error event.
+
+Run cuts
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix or what stands instead
+   * - The ring deck with its rest start replaced by ngspice's own
+       operating point (Newton, then gmin and source stepping, no
+       transient) stopped at fast in band 5 with "timestep too small" at
+       84 ps, on an internal node of the kit buffer that drives en (ring
+       bench on the schematic, fast, commit e30dc84 with the cut applied).
+       The cut was dropped.
+     - The operating point converged by gmin stepping, but the transient
+       could not leave it at that node. The rest start runs the same band
+       through.
+     - A direct start whose operating point fails or whose step collapses
+       is run again with the deck's own rest start (spice.DIRECT_FAILED).

@@ -185,6 +185,78 @@ def test_run_does_not_retry_other_failures(tmp_path, monkeypatch):
     assert len(fake.decks) == 1
 
 
+REST_DECK = "title\n.control\n" + spice.REST_START + "\nrun\n.endc\n.end"
+OP_FAILED = "Error: The operating point could not be simulated successfully.\n"
+
+
+def test_direct_start_takes_the_place_of_the_rest_start():
+    assert spice.direct_start(REST_DECK) == "title\n.control\n" + spice.DIRECT_START + "\nrun\n.endc\n.end"
+    assert spice.direct_start("title\n.control\nrun\n.endc\n.end") is None
+
+
+def test_direct_start_steps_first_and_never_falls_back_to_a_transient():
+    # optran takes 1 to run Newton, gmin and source stepping and a zero step to leave out the transient
+    fields = spice.DIRECT_START.split()
+    assert fields[:4] == ["optran", "1", "1", "1"] and fields[4] == "0"
+    assert spice.REST_START.split()[1:4] == ["0", "0", "0"]
+
+
+def test_spiceinit_steps_first_then_falls_back_to_a_short_transient(tmp_path, monkeypatch):
+    osdi = tmp_path / "pdk" / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    osdi.parent.mkdir(parents=True)
+    osdi.write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    spice.spiceinit(str(tmp_path))
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert "optran 1 1 1 1p 2n 0" in lines
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(SimulationError):
+        spice.spiceinit(str(tmp_path))
+
+
+def test_run_of_a_rest_deck_takes_the_direct_start_when_it_converges(tmp_path, monkeypatch):
+    fake = fake_run(tmp_path, monkeypatch, [(0, "No. of Data Rows : 10\n")])
+    assert spice.run(str(tmp_path), REST_DECK, "ring") == "No. of Data Rows : 10\n"
+    assert fake.decks == [spice.direct_start(REST_DECK)]
+    assert spice.REST_START not in fake.decks[0]
+
+
+def test_run_of_a_rest_deck_falls_back_to_the_deck_as_written(tmp_path, monkeypatch):
+    fake = fake_run(tmp_path, monkeypatch, [(1, OP_FAILED), (0, "No. of Data Rows : 10\n")])
+    assert spice.run(str(tmp_path), REST_DECK, "ring") == "No. of Data Rows : 10\n"
+    assert fake.decks == [spice.direct_start(REST_DECK), REST_DECK]
+    assert (tmp_path / "ring.direct.log").read_text() == OP_FAILED
+
+
+def test_run_of_a_rest_deck_whose_direct_start_stalls_runs_as_written(tmp_path, monkeypatch):
+    stalled = "doAnalyses: TRAN:  Timestep too small; time = 8.38477e-11, timestep = 6.035e-24\nrun simulation(s) aborted\n"
+    fake = fake_run(tmp_path, monkeypatch, [(0, stalled), (0, "No. of Data Rows : 10\n")])
+    assert spice.run(str(tmp_path), REST_DECK, "ring") == "No. of Data Rows : 10\n"
+    assert fake.decks == [spice.direct_start(REST_DECK), REST_DECK]
+
+
+def test_run_of_a_rest_deck_that_stalls_both_ways_fails(tmp_path, monkeypatch):
+    stalled = (0, "doAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
+    fake = fake_run(tmp_path, monkeypatch, [stalled, stalled])
+    with pytest.raises(SimulationError):
+        spice.run(str(tmp_path), REST_DECK, "ring")
+    assert len(fake.decks) == 2
+
+
+def test_run_of_a_rest_deck_fails_when_both_starts_fail(tmp_path, monkeypatch):
+    fake = fake_run(tmp_path, monkeypatch, [(0, OP_FAILED), (0, "Error: Transient op failed, timestep too small\n")])
+    with pytest.raises(SimulationError, match="direct or the rest start"):
+        spice.run(str(tmp_path), REST_DECK, "ring")
+    assert len(fake.decks) == 2
+
+
+def test_run_of_a_rest_deck_does_not_retry_other_failures(tmp_path, monkeypatch):
+    fake = fake_run(tmp_path, monkeypatch, [(0, "Error: unknown subckt ring\n")])
+    with pytest.raises(SimulationError):
+        spice.run(str(tmp_path), REST_DECK, "ring")
+    assert len(fake.decks) == 1
+
+
 def test_only_urgent_runs_keep_the_normal_priority(tmp_path, monkeypatch):
     fake = fake_run(tmp_path, monkeypatch, [(0, "No. of Data Rows : 10\n")] * 2)
     commands = []
