@@ -231,9 +231,9 @@ OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|tra
 
 # A deck that asks for the rest start runs first with ngspice's own steps and no transient at all
 # (a zero step turns it off), which skips the rest start's 1000 steps of the whole circuit. Those
-# steps converged on every such deck tried, but at fast the ring deck's transient in band 5 then
-# stalled at 84 ps on a kit buffer's internal node, so a direct start whose operating point fails
-# or whose step collapses is run again as written.
+# steps converged on every such deck tried, but in the ring deck's upper bands at tt and fast the
+# transient then stalled within 100 ps on the en buffer's internal node, so a direct start whose
+# operating point fails or whose step collapses is run again as written.
 DIRECT_START = "optran 1 1 1 0 2n 0"
 DIRECT_FAILED = re.compile(OPERATING_POINT_FAILED.pattern + r"|timestep too small", re.IGNORECASE)
 
