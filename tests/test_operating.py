@@ -89,3 +89,57 @@ def test_refine_lands_on_the_target():
 def test_refine_refuses_a_falling_curve():
     with pytest.raises(operating.OperatingError):
         operating.refine(lambda points: [4e9 - 1e9 * v for v in points], 0.4, TARGET)
+
+
+# band search at the middle preset
+
+SLOW_MIDDLE = [3.7031e9, 3.4677e9, 3.2598e9, 3.0755e9, 2.9105e9, 2.7622e9, 2.6281e9, 2.5067e9]
+TT_MIDDLE = [4.1242e9, 3.8282e9, 3.5713e9, 3.3465e9, 3.1484e9, 2.9728e9, 2.8149e9, 2.6734e9]
+
+
+def binary(frequencies, target=TARGET):
+    asked = []
+
+    def measure(band):
+        asked.append(band)
+        return frequencies[band]
+
+    band, found = operating.binary_band(measure, target)
+    assert set(found) == set(asked)
+    return band, asked
+
+
+def test_binary_search_matches_the_nearest_band():
+    # the middle-preset frequencies of e30dc84's search runs at slow and tt
+    assert binary(SLOW_MIDDLE) == (2, [4, 2, 3])
+    assert binary(TT_MIDDLE) == (4, [4, 2, 3])
+    for target in [2.4e9 + 0.05e9 * k for k in range(30)]:
+        nearest = min(range(8), key=lambda band: abs(SLOW_MIDDLE[band] - target))
+        band, asked = binary(SLOW_MIDDLE, target)
+        assert band == nearest
+        assert len(asked) <= 4
+
+
+def test_binary_search_takes_the_slower_band_when_it_is_nearer():
+    frequencies = [3.6e9, 3.4e9, 3.25e9, 3.19e9, 3.0e9, 2.9e9, 2.8e9, 2.7e9]
+    assert binary(frequencies) == (3, [4, 2, 3])
+
+
+def test_binary_search_ends_of_the_bank():
+    assert binary([f * 2 for f in SLOW_MIDDLE]) == (7, [4, 6, 7])
+    assert binary([f / 2 for f in SLOW_MIDDLE]) == (0, [4, 2, 1, 0])
+
+
+def test_binary_search_refuses_bands_out_of_order():
+    frequencies = list(SLOW_MIDDLE)
+    frequencies[2] = 2.8e9
+    with pytest.raises(operating.OperatingError):
+        binary(frequencies)
+
+
+def test_binary_search_passes_a_failed_run_on():
+    def measure(band):
+        raise operating.OperatingError(f"band {band} gave no frequency")
+
+    with pytest.raises(operating.OperatingError):
+        operating.binary_band(measure, TARGET)

@@ -135,6 +135,7 @@ SEARCH_MEASURE = 0.8e-9
 SLOPE_STEP = 0.08
 MIDDLE = 0.5
 WINDOW_MARGIN = 0.15
+SEARCH_BITS = [4, 2, 1]
 
 
 def search_runs(corner, kit, name, band, vctrl, max_step):
@@ -150,6 +151,33 @@ def search_frequency(corner, folder, tstop):
     return waves.frequency(data["time"], data["p0"], corner.vdd / 2, RAIL_SETTLE, tstop, edges=2)
 
 
+def binary_band(measure, target, bits=SEARCH_BITS):
+    """Band nearest target from a binary search over the band code, as hanzet_seq makes it.
+
+    measure(band) returns the ring's frequency. Each trial bit is kept while
+    the band is still faster than target (band code 0 is the fastest), which
+    leaves the slowest band above target, and the band after it is then the
+    other trial that brackets target. Band 0 is measured as well when no band
+    is faster. Returns the band and {band: frequency} of every band measured.
+    """
+    found = {}
+    code = 0
+    for bit in bits:
+        trial = code | bit
+        found[trial] = measure(trial)
+        if found[trial] > target:
+            code = trial
+    if code not in found:
+        found[code] = measure(code)
+
+    ordered = sorted(found)
+    if any(found[slower] >= found[faster] for faster, slower in zip(ordered, ordered[1:])):
+        listed = ", ".join(f"band {band} {found[band] / 1e9:.4f} GHz" for band in ordered)
+        raise OperatingError(f"the ring's frequency does not fall with the band code: {listed}")
+    bracket = [band for band in (code, code + 1) if band in found]
+    return min(bracket, key=lambda band: abs(found[band] - target)), found
+
+
 def middle_search(corner, kit, target, max_step=FIXED_STEP):
     """Band nearest target at the middle preset, then vctrl for target on a chord in that band.
 
@@ -157,10 +185,13 @@ def middle_search(corner, kit, target, max_step=FIXED_STEP):
     frequency that the chord expects there.
     """
     vctrl = MIDDLE * corner.vdd
-    runs = [search_runs(corner, kit, f"search{band}", band, vctrl, max_step) for band in BANDS]
-    spice.run_many([(folder, deck, "ring") for folder, deck, _ in runs], corner.jobs)
-    found = {band: search_frequency(corner, folder, tstop) for band, (folder, _, tstop) in zip(BANDS, runs)}
-    band = min(found, key=lambda key: abs(found[key] - target))
+
+    def measure(band):
+        folder, deck, tstop = search_runs(corner, kit, f"search{band}", band, vctrl, max_step)
+        spice.run(folder, deck, "ring")
+        return search_frequency(corner, folder, tstop)
+
+    band, found = binary_band(measure, target)
     frequency = found[band]
 
     other = vctrl + (SLOPE_STEP if frequency < target else -SLOPE_STEP)
