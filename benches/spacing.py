@@ -22,6 +22,10 @@ spice.report_cpu()
 TARGET = 3.2e9
 BUFFER = "BUFx2_ASAP7_75t_R"
 MAX_STEP = 2e-12
+# The seed runs take a 3 ps step. At slow (schematic) that moved the worst spacing over the seeds
+# from 2.213 ps in the run of e30dc84 to 2.339 ps, inside a tenth of its margin, for 25 fewer CPU
+# minutes. The run without mismatch keeps 2 ps, since the systematic row has the least margin.
+SEED_STEP = 3e-12
 SEEDS = list(range(1, 11))
 SLOTS = len(SEEDS) + 1
 
@@ -102,10 +106,11 @@ def main(arguments=None):
         tstop = stop_time(min(expected, TARGET))
         values = {"band": band, "vctrl": f"{vctrl:.6g}", "nsel": NSEL, "en_time": f"{EN_TIME:.6g}",
                   "tstop": f"{tstop:.6g}", "max_step": f"{MAX_STEP:.3g}"}
+        seed_values = dict(values, max_step=f"{SEED_STEP:.3g}")
 
         runs = {"nominal": prepare(corner, kit, "nominal", values)}
         for seed in seeds:
-            runs[seed] = prepare(corner, kit, f"seed{seed}", values, seed)
+            runs[seed] = prepare(corner, kit, f"seed{seed}", seed_values, seed)
         spice.run_many([(folder, deck, "timing") for folder, deck in runs.values()], slots())
 
         results = {label: measure(corner, folder, tstop) for label, (folder, _) in runs.items()}

@@ -28,3 +28,8 @@ def test_seed_option_is_checked():
         bench.main(["--seeds", "0"])
     with pytest.raises(SystemExit):
         bench.main(["--seeds", "11"])
+
+
+def test_only_the_seed_runs_take_the_longer_step():
+    assert bench.MAX_STEP == pytest.approx(2e-12)
+    assert bench.SEED_STEP == pytest.approx(3e-12)
