@@ -95,6 +95,7 @@ def test_refine_refuses_a_falling_curve():
 
 SLOW_MIDDLE = [3.7031e9, 3.4677e9, 3.2598e9, 3.0755e9, 2.9105e9, 2.7622e9, 2.6281e9, 2.5067e9]
 TT_MIDDLE = [4.1242e9, 3.8282e9, 3.5713e9, 3.3465e9, 3.1484e9, 2.9728e9, 2.8149e9, 2.6734e9]
+FAST_MIDDLE = [4.6825e9, 4.2830e9, 3.9474e9, 3.6602e9, 3.4121e9, 3.1959e9, 3.0043e9, 2.8352e9]
 
 
 def binary(frequencies, target=TARGET):
@@ -110,9 +111,10 @@ def binary(frequencies, target=TARGET):
 
 
 def test_binary_search_matches_the_nearest_band():
-    # the middle-preset frequencies of e30dc84's search runs at slow and tt
+    # the middle-preset frequencies of e30dc84's search runs at slow, tt and fast
     assert binary(SLOW_MIDDLE) == (2, [4, 2, 3])
     assert binary(TT_MIDDLE) == (4, [4, 2, 3])
+    assert binary(FAST_MIDDLE) == (5, [4, 6, 5])
     for target in [2.4e9 + 0.05e9 * k for k in range(30)]:
         nearest = min(range(8), key=lambda band: abs(SLOW_MIDDLE[band] - target))
         band, asked = binary(SLOW_MIDDLE, target)
