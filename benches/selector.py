@@ -15,9 +15,9 @@ TARGET = 3.2e9
 BUFFER = "BUFx2_ASAP7_75t_R"
 MAX_STEP = 2e-12
 
-# en rises once the ring has settled. Each run ends 0.75 ns after the last scheduled edge, which
-# covers its high time and the bus read at its fall.
-EN_TIME = synthesis.RAIL_SETTLE
+# en rises once the ring has settled from its start run. Each run ends 0.75 ns after the last
+# scheduled edge, which covers its high time and the bus read at its fall.
+EN_TIME = synthesis.KICK_SETTLE
 TAIL = 0.75e-9
 FREQUENCY_MARGIN = 0.98
 NSEL = 1
@@ -133,6 +133,7 @@ def main():
         corner = spice.Corner()
         kit = spice.kit_cells([BUFFER], os.path.join(corner.folder, "kit_cells.sp"))
         band, vctrl, expected = operating.middle_search(corner, kit, TARGET, MAX_STEP)
+        start = operating.start_state(corner, kit, band, vctrl, MAX_STEP)
 
         jobs, plans = [], []
         for case, plan in CASES.items():
@@ -140,7 +141,7 @@ def main():
             tstop = tstop_for(case, min(expected, TARGET) * FREQUENCY_MARGIN)
             values = {"band": band, "vctrl": f"{vctrl:.6g}", "nsel": NSEL, "en_time": f"{EN_TIME:.6g}",
                       "tstop": f"{tstop:.6g}", "max_step": f"{MAX_STEP:.3g}"}
-            deck = synthesis.prepare(folder, corner, kit, [(0.0, *plan["word"])], values)
+            deck = synthesis.prepare(folder, corner, kit, [(0.0, *plan["word"])], values, start)
             jobs.append((folder, deck, "timing"))
             plans.append((folder, case, tstop))
 
@@ -148,7 +149,7 @@ def main():
         levels, program, events_stop = event_times(expected)
         values = {"band": band, "vctrl": f"{vctrl:.6g}", "nsel": NSEL, "en_time": f"{EN_TIME:.6g}",
                   "tstop": f"{events_stop:.6g}", "max_step": f"{MAX_STEP:.3g}"}
-        deck = synthesis.prepare(events_folder, corner, kit, program, values)
+        deck = synthesis.prepare(events_folder, corner, kit, program, values, start)
         jobs.append((events_folder, events_deck(deck, levels, corner.vddd), "timing"))
         spice.run_many(jobs, corner.jobs)
 

@@ -687,3 +687,33 @@ counting stand-in for the loop, and by the logic bench around the loop model.
        port reacted only to its rising edge.
      - hanzet_acc gives a one-cycle word_refused for each refused write,
        and the port adds it to its error event.
+
+Run cuts
+--------
+
+A cut of simulated time is kept only where a comparison with the run it
+replaces moves no figure by more than a tenth of its margin. The cuts that
+failed are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix or what stands instead
+   * - The spacing bench's timing runs were started from a 1 ns start run
+       of ring and bias (rail held until 1 ns, en at 1.5 ns in place of
+       3 ns). At slow, spacing.period_error_ps went from 0.8735 to
+       0.5023 ps, a move of 0.371 ps against a tenth of its margin of
+       0.313 ps. This was the spacing bench on the schematic, e30dc84
+       against the same commit with the start run, the 3 ps seed runs and
+       the binary band search. The search gave the same band and vctrl,
+       and the seed step does not reach the run without mismatch.
+     - The worst period is the first after en in both runs (-0.874 and
+       -0.502 ps), because the first edge passes the selector later than
+       the rest. That extra delay changed with the start (delay spread
+       0.775 against 0.577 ps), while the other 16 periods moved by
+       0.031 ps at most.
+     - The spacing bench keeps its 3 ns wait (synthesis.RAIL_SETTLE) and
+       its old start.

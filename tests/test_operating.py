@@ -145,3 +145,39 @@ def test_binary_search_passes_a_failed_run_on():
 
     with pytest.raises(operating.OperatingError):
         operating.binary_band(measure, TARGET)
+
+
+# start run of the timing runs
+
+class Corner:
+    def __init__(self, folder):
+        self.folder, self.header, self.netlist = str(folder), "h.sp", "n.sp"
+
+
+def fake_start(monkeypatch, nodes):
+    decks = []
+
+    def run(folder, deck, name):
+        decks.append(deck)
+        if nodes is not None:
+            with open(f"{folder}/ring_nodes.txt", "w") as handle:
+                handle.write(nodes)
+
+    monkeypatch.setattr(operating.spice, "run", run)
+    return decks
+
+
+def test_start_state_reads_the_rail_and_bias(tmp_path, monkeypatch):
+    nodes = ".ic v(xbias.gref) = 0.32\n.ic v(vbn) = 0.66\n.ic v(vbp) = 0.37\n.ic v(xring.vring) = 0.402\n"
+    decks = fake_start(monkeypatch, nodes + ".ic v(xring.n0) = 0.1\n")
+    start = operating.start_state(Corner(tmp_path), "k.sp", 2, 0.2979)
+    assert ".ic v(xring.vring)=0.402" in start.splitlines()
+    assert "xring.n0" not in start
+    assert ".param band = 2" in decks[0] and ".param vctrl = 0.2979" in decks[0]
+    assert "wrnodev ring_nodes.txt" in decks[0]
+
+
+def test_start_state_without_its_nodes_fails(tmp_path, monkeypatch):
+    fake_start(monkeypatch, None)
+    with pytest.raises(operating.spice.SimulationError):
+        operating.start_state(Corner(tmp_path), "k.sp", 2, 0.2979)

@@ -189,3 +189,59 @@ def test_a_glitch_on_en_and_enable_does_not_move_the_enable():
         glitched[name] = values[:1] + extra + values[1:]
     assert synthesis.waves.crossings(glitched["time"], glitched["en"], SUPPLY / 2, "rise")[0] < 2e-12
     assert synthesis.enable_time(glitched, SUPPLY) == synthesis.enable_time(clean, SUPPLY)
+
+
+# start of the rail and bias from a start run
+
+START_NODES = """.ic v(xbias.gref) = 3.170000e-01
+.ic v(xbias.t7) = 4.655000e-01
+.ic v(vbn) = 6.650000e-01
+.ic v(vbp) = 2.914000e-01
+.ic v(ibias) = 3.020000e-01
+.ic v(xring.vring) = 4.021000e-01
+.ic v(xring.line0) = 6.650000e-01
+.ic v(xring.n3) = 1.200000e-01
+.ic v(p3) = 6.650000e-01
+.ic v(vctrl) = 2.979100e-01
+"""
+
+
+def test_start_takes_the_rail_and_bias_only():
+    lines = synthesis.start_conditions(START_NODES).splitlines()
+    assert ".ic v(xring.vring)=0.4021" in lines
+    assert ".ic v(vbp)=0.2914" in lines
+    assert ".ic v(xbias.gref)=0.317" in lines
+    assert ".ic v(xring.line0)=0.665" in lines
+    assert not any("xring.n3" in line or "v(p3)" in line or "v(vctrl)" in line for line in lines)
+    assert len([line for line in lines if line.startswith(".ic")]) == 7
+    # the rail is held at its own start value until START_HOLD
+    assert "Brail_hold xring.vring 0 i=v(rail_holding)*(v(xring.vring)-0.4021)/1" in lines
+    assert "Vrail_holding rail_holding 0 pwl(0 1 1e-09 1 1.02e-09 0)" in lines
+
+
+def test_start_without_the_rail_or_bias_fails():
+    for node in ("xring.vring", "vbp", "xbias.gref"):
+        text = "\n".join(line for line in START_NODES.splitlines() if f"v({node})" not in line)
+        if node == "xbias.gref":
+            text = "\n".join(line for line in text.splitlines() if "xbias." not in line)
+        with pytest.raises(WaveError):
+            synthesis.start_conditions(text)
+
+
+def test_garbled_start_fails():
+    for bad in (".ic v(xring.vring) = nan\n", ".ic v(vbp) = high\n", "vbp 0.29\n"):
+        with pytest.raises(WaveError):
+            synthesis.start_conditions(START_NODES + bad)
+
+
+def test_start_file_is_written(tmp_path, monkeypatch):
+    class Corner:
+        header, netlist, root = "h.sp", "n.sp", "."
+
+    monkeypatch.setattr(synthesis, "acc_subcircuit", lambda program, folder, root: "")
+    deck = synthesis.prepare(str(tmp_path), Corner(), "k.sp", [(0.0, 65, 0, 1)], {})
+    assert ".include start.sp" in deck.splitlines()
+    assert (tmp_path / "start.sp").read_text() == ".ic v(xring.vring)={vdd-rail_drop}\n"
+    start = synthesis.start_conditions(START_NODES)
+    synthesis.prepare(str(tmp_path), Corner(), "k.sp", [(0.0, 65, 0, 1)], {}, start=start)
+    assert (tmp_path / "start.sp").read_text() == start

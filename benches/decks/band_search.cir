@@ -73,5 +73,6 @@ Cload_pc8 pc8 0 {1f+cwire}
 optran 0 0 0 5p 5n 0
 tran $&max_step $&tstop 0 $&max_step
 wrdata ring.txt v(p0)
+wrnodev ring_nodes.txt
 .endc
 .end

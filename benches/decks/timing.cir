@@ -74,9 +74,11 @@ Cload out 0 {load}
 * Without shunts this deck has no operating point that holds at tt and fast: a transient
 * operating point converges, then fails on the selector's floating nodes when the accumulator's
 * event loop asks for another. So the run starts from these values with every other node at 0 V:
-* vctrl, the ring's rail about where it runs at 3.2 GHz, the ring from a kick into its 16-phase
-* mode, and the enable chain as after a long time with en low, so the selector is idle
-.ic v(vctrl)={vctrl} v(xring.vring)={vdd-rail_drop}
+* vctrl, the ring's rail (and the bias, when start.sp comes from a start run of ring and bias),
+* the ring from a kick into its 16-phase mode, and the enable chain as after a long time with en
+* low, so the selector is idle
+.ic v(vctrl)={vctrl}
+.include start.sp
 .ic v(xring.n0)={vdd} v(xring.n1)=0 v(xring.n2)=0 v(xring.n3)=0 v(xring.n4)=0 v(xring.n5)=0
 + v(xring.n6)=0 v(xring.n7)=0 v(xring.n8)={vdd} v(xring.n9)={vdd} v(xring.n10)={vdd}
 + v(xring.n11)={vdd} v(xring.n12)={vdd} v(xring.n13)={vdd} v(xring.n14)={vdd} v(xring.n15)={vdd}

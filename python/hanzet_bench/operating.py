@@ -2,7 +2,7 @@
 
 import os
 
-from . import loopfit, spice, tuning, waves
+from . import loopfit, spice, synthesis, tuning, waves
 from .synthesis import RAIL_SETTLE
 
 
@@ -112,6 +112,25 @@ def fixed_frequencies(corner, kit, band, vctrls, prefix="fixed", max_step=FIXED_
         data = spice.waves(os.path.join(folder, "ring.txt"), ["p0"], tstop)
         frequencies.append(waves.frequency(data["time"], data["p0"], corner.vdd / 2, RAIL_SETTLE, tstop))
     return frequencies
+
+
+# The band_search deck starts from a transient operating point, and its ring runs within 0.05% of
+# its final period from the first cycle (band 2 at slow), so 1 ns of it gives a timing run its start.
+START_RUN = 1.0e-9
+
+
+def start_state(corner, kit, band, vctrl, max_step=FIXED_STEP, name="start"):
+    """.ic lines of the rail and bias for timing runs at band and vctrl, from a short band_search run."""
+    folder = os.path.join(corner.folder, name)
+    spice.write_includes(folder, corner, kit)
+    values = {"band": band, "vctrl": f"{vctrl:.6g}", "tstop": f"{START_RUN:.6g}", "max_step": f"{max_step:.3g}"}
+    spice.run(folder, spice.load_deck("band_search", values), "ring")
+    try:
+        with open(os.path.join(folder, "ring_nodes.txt")) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise spice.SimulationError(f"the start run left no node voltages: {error}") from None
+    return synthesis.start_conditions(text)
 
 
 def ring_lock_point(corner, kit, target):

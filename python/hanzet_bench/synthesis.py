@@ -1,6 +1,8 @@
 """Runs of the timing deck: its files, and the output periods against the accumulator's schedule."""
 
+import math
 import os
+import re
 
 from . import selection, waves
 from .logic import acc_subcircuit
@@ -23,12 +25,66 @@ IDLE_POSITION = 32
 # selector's periods waits this long first.
 RAIL_SETTLE = 3.0e-9
 
+# A run whose rail and bias come from a start run (start_conditions) waits less. Under uic the
+# kit's devices leave their .ic voltages on the first step (vbp jumps by 0.4 V at slow), and the bias
+# takes about 1 ns to come back, so the rail is held at its start through 1 Ohm until then. Without
+# the hold the rail fell 20 mV and the ring took 3 ns to settle again.
+START_HOLD = 1.0e-9
+HOLD_OHMS = 1.0
+KICK_SETTLE = 1.5e-9
 
-def prepare(folder, corner, kit, program, values):
-    """Deck text for one run in folder, with its include files and the accumulator written there."""
+# the rail's start when no start run is given
+RAIL_START = ".ic v(xring.vring)={vdd-rail_drop}\n"
+
+# nodes that a timing run takes from a start run of ring and bias: the bias, its outputs and bits,
+# and the ring's rail and band lines, while the ring's phases keep their kick
+START_BLOCKS = ("xbias.",)
+START_NETS = ("vbn", "vbp", "ibias", "vpreset_low", "vpreset_mid", "vpreset_high", "bias_en", "band0", "band1",
+              "band2", "xring.vring", "xring.line0", "xring.line1", "xring.line2")
+START_NEEDED = ("xbias.", "vbn", "vbp", "xring.vring")
+START_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def start_conditions(text):
+    """.ic lines of the timing deck from the node voltages that wrnodev wrote at the end of a start run."""
+    lines, seen = [], set()
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = START_LINE.match(line.strip())
+        if not match:
+            raise WaveError(f"start node line {number} is not an .ic line: {line.strip()[:80]}")
+        node = match.group(1).lower()
+        try:
+            volts = float(match.group(2))
+        except ValueError:
+            raise WaveError(f"start node line {number} has a value that is not a number") from None
+        if not math.isfinite(volts):
+            raise WaveError(f"start node line {number} has a value that is not finite")
+        block = next((name for name in START_BLOCKS if node.startswith(name)), None)
+        if block or node in START_NETS:
+            seen.add(block or node)
+            lines.append(f".ic v({node})={volts:.9g}")
+    missing = [name for name in START_NEEDED if name not in seen]
+    if missing:
+        raise WaveError(f"the start run has no node {', '.join(name.rstrip('.') for name in missing)}")
+    rail = next(line for line in lines if line.startswith(".ic v(xring.vring)=")).split("=")[1]
+    lines.append(f"Vrail_holding rail_holding 0 pwl(0 1 {START_HOLD:.6g} 1 {START_HOLD + 20e-12:.6g} 0)")
+    lines.append(f"Brail_hold xring.vring 0 i=v(rail_holding)*(v(xring.vring)-{rail})/{HOLD_OHMS:g}")
+    return "\n".join(lines) + "\n"
+
+
+def prepare(folder, corner, kit, program, values, start=None):
+    """Deck text for one run in folder, with its include files and the accumulator written there.
+
+    start holds the .ic lines of the rail and bias from start_conditions; without it the rail
+    starts rail_drop below vdd and the bias from 0 V.
+    """
     write_includes(folder, corner, kit)
     with open(os.path.join(folder, "acc.sp"), "w") as handle:
         handle.write(acc_subcircuit(program, folder, corner.root))
+    with open(os.path.join(folder, "start.sp"), "w") as handle:
+        handle.write(RAIL_START if start is None else start)
     return load_deck(DECK, values)
 
 
