@@ -79,7 +79,7 @@ Every bench makes its own ngspice runs, and none keeps a run for another bench o
 | `make sensitivity` | raises one device's threshold by 20 mV at a time at a corner (`CORNER`, default slow) and prints each device type's sigma per adjacent spacing and its share, with the ring's and the path's totals (table in build/sensitivity/CORNER.txt); about 40 CPU minutes at slow |
 | `make plots` | draws doc/plots/*.png from the run folders of a sign-off run (`PLOT_RUN`, default build/signoff/hanzet); installs matplotlib if it is missing |
 
-The selector, divider and ring decks, the fixed-vctrl runs that set a lock voltage and the ten-cycle runs keep a 2 ps maximum step. The selector's K = 65 case at 1.2 ps (a 1 ps run stops at 8.257 ns with "timestep too small") agreed with the 2 ps run within 0.046 ps of phase spacing and 0.035 ps of period, each against its own measured step, and took 1.7 times the CPU. The ripple and power decks take a 3 ps cap, which moved the slow ripple sum from 6.339 to 6.328 ps and the tt power from 5.089 to 5.090 mW (commit 15d4381 against its parent, outside CI). The ten-cycle runs stay at 2 ps, because at 3 ps the run without the step drifted 12.6 ps in ten cycles at fast against 1.90 ps (`benches/model.py --loop --ten-step-check` on commit fd9bf46, outside CI, recorded in doc/failures.rst). Static control bits that never switch in a run come from their source through 1 kOhm in place of a kit buffer. In the loop decks at tt that moved the correction from 66.24 to 66.22%, the drift from 2.166 to 2.181 ps and the model error from 2.972 to 2.935% (commit f693539 against its parent, outside CI).
+The selector, divider and ring decks, the fixed-vctrl runs that set a lock voltage and the ten-cycle runs keep a 2 ps maximum step. The selector's K = 65 case at 1.2 ps (a 1 ps run stops at 8.257 ns with "timestep too small") agreed with the 2 ps run within 0.046 ps of phase spacing and 0.035 ps of period, each against its own measured step, and took 1.7 times the CPU. The ripple and power decks take a 3 ps cap, which moved the slow ripple sum from 6.339 to 6.328 ps and the tt power from 5.089 to 5.090 mW (commit 15d4381 against its parent, outside CI). The ten-cycle runs stay at 2 ps, because at 3 ps the run without the step drifted 12.6 ps in ten cycles at fast against 1.90 ps (`benches/model.py --loop --ten-step-check` on commit fd9bf46, outside CI, recorded in doc/failures.rst). Static control bits that never switch in a run come from their source through 1 kOhm in place of a kit buffer. In the loop decks at tt that moved the correction from 66.24 to 66.22%, the drift from 2.166 to 2.181 ps and the model error from 2.972 to 2.935% (commit f693539 against its parent, outside CI). The spacing bench's ten seed runs take a 3 ps cap, which moved the worst spacing at slow from 2.213 to 2.339 ps and left the run without mismatch, which keeps 2 ps, as it was (e30dc84 against the cut, schematic, outside CI).
 
 ## CPU time of the benches
 
@@ -91,8 +91,8 @@ Each bench prints its own CPU minutes (the script and every ngspice run it waite
 | pump | all | 3.51, 3.17, 3.26 | 6.99, 7.06, 7.16 | 16 trim codes, the pfd run, the preset and the leakage |
 | preset | all | 0.17, 0.21, 0.15 | 0.28, 0.29, 0.34 | three preset changes into the filter |
 | divider | all | 1.82, 1.64, 1.97 | 3.82, 3.49, 3.87 | N = 7, 8 and 9 at 4.2 GHz |
-| selector | all | 15.0, 14.9, 15.9 | 22.1, 22.5, 22.2 | band search, K = 170 + 2/3 from phase 0, and the events run |
-| spacing | slow | 91.5 | 155 | band search, then eleven runs of 26 ns (without mismatch and ten seeds) |
+| selector | all | 15.0, 14.9, 15.9 | 22.1, 22.5, 22.2 | band search, K = 170 + 2/3 from phase 0, and the events run (now a binary band search of three or four bands and a start run of ring and bias, 11.0 at slow and 11.2 at tt against 13.9 and 13.6 for e30dc84 on one machine) |
+| spacing | slow | 91.5 | 155 | band search, then eleven runs of 26 ns (without mismatch at 2 ps, ten seeds now at 3 ps, and now a binary band search; 64.2 with the 3 ps seeds alone against 89.5 for e30dc84 on one machine) |
 | ripple | all | 14.7, 14.5, 14.7 (fast failed) | timed out at each | its own band fits, two fixed-vctrl runs, and three runs of eight periods at 3 ps; at fast the vdda run stops with "timestep too small" |
 | power | tt | 8.49 | timed out | its own band fits and fixed-vctrl runs, the feedback run and the power run at 3 ps |
 | model | all | 12.4, 10.9, 12.5 | 23.2, 21.6, 25.3 | band staircases at two temperatures, pump, pfd, divider, preset, bias step, impulse sensitivity, .noise, the model and the cold start |
