@@ -91,7 +91,7 @@ Each bench prints its own CPU minutes (the script and every ngspice run it waite
 | pump | all | 3.51, 3.17, 3.26 | 6.99, 7.06, 7.16 | 16 trim codes, the pfd run, the preset and the leakage |
 | preset | all | 0.17, 0.21, 0.15 | 0.28, 0.29, 0.34 | three preset changes into the filter |
 | divider | all | 1.82, 1.64, 1.97 | 3.82, 3.49, 3.87 | N = 7, 8 and 9 at 4.2 GHz |
-| selector | all | 15.0, 14.9, 15.9 | 22.1, 22.5, 22.2 | band search, K = 170 + 2/3 from phase 0, and the events run (now a binary band search of three or four bands and a start run of ring and bias, 11.0 at slow and 11.2 at tt against 13.9 and 13.6 for e30dc84 on one machine) |
+| selector | all | 15.0, 14.9, 15.9 | 22.1, 22.5, 22.2 | band search, K = 170 + 2/3 from phase 0, and the events run (now a binary band search of three or four bands and a start run of ring and bias, 11.0, 11.2 and 14.0 at slow, tt and fast against 13.9, 13.6 and 12.7 for e30dc84 on one shared machine, whose load moves these by a few minutes) |
 | spacing | slow | 91.5 | 155 | band search, then eleven runs of 26 ns (without mismatch at 2 ps, ten seeds now at 3 ps, and now a binary band search; 64.2 with the 3 ps seeds alone against 89.5 for e30dc84 on one machine) |
 | ripple | all | 14.7, 14.5, 14.7 (fast failed) | timed out at each | its own band fits, two fixed-vctrl runs, and three runs of eight periods at 3 ps; at fast the vdda run stops with "timestep too small" |
 | power | tt | 8.49 | timed out | its own band fits and fixed-vctrl runs, the feedback run and the power run at 3 ps |
