@@ -89,3 +89,95 @@ def test_refine_lands_on_the_target():
 def test_refine_refuses_a_falling_curve():
     with pytest.raises(operating.OperatingError):
         operating.refine(lambda points: [4e9 - 1e9 * v for v in points], 0.4, TARGET)
+
+
+# band search at the middle preset
+
+SLOW_MIDDLE = [3.7031e9, 3.4677e9, 3.2598e9, 3.0755e9, 2.9105e9, 2.7622e9, 2.6281e9, 2.5067e9]
+TT_MIDDLE = [4.1242e9, 3.8282e9, 3.5713e9, 3.3465e9, 3.1484e9, 2.9728e9, 2.8149e9, 2.6734e9]
+FAST_MIDDLE = [4.6825e9, 4.2830e9, 3.9474e9, 3.6602e9, 3.4121e9, 3.1959e9, 3.0043e9, 2.8352e9]
+
+
+def binary(frequencies, target=TARGET):
+    asked = []
+
+    def measure(band):
+        asked.append(band)
+        return frequencies[band]
+
+    band, found = operating.binary_band(measure, target)
+    assert set(found) == set(asked)
+    return band, asked
+
+
+def test_binary_search_matches_the_nearest_band():
+    # the middle-preset frequencies of e30dc84's search runs at slow, tt and fast
+    assert binary(SLOW_MIDDLE) == (2, [4, 2, 3])
+    assert binary(TT_MIDDLE) == (4, [4, 2, 3])
+    assert binary(FAST_MIDDLE) == (5, [4, 6, 5])
+    for target in [2.4e9 + 0.05e9 * k for k in range(30)]:
+        nearest = min(range(8), key=lambda band: abs(SLOW_MIDDLE[band] - target))
+        band, asked = binary(SLOW_MIDDLE, target)
+        assert band == nearest
+        assert len(asked) <= 4
+
+
+def test_binary_search_takes_the_slower_band_when_it_is_nearer():
+    frequencies = [3.6e9, 3.4e9, 3.25e9, 3.19e9, 3.0e9, 2.9e9, 2.8e9, 2.7e9]
+    assert binary(frequencies) == (3, [4, 2, 3])
+
+
+def test_binary_search_ends_of_the_bank():
+    assert binary([f * 2 for f in SLOW_MIDDLE]) == (7, [4, 6, 7])
+    assert binary([f / 2 for f in SLOW_MIDDLE]) == (0, [4, 2, 1, 0])
+
+
+def test_binary_search_refuses_bands_out_of_order():
+    frequencies = list(SLOW_MIDDLE)
+    frequencies[2] = 2.8e9
+    with pytest.raises(operating.OperatingError):
+        binary(frequencies)
+
+
+def test_binary_search_passes_a_failed_run_on():
+    def measure(band):
+        raise operating.OperatingError(f"band {band} gave no frequency")
+
+    with pytest.raises(operating.OperatingError):
+        operating.binary_band(measure, TARGET)
+
+
+# start run of the timing runs
+
+class Corner:
+    def __init__(self, folder):
+        self.folder, self.header, self.netlist = str(folder), "h.sp", "n.sp"
+
+
+def fake_start(monkeypatch, nodes):
+    decks = []
+
+    def run(folder, deck, name):
+        decks.append(deck)
+        if nodes is not None:
+            with open(f"{folder}/ring_nodes.txt", "w") as handle:
+                handle.write(nodes)
+
+    monkeypatch.setattr(operating.spice, "run", run)
+    return decks
+
+
+def test_start_state_reads_the_rail_and_bias(tmp_path, monkeypatch):
+    nodes = ".ic v(xbias.gref) = 0.32\n.ic v(vbn) = 0.66\n.ic v(vbp) = 0.37\n.ic v(xring.vring) = 0.402\n"
+    decks = fake_start(monkeypatch, nodes + ".ic v(xring.n0) = 0.1\n")
+    start = operating.start_state(Corner(tmp_path), "k.sp", 2, 0.2979)
+    assert ".ic v(xring.vring)=0.402" in start.splitlines()
+    assert "xring.n0" not in start
+    assert ".param band = 2" in decks[0] and ".param vctrl = 0.2979" in decks[0]
+    assert "wrnodev ring_nodes.txt" in decks[0]
+
+
+def test_start_state_without_its_nodes_fails(tmp_path, monkeypatch):
+    fake_start(monkeypatch, None)
+    with pytest.raises(operating.spice.SimulationError):
+        operating.start_state(Corner(tmp_path), "k.sp", 2, 0.2979)
