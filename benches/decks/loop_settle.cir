@@ -25,23 +25,32 @@ loop settling, transistor pfd, pump, filter and bias around a behavioural ring a
 Vvdda vdda 0 {vdd}
 Vvddd vddd 0 {vddd}
 
-* logic bits through kit buffers; the preset is let go and the pfd enabled at release
+* logic bits from sources through 1 kOhm, about a kit buffer's output resistance near ground, in
+* place of kit buffers; the preset is let go and the pfd enabled at release
 Vseten set_en 0 {vddd}
-Xbuf_en 0 vddd set_en en BUFx2_ASAP7_75t_R
+Ren set_en en 1k
+Cen en 0 {cwire}
 Vsetpfd_en set_pfd_en 0 pwl(0 0 {release} 0 {release+20p} {vddd})
-Xbuf_pfd_en 0 vddd set_pfd_en pfd_en BUFx2_ASAP7_75t_R
+Rpfd_en set_pfd_en pfd_en 1k
+Cpfd_en pfd_en 0 {cwire}
 Vsetpreset0 set_preset0 0 pwl(0 {vddd*(preset-2*floor(preset/2))} {release} {vddd*(preset-2*floor(preset/2))} {release+20p} 0)
-Xbuf_preset0 0 vddd set_preset0 preset0 BUFx2_ASAP7_75t_R
+Rpreset0 set_preset0 preset0 1k
+Cpreset0 preset0 0 {cwire}
 Vsetpreset1 set_preset1 0 pwl(0 {vddd*floor(preset/2)} {release} {vddd*floor(preset/2)} {release+20p} 0)
-Xbuf_preset1 0 vddd set_preset1 preset1 BUFx2_ASAP7_75t_R
+Rpreset1 set_preset1 preset1 1k
+Cpreset1 preset1 0 {cwire}
 Vsettrim0 set_trim0 0 {vddd*(trim-2*floor(trim/2))}
-Xbuf_trim0 0 vddd set_trim0 trim0 BUFx2_ASAP7_75t_R
+Rtrim0 set_trim0 trim0 1k
+Ctrim0 trim0 0 {cwire}
 Vsettrim1 set_trim1 0 {vddd*(floor(trim/2)-2*floor(trim/4))}
-Xbuf_trim1 0 vddd set_trim1 trim1 BUFx2_ASAP7_75t_R
+Rtrim1 set_trim1 trim1 1k
+Ctrim1 trim1 0 {cwire}
 Vsettrim2 set_trim2 0 {vddd*(floor(trim/4)-2*floor(trim/8))}
-Xbuf_trim2 0 vddd set_trim2 trim2 BUFx2_ASAP7_75t_R
+Rtrim2 set_trim2 trim2 1k
+Ctrim2 trim2 0 {cwire}
 Vsettrim3 set_trim3 0 {vddd*floor(trim/8)}
-Xbuf_trim3 0 vddd set_trim3 trim3 BUFx2_ASAP7_75t_R
+Rtrim3 set_trim3 trim3 1k
+Ctrim3 trim3 0 {cwire}
 
 * reference from 50 ohm with 20 ps edges, written by the bench
 .include reference.sp
