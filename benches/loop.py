@@ -9,7 +9,7 @@ import threading
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from hanzet_bench import agreement, bandfit, chunked, lock, logic, loopfit, operating, spice, waves  # noqa: E402
+from hanzet_bench import agreement, bandfit, chunked, decks, lock, logic, loopfit, operating, spice, waves  # noqa: E402
 
 REFERENCE = 400e6
 PERIOD = 1 / REFERENCE
@@ -36,6 +36,9 @@ FIT_STEP = 1 / (50 * 6e9)
 
 # pump currents at these codes, interpolated on a log scale between them
 TRIM_CODES = [0, 5, 10, 15]
+
+# the divider's delay repeats every output period once its start-up edges are dropped
+DIVIDER_PERIODS = 8
 
 # gate capacitance of the ring's current sources and enable switches
 STAGES = 8
@@ -178,7 +181,8 @@ def divider_delay(corner, kit):
     """Clock-to-fb delay of the transistor divider at N, from the divider bench's own run."""
     bench = spice.bench_module("divider")
     folder = os.path.join(corner.folder, "divider")
-    spice.run(folder, bench.deck(corner, N - 7, kit), "divider", urgent=True)
+    deck = spice.load_deck("divider", {"nsel": N - 7, "periods": DIVIDER_PERIODS})
+    spice.run(folder, decks.standalone(deck, corner, kit), "divider", urgent=True)
     errors, delay = bench.measure(corner, folder, N - 7)
     if errors:
         raise spice.SimulationError(f"the divider miscounts {errors} times at N = {N}")

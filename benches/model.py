@@ -15,7 +15,7 @@ import threading
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
 from hanzet_bench import (agreement, blockfit, counting, decks, lock, logicrun, loopfit, modelfile, noise,  # noqa: E402
-                          operating, sensitivity, spice, tuning, waves)
+                          operating, pump_runs, sensitivity, spice, tuning, waves)
 from hanzet_bench import pump as pumpcheck  # noqa: E402
 
 spice.report_cpu()
@@ -38,6 +38,8 @@ MEASURED_CODES = [3, 7, 11]
 # the model bench alone is also a fault's whole run, so it keeps more of its runs going at once
 MODEL_SLOTS = int(os.environ.get("MODEL_SLOTS", "4"))
 DIVIDER_NSEL = N - 7
+# divider runs: the delay repeats every output period once the start-up edges are dropped
+DIVIDER_PERIODS = 8
 TEMPERATURE_RANGE = (0.0, 100.0)
 
 # bias step
@@ -147,19 +149,33 @@ def measure_noise(corner):
     return found
 
 
-def measure_reset(pump, corner):
-    """Mean overlap of the up and down pulses over the pfd run's zero-skew cycles, which come first."""
+def pfd_job(corner, kit, pump):
+    """The pump bench's pfd deck cut to its first group, the zero-skew cycles, which is all that is read."""
+    deck = spice.load_deck("pump_pfd", {"trim": pump.LOOP_TRIM, "stop": f"{{start+{pump.CYCLES}*period-tail}}"})
+    return os.path.join(corner.folder, "pfd"), decks.standalone(deck, corner, kit), "pfd"
+
+
+def measure_zero_skew(pump, corner):
+    """Charge per cycle and mean overlap of the up and down pulses over the pfd run's zero-skew cycles."""
     folder = os.path.join(corner.folder, "pfd")
     values = decks.run_parameters(folder, "pfd", ["start", "period", "tail"])
-    edges = [values["start"] + k * values["period"] for k in range(pump.GROUPS * pump.CYCLES)]
+    start, period = values["start"], values["period"]
+    edges = [start + k * period for k in range(pump.CYCLES)]
     data = spice.waves(os.path.join(folder, "pfd.txt"), ["isense", "up", "dn", "ipfd", "icp", "ibias"],
-                       edges[-1] + values["period"] - values["tail"])
-    start, stop = edges[0] - 0.5e-9, edges[pump.CYCLES] - 0.5e-9
-    half = corner.vdd / 2
-    found = {name: (waves.crossings(data["time"], data[name], half, "rise", start, stop),
-                    waves.crossings(data["time"], data[name], half, "fall", start, stop)) for name in ("up", "dn")}
+                       edges[-1] + period - values["tail"])
+    charge = pump_runs.charges(data["time"], data["isense"], [edges[pump.CYCLES - pump.COUNTED:]], period,
+                               pump.CYCLE_LEAD)[0]
+    half, begin, end = corner.vdd / 2, start - 0.5e-9, start + pump.CYCLES * period - 0.5e-9
+    found = {name: (waves.crossings(data["time"], data[name], half, "rise", begin, end),
+                    waves.crossings(data["time"], data[name], half, "fall", begin, end)) for name in ("up", "dn")}
     widths = blockfit.overlaps(*found["up"], *found["dn"])
-    return sum(widths) / len(widths)
+    return charge, sum(widths) / len(widths)
+
+
+def divider_job(corner, kit):
+    """The divider bench's deck at N with DIVIDER_PERIODS counted, enough for its delay."""
+    deck = spice.load_deck("divider", {"nsel": DIVIDER_NSEL, "periods": DIVIDER_PERIODS})
+    return os.path.join(corner.folder, "divider"), decks.standalone(deck, corner, kit), "divider"
 
 
 def measure_leak(corner, vctrl):
@@ -273,18 +289,16 @@ def model_bench():
                                "maxstep": STEP_MAX, **line_levels(corner, band)}))
         jobs += [(os.path.join(corner.folder, f"trim{code}"), pump.current_deck(corner, code, kit), "pump")
                  for code in MEASURED_CODES]
-        jobs.append((os.path.join(corner.folder, "pfd"),
-                     decks.standalone(spice.load_deck("pump_pfd", {"trim": pump.LOOP_TRIM}), corner, kit), "pfd"))
+        jobs.append(pfd_job(corner, kit, pump))
         jobs.append((os.path.join(corner.folder, "leak"),
                      decks.standalone(spice.load_deck("pump_leak", {}), corner, kit), "leak"))
-        jobs.append((os.path.join(corner.folder, "divider"), divider.deck(corner, DIVIDER_NSEL, kit), "divider"))
+        jobs.append(divider_job(corner, kit))
         jobs.append(plain_job(corner, kit, "preset", "preset",
                               {"hold": f"{preset.HOLD:.6g}", "change": f"{preset.CHANGE:.6g}"}))
         spice.run_many(jobs, corner.jobs)
 
         trims = pump_table(corner, pump, MEASURED_CODES)
-        charges, _, _ = pump.measure_pfd(corner, os.path.join(corner.folder, "pfd"))
-        reset = measure_reset(pump, corner)
+        charge, reset = measure_zero_skew(pump, corner)
         leak = measure_leak(corner, vlock)
         errors, divider_delay = divider.measure(corner, os.path.join(corner.folder, "divider"), DIVIDER_NSEL)
         if errors:
@@ -311,7 +325,7 @@ def model_bench():
             "trim_codes": TRIM_CODES,
             "divider_delay_s": divider_delay,
             "pfd_reset_s": reset,
-            "pfd_charge_c": charges[0],
+            "pfd_charge_c": charge,
             "leak_a": leak,
             "target_crossover_hz": CROSSOVER,
             "kvco_error": KVCO_ERROR,
@@ -343,7 +357,7 @@ def model_bench():
         spice.figure("rail_pole_mhz", pole_rail / 1e6)
         spice.figure("divider_delay_ps", divider_delay * 1e12)
         spice.figure("pfd_reset_ps", reset * 1e12)
-        spice.figure("pfd_charge_fc", charges[0] * 1e15)
+        spice.figure("pfd_charge_fc", charge * 1e15)
         spice.figure("leak_na", leak * 1e9)
         spice.figure("isf_rms_rad_per_fc", isf_rms * 1e-15)
         spice.figure("isf_dc_rad_per_fc", isf_dc * 1e-15)
@@ -388,8 +402,7 @@ LOOP_FAILURES = (spice.SimulationError, waves.WaveError, blockfit.BlockError, mo
 
 
 def pfd_and_leak_jobs(corner, kit, pump):
-    return [(os.path.join(corner.folder, "pfd"),
-             decks.standalone(spice.load_deck("pump_pfd", {"trim": pump.LOOP_TRIM}), corner, kit), "pfd"),
+    return [pfd_job(corner, kit, pump),
             (os.path.join(corner.folder, "leak"), decks.standalone(spice.load_deck("pump_leak", {}), corner, kit),
              "leak")]
 
@@ -411,8 +424,7 @@ def loop_parameters(loop, corner, kit, plan, slots):
     for job in jobs:
         loop.limited(slots, job)
 
-    charges, _, _ = pump.measure_pfd(corner, os.path.join(corner.folder, "pfd"))
-    reset = measure_reset(pump, corner)
+    charge, reset = measure_zero_skew(pump, corner)
     leak = measure_leak(corner, plan["lock"])
     pole, pole_rail = measure_step(corner)
     values = {
@@ -429,7 +441,7 @@ def loop_parameters(loop, corner, kit, plan, slots):
         "trim_codes": TRIM_CODES,
         "divider_delay_s": plan["delay"],
         "pfd_reset_s": reset,
-        "pfd_charge_c": charges[0],
+        "pfd_charge_c": charge,
         "leak_a": leak,
     }
     comments = [
@@ -442,7 +454,7 @@ def loop_parameters(loop, corner, kit, plan, slots):
     spice.figure("bias_pole_mhz", pole / 1e6)
     spice.figure("rail_pole_mhz", pole_rail / 1e6)
     spice.figure("pfd_reset_ps", reset * 1e12)
-    spice.figure("pfd_charge_fc", charges[0] * 1e15)
+    spice.figure("pfd_charge_fc", charge * 1e15)
     spice.figure("leak_na", leak * 1e9)
     return path
 
