@@ -452,3 +452,55 @@ def test_edge_between_refuses_runs_that_disagree():
         lock.edge_between([[3.30e-9], [3.31e-9]], [0.28, 0.28], 0.28, PERIOD / 4)
     with pytest.raises(WaveError):
         lock.edge_between([[3.30e-9]], [0.27], 0.28, PERIOD / 4)
+
+
+def test_reference_source_from_an_offset():
+    whole = lock.reference_source([1e-9], PERIOD, 9e-9)
+    assert whole == lock.reference_source([1e-9], PERIOD, 9e-9, offset=0.0)
+    # 3.5 ns is the middle of the second rise, so the later run starts half way up
+    later = lock.reference_source([1e-9], PERIOD, 9e-9, offset=3.5e-9)
+    assert later.startswith("Vref_src ref_src 0 pwl(\n+ 0 {vdd*0.500000} 1.000000e-11 {vdd} 1.240000e-09 {vdd}")
+    assert "2.490000e-09 0 2.510000e-09 {vdd}" in later
+    low = lock.reference_source([1e-9], PERIOD, 9e-9, offset=4.9e-9)
+    assert low.startswith("Vref_src ref_src 0 pwl(\n+ 0 0 1.090000e-09 0 1.110000e-09 {vdd}")
+    for offset in (-1e-9, 9e-9):
+        with pytest.raises(WaveError):
+            lock.reference_source([1e-9], PERIOD, 9e-9, offset=offset)
+
+
+NODES = """* Intermediate Transient Solution
+* Circuit: loop settling
+* Recorded at simulation time: 1.5e-07
+.ic v(vdda) = 0.7
+.ic v(phase) = 12.3457
+.ic v(vctrl) = 0.351234
+.ic v(vint) = 0.35
+.ic v(fb) = 0.00012
+.ic v(xpfd.n3) = 0.699
+"""
+
+
+def test_resume_state_keeps_every_node_and_the_exact_values():
+    moment, state = lock.resume_state(NODES, {"phase": 12.345678901})
+    assert moment == 1.5e-7
+    lines = state.splitlines()
+    assert len(lines) == 6 and ".ic v(vdda)=0.7" in lines and ".ic v(xpfd.n3)=0.699" in lines
+    assert ".ic v(phase)=12.345678901" in lines and ".ic v(vctrl)=0.351234" in lines
+
+
+@pytest.mark.parametrize("text, message", [
+    (NODES.replace("* Recorded at simulation time: 1.5e-07\n", ""), "time"),
+    (NODES.replace(".ic v(phase) = 12.3457\n", ""), "phase"),
+    (NODES.replace("0.351234", "nan"), "not finite"),
+    (NODES.replace("0.351234", "0.35x"), "not a number"),
+    (NODES + "v(vbp) 0.3\n", "not an .ic line"),
+    ("", "time"),
+])
+def test_resume_state_refuses_garbled_or_partial_voltages(text, message):
+    with pytest.raises(WaveError, match=message):
+        lock.resume_state(text)
+
+
+def test_resume_state_refuses_an_exact_value_for_a_missing_node():
+    with pytest.raises(WaveError, match="vbp"):
+        lock.resume_state(NODES, {"vbp": 0.3})

@@ -204,3 +204,76 @@ def test_a_run_still_moving_reaches_the_cap_undecided():
     assert judge.result is not None and not judge.result["settled"]
     # 39 period means, 38 periods apart
     assert judge.result["vctrl_move"] == pytest.approx(38 * loop.PERIOD * 1e4, rel=1e-3)
+
+
+# the handover to a second run at the larger cap
+
+def handed_over(monkeypatch, tmp_path, errors, nodes=None):
+    """The judge of a run split at the handover, fed by stand-ins of both runs; and the resume given."""
+    timing = {"release": RELEASE, "stop": RELEASE + 4000 * loop.PERIOD, "error": -1.125e-9}
+    pieces = list(chunks(errors))
+    resumed = []
+
+    def job(corner, kit, plan, step, tag="", resume=None):
+        resumed.append((step, resume))
+        return (str(tmp_path), "deck", "settle"), timing
+
+    def run(folder, deck, name, vectors, ends, decide, urgent=False):
+        shift = resumed[-1][1][0] if resumed[-1][1] else 0.0
+        while pieces:
+            end, samples = pieces.pop(0)
+            given = dict(samples, time=[moment - shift for moment in samples["time"]])
+            given["v(phase)"] = [3.0 + moment * 1e6 for moment in samples["time"]]
+            given["v(vint)"] = [0.34] * len(samples["time"])
+            reached = given["time"][-1]
+            reason = decide(given, reached)
+            if reason == "handover":
+                with open(tmp_path / "settle_nodes.txt", "w") as handle:
+                    handle.write(nodes or f"* Intermediate Transient Solution\n* Recorded at simulation time: "
+                                          f"{reached:.6g}\n.ic v(phase) = 3.1\n.ic v(vctrl) = 0.35\n"
+                                          f".ic v(vint) = 0.34\n.ic v(fb) = 0\n.ic v(xcp.n1) = 0.2\n")
+            if reason:
+                return "log", reason, reached
+        return "log", None, ends[-1]
+
+    monkeypatch.setattr(loop, "settle_job", job)
+    monkeypatch.setattr(loop.chunked, "run", run)
+    monkeypatch.setattr(loop, "HANDOVER", True)
+    judge, stop = loop.settle_once(types.SimpleNamespace(vdd=0.7), None, None, loop.SETTLE_STEP)
+    return judge, stop, resumed
+
+
+def test_a_handed_over_run_is_judged_as_the_whole(monkeypatch, tmp_path):
+    errors = [-1.125e-9 * 0.85 ** k + 1e-12 for k in range(200)]
+    whole, reason, end = judged(errors)
+    judge, stop, resumed = handed_over(monkeypatch, tmp_path, errors)
+    assert [step for step, _ in resumed] == [loop.SETTLE_STEP, loop.HANDOVER_STEP]
+    offset, state = resumed[1][1]
+    assert stop["handover"] == offset and stop["reason"] == reason == "settled"
+    # acquisition within an eighth of a period comes 11 cycles after release, the handover two chunks on
+    assert RELEASE + 11 * loop.PERIOD < offset < RELEASE + (11 + loop.HANDOVER_CYCLES + 2 * loop.CHUNK_CYCLES) * loop.PERIOD
+    assert f".ic v(phase)={3.0 + offset * 1e6!r}" in state and ".ic v(xcp.n1)=0.2" in state
+    assert ".ic v(vctrl)=0.35" in state and ".ic v(phase) = 3.1" not in state
+    assert judge.result["errors"] == whole.result["errors"]
+    assert judge.result["settle_time"] == whole.result["settle_time"]
+    assert judge.result["static_offset"] == whole.result["static_offset"]
+
+
+def test_a_handover_without_node_voltages_fails(monkeypatch, tmp_path):
+    errors = [-1.125e-9 * 0.85 ** k + 1e-12 for k in range(200)]
+    with pytest.raises(loop.waves.WaveError, match="phase"):
+        handed_over(monkeypatch, tmp_path, errors, "* Recorded at simulation time: 4e-08\n.ic v(vctrl) = 0.35\n")
+
+
+def test_a_handover_from_another_time_fails(monkeypatch, tmp_path):
+    errors = [-1.125e-9 * 0.85 ** k + 1e-12 for k in range(200)]
+    nodes = ("* Recorded at simulation time: 1e-09\n.ic v(phase) = 3\n.ic v(vctrl) = 0.35\n.ic v(vint) = 0.34\n"
+             ".ic v(fb) = 0\n")
+    with pytest.raises(spice.SimulationError, match="stopped at"):
+        handed_over(monkeypatch, tmp_path, errors, nodes)
+
+
+def test_no_handover_before_acquisition(monkeypatch, tmp_path):
+    errors = [-1.125e-9 * 0.99 ** k for k in range(60)]
+    judge, stop, resumed = handed_over(monkeypatch, tmp_path, errors)
+    assert len(resumed) == 1 and stop["handover"] is None
