@@ -57,12 +57,6 @@ START_TOLERANCE = PERIOD / 8
 # then made again at the 2 ps cap, which no corner has failed. The step check compares the two.
 SETTLE_STEP = 3e-12
 FALLBACK_STEP = 2e-12
-# Trial of a larger cap once the loop has acquired: the run hands over at a chunk end HANDOVER_CYCLES
-# reference cycles after acquisition to a second run that starts from every node voltage of the first.
-# LOOP_HANDOVER=1 turns it on.
-HANDOVER = os.environ.get("LOOP_HANDOVER", "0") == "1"
-HANDOVER_STEP = 6e-12
-HANDOVER_CYCLES = 8
 SETTLE_VECTORS = ["ref", "fb", "vctrl", "vint", "vbp"]
 STOP_REASONS = {"settled": 0, "slip": 1, "cap": 2}
 
@@ -246,23 +240,19 @@ def settle_cap(corner):
     return math.ceil((ACQUISITION + CAP_ZERO_SPANS * zero_span(corner)) / PERIOD)
 
 
-def settle_job(corner, kit, plan, max_step, tag="", resume=None):
-    """The settling run's job and timing; resume (time, .ic lines) makes the run that goes on from there."""
+def settle_job(corner, kit, plan, max_step, tag=""):
     edges, error, release = settle_reference(plan)
     stop = release + settle_cap(corner) * PERIOD
-    offset, state = resume or (0.0, f".ic v(phase)=0 v(vctrl)={plan['preset_level']:.6f} "
-                                     f"v(vint)={plan['preset_level']:.6f}\n")
-    folder = prepare(os.path.join(corner.folder, "settle" + tag), corner, kit, state=state,
-                     reference=lock.reference_source(edges, PERIOD, stop, offset=offset))
+    folder = prepare(os.path.join(corner.folder, "settle" + tag), corner, kit,
+                     reference=lock.reference_source(edges, PERIOD, stop))
     coefficients = plan["ring_fit"]
     deck = spice.load_deck("loop_settle", {
         "trim": plan["trim"], "preset": PRESET_CODES[plan["preset"]], "preset_level": f"{plan['preset_level']:.6f}",
-        "release": f"{release:.6g}", "tstop": f"{stop - offset:.6g}", "max_step": f"{max_step:.4g}",
+        "release": f"{release:.6g}", "tstop": f"{stop:.6g}", "max_step": f"{max_step:.4g}",
         "target": f"{TARGET:.9g}", "divide": N, "divider_delay": f"{plan['delay']:.6g}",
         "ring_c0": f"{coefficients[0]:.9e}", "ring_c1": f"{coefficients[1]:.9e}", "ring_c2": f"{coefficients[2]:.9e}",
         "vbp_low": f"{plan['vbp_range'][0]:.6f}", "vbp_high": f"{plan['vbp_range'][1]:.6f}",
         "cgate_vbn": f"{plan['cvbn']:.4e}", "cgate_vbp": f"{plan['cvbp']:.4e}",
-        "offset": f"{offset!r}", "released": int(bool(resume)),
     })
     # rounded as the deck prints them, so the checks of the record agree with the deck
     timing = {"release": float(f"{release:.6g}"), "stop": float(f"{stop:.6g}"), "error": error}
@@ -289,7 +279,6 @@ class SettleJudge:
         self.timing = timing
         self.record = lock.Record(corner.vdd / 2, timing["release"])
         self.result, self.error = None, "no reference edge with a divider edge after it"
-        self.acquired, self.cycles = None, 0
 
     def __call__(self, samples, reached):
         self.record.extend({"time": samples["time"], "ref": samples["v(ref)"], "fb": samples["v(fb)"],
@@ -299,9 +288,7 @@ class SettleJudge:
             return None
         errors = loopfit.edge_errors(references, feedbacks)
         lock.check_start(errors, self.timing["error"], START_TOLERANCE)
-        acquired, _, slips = lock.slips_after_acquisition(references, feedbacks, errors, ACQUIRED_WITHIN)
-        slipped = bool(slips)
-        self.acquired, self.cycles = acquired, len(references)
+        slipped = bool(lock.slips_after_acquisition(references, feedbacks, errors, ACQUIRED_WITHIN)[2])
 
         self.result = None
         try:
@@ -316,63 +303,14 @@ class SettleJudge:
             return "slip"
         return "settled" if result["settled"] else None
 
-    def acquired_for(self):
-        """Reference cycles judged since acquisition, 0 before it."""
-        return 0 if self.acquired is None else self.cycles - self.acquired
-
 
 def settle_once(corner, kit, plan, max_step, tag=""):
     """The settling run in chunks until its judge decides or the cap; returns the judge and the stop."""
-    if HANDOVER and max_step == SETTLE_STEP:
-        return settle_handed_over(corner, kit, plan, tag)
     job, timing = settle_job(corner, kit, plan, max_step, tag)
     judge = SettleJudge(corner, timing)
     vectors = [f"v({name})" for name in SETTLE_VECTORS]
     _, reason, reached = chunked.run(*job, vectors, settle_ends(timing), judge, urgent=True)
     return judge, dict(timing, reason=reason or "cap", reached=reached)
-
-
-def settle_handed_over(corner, kit, plan, tag=""):
-    """The settling run at SETTLE_STEP up to acquisition, then on from its node voltages at HANDOVER_STEP."""
-    job, timing = settle_job(corner, kit, plan, SETTLE_STEP, tag)
-    judge = SettleJudge(corner, timing)
-    vectors = [f"v({name})" for name in SETTLE_VECTORS]
-    ends = settle_ends(timing)
-    last = {}
-
-    def first(samples, reached):
-        last.update({name: values[-1] for name, values in samples.items() if values})
-        reason = judge(samples, reached)
-        if reason is None and judge.acquired_for() >= HANDOVER_CYCLES:
-            return "handover"
-        return reason
-
-    _, reason, reached = chunked.run(*job, vectors + ["v(phase)"], ends, first, urgent=True)
-    if reason != "handover":
-        return judge, dict(timing, reason=reason or "cap", reached=reached, handover=None)
-
-    # wrnodev keeps six digits, so the phase and the filter take the run's own last samples
-    exact = {name: last[f"v({name})"] for name in ("phase", "vctrl", "vint")}
-    path = os.path.join(job[0], "settle_nodes.txt")
-    try:
-        with open(path) as handle:
-            recorded, state = lock.resume_state(handle.read(), exact)
-    except OSError as error:
-        raise spice.SimulationError(f"the settling run left no node voltages: {error}") from None
-    if abs(recorded - reached) > 1e-5 * reached or abs(last["time"] - reached) > 1e-5 * reached:
-        raise spice.SimulationError(f"the node voltages are from {recorded:.6g} s, the run stopped at {reached:.6g} s")
-    offset = reached
-    later, _ = settle_job(corner, kit, plan, HANDOVER_STEP, tag + "_handover", (offset, state))
-
-    def second(samples, reached):
-        kept = [index for index, moment in enumerate(samples["time"]) if moment + offset > judge.record.time[-1]]
-        shifted = {name: [values[index] for index in kept] for name, values in samples.items()}
-        shifted["time"] = [moment + offset for moment in shifted["time"]]
-        return judge(shifted, reached + offset)
-
-    rest = [end - offset for end in ends if end > offset * (1 + 1e-9)]
-    _, reason, reached = chunked.run(*later, vectors, rest, second, urgent=True)
-    return judge, dict(timing, reason=reason or "cap", reached=reached + offset, handover=offset)
 
 
 def holding(slots, work, held=False):

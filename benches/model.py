@@ -550,8 +550,6 @@ def loop_bench(options):
 
     judge, stop, step = settling.outcome()
     spice.figure("settle_step_ps", step * 1e12)
-    if stop.get("handover") is not None:
-        spice.figure("settle_handover_ns", stop["handover"] * 1e9)
     print(f"loop bench: settling run stopped at {stop['reached'] * 1e9:.1f} ns ({stop['reason']})", file=sys.stderr)
     settled = loop.judge_settle(judge, stop)
     loop.settle_figures(settled, stop, plan["fits"])

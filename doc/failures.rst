@@ -564,6 +564,36 @@ Sign-off run
        quarter more CPU for this bench.
 
 
+Run cuts
+--------
+
+A cut of a run is kept only where a comparison with the run it replaces
+moves no figure by more than a tenth of its margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - What stands instead
+   * - The settling run handed over to a 6 ps cap 8 reference cycles after
+       acquisition (at 152 ns, from every node voltage of the 3 ps run) moved
+       the static offset at tt from -1.35 to 2.085 ps and the settling time
+       from 590.3 to 550.3 ns. The tail-mean test of lock (10 ps) had 8.65 ps
+       of margin, so a tenth of it is 0.865 ps. loop.settled stayed 1, the
+       model's settling error stayed 1.714%, and the run took about 6.4 CPU
+       minutes against 12.6 (its processes sampled every 10 s). Runs:
+       commit cfec6fc with LOOP_HANDOVER=1, benches/model.py --loop --stage
+       settle, against the loop bench of commit 6a928d7 at tt, both outside
+       CI.
+     - The phase errors of the two runs agree exactly up to the handover
+       and then part by about 0.1 ps a cycle, growing to 3.4 ps at the
+       end. A handover at the 3 ps cap was not run, so the effect of the
+       larger cap has not been separated from that of the restart.
+     - The settling run keeps its 3 ps cap from release to the end, and
+       the handover is not kept.
+
 Loop model
 ----------
 

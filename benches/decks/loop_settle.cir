@@ -21,25 +21,22 @@ loop settling, transistor pfd, pump, filter and bias around a behavioural ring a
 .param cgate_vbn = 100f
 .param cgate_vbp = 100f
 .param sharpness = 40
-.param offset = 0
-.param released = 0
 
 Vvdda vdda 0 {vdd}
 Vvddd vddd 0 {vddd}
 
 * logic bits from sources through 1 kOhm, about a kit buffer's output resistance near ground, in
-* place of kit buffers; the preset is let go and the pfd enabled at release, or both are already
-* so in a run that goes on from another (released = 1)
+* place of kit buffers; the preset is let go and the pfd enabled at release
 Vseten set_en 0 {vddd}
 Ren set_en en 1k
 Cen en 0 {cwire}
-Vsetpfd_en set_pfd_en 0 pwl(0 {vddd*released} {release} {vddd*released} {release+20p} {vddd})
+Vsetpfd_en set_pfd_en 0 pwl(0 0 {release} 0 {release+20p} {vddd})
 Rpfd_en set_pfd_en pfd_en 1k
 Cpfd_en pfd_en 0 {cwire}
-Vsetpreset0 set_preset0 0 pwl(0 {(1-released)*vddd*(preset-2*floor(preset/2))} {release} {(1-released)*vddd*(preset-2*floor(preset/2))} {release+20p} 0)
+Vsetpreset0 set_preset0 0 pwl(0 {vddd*(preset-2*floor(preset/2))} {release} {vddd*(preset-2*floor(preset/2))} {release+20p} 0)
 Rpreset0 set_preset0 preset0 1k
 Cpreset0 preset0 0 {cwire}
-Vsetpreset1 set_preset1 0 pwl(0 {(1-released)*vddd*floor(preset/2)} {release} {(1-released)*vddd*floor(preset/2)} {release+20p} 0)
+Vsetpreset1 set_preset1 0 pwl(0 {vddd*floor(preset/2)} {release} {vddd*floor(preset/2)} {release+20p} 0)
 Rpreset1 set_preset1 preset1 1k
 Cpreset1 preset1 0 {cwire}
 Vsettrim0 set_trim0 0 {vddd*(trim-2*floor(trim/2))}
@@ -74,23 +71,20 @@ Bphase 0 phase i={ring_c0}+{ring_c1}*min(max(v(vbp),{vbp_low}),{vbp_high})+{ring
 Cphase phase 0 1
 Rphase phase 0 1e15
 
-* divider output, rising as the ring's phase passes a multiple of the ratio; offset is the start
-* time of a run that goes on from another
-Bfb fb_src 0 v={vdd}/2*(1+tanh({sharpness}*sin(2*pi*({target}*(time+{offset})+v(phase)-{target*divider_delay})/{divide})))
+* divider output, rising as the ring's phase passes a multiple of the ratio
+Bfb fb_src 0 v={vdd}/2*(1+tanh({sharpness}*sin(2*pi*({target}*time+v(phase)-{target*divider_delay})/{divide})))
 Rfb fb_src fb 50
 Cfb fb 0 {cwire}
 
 * The sequencer releases a preset that has settled, so both filter nodes start at its level. Left
 * to the operating point, the filter started 0.2 V short at tt whenever source stepping failed and
-* the 2 ns transient start took over. The bench writes these .ic lines, or every node's voltage at
-* the end of the run that this one goes on from
-.include state.sp
+* the 2 ns transient start took over
+.ic v(phase)=0 v(vctrl)={preset_level} v(vint)={preset_level}
 
 .tran {max_step} {tstop} 0 {max_step}
 
 .control
 run
 wrdata settle.txt v(ref) v(fb) v(vctrl) v(vint) v(vbp)
-wrnodev settle_nodes.txt
 .endc
 .end

@@ -15,13 +15,11 @@ TAIL_VCTRL = 0.5e-3
 TAIL_TREND = 0.5e-12
 
 
-def reference_source(rises, period, stop, edge=20e-12, offset=0.0):
+def reference_source(rises, period, stop, edge=20e-12):
     """PWL source of the reference (node ref_src, high at {vdd}), rising at the given times.
 
     Edges go on every period after the last given one up to stop, and a
-    half-period high time follows each rise. With an offset the source is
-    that of a run starting at offset: it begins at the level of the whole
-    source there, and every time is taken from offset.
+    half-period high time follows each rise.
     """
     if not rises or period <= 0:
         raise WaveError("the reference needs a first edge and a positive period")
@@ -30,26 +28,12 @@ def reference_source(rises, period, stop, edge=20e-12, offset=0.0):
         raise WaveError("reference edges closer than half a period")
     if times[0] < edge:
         raise WaveError(f"first reference edge at {times[0]:.3g} s, before its own rise time")
-    if not 0 <= offset < stop:
-        raise WaveError(f"offset {offset:.6g} s lies outside the run")
     while times[-1] + period < stop:
         times.append(times[-1] + period)
-    corners = [(0.0, 0.0)]
+    points = ["0 0"]
     for rise in times:
-        corners += [(rise - edge / 2, 0.0), (rise + edge / 2, 1.0), (rise + period / 2 - edge / 2, 1.0),
-                    (rise + period / 2 + edge / 2, 0.0)]
-    if offset:
-        later = [index for index, (moment, _) in enumerate(corners) if moment > offset]
-        if not later:
-            raise WaveError(f"no reference edge after {offset:.6g} s")
-        (before, low), (after, high) = corners[later[0] - 1], corners[later[0]]
-        level = low + (high - low) * (offset - before) / (after - before)
-        corners = [(0.0, level)] + [(moment - offset, value) for moment, value in corners[later[0]:]]
-
-    def volts(value):
-        return "0" if value == 0 else "{vdd}" if value == 1 else f"{{vdd*{value:.6f}}}"
-
-    points = [f"{moment:.6e} {volts(value)}" if moment else f"0 {volts(value)}" for moment, value in corners]
+        points += [f"{rise - edge / 2:.6e} 0", f"{rise + edge / 2:.6e} {{vdd}}",
+                   f"{rise + period / 2 - edge / 2:.6e} {{vdd}}", f"{rise + period / 2 + edge / 2:.6e} 0"]
     lines = ["Vref_src ref_src 0 pwl("]
     for index in range(0, len(points), 8):
         lines.append("+ " + " ".join(points[index:index + 8]))
@@ -296,50 +280,6 @@ def initial_conditions(text, prefix="xdut."):
     if missing:
         raise WaveError(f"the start run has no node of {', '.join(name.rstrip('.') for name in missing)}")
     return "\n".join(lines) + "\n"
-
-
-RESUME_TIME = re.compile(r"^\*\s*Recorded at simulation time:\s*(\S+)\s*$", re.IGNORECASE)
-RESUME_NEEDED = ("phase", "vctrl", "vint", "fb")
-
-
-def resume_state(text, exact=None):
-    """Time and .ic lines of every node from what wrnodev wrote at the end of a run, for a run that goes on.
-
-    The time comes from wrnodev's own header, and the nodes in
-    RESUME_NEEDED must be among the lines. exact gives nodes whose value
-    replaces wrnodev's, which keeps only six digits.
-    """
-    exact = {name.lower(): value for name, value in (exact or {}).items()}
-    moment, lines, seen = None, [], set()
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        found = RESUME_TIME.match(line)
-        if found:
-            try:
-                moment = float(found.group(1))
-            except ValueError:
-                raise WaveError(f"node line {number} gives a time that is not a number") from None
-            continue
-        if not line or line.startswith("*"):
-            continue
-        match = START_LINE.match(line)
-        if not match:
-            raise WaveError(f"node line {number} is not an .ic line: {line[:80]}")
-        try:
-            volts = float(match.group(2))
-        except ValueError:
-            raise WaveError(f"node line {number} has a value that is not a number") from None
-        if not math.isfinite(volts):
-            raise WaveError(f"node line {number} has a value that is not finite")
-        node = match.group(1).lower()
-        seen.add(node)
-        lines.append(f".ic v({node})={exact.get(node, volts)!r}")
-    if moment is None or not moment > 0:
-        raise WaveError("the node voltages give no time after the start of the run")
-    missing = [name for name in RESUME_NEEDED + tuple(exact) if name not in seen]
-    if missing:
-        raise WaveError(f"the node voltages have no {', '.join(missing)}")
-    return moment, "\n".join(lines) + "\n"
 
 
 def edge_between(edges, voltages, vctrl, tolerance):
