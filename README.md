@@ -79,7 +79,7 @@ Every bench makes its own ngspice runs, and none keeps a run for another bench o
 | `make sensitivity` | raises one device's threshold by 20 mV at a time at a corner (`CORNER`, default slow) and prints each device type's sigma per adjacent spacing and its share, with the ring's and the path's totals (table in build/sensitivity/CORNER.txt); about 40 CPU minutes at slow |
 | `make plots` | draws doc/plots/*.png from the run folders of a sign-off run (`PLOT_RUN`, default build/signoff/hanzet); installs matplotlib if it is missing |
 
-The selector, divider and ring decks, the fixed-vctrl runs that set a lock voltage and the ten-cycle runs keep a 2 ps maximum step. The selector's K = 65 case at 1.2 ps (a 1 ps run stops at 8.257 ns with "timestep too small") agreed with the 2 ps run within 0.046 ps of phase spacing and 0.035 ps of period, each against its own measured step, and took 1.7 times the CPU. The ripple and power decks take a 3 ps cap, which moved the slow ripple sum from 6.339 to 6.328 ps and the tt power from 5.089 to 5.090 mW (commit 15d4381 against its parent, outside CI). The ten-cycle runs stay at 2 ps, because at 3 ps the run without the step drifted 12.6 ps in ten cycles at fast against 1.90 ps (`benches/model.py --loop --ten-step-check` on commit fd9bf46, outside CI, recorded in doc/failures.rst). Static control bits that never switch in a run come from their source through 1 kOhm in place of a kit buffer. In the loop decks at tt that moved the correction from 66.24 to 66.22%, the drift from 2.166 to 2.181 ps and the model error from 2.972 to 2.935% (commit f693539 against its parent, outside CI).
+The selector, divider and ring decks, the fixed-vctrl runs that set a lock voltage and the ten-cycle runs keep a 2 ps maximum step. The selector's K = 65 case at 1.2 ps (a 1 ps run stops at 8.257 ns with "timestep too small") agreed with the 2 ps run within 0.046 ps of phase spacing and 0.035 ps of period, each against its own measured step, and took 1.7 times the CPU. The ripple and power decks take a 3 ps cap, which moved the slow ripple sum from 6.339 to 6.328 ps and the tt power from 5.089 to 5.090 mW (commit 15d4381 against its parent, outside CI). The ten-cycle runs stay at 2 ps, because at 3 ps the run without the step drifted 12.6 ps in ten cycles at fast against 1.90 ps (`benches/model.py --loop --ten-step-check` on commit fd9bf46, outside CI, recorded in doc/failures.rst). Static control bits that never switch in a run come from their source through 1 kOhm in place of a kit buffer. In the loop decks at tt that moved the correction from 66.24 to 66.22%, the drift from 2.166 to 2.181 ps and the model error from 2.972 to 2.935% (commit f693539 against its parent, outside CI). The settling deck now takes every logic bit that way, the pfd enable and the preset bits included, and the model and loop benches run the pump bench's pfd deck over its three zero-skew cycles and the divider deck over 8 periods, which is all they read. At tt that left every loop figure as it was except settle_spread_ps (0.03379 to 0.03381 ps), settle_trend_ps (-0.4792 to -0.4797 ps, against the judge's 0.5) and settle_vctrl_move_mv (0.001881 to 0.001885), and the loop bench took 47.1 CPU minutes against 51.6. Every model bench figure at tt stayed as it was, at 10.2 CPU minutes against 11.0 (both benches in signoff sim of commit 6a928d7 against e30dc84, outside CI, on a machine shared with other runs).
 
 ## CPU time of the benches
 
