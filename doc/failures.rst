@@ -587,10 +587,13 @@ moves no figure by more than a tenth of its margin.
        commit cfec6fc with LOOP_HANDOVER=1, benches/model.py --loop --stage
        settle, against the loop bench of commit 6a928d7 at tt, both outside
        CI.
-     - The phase errors of the two runs agree exactly up to the handover
-       and then part by about 0.1 ps a cycle, growing to 3.4 ps at the
-       end. A handover at the 3 ps cap was not run, so the effect of the
-       larger cap has not been separated from that of the restart.
+     - The larger cap itself. The phase errors of the two runs agree
+       exactly up to the handover and then part by about 0.1 ps a cycle,
+       growing to 3.4 ps at the end. The same handover at the 3 ps cap
+       stayed within 0.11 ps of the run in one piece at every cycle and
+       settled at 590.3 ns to -1.35 ps, so the restart from the node
+       voltages is continuous (same commit, HANDOVER_STEP set to 3 ps by
+       hand, outside CI).
      - The settling run keeps its 3 ps cap from release to the end, and
        the handover is not kept.
 
