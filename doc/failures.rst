@@ -728,3 +728,22 @@ failed are listed here.
        0.031 ps at most.
      - The spacing bench keeps its 3 ns wait (synthesis.RAIL_SETTLE) and
        its old start.
+   * - The settling run handed over to a 6 ps cap 8 reference cycles after
+       acquisition (at 152 ns, from every node voltage of the 3 ps run) moved
+       the static offset at tt from -1.35 to 2.085 ps and the settling time
+       from 590.3 to 550.3 ns. The tail-mean test of lock (10 ps) had 8.65 ps
+       of margin, so a tenth of it is 0.865 ps. loop.settled stayed 1, the
+       model's settling error stayed 1.714%, and the run took about 6.4 CPU
+       minutes against 12.6 (its processes sampled every 10 s). Runs:
+       commit cfec6fc with LOOP_HANDOVER=1, benches/model.py --loop --stage
+       settle, against the loop bench of commit 6a928d7 at tt, both outside
+       CI.
+     - The larger cap itself. The phase errors of the two runs agree
+       exactly up to the handover and then part by about 0.1 ps a cycle,
+       growing to 3.4 ps at the end. The same handover at the 3 ps cap
+       stayed within 0.11 ps of the run in one piece at every cycle and
+       settled at 590.3 ns to -1.35 ps, so the restart from the node
+       voltages is continuous (same commit, HANDOVER_STEP set to 3 ps by
+       hand, outside CI).
+     - The settling run keeps its 3 ps cap from release to the end, and
+       the handover is not kept.
