@@ -1,5 +1,5 @@
 Design failures
-========
+===============
 Each entry is a failure met while the blocks were designed, with its cause
 and the fix that is in the design now. The run that showed it is named where
 it was kept.
@@ -712,7 +712,6 @@ failed are listed here.
        through.
      - A direct start whose operating point fails or whose step collapses
        is run again with the deck's own rest start (spice.DIRECT_FAILED).
-=======
    * - The spacing bench's timing runs were started from a 1 ns start run
        of ring and bias (rail held until 1 ns, en at 1.5 ns in place of
        3 ns). At slow, spacing.period_error_ps went from 0.8735 to
