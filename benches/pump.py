@@ -1,19 +1,20 @@
 #!/usr/bin/env python3
-"""Charge pump on its bias: currents over the window and trim, a pfd transient, and the filter preset."""
+"""Charge pump on its bias: up and down currents over the control window at the loop's trim.
+
+The model and loop benches load this script for their own pump current and pfd runs.
+"""
 
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from hanzet_bench import decks, pump, pump_runs, spice, waves  # noqa: E402
+from hanzet_bench import decks, pump, pump_runs, spice  # noqa: E402
 
 spice.report_cpu()
 
 KIT = ["BUFx2_ASAP7_75t_R"]
-CODES = list(range(16))
 LOOP_TRIM = 7
-REFERENCE_PERIOD = 2.5e-9
 
 # mean of each current over the last part of its window
 MEASURE = 1.2e-9
@@ -56,80 +57,33 @@ def measure_pfd(corner, folder):
     return charges, reset, power
 
 
-def measure_preset(folder):
-    values = decks.run_parameters(folder, "preset", ["change", "wait"])
-    data = spice.waves(os.path.join(folder, "preset.txt"), ["vctrl", "vint", "low"], values["change"] + values["wait"])
-    return pump_runs.preset_error(data["vctrl"], data["vint"], data["low"])
-
-
-def measure_leak(corner, folder):
-    values = decks.run_parameters(folder, "leak", ["margin", "sweep_step"])
-    span = corner.vdd - 2 * values["margin"]
-    points = int((span + values["sweep_step"] / 10) / values["sweep_step"]) + 1
-    data = waves.read_wrdata(os.path.join(folder, "leak.txt"), ["ihold"])
-    return pump_runs.leakage(data["ihold"], points)
+def trim_figures(currents):
+    """Mismatch, mean currents and droop from the (up, down) pairs at the middle, low end and high end."""
+    if len(currents) != 3:
+        raise pump.PumpError(f"{len(currents)} window levels, expected 3")
+    middle, low_end, high_end = (sum(pair) / 2 for pair in currents)
+    return {"mismatch_pct": pump.worst_mismatch_pct(currents),
+            "icp_mid_ua": middle * 1e6,
+            "icp_low_end_ua": low_end * 1e6,
+            "icp_high_end_ua": high_end * 1e6,
+            "droop_mid_pct": pump.droop_pct([low_end, high_end], middle)}
 
 
 def main():
     try:
         corner = spice.Corner()
         kit = spice.kit_cells(KIT, os.path.join(corner.folder, "kit_cells.sp"))
-
-        def folder(name):
-            return os.path.join(corner.folder, name)
-
-        runs = [("pfd", "pump_pfd", {"trim": LOOP_TRIM}, "pfd"),
-                ("preset", "pump_preset", {}, "preset"),
-                ("leak", "pump_leak", {}, "leak")]
-        runs += [(f"trim{code}", "pump_current", {"code": code}, "pump") for code in CODES]
-        jobs = []
-        for name, deck, values, run_name in runs:
-            spice.write_includes(folder(name), corner, kit)
-            jobs.append((folder(name), spice.load_deck(deck, values), run_name))
-        spice.run_many(jobs, corner.jobs)
-
-        currents, supplies = {}, {}
-        for code in CODES:
-            currents[code], supplies[code] = measure_currents(corner, folder(f"trim{code}"))
-        charges, reset, power = measure_pfd(corner, folder("pfd"))
-        preset_error = measure_preset(folder("preset"))
-        leak = measure_leak(corner, folder("leak"))
-
-        middle = {code: sum(rows[0]) / 2 for code, rows in currents.items()}
-        steps = pump.steps_pct([middle[code] for code in CODES])
-        droops = [pump.droop_pct([sum(rows[1]) / 2, sum(rows[2]) / 2], middle[code])
-                  for code, rows in currents.items()]
-        mismatch = pump.worst_mismatch_pct(currents[LOOP_TRIM])
-        mismatch_all = pump.worst_mismatch_pct([pair for rows in currents.values() for pair in rows])
-        sign = pump.charge_sign(charges[1], charges[2])
+        folder = os.path.join(corner.folder, f"trim{LOOP_TRIM}")
+        spice.run(folder, current_deck(corner, LOOP_TRIM, kit), "pump")
+        currents, supply = measure_currents(corner, folder)
+        found = trim_figures(currents)
     except (spice.SimulationError, spice.WaveError, pump.PumpError) as error:
         print(f"pump: {error}", file=sys.stderr)
         return 1
 
-    spice.figure("mismatch_pct", mismatch)
-    spice.figure("mismatch_all_pct", mismatch_all)
-    spice.figure("icp_min_ua", middle[0] * 1e6)
-    spice.figure("icp_mid_ua", middle[LOOP_TRIM] * 1e6)
-    spice.figure("icp_max_ua", middle[CODES[-1]] * 1e6)
-    for name, rows in (("low", 1), ("high", 2)):
-        spice.figure(f"icp_{name}_end_ua", sum(currents[LOOP_TRIM][rows]) / 2 * 1e6)
-    spice.figure("step_max_pct", max(steps))
-    spice.figure("step_min_pct", min(steps))
-    spice.figure("droop_pct", max(droops))
-    spice.figure("droop_mid_pct", droops[LOOP_TRIM])
-    spice.figure("pfd_gain_sign", sign)
-    spice.figure("charge_lead_fc", charges[1] * 1e15)
-    spice.figure("charge_zero_fc", charges[0] * 1e15)
-    spice.figure("charge_lag_fc", charges[2] * 1e15)
-    spice.figure("reset_ps", reset * 1e12)
-    spice.figure("power_uw", sum(power.values()) * 1e6)
-    spice.figure("power_pfd_uw", power["ipfd"] * 1e6)
-    spice.figure("power_cp_uw", power["icp"] * 1e6)
-    spice.figure("power_bias_uw", power["ibias"] * 1e6)
-    spice.figure("idle_power_max_uw", max(supplies.values()) * 1e6)
-    spice.figure("preset_error_mv", preset_error * 1e3)
-    spice.figure("lf_leak_na", leak * 1e9)
-    spice.figure("leak_phase_ps", leak / middle[LOOP_TRIM] * REFERENCE_PERIOD * 1e12)
+    for name, value in found.items():
+        spice.figure(name, value)
+    spice.figure("idle_power_uw", supply * 1e6)
     return 0
 
 

@@ -51,10 +51,11 @@ Plan review
      - Kvco from 512-cycle counts at presets 0.4 vdda apart, trim steps of
        11%, C2 near C1/25, a loop gain budget of 25%, and a Kvco floor that
        sets cal_fail.
-     - Pump bench (trim steps), the model rows at every corner, and
-       test_hanzet_seq.py (the slow corner's Kvco gives the trim that the
-       loop bench's rule gives, and a Kvco under the floor sets cal_fail),
-       and the logic bench's slow-trim and cal_fail cases.
+     - The model bench's pump currents at trims 3, 7 and 11 and its rows
+       at every corner, and test_hanzet_seq.py (the slow corner's Kvco
+       gives the trim that the loop bench's rule gives, and a Kvco under
+       the floor sets cal_fail), and the logic bench's slow-trim and
+       cal_fail cases.
    * - R4
      - serious
      - K = 64 accepted at N = 8, then N = 9 written: the output restarts at
@@ -113,7 +114,7 @@ Plan review
      - A replica amplifier holds up equal to down, Icp against vctrl is
        measured at each corner and carried in the gain budget, and the band
        choice keeps the lock voltage away from the window ends.
-     - Pump bench at every corner (mismatch and droop).
+     - Pump bench at every corner (mismatch and droop at trim 7).
 
 An estimate in that review, that 40 uA and 10 kOhm imply about 130 MHz/V,
 did not hold. With fc = Icp R Kvco / (2 pi N) those values give a 6.2 MHz crossover at
