@@ -15,12 +15,16 @@ spice.report_cpu()
 BANDS = list(range(8))
 POINTS = 4
 WINDOW_MARGIN = 0.15
-# the ring rail's decoupling puts a pole near 0.6 ns behind each vctrl step, so each point
-# waits five of them
-FIRST_SETTLE = 4e-9
-SETTLE = 3e-9
-MEASURE = 2e-9
 EDGE = 20e-12
+
+# Staircase timing as (first settle, settle, measure). The ring rail's decoupling puts a pole near
+# 0.6 ns behind each vctrl step, and the long timing waits five of them at every point. The tuning
+# runs take the short one, which measures three cycles of the slowest band at slow. The supply
+# runs, the model bench's fits and the lock point of the ripple and power benches keep the long
+# one, because a supply point is a difference of about 0.1% between two runs, and the shorter
+# window moved it by up to 0.11% per 10 mV.
+FIT_TIMING = (4e-9, 3e-9, 2e-9)
+TUNING_TIMING = (3e-9, 2e-9, 1.5e-9)
 
 # highest frequency expected in each band, which sets the step at 50 a cycle; a run that beats it fails
 EXPECTED_GHZ = {"tt": 5.0, "slow": 4.3, "fast": 5.8}
@@ -35,18 +39,21 @@ def levels(corner):
     return [low + (high - low) * k / (POINTS - 1) for k in range(POINTS)]
 
 
-def schedule():
+def schedule(timing=FIT_TIMING):
     """Start and end of each measuring window."""
-    windows, start = [], FIRST_SETTLE
+    first_settle, settle, measure = timing
+    if min(timing) <= 0:
+        raise spice.SimulationError(f"staircase timing {timing} is not positive")
+    windows, start = [], first_settle
     for _ in range(POINTS):
-        windows.append((start, start + MEASURE))
-        start += MEASURE + SETTLE
+        windows.append((start, start + measure))
+        start += measure + settle
     return windows
 
 
-def staircase(values):
-    points, time = [(0.0, values[0])], 0.0
-    for (start, stop), value, following in zip(schedule(), values, values[1:] + [None]):
+def staircase(values, timing=FIT_TIMING):
+    points = [(0.0, values[0])]
+    for (start, stop), value, following in zip(schedule(timing), values, values[1:] + [None]):
         if following is None:
             break
         points.append((stop, value))
@@ -58,30 +65,30 @@ def expected_frequency(corner, band):
     return EXPECTED_GHZ[corner.name] * 1e9 / (1 + BAND_SLOWDOWN * band)
 
 
-def deck(corner, band, kit, max_step, supply_offset=0.0, *, folder):
+def deck(corner, band, kit, max_step, supply_offset=0.0, *, folder, timing=FIT_TIMING):
     """The plain ring deck for one band, its includes and staircase written into the run folder."""
     spice.write_includes(folder, corner, kit)
     with open(os.path.join(folder, "staircase.sp"), "w") as handle:
-        handle.write(f"Vsource source 0 pwl({staircase(levels(corner))})\n")
+        handle.write(f"Vsource source 0 pwl({staircase(levels(corner), timing)})\n")
     return spice.load_deck("ring", {"band": band, "supply_offset": f"{supply_offset:g}", "temp_c": f"{corner.temp:g}",
-                                    "max_step": f"{max_step:.4g}", "tstop": f"{schedule()[-1][1]:.6g}"})
+                                    "max_step": f"{max_step:.4g}", "tstop": f"{schedule(timing)[-1][1]:.6g}"})
 
 
-def measure(corner, folder, band, max_step):
-    tstop = schedule()[-1][1]
-    data = spice.waves(os.path.join(folder, "ring.txt"), ["p0", "p1", "p8", "vctrl", "iring"], tstop)
-    return tuning.ring_points(data, schedule(), corner.vdd / 2, corner.vdd, max_step, band)
+def measure(corner, folder, band, max_step, timing=FIT_TIMING):
+    windows = schedule(timing)
+    data = spice.waves(os.path.join(folder, "ring.txt"), ["p0", "p1", "p8", "vctrl", "iring"], windows[-1][1])
+    return tuning.ring_points(data, windows, corner.vdd / 2, corner.vdd, max_step, band)
 
 
-def run_bands(corner, bands, max_step_for, tag="", supply_offset=0.0):
+def run_bands(corner, bands, max_step_for, tag="", supply_offset=0.0, timing=FIT_TIMING):
     kit = spice.kit_cells(["BUFx2_ASAP7_75t_R"], os.path.join(corner.folder, "kit_cells.sp"))
     jobs, steps = [], {}
     for band in bands:
         steps[band] = max_step_for(band)
         folder = os.path.join(corner.folder, f"band{band}{tag}")
-        jobs.append((folder, deck(corner, band, kit, steps[band], supply_offset, folder=folder), "ring"))
+        jobs.append((folder, deck(corner, band, kit, steps[band], supply_offset, folder=folder, timing=timing), "ring"))
     spice.run_many(jobs, corner.jobs)
-    return {band: measure(corner, job[0], band, steps[band]) for band, job in zip(bands, jobs)}
+    return {band: measure(corner, job[0], band, steps[band], timing) for band, job in zip(bands, jobs)}
 
 
 def write_table(corner, results):
@@ -170,8 +177,8 @@ def main():
             supply_check(corner, [options.supply])
             return 0
         bands = [int(band) for band in options.bands.split(",")] if options.bands else BANDS
-        results = run_bands(corner, bands,
-                            lambda band: 1 / (50 * expected_frequency(corner, band)))
+        results = run_bands(corner, bands, lambda band: 1 / (50 * expected_frequency(corner, band)),
+                            timing=TUNING_TIMING)
         write_table(corner, results)
         if not options.bands:
             figures(corner, results)

@@ -687,3 +687,28 @@ counting stand-in for the loop, and by the logic bench around the loop model.
        port reacted only to its rising edge.
      - hanzet_acc gives a one-cycle word_refused for each refused write,
        and the port adds it to its error event.
+
+Run cuts
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - What stands instead
+   * - With every ring bench staircase cut from 21 to 15 ns (3 ns from the
+       operating point, 2 ns after each step, 1.5 ns windows, against 4, 3
+       and 2 ns), ring.supply_pct_per_10mv at fast moved from 0.1263 to
+       0.1531, more than a tenth of its margin (0.0224). At tt and slow it
+       moved by 0.0056 and 0.0119, within a tenth (signoff sim of ring
+       against e30dc84, schematic).
+     - Each supply point is the difference of two runs 10 mV apart, about
+       0.1% of the frequency. A window's frequency comes from its first and
+       last edges at a step of a fiftieth of the band's fastest cycle, and
+       that error is of the same order in a 1.5 ns window, so single points
+       moved by up to 0.11% per 10 mV at tt and 0.06% at fast, and the
+       worst point changed band. The tuning points moved by 2 MHz at most.
+     - The supply runs keep the 21 ns staircase, and only the eight tuning
+       runs take the 15 ns one.
