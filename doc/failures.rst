@@ -746,3 +746,17 @@ failed are listed here.
        hand, outside CI).
      - The settling run keeps its 3 ps cap from release to the end, and
        the handover is not kept.
+   * - With every ring bench staircase cut from 21 to 15 ns (3 ns from the
+       operating point, 2 ns after each step, 1.5 ns windows, against 4, 3
+       and 2 ns), ring.supply_pct_per_10mv at fast moved from 0.1263 to
+       0.1531, more than a tenth of its margin (0.0224). At tt and slow it
+       moved by 0.0056 and 0.0119, within a tenth (signoff sim of ring
+       against e30dc84, schematic).
+     - Each supply point is the difference of two runs 10 mV apart, about
+       0.1% of the frequency. A window's frequency comes from its first and
+       last edges at a step of a fiftieth of the band's fastest cycle, and
+       that error is of the same order in a 1.5 ns window, so single points
+       moved by up to 0.11% per 10 mV at tt and 0.06% at fast, and the
+       worst point changed band. The tuning points moved by 2 MHz at most.
+     - The supply runs keep the 21 ns staircase, and only the eight tuning
+       runs take the 15 ns one.
