@@ -2,6 +2,7 @@
 """Period jitter added by supply ripple: ring, bias, selector and output buffer at the locked
 control voltage, each rail rippled alone against the same run without ripple."""
 
+import concurrent.futures
 import os
 import sys
 
@@ -13,8 +14,11 @@ spice.report_cpu()
 
 TARGET = 3.2e9
 BUFFER = "BUFx2_ASAP7_75t_R"
-# 3 ps reads added_pp_ps and each rail's fit within 0.02 ps of a 2 ps run at slow
+# 3 ps reads added_pp_ps and each rail's fit within 0.02 ps of a 2 ps run at slow. At fast the vdda
+# run stopped with "timestep too small" at 13.0 ns at 3 ps and ran to the end at 2 ps, so when any
+# run stops that way all three are made again at 2 ps, keeping the three on one cap.
 MAX_STEP = 3e-12
+FALLBACK_STEP = 2e-12
 WORD = (64, 1, 3)
 NSEL = 1
 
@@ -47,6 +51,56 @@ def stop_time(frequency):
     return round(end * 1e12) * 1e-12
 
 
+class StepTooSmall(spice.SimulationError):
+    pass
+
+
+def stopped_short(error, folder):
+    """Whether a failed run stopped with "timestep too small", by its error or its own log."""
+    if "timestep too small" in str(error).lower():
+        return True
+    try:
+        with open(os.path.join(folder, "timing.log")) as handle:
+            return "timestep too small" in handle.read().lower()
+    except OSError:
+        return False
+
+
+def run_set(jobs, workers):
+    """Run {name: (folder, deck, deck name)} side by side.
+
+    Any failure other than "timestep too small" is raised as it is. Runs
+    that stopped with it are raised together as StepTooSmall, once every run
+    has ended.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
+        futures = {name: pool.submit(spice.run, *job) for name, job in jobs.items()}
+    short = {}
+    for name, future in futures.items():
+        try:
+            future.result()
+        except spice.SimulationError as error:
+            if not stopped_short(error, jobs[name][0]):
+                raise
+            short[name] = str(error)
+    if short:
+        raise StepTooSmall("; ".join(f"{name} run: {text}" for name, text in short.items()))
+    return {name: job[0] for name, job in jobs.items()}
+
+
+def with_fallback(run_at):
+    """run_at(step) at MAX_STEP, or again at FALLBACK_STEP if any run stopped short.
+
+    Returns the folders and the step cap used.
+    """
+    try:
+        return run_at(MAX_STEP), MAX_STEP
+    except StepTooSmall as error:
+        print(f"ripple bench: at {MAX_STEP * 1e12:g} ps {error}; all three runs made again at "
+              f"{FALLBACK_STEP * 1e12:g} ps", file=sys.stderr)
+    return run_at(FALLBACK_STEP), FALLBACK_STEP
+
+
 def main():
     try:
         corner = spice.Corner()
@@ -54,18 +108,22 @@ def main():
         band, vctrl, fitted = operating.ring_lock_point(corner, kit, TARGET)
         tstop = stop_time(TARGET)
 
-        jobs = []
-        for name, ripple in RUNS.items():
-            folder = os.path.join(corner.folder, name)
-            values = {"band": band, "vctrl": f"{vctrl:.6g}", "nsel": NSEL, "en_time": f"{EN_TIME:.6g}",
-                      "tstop": f"{tstop:.6g}", "max_step": f"{MAX_STEP:.3g}",
-                      "ripple_frequency": f"{RIPPLE_FREQUENCY:.6g}"}
-            values.update({key: f"{value:.6g}" for key, value in ripple.items()})
-            jobs.append((folder, synthesis.prepare(folder, corner, kit, [(0.0, *WORD)], values), "timing"))
-        spice.run_many(jobs, corner.jobs)
+        def run_at(cap):
+            # the fallback's runs go beside the first ones, so both logs are kept
+            jobs = {}
+            for name, ripple in RUNS.items():
+                folder = os.path.join(corner.folder, name if cap == MAX_STEP else f"{name}_{cap * 1e12:g}ps")
+                values = {"band": band, "vctrl": f"{vctrl:.6g}", "nsel": NSEL, "en_time": f"{EN_TIME:.6g}",
+                          "tstop": f"{tstop:.6g}", "max_step": f"{cap:.3g}",
+                          "ripple_frequency": f"{RIPPLE_FREQUENCY:.6g}"}
+                values.update({key: f"{value:.6g}" for key, value in ripple.items()})
+                jobs[name] = (folder, synthesis.prepare(folder, corner, kit, [(0.0, *WORD)], values), "timing")
+            return run_set(jobs, corner.jobs)
+
+        folders, cap = with_fallback(run_at)
 
         periods, edges, step = {}, {}, None
-        for (folder, _, _), name in zip(jobs, RUNS):
+        for name, folder in folders.items():
             data = spice.waves(os.path.join(folder, synthesis.WAVES), synthesis.PROBES, tstop)
             rises = synthesis.output_rises(data, corner.vddd, PERIODS + 1)
             if len(rises) < PERIODS + 1:
@@ -78,13 +136,14 @@ def main():
         # each rail's period errors against the clean run, fitted at the middle of each period
         added, fits = {}, {}
         for rail in RAILS:
-            added[rail] = jitter.added_periods(periods["clean"], periods[rail], step)
+            added[rail] = jitter.added_periods(periods["clean"], periods[rail])
             fits[rail] = jitter.fit_ripple(jitter.midpoints(edges[rail]), added[rail], RIPPLE_FREQUENCY)
-        worst = jitter.worst_phase_pp(fits)
+        worst = jitter.ripple_pp(RAILS, fits, added)
     except (spice.SimulationError, waves.WaveError, tuning.TuningError, operating.OperatingError) as error:
         print(f"ripple bench failed: {error}", file=sys.stderr)
         return 1
 
+    spice.figure("step_cap_ps", cap * 1e12)
     spice.figure("band", band)
     spice.figure("fit_vctrl_v", fitted)
     spice.figure("vctrl_v", vctrl)

@@ -14,24 +14,37 @@ def moved(shifts):
 
 
 def test_added_periods_keep_order_and_sign():
-    added = jitter.added_periods(CLEAN, moved([1e-12, -2e-12, 0.0, 3e-12]), STEP)
+    added = jitter.added_periods(CLEAN, moved([1e-12, -2e-12, 0.0, 3e-12]))
     assert added == pytest.approx([1e-12, -2e-12, 0.0, 3e-12], abs=1e-18)
 
 
 def test_unequal_counts_fail():
     with pytest.raises(WaveError):
-        jitter.added_periods(CLEAN, CLEAN[:3], STEP)
+        jitter.added_periods(CLEAN, CLEAN[:3])
+
+
+def test_a_pick_one_step_late_is_kept():
+    added = jitter.added_periods(CLEAN, moved([0.0, STEP, -STEP, 0.0]))
+    assert added == pytest.approx([0.0, STEP, -STEP, 0.0], abs=1e-18)
 
 
 def test_a_lost_edge_is_not_paired():
+    # the lost edge merges two periods, and every later edge moves a period early
+    disturbed = [CLEAN[0], CLEAN[1] + CLEAN[2], CLEAN[3], 64 * STEP]
     with pytest.raises(WaveError):
-        jitter.added_periods(CLEAN, moved([0.0, STEP, 0.0, 0.0]), STEP)
+        jitter.added_periods(CLEAN, disturbed)
+
+
+def test_an_added_edge_is_not_paired():
+    disturbed = [CLEAN[0], 20 * STEP, CLEAN[1] - 20 * STEP, CLEAN[2]]
+    with pytest.raises(WaveError):
+        jitter.added_periods(CLEAN, disturbed)
 
 
 @pytest.mark.parametrize("bad", [[], [64 * STEP], [64 * STEP, float("nan")], [64 * STEP, -1e-9]])
 def test_garbled_periods_fail(bad):
     with pytest.raises(WaveError):
-        jitter.added_periods(bad, bad, STEP)
+        jitter.added_periods(bad, bad)
 
 
 RIPPLE = 100e6
@@ -139,3 +152,87 @@ def test_garbled_fit_inputs_fail(garble):
         frequency = 0.0
     with pytest.raises(WaveError):
         jitter.fit_ripple(times, values, frequency)
+
+
+# the ripple figure: fitted sum or raw sum, whichever is larger
+
+RAILS = ("vdda", "vddd")
+
+
+def rail_runs(analog, digital):
+    """Fits and added periods of two rails from their added periods at the same midpoints."""
+    times = jitter.midpoints(rises())
+    added = {"vdda": analog(times), "vddd": digital(times)}
+    fits = {rail: jitter.fit_ripple(times, values, RIPPLE) for rail, values in added.items()}
+    return fits, added
+
+
+def test_fit_larger_than_raw():
+    # a 25 degree phase puts no sample on either peak
+    fits, added = rail_runs(lambda times: sinusoid(times, 2e-12, 25.0), lambda times: sinusoid(times, 6e-12, 25.0))
+    raw = jitter.peak_to_peak(added["vdda"]) + jitter.peak_to_peak(added["vddd"])
+    assert raw < 7.5e-12
+    assert jitter.ripple_pp(RAILS, fits, added) == pytest.approx(8e-12, rel=1e-9)
+
+
+def test_raw_larger_than_fit():
+    # alternate periods 1.5 ps either side fit to nothing at 100 MHz
+    def alternating(times):
+        return [0.75e-12 if index % 2 else -0.75e-12 for index in range(len(times))]
+
+    fits, added = rail_runs(lambda times: sinusoid(times, 1e-12, 0.0), alternating)
+    assert fits["vddd"]["pp"] < 0.2e-12
+    raw = jitter.peak_to_peak(added["vdda"]) + 1.5e-12
+    assert jitter.ripple_pp(RAILS, fits, added) == pytest.approx(raw, rel=1e-9)
+    assert raw > fits["vdda"]["pp"] + fits["vddd"]["pp"] + 0.5e-12
+
+
+@pytest.mark.parametrize("larger", ["vdda", "vddd"])
+def test_unequal_rails_in_either_order(larger):
+    big, small = (lambda times: sinusoid(times, 7e-12, 40.0)), (lambda times: sinusoid(times, 2e-12, -60.0))
+    fits, added = rail_runs(big, small) if larger == "vdda" else rail_runs(small, big)
+    assert fits[larger]["pp"] == pytest.approx(7e-12, rel=1e-9)
+    fitted = 9e-12
+    raw = sum(jitter.peak_to_peak(values) for values in added.values())
+    assert jitter.ripple_pp(RAILS, fits, added) == pytest.approx(max(fitted, raw), rel=1e-9)
+
+    # a step outlier on either rail carries the figure past the fitted sum
+    added[larger][4] += STEP
+    fits[larger] = jitter.fit_ripple(jitter.midpoints(rises()), added[larger], RIPPLE)
+    assert jitter.ripple_pp(RAILS, fits, added) > STEP
+
+
+def test_one_step_outlier_in_the_vddd_run_shows():
+    # fast: vdda near 1 ps and vddd near 2.5 ps p-p, and one vddd period a ring step long
+    edges = rises()
+    times = jitter.midpoints(edges)
+    clean = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    analog = [period + shift for period, shift in zip(clean, sinusoid(times, 1e-12, 10.0))]
+    digital = [period + shift for period, shift in zip(clean, sinusoid(times, 2.5e-12, -80.0))]
+    digital[3] += STEP
+    added = {"vdda": jitter.added_periods(clean, analog), "vddd": jitter.added_periods(clean, digital)}
+    fits = {rail: jitter.fit_ripple(times, values, RIPPLE) for rail, values in added.items()}
+
+    # the fit spreads the step over the cycle and reads under the 12 ps row
+    assert jitter.worst_phase_pp(fits) < 12e-12
+    assert jitter.ripple_pp(RAILS, fits, added) >= 19.5e-12
+
+
+@pytest.mark.parametrize("garble", ["no rails", "fit missing", "periods missing", "empty", "extra", "nan"])
+def test_garbled_ripple_inputs_fail(garble):
+    fits, added = rail_runs(lambda times: sinusoid(times, 2e-12, 0.0), lambda times: sinusoid(times, 3e-12, 0.0))
+    rails = RAILS
+    if garble == "no rails":
+        rails, fits, added = (), {}, {}
+    elif garble == "fit missing":
+        del fits["vddd"]
+    elif garble == "periods missing":
+        del added["vdda"]
+    elif garble == "empty":
+        added["vddd"] = []
+    elif garble == "extra":
+        fits["vss"], added["vss"] = fits["vdda"], added["vdda"]
+    else:
+        added["vdda"][2] = float("nan")
+    with pytest.raises(WaveError):
+        jitter.ripple_pp(rails, fits, added)

@@ -13,23 +13,22 @@ def check_periods(periods, name):
             raise WaveError(f"{name}: period {value!r} is not a positive number")
 
 
-def added_periods(clean, disturbed, step):
+def added_periods(clean, disturbed):
     """Each disturbed period less the same period of the clean run.
 
-    Both runs must hold the same number of periods. A difference of half a
-    step or more means that an edge was lost or added, so the periods would
-    be paired wrongly, and it fails.
+    Both runs must hold the same number of periods. A lost or added edge
+    moves a period by half a clean period or more, so the runs would be
+    paired wrongly, and that fails. A move of a ring step or two is kept,
+    because it is what a late or early phase pick under ripple looks like.
     """
     check_periods(clean, "clean run")
     check_periods(disturbed, "disturbed run")
     if len(clean) != len(disturbed):
         raise WaveError(f"{len(disturbed)} disturbed periods against {len(clean)} clean ones")
-    if not step > 0:
-        raise WaveError(f"step {step} is not positive")
     added = [later - earlier for earlier, later in zip(clean, disturbed)]
-    for index, value in enumerate(added):
-        if abs(value) >= step / 2:
-            raise WaveError(f"period {index} moved {value * 1e12:.1f} ps, half a step or more: "
+    for index, (period, value) in enumerate(zip(clean, added)):
+        if abs(value) >= period / 2:
+            raise WaveError(f"period {index} moved {value * 1e12:.1f} ps, half a period or more: "
                             f"the runs are not paired")
     return added
 
@@ -123,3 +122,24 @@ def worst_phase_pp(fits):
     if not fits:
         raise WaveError("no ripple fits")
     return sum(fit["pp"] for fit in fits.values())
+
+
+def ripple_pp(rails, fits, added):
+    """The ripple figure: the larger of the summed fitted peak-to-peaks and the summed raw ones.
+
+    The fit leaves out whatever is not at the ripple frequency, such as a
+    single period a ring step long, and the raw spread of eight samples can
+    miss a sinusoid's peak, so the figure takes whichever reads more. fits
+    and added must hold exactly the rails named.
+    """
+    if not rails:
+        raise WaveError("no rails")
+    for name, table in (("fits", fits), ("added periods", added)):
+        if set(table) != set(rails):
+            raise WaveError(f"{name} of {sorted(table)}, rails {sorted(rails)} wanted")
+    for rail in rails:
+        for value in [fits[rail].get("pp")] + list(added[rail]):
+            if not (isinstance(value, (int, float)) and math.isfinite(value)):
+                raise WaveError(f"{rail}: {value!r} is not a number")
+    raw = sum(peak_to_peak(added[rail]) for rail in rails)
+    return max(worst_phase_pp(fits), raw)
