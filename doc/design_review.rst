@@ -311,8 +311,9 @@ the row says so, and the row stays in signoff/pending.
        resistance. Every run that reads the ring waits 3 ns for the rail to
        settle from the operating point.
      - The ring bench's supply row (ring_supply, at most 0.35% per 10 mV
-       over the band at 3.2 GHz and both end bands) and the ripple bench at
-       every corner (ripple_jitter).
+       over the band at 3.2 GHz and both end bands) and the ripple bench
+       (ripple_jitter), met at tt and slow on commit 953b238 and at fast
+       only from commit 18ea1c4 (S2).
    * - F2
      - serious
      - The bias's ten-diode divider carries 5 to 40 nA, so every deck needs
@@ -627,15 +628,16 @@ and V5 (the cold start's counts) are open.
      - Each rail rippled alone, a 100 MHz sinusoid fitted to each run's
        added periods, and the sum of the two peak-to-peak amplitudes.
      - test_jitter.py (known amplitudes and phases, both orders, garbled
-       and too-short inputs) and ripple_jitter at every corner.
+       and too-short inputs) and ripple_jitter at tt and slow. At fast the
+       row had no value until S2.
 
 Review of the resize for mismatch
 ---------------------------------
 
 A whole CI run of the resized design on a clean clone, and the plan revised
 after it, were reviewed with only the specification and the plan. The rows
-below are those whose fix has landed. S2 (the ripple row at fast) and the
-cuts of S1's run list are open and listed in signoff/pending.
+below are those whose fix has landed. The cuts of S1's run list are open
+and listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -672,3 +674,29 @@ cuts of S1's run list are open and listed in signoff/pending.
      - Every bench's time-out is at most 75 minutes. The time-outs have not
        yet been set from each bench's wall time in a CI run with the pool.
      - The next CI run's report.
+   * - S2
+     - serious
+     - At fast the ripple bench's vdda run stopped with "timestep too
+       small" at 13.0 ns at the 3 ps step cap, so ripple_jitter had no
+       value there. The figure, the sum of the two rails' fitted 100 MHz
+       amplitudes, also dropped any error that is not a 100 MHz sinusoid.
+       One period a ring step long in the vddd run fits to about 9.75 ps
+       p-p, and with vdda's 1 ps the row read 10.8 ps against 12 where the
+       raw spread is 19.5 ps.
+     - The clean, vdda and vddd runs share one step cap. When any of them
+       stops with "timestep too small", in its error or its log, all three
+       are made again at 2 ps, and the bench prints the cap it used
+       (ripple.step_cap_ps) and names the run on stderr.
+       ripple.added_pp_ps is the larger of the summed fits and the summed
+       raw peak-to-peak added periods of the two rails (jitter.ripple_pp).
+       A period moved by a ring step is kept as an added period, and only a
+       move of half a clean period (a lost or added edge) fails the
+       pairing.
+     - test_ripple_fallback.py, test_jitter.py (test_fit_larger_than_raw,
+       test_raw_larger_than_fit, test_unequal_rails_in_either_order,
+       test_one_step_outlier_in_the_vddd_run_shows,
+       test_garbled_ripple_inputs_fail, test_a_pick_one_step_late_is_kept),
+       and the ripple bench at fast on commit 18ea1c4 (schematic, signoff
+       sim outside CI). Its vdda run stopped at 13.0 ns at 3 ps, and at
+       2 ps it read 2.264 ps against 12 (fits 0.620 and 1.499 ps, raw
+       0.843 and 1.421 ps), with 25.4 CPU minutes.

@@ -559,9 +559,12 @@ Sign-off run
      - Not found yet. The 3 ps cap was chosen on the ring before its resize
        and the selector before its widening; the vddd and clean runs at
        fast and every run at tt and slow finished at 3 ps.
-     - None yet; ripple_jitter stays in signoff/pending. A 2 ps cap, or a
-       retry of all three runs at 2 ps, is the candidate, at about a
-       quarter more CPU for this bench.
+     - All three runs are made again at 2 ps when any of them stops with
+       "timestep too small". On commit 18ea1c4 (signoff sim outside CI)
+       the vdda run at fast stopped again at 13.0 ns at 3 ps, and the 2 ps
+       runs met the row at 2.264 ps. The bench at fast took 25.4 CPU
+       minutes against 12.9 for the failed run of commit e30dc84. tt and
+       slow keep 3 ps.
 
 
 Loop model
