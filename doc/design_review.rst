@@ -699,4 +699,5 @@ and listed in signoff/pending.
        and the ripple bench at fast on commit 18ea1c4 (schematic, signoff
        sim outside CI). Its vdda run stopped at 13.0 ns at 3 ps, and at
        2 ps it read 2.264 ps against 12 (fits 0.620 and 1.499 ps, raw
-       0.843 and 1.421 ps), with 25.4 CPU minutes.
+       0.843 and 1.421 ps), with 25.4 CPU minutes. At tt the same commit
+       kept 3 ps and read 3.471 ps, as commit e30dc84 did.
