@@ -714,7 +714,22 @@ failed are listed here.
        could not leave it at that node. The rest start runs the same band
        through.
      - A direct start whose operating point fails or whose step collapses
-       is run again with the deck's own rest start (spice.DIRECT_FAILED).
+       was run again with the deck's own rest start.
+   * - With that rerun the direct start kept every ring and pump figure
+       within a tenth of its margin at fast and tt, but in the CI run of
+       commit 4dbfeac, with the other cuts beside it, ring.supply_pct_per_10mv
+       at slow moved from 0.1511 to 0.1882 against a tenth of 0.0199, and the
+       selector's period and mean errors and the loop's drift at tt and fast
+       moved by more than a tenth of their margins (for example
+       selector.mean_error_ps at fast from 0.05337 to 0.7258 against 0.0947).
+       The cut saved about 7 CPU minutes in all.
+     - The direct point holds the ring at its kick, where the rest start
+       leaves it running with its rail 0.26 to 0.35 V away, so every run
+       that reads the ring soon after its start sees another state. The
+       selector's start run and the loop's fits read exactly that. Slow
+       had not been compared before the CI run.
+     - The cut is dropped, and every deck starts as before (commit
+       4dbfeac's parent e30dc84 start).
    * - The spacing bench's timing runs were started from a 1 ns start run
        of ring and bias (rail held until 1 ns, en at 1.5 ns in place of
        3 ns). At slow, spacing.period_error_ps went from 0.8735 to

@@ -69,8 +69,8 @@ def spiceinit(folder):
     osdi = os.path.join(pdk, "asap7/models/osdi/bsimcmg.osdi")
     if not os.path.exists(osdi):
         raise SimulationError(f"missing {osdi}")
-    # ngspice tries Newton, then gmin and source stepping, and only when all three fail a 2 ns
-    # transient at a 1 ps step, which the decks with kit buffers needed at fast
+    # at fast the kit's models diverge in Newton, gmin and source stepping alike on decks with kit
+    # buffers, so the operating point falls back to a short transient at a 1 ps step
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(f"osdi {osdi}\nset num_threads=1\nset ngbehavior=hsa\noptran 1 1 1 1p 2n 0\n")
 
@@ -229,22 +229,6 @@ def check_log(text):
 REST_START = "optran 0 0 0 5p 5n 0"
 OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
 
-# A deck that asks for the rest start runs first with ngspice's own steps and no transient at all
-# (a zero step turns it off), which skips the rest start's 1000 steps of the whole circuit. Those
-# steps converged on every such deck tried, but in the ring deck's upper bands at tt and fast the
-# transient then stalled within 100 ps on the en buffer's internal node, so a direct start whose
-# operating point fails or whose step collapses is run again as written.
-DIRECT_START = "optran 1 1 1 0 2n 0"
-DIRECT_FAILED = re.compile(OPERATING_POINT_FAILED.pattern + r"|timestep too small", re.IGNORECASE)
-
-
-def direct_start(deck):
-    """The deck with its rest start replaced by the direct one; None if it has no rest start."""
-    lines = deck.split("\n")
-    if not any(line.strip() == REST_START for line in lines):
-        return None
-    return "\n".join(DIRECT_START if line.strip() == REST_START else line for line in lines)
-
 
 def other_start(deck):
     """The deck with its rest start removed, or added at the top of .control; None without .control."""
@@ -301,22 +285,11 @@ def run(folder, deck, name="deck", urgent=False):
 
 
 def fresh_run(folder, deck, name, urgent=False):
-    direct = direct_start(deck)
-    if direct is not None:
-        code, log, log_path = run_once(folder, direct, name, urgent)
-        if DIRECT_FAILED.search(log):
-            os.replace(log_path, os.path.join(folder, name + ".direct.log"))
-            code, log, log_path = run_once(folder, deck, name, urgent)
-            if OPERATING_POINT_FAILED.search(log):
-                raise SimulationError(f"no operating point from the direct or the rest start, see {log_path}")
-    else:
-        code, log, log_path = run_once(folder, deck, name, urgent)
-        retry = other_start(deck) if OPERATING_POINT_FAILED.search(log) else None
-        if retry is not None:
-            os.replace(log_path, os.path.join(folder, name + ".first.log"))
-            code, log, log_path = run_once(folder, retry, name, urgent)
-            if OPERATING_POINT_FAILED.search(log):
-                raise SimulationError(f"no operating point from either start, see {log_path}")
+    code, log, log_path = run_once(folder, deck, name, urgent)
+    retry = other_start(deck) if OPERATING_POINT_FAILED.search(log) else None
+    if retry is not None:
+        os.replace(log_path, os.path.join(folder, name + ".first.log"))
+        code, log, log_path = run_once(folder, retry, name, urgent)
     if code != 0:
         raise SimulationError(f"ngspice exit {code} in {log_path}")
     check_log(log)
