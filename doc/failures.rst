@@ -723,13 +723,13 @@ failed are listed here.
        moved by more than a tenth of their margins (for example
        selector.mean_error_ps at fast from 0.05337 to 0.7258 against 0.0947).
        The cut saved about 7 CPU minutes in all.
-     - The direct point holds the ring at its kick, where the rest start
-       leaves it running with its rail 0.26 to 0.35 V away, so every run
-       that reads the ring soon after its start sees another state. The
-       selector's start run and the loop's fits read exactly that. Slow
-       had not been compared before the CI run.
-     - The cut is dropped, and every deck starts as before (commit
-       4dbfeac's parent e30dc84 start).
+     - Not shown by a run. The direct point holds the ring at its kick,
+       where the rest start leaves it running with its rail 0.26 to 0.35 V
+       away, so a run that reads the ring soon after its start may see
+       another state. The selector's start run and the loop's tuning fits
+       are such runs. Slow had not been compared before the CI run.
+     - The cut is dropped, and every deck starts as it did on commit
+       e30dc84.
    * - The spacing bench's timing runs were started from a 1 ns start run
        of ring and bias (rail held until 1 ns, en at 1.5 ns in place of
        3 ns). At slow, spacing.period_error_ps went from 0.8735 to
