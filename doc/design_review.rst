@@ -637,8 +637,9 @@ Review of the resize for mismatch
 
 A whole CI run of the resized design on a clean clone, and the plan revised
 after it, were reviewed with only the specification and the plan. The rows
-below are those whose fix has landed. The cuts of S1's run list are open
-and listed in signoff/pending.
+below are those whose fix has landed. The cuts of S1's run list are short
+of the third of the CPU that the plan asks for, and ci_time stays in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -675,9 +676,31 @@ and listed in signoff/pending.
    * - S3, U2
      - serious
      - Time-outs of 120 and 150 minutes could not fire inside CI's 120.
-     - Every bench's time-out is at most 75 minutes. The time-outs have not
-       yet been set from each bench's wall time in a CI run with the pool.
-     - The next CI run's report.
+     - Every bench's time-out is about twice its wall time in the CI run
+       of commit 9a197f8 and at most 75 minutes (ring and selector 15,
+       power 20, model 55, spacing 60, loop 65, ripple 75).
+     - The CI run of commit 9a197f8, whose longest bench corner (ripple at
+       fast) took 40 minutes. The time-outs were set after that run.
+   * - S1 (cuts)
+     - fatal
+     - The runs spent simulated time that no row reads: eight-band
+       searches, fifteen pump trims, the pfd and divider runs of the model
+       and loop benches, long ring staircases, 3 ns of rail settling and
+       2 ps seed runs.
+     - Kept, each compared with the run it replaces (schematic, signoff sim
+       of commit e30dc84 before): the spacing seeds at a 3 ps cap (worst
+       spacing 2.213 to 2.339 ps against a tenth of 0.179), a binary band
+       search of three or four bands (the same band and vctrl at every
+       corner), the selector's timing runs from a start run of ring and
+       bias, the pump bench at trim 7 alone, the ring's tuning staircases
+       at 15 ns, and the settling deck's bits through 1 kOhm with the pfd
+       and divider runs cut to what the model and loop read. Dropped and
+       recorded in doc/failures.rst: the spacing bench's start run, a 6 ps
+       cap after acquisition, shorter ring supply runs and a direct
+       operating point before the rest start.
+     - The CI run of commit 9a197f8: every figure with a row within a
+       tenth of its margin of the e30dc84 runs, and 329 CPU minutes in the
+       spec benches against 400, 18% less. The third is not reached.
    * - S2
      - serious
      - At fast the ripple bench's vdda run stopped with "timestep too

@@ -83,25 +83,25 @@ The selector, divider and ring decks, the fixed-vctrl runs that set a lock volta
 
 ## CPU time of the benches
 
-Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes, and every bench makes all of its runs itself. The figures below are from a CI run of commit bfef4df (.ci/run on a clean clone with an empty HOME, SIGNOFF OPEN). Every ngspice run holds one slot of the machine's pool of eight while it simulates, the loop bench's runs first, so the load average stayed between 6 and 8.9 through the spec check (sampled once a minute), against 20 to 29 in the CI run of commit 953b238, whose column is kept beside it. No run has been cut yet, so the difference is the load alone.
+Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes, and every bench makes all of its runs itself. Every ngspice run holds one slot of the machine's pool of eight while it simulates, the loop bench's runs first. The first column below is the CI run of commit 9a197f8 (.ci/run on a clean clone with an empty HOME, SIGNOFF OPEN). The second is commit e30dc84, before the cuts, run on the same machine through `signoff sim` one bench and corner at a time in its own clone, six bench corners at once on the same pool. The benches that no cut touched moved between the two runs as well (divider +5% to +14%, power -19%), so a change of a few minutes in one bench is within the spread of the machine.
 
-| Bench | Corners in CI | CPU minutes tt, slow, fast (bfef4df) | CPU minutes tt, slow, fast (953b238, load 20 to 29) | Notes |
+| Bench | Corners | CPU minutes tt, slow, fast (CI of 9a197f8) | CPU minutes tt, slow, fast (signoff sim of e30dc84) | What changed |
 |---|---|---|---|---|
-| ring | all | 8.31, 6.98, 9.40 | 16.5, 15.0, timed out | eight bands, one staircase run each, then the supply runs of three bands |
-| pump | all | 3.51, 3.17, 3.26 | 6.99, 7.06, 7.16 | 16 trim codes, the pfd run, the preset and the leakage |
-| preset | all | 0.17, 0.21, 0.15 | 0.28, 0.29, 0.34 | three preset changes into the filter |
-| divider | all | 1.82, 1.64, 1.97 | 3.82, 3.49, 3.87 | N = 7, 8 and 9 at 4.2 GHz |
-| selector | all | 15.0, 14.9, 15.9 | 22.1, 22.5, 22.2 | band search, K = 170 + 2/3 from phase 0, and the events run (now a binary band search of three or four bands and a start run of ring and bias, 11.0, 11.2 and 14.0 at slow, tt and fast against 13.9, 13.6 and 12.7 for e30dc84 on one shared machine, whose load moves these by a few minutes) |
-| spacing | slow | 91.5 | 155 | band search, then eleven runs of 26 ns (without mismatch at 2 ps, ten seeds now at 3 ps, and now a binary band search; 64.2 with the 3 ps seeds alone against 89.5 for e30dc84 on one machine) |
-| ripple | all | 14.7, 14.5, 14.7 (fast failed) | timed out at each | its own band fits, two fixed-vctrl runs, and three runs of eight periods at 3 ps; at fast the vdda run stops with "timestep too small" |
-| power | tt | 8.49 | timed out | its own band fits and fixed-vctrl runs, the feedback run and the power run at 3 ps |
-| model | all | 12.4, 10.9, 12.5 | 23.2, 21.6, 25.3 | band staircases at two temperatures, pump, pfd, divider, preset, bias step, impulse sensitivity, .noise, the model and the cold start |
-| loop | all | 51.7, 54.2, 42.3 | 90.9, 95.3, 79.4 | its own fits, pump at four trim codes, pfd, leakage and bias step, the settling run in chunks beside the lock runs, the start runs and the two ten-cycle runs |
-| logic | one run | 0.06 | 0.17 | 52 cases, the Verilated logic inside the loop model |
-| reset | one run | 0.003 | 0.006 | the whole logic in Icarus |
-| faults | their rows | model 12.6, 15.2, 16.6; logic 0.06 | model 18.4, 16.2, 19.8; logic 0.10 | the model bench on a copy with the pump reference diode fault, and the logic bench on a copy with the sequencer fault |
+| loop | all | 41.8, 44.9, 38.7 | 51.6, 53.0, 45.6 | the settling deck's logic bits through 1 kOhm, the pfd run cut to its zero-skew cycles and the divider run to 8 periods |
+| spacing | slow | 63.4 | 89.5 | the ten seed runs at a 3 ps cap, and a binary band search |
+| ripple | all | 12.2, 11.4, 24.8 | 12.9, 12.6, 12.9 (fast failed) | at fast the three runs are made again at 2 ps after the vdda run stops at 3 ps |
+| selector | all | 10.3, 9.83, 10.8 | 13.6, 13.9, 12.7 | a binary band search, and the timing runs started from a start run of ring and bias (en at 1.5 ns in place of 3 ns) |
+| model | all | 9.91, 8.13, 9.67 | 11.0, 10.1, 12.2 | the pfd and divider runs as in the loop bench |
+| ring | all | 6.31, 5.63, 7.36 | 7.97, 7.20, 9.14 | the eight tuning staircases cut from 21 to 15 ns, the supply runs kept |
+| power | tt | 7.31 | 8.98 | none |
+| pump | all | 0.112, 0.114, 0.111 | 3.30, 3.45, 3.09 | trim 7 alone, the one run that pump_mismatch reads |
+| divider | all | 1.96, 1.73, 1.89 | 1.72, 1.53, 1.80 | none |
+| preset | all | 0.147, 0.214, 0.280 | 0.137, 0.141, 0.142 | none |
+| logic | one run | 0.062 | not run | none |
+| reset | one run | 0.003 | not run | none |
+| faults | their rows | model 11.2, 10.2, 12.2; logic 0.069 | not run | none |
 
-In the run of bfef4df the set-up and the tests took about 2 minutes, the spec check 55 minutes (3325 s), the faults check 6.4 minutes (386 s) and the whole run 63 minutes, with 462 CPU minutes in all (the time command's user and system time). The loop bench's three corners ended about 40 minutes into the spec check. The two columns may come from different machines of the same kind, so they show the effect of the load but are not a before-and-after comparison on one machine. Every bench's time-out is 75 minutes or less, so each can fire inside CI's 120. Room for the period and word-change benches (about 155 CPU minutes on the scale of the 953b238 run) must still come from simulated time that no row reads: the spacing seeds at a 3 ps cap, the rail settling and the optran start of every run, the eight-band searches and the pump's unread trims.
+The spec benches took 329 CPU minutes in the CI run against 400 before, 18% less, short of the third that the plan asks for. In that run the tests passed (762), the spec check took 43 minutes (2608 s), the faults check 5.4 minutes (322 s) and the whole run 50 minutes, with 365 CPU minutes in all (the time command's user and system time). The load average stayed at or under 8.6 through the spec check (sampled once a minute). The loop's corners ended 22 to 32 minutes into the spec check and the ripple bench's fast corner last among the long benches, at 40 minutes. Every figure with a row stayed within a tenth of its margin of the e30dc84 runs, and ripple_jitter is now met at fast (2.264 ps). The cuts that failed are listed in doc/failures.rst. The period and word-change benches still need about 155 CPU minutes on the scale of the CI run of 953b238. On eight cores at this run's load that is an estimated 20 more minutes of wall time, or about 70 in all, if the loop's chain stays the longest. Every bench's time-out is about twice its wall time in this run and at most 75 minutes.
 
 ## Layout of the repository
 
