@@ -14,10 +14,14 @@ spice.report_cpu()
 
 TARGET = 3.2e9
 BUFFER = "BUFx2_ASAP7_75t_R"
-# 3 ps reads added_pp_ps and each rail's fit within 0.02 ps of a 2 ps run at slow. At fast the vdda
-# run stopped with "timestep too small" at 13.0 ns at 3 ps and ran to the end at 2 ps, so when any
-# run stops that way all three are made again at 2 ps, keeping the three on one cap.
-MAX_STEP = 3e-12
+# The three runs take a 2.5 ps cap. At 3 ps the vdda run at fast stopped with "timestep too small"
+# at 13.0 ns and all three were made again at 2 ps; at 2.5 ps all three run to the end there.
+# Against the runs they replace (signoff sim of commit d3ce9b4 with the cap changed, against that
+# commit's spec run, schematic, outside CI) added_pp_ps went from 3.471 to 3.430 ps at tt and from
+# 5.480 to 5.476 ps at slow (both at 3 ps before) and from 2.264 to 2.656 ps at fast (2 ps before),
+# each within a tenth of its margin, for 13.4, 12.4 and 13.5 CPU minutes against 11.8, 11.6 and
+# 24.6. When any run still stops that way, all three are made again at 2 ps, keeping one cap.
+MAX_STEP = 2.5e-12
 FALLBACK_STEP = 2e-12
 WORD = (64, 1, 3)
 NSEL = 1

@@ -44,18 +44,18 @@ def stand_in(monkeypatch, tmp_path, fails):
 def test_every_run_at_the_first_cap_stands(monkeypatch, tmp_path):
     made, run_at = stand_in(monkeypatch, tmp_path, lambda rail, cap: None)
     folders, cap = ripple.with_fallback(run_at)
-    assert cap == ripple.MAX_STEP == 3e-12
-    assert sorted((rail, cap) for rail, cap, _ in made) == [("clean", 3e-12), ("vdda", 3e-12), ("vddd", 3e-12)]
+    assert cap == ripple.MAX_STEP == 2.5e-12
+    assert sorted((rail, cap) for rail, cap, _ in made) == [("clean", 2.5e-12), ("vdda", 2.5e-12), ("vddd", 2.5e-12)]
     assert list(folders) == ["clean", "vdda", "vddd"]
 
 
 def test_one_run_too_small_makes_all_three_again(monkeypatch, tmp_path, capsys):
     made, run_at = stand_in(monkeypatch, tmp_path,
-                            lambda rail, cap: TOO_SMALL if (rail, cap) == ("vdda", 3e-12) else None)
+                            lambda rail, cap: TOO_SMALL if (rail, cap) == ("vdda", 2.5e-12) else None)
     folders, cap = ripple.with_fallback(run_at)
     assert cap == ripple.FALLBACK_STEP == 2e-12
     assert sorted((rail, cap) for rail, cap, _ in made) == [
-        ("clean", 2e-12), ("clean", 3e-12), ("vdda", 2e-12), ("vdda", 3e-12), ("vddd", 2e-12), ("vddd", 3e-12)]
+        ("clean", 2e-12), ("clean", 2.5e-12), ("vdda", 2e-12), ("vdda", 2.5e-12), ("vddd", 2e-12), ("vddd", 2.5e-12)]
 
     # the figures read the fallback's folders, and the first runs' logs stay beside them
     assert all(folder.endswith("_2ps") for folder in folders.values())
@@ -67,7 +67,7 @@ def test_one_run_too_small_makes_all_three_again(monkeypatch, tmp_path, capsys):
 
 def test_a_log_that_says_so_counts_when_ngspice_exits_with_an_error(monkeypatch, tmp_path):
     def fails(rail, cap):
-        if (rail, cap) == ("vddd", 3e-12):
+        if (rail, cap) == ("vddd", 2.5e-12):
             (tmp_path / "vddd" / "timing.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
             return f"ngspice exit 1 in {tmp_path / 'vddd' / 'timing.log'}"
         return None
@@ -83,11 +83,11 @@ def test_any_other_failure_is_not_retried(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError, match="unknown subckt") as caught:
         ripple.with_fallback(run_at)
     assert not isinstance(caught.value, ripple.StepTooSmall)
-    assert {cap for _, cap, _ in made} == {3e-12}
+    assert {cap for _, cap, _ in made} == {2.5e-12}
 
 
 def test_a_fallback_that_stops_short_fails(monkeypatch, tmp_path):
     made, run_at = stand_in(monkeypatch, tmp_path, lambda rail, cap: TOO_SMALL if rail == "vdda" else None)
     with pytest.raises(spice.SimulationError, match="vdda run"):
         ripple.with_fallback(run_at)
-    assert sorted({cap for _, cap, _ in made}) == [2e-12, 3e-12]
+    assert sorted({cap for _, cap, _ in made}) == [2e-12, 2.5e-12]
