@@ -16,51 +16,6 @@ def bank(top=5.6e9, ratio=0.88, span=0.25):
     return curves
 
 
-def test_search_starts_in_the_middle_of_the_bank():
-    assert operating.next_bands({}, TARGET) == [3, 4]
-
-
-def test_search_extends_to_both_sides_while_bands_reach():
-    curves = bank()
-    assert operating.next_bands({3: curves[3], 4: curves[4]}, TARGET) == [2, 5]
-
-
-def test_search_moves_toward_slower_bands_only():
-    curves = bank(top=7.5e9)
-    assert operating.next_bands({3: curves[3], 4: curves[4]}, TARGET) == [5]
-
-
-def test_search_moves_toward_faster_bands_only():
-    curves = bank(top=4.0e9)
-    assert operating.next_bands({3: curves[3], 4: curves[4]}, TARGET) == [2]
-
-
-def test_search_stops_at_the_end_of_the_bank():
-    curves = bank(top=2.0e9)
-    assert operating.next_bands({0: curves[0], 1: curves[1]}, TARGET) == []
-
-
-def test_search_refuses_gaps():
-    curves = bank()
-    with pytest.raises(operating.OperatingError):
-        operating.next_bands({2: curves[2], 4: curves[4]}, TARGET)
-
-
-def test_lock_point_nearest_the_middle():
-    curves = bank()
-    (band, vctrl), measured = operating.search(lambda bands: {b: curves[b] for b in bands}, TARGET)
-    middle = (VCTRLS[0] + VCTRLS[-1]) / 2
-    crossings = {}
-    for candidate, curve in curves.items():
-        low, high = curve[0][1], curve[-1][1]
-        if low <= TARGET <= high:
-            crossings[candidate] = VCTRLS[0] + (TARGET - low) / (high - low) * (VCTRLS[-1] - VCTRLS[0])
-    best = min(crossings, key=lambda key: abs(crossings[key] - middle))
-    assert band == best
-    assert vctrl == pytest.approx(crossings[best], abs=1e-6)
-    assert set(measured) >= set(crossings)
-
-
 def test_lock_point_uses_the_curvature():
     curve = [(v, 2.5e9 + 2e9 * (v - 0.15) + 3e9 * (v - 0.15) ** 2) for v in VCTRLS]
     band, vctrl = operating.lock_point({4: curve}, TARGET)
@@ -71,12 +26,7 @@ def test_lock_point_uses_the_curvature():
 def test_no_band_reaching_fails():
     curves = bank(top=2.0e9)
     with pytest.raises(operating.OperatingError):
-        operating.search(lambda bands: {b: curves[b] for b in bands}, TARGET)
-
-
-def test_a_band_left_unmeasured_fails():
-    with pytest.raises(operating.OperatingError):
-        operating.search(lambda bands: {}, TARGET)
+        operating.lock_point(curves, TARGET)
 
 
 def test_refine_lands_on_the_target():
@@ -145,6 +95,84 @@ def test_binary_search_passes_a_failed_run_on():
 
     with pytest.raises(operating.OperatingError):
         operating.binary_band(measure, TARGET)
+
+
+# the ring's lock point from the two bands that bracket the target at the middle
+
+def middle_frequencies(curves):
+    """Each band's frequency at the middle of the window, on its chord."""
+    middle = (VCTRLS[0] + VCTRLS[-1]) / 2
+    return [curve[0][1] + (curve[-1][1] - curve[0][1]) * (middle - VCTRLS[0]) / (VCTRLS[-1] - VCTRLS[0])
+            for curve in curves.values()]
+
+
+def test_bracket_from_the_searches():
+    # bands 4, 2, 3 measured: at tt band 3 is the slowest above target, at slow band 2
+    _, found = operating.binary_band(lambda band: TT_MIDDLE[band], TARGET)
+    assert operating.bracket(found, TARGET) == [3, 4]
+    _, found = operating.binary_band(lambda band: SLOW_MIDDLE[band], TARGET)
+    assert operating.bracket(found, TARGET) == [2, 3]
+    # at fast band 5 is nearer at the middle, but band 4 is the slowest above target
+    _, found = operating.binary_band(lambda band: FAST_MIDDLE[band], TARGET)
+    assert operating.bracket(found, TARGET) == [4, 5]
+
+
+def test_bracket_does_not_hang_on_the_order_found():
+    forward = {2: 3.5e9, 3: 3.3e9, 4: 3.1e9}
+    assert operating.bracket(forward, TARGET) == [3, 4]
+    assert operating.bracket(dict(reversed(list(forward.items()))), TARGET) == [3, 4]
+
+
+def test_bracket_at_the_ends_of_the_bank():
+    assert operating.bracket({4: 9e9, 6: 8e9, 7: 7e9}, TARGET) == [7]
+    assert operating.bracket({4: 1e9, 2: 1.2e9, 1: 1.3e9, 0: 1.4e9}, TARGET) == [0]
+
+
+def test_bracket_keeps_the_band_of_the_whole_bank():
+    # the lock point over the two bracketing bands is the one over every band, at every target
+    for top in (4.8e9, 5.6e9, 6.4e9):
+        curves = bank(top=top)
+        middles = middle_frequencies(curves)
+        for target in [2.6e9 + 0.05e9 * k for k in range(20)]:
+            try:
+                whole = operating.lock_point(curves, target)
+            except operating.OperatingError:
+                continue
+            _, found = operating.binary_band(lambda band: middles[band], target)
+            bands = operating.bracket(found, target)
+            assert operating.lock_point({band: curves[band] for band in bands}, target) == whole
+
+
+def test_ring_lock_point_runs_two_staircases(monkeypatch):
+    curves = bank()
+    middles = middle_frequencies(curves)
+    staircases = []
+
+    class Ring:
+        @staticmethod
+        def expected_frequency(corner, band):
+            return 5e9
+
+        @staticmethod
+        def run_bands(corner, bands, max_step_for, tag):
+            staircases.extend(bands)
+            return {band: [{"vctrl": v, "frequency": f} for v, f in curves[band]] for band in bands}
+
+    monkeypatch.setattr(operating.spice, "bench_module", lambda name: Ring)
+    monkeypatch.setattr(operating, "search_runs", lambda corner, kit, name, band, vctrl, step: (band, None, 0))
+    monkeypatch.setattr(operating.spice, "run", lambda folder, deck, name: None)
+    monkeypatch.setattr(operating, "search_frequency", lambda corner, band, tstop: middles[band])
+    monkeypatch.setattr(operating, "fixed_frequencies",
+                        lambda corner, kit, band, points: [2.2e9 + 2.5e9 * v for v in points])
+
+    class Bare:
+        vdd = 0.7
+
+    band, vctrl, fitted = operating.ring_lock_point(Bare(), "k.sp", TARGET)
+    assert (band, fitted) == operating.lock_point(curves, TARGET)
+    assert len(staircases) == 2 and max(staircases) - min(staircases) == 1
+    assert band in staircases
+    assert vctrl == pytest.approx((TARGET - 2.2e9) / 2.5e9, abs=1e-9)
 
 
 # start run of the timing runs

@@ -11,33 +11,6 @@ class OperatingError(Exception):
 
 
 BANDS = list(range(8))
-FIRST = [3, 4]
-
-
-def reaches(curve, target):
-    frequencies = [frequency for _, frequency in curve]
-    return min(frequencies) <= target <= max(frequencies)
-
-
-def next_bands(curves, target, bands=BANDS):
-    """Bands still to be measured before every band that reaches target is known.
-
-    Band code 0 is the fastest. The measured bands must be neighbours; the
-    search stops on each side at a band that misses target on that side or at
-    the end of the bank.
-    """
-    if not curves:
-        return list(FIRST)
-    measured = sorted(curves)
-    if measured != list(range(measured[0], measured[-1] + 1)):
-        raise OperatingError(f"measured bands {measured} are not neighbours")
-    wanted = []
-    fastest, slowest = measured[0], measured[-1]
-    if fastest > bands[0] and min(f for _, f in curves[fastest]) <= target:
-        wanted.append(fastest - 1)
-    if slowest < bands[-1] and max(f for _, f in curves[slowest]) >= target:
-        wanted.append(slowest + 1)
-    return wanted
 
 
 def lock_point(curves, target):
@@ -58,20 +31,6 @@ def lock_point(curves, target):
     except loopfit.FitError:
         vctrl = point[1]
     return band, vctrl
-
-
-def search(measure, target, bands=BANDS):
-    """Measure bands with measure(list of bands) -> {band: curve} until the lock point is known."""
-    curves = {}
-    wanted = next_bands(curves, target, bands)
-    while wanted:
-        found = measure(wanted)
-        missing = sorted(set(wanted) - set(found))
-        if missing:
-            raise OperatingError(f"bands {missing} were not measured")
-        curves.update({band: found[band] for band in wanted})
-        wanted = next_bands(curves, target, bands)
-    return lock_point(curves, target), curves
 
 
 def refine(measure, vctrl, target, span=0.05):
@@ -136,15 +95,24 @@ def start_state(corner, kit, band, vctrl, max_step=FIXED_STEP, name="start"):
 def ring_lock_point(corner, kit, target):
     """Band for target nearest mid-window from ring staircases, then its vctrl from two fixed runs.
 
-    Returns the band, the refined vctrl and the staircase's own estimate.
+    A binary search at the middle of the window (fixed-vctrl runs, as
+    middle_search makes them) finds the two bands that bracket target there,
+    and only those two get staircases. Returns the band, the refined vctrl
+    and the staircase's own estimate.
     """
     bench = spice.bench_module("ring")
+    middle = MIDDLE * corner.vdd
 
-    def measure(bands):
-        rows = bench.run_bands(corner, bands, lambda band: 1 / (50 * bench.expected_frequency(corner, band)), "_fit")
-        return {band: [(row["vctrl"], row["frequency"]) for row in rows[band]] for band in rows}
+    def at_middle(band):
+        folder, deck, tstop = search_runs(corner, kit, f"search{band}", band, middle, FIXED_STEP)
+        spice.run(folder, deck, "ring")
+        return search_frequency(corner, folder, tstop)
 
-    (band, fitted), _ = search(measure, target)
+    _, found = binary_band(at_middle, target)
+    rows = bench.run_bands(corner, bracket(found, target),
+                           lambda band: 1 / (50 * bench.expected_frequency(corner, band)), "_fit")
+    band, fitted = lock_point({band: [(row["vctrl"], row["frequency"]) for row in rows[band]] for band in rows},
+                              target)
     vctrl = refine(lambda points: fixed_frequencies(corner, kit, band, points), fitted, target)
     return band, vctrl, fitted
 
@@ -195,6 +163,22 @@ def binary_band(measure, target, bits=SEARCH_BITS):
         raise OperatingError(f"the ring's frequency does not fall with the band code: {listed}")
     bracket = [band for band in (code, code + 1) if band in found]
     return min(bracket, key=lambda band: abs(found[band] - target)), found
+
+
+def bracket(found, target, bands=BANDS):
+    """The neighbouring bands whose frequencies at the middle of the window bracket target.
+
+    found is {band: frequency at the middle} from binary_band. Every band's
+    frequency rises with vctrl and falls with the band code, so the slowest
+    band above target crosses it below the middle and the next band above
+    the middle, and every other band crosses farther out: only these two can
+    cross nearest the middle. At an end of the bank there is one.
+    """
+    faster = [band for band, frequency in found.items() if frequency > target]
+    if not faster:
+        return [bands[0]]
+    slowest = max(faster)
+    return [slowest] + ([slowest + 1] if slowest + 1 <= bands[-1] else [])
 
 
 def middle_search(corner, kit, target, max_step=FIXED_STEP):
