@@ -697,10 +697,21 @@ signoff/pending.
        and divider runs cut to what the model and loop read. Dropped and
        recorded in doc/failures.rst: the spacing bench's start run, a 6 ps
        cap after acquisition, shorter ring supply runs and a direct
-       operating point before the rest start.
-     - The CI run of commit 9a197f8: every figure with a row within a
-       tenth of its margin of the e30dc84 runs, and 329 CPU minutes in the
-       spec benches against 400, 18% less. The third is not reached.
+       operating point before the rest start. Kept later, each against the
+       spec run of commit d3ce9b4 (schematic, signoff sim, outside CI): the
+       ripple runs at a 2.5 ps cap, which at fast now finish at the first
+       cap (added_pp_ps moved 0.041, 0.004 and 0.392 ps at tt, slow and
+       fast against tenths of 0.853, 0.652 and 0.974 ps), and the ripple
+       and power benches' band from staircases of the two bands that
+       bracket the target at the middle, found by a binary search (every
+       figure of both benches as before, at every corner).
+     - The CI run of commit 84a820a: every figure with a row within a
+       tenth of its margin of the e30dc84 runs and of the CI run of
+       d3ce9b4, and 307 CPU minutes in the spec benches against 400, 23%
+       less (329 in the CI run of 9a197f8). The third is not reached: the
+       README (Where the CPU goes) puts 209 of the 308 CPU minutes of a
+       spec run of d3ce9b4 in runs whose length their rows and the plan's
+       step caps set.
    * - S2
      - serious
      - At fast the ripple bench's vdda run stopped with "timestep too
@@ -727,4 +738,7 @@ signoff/pending.
        sim outside CI). Its vdda run stopped at 13.0 ns at 3 ps, and at
        2 ps it read 2.264 ps against 12 (fits 0.620 and 1.499 ps, raw
        0.843 and 1.421 ps), with 25.4 CPU minutes. At tt the same commit
-       kept 3 ps and read 3.471 ps, as commit e30dc84 did.
+       kept 3 ps and read 3.471 ps, as commit e30dc84 did. The runs now
+       take a 2.5 ps cap (S1, cuts), and in the CI run of commit 84a820a
+       all three finished at it at every corner, reading 3.430, 5.476 and
+       2.656 ps at tt, slow and fast.

@@ -79,29 +79,48 @@ Every bench makes its own ngspice runs, and none keeps a run for another bench o
 | `make sensitivity` | raises one device's threshold by 20 mV at a time at a corner (`CORNER`, default slow) and prints each device type's sigma per adjacent spacing and its share, with the ring's and the path's totals (table in build/sensitivity/CORNER.txt); about 40 CPU minutes at slow |
 | `make plots` | draws doc/plots/*.png from the run folders of a sign-off run (`PLOT_RUN`, default build/signoff/hanzet); installs matplotlib if it is missing |
 
-The selector, divider and ring decks, the fixed-vctrl runs that set a lock voltage and the ten-cycle runs keep a 2 ps maximum step. The selector's K = 65 case at 1.2 ps (a 1 ps run stops at 8.257 ns with "timestep too small") agreed with the 2 ps run within 0.046 ps of phase spacing and 0.035 ps of period, each against its own measured step, and took 1.7 times the CPU. The ripple and power decks take a 3 ps cap, which moved the slow ripple sum from 6.339 to 6.328 ps and the tt power from 5.089 to 5.090 mW (commit 15d4381 against its parent, outside CI). The ten-cycle runs stay at 2 ps, because at 3 ps the run without the step drifted 12.6 ps in ten cycles at fast against 1.90 ps (`benches/model.py --loop --ten-step-check` on commit fd9bf46, outside CI, recorded in doc/failures.rst). Static control bits that never switch in a run come from their source through 1 kOhm in place of a kit buffer. In the loop decks at tt that moved the correction from 66.24 to 66.22%, the drift from 2.166 to 2.181 ps and the model error from 2.972 to 2.935% (commit f693539 against its parent, outside CI). The settling deck now takes every logic bit that way, the pfd enable and the preset bits included, and the model and loop benches run the pump bench's pfd deck over its three zero-skew cycles and the divider deck over 8 periods, which is all they read. At tt that left every loop figure as it was except settle_spread_ps (0.03379 to 0.03381 ps), settle_trend_ps (-0.4792 to -0.4797 ps, against the judge's 0.5) and settle_vctrl_move_mv (0.001881 to 0.001885), and the loop bench took 47.1 CPU minutes against 51.6. Every model bench figure at tt stayed as it was, at 10.2 CPU minutes against 11.0 (both benches in signoff sim of commit 6a928d7 against e30dc84, outside CI, on a machine shared with other runs). The spacing bench's ten seed runs take a 3 ps cap, which moved the worst spacing at slow from 2.213 to 2.339 ps and left the run without mismatch, which keeps 2 ps, as it was (e30dc84 against the cut, schematic, outside CI).
+The selector, divider and ring decks, the fixed-vctrl runs that set a lock voltage and the ten-cycle runs keep a 2 ps maximum step. The selector's K = 65 case at 1.2 ps (a 1 ps run stops at 8.257 ns with "timestep too small") agreed with the 2 ps run within 0.046 ps of phase spacing and 0.035 ps of period, each against its own measured step, and took 1.7 times the CPU. The power deck takes a 3 ps cap, which moved the tt power from 5.089 to 5.090 mW (commit 15d4381 against its parent, outside CI). The ripple runs take 2.5 ps: at 3 ps the vdda run at fast stopped with "timestep too small" and all three were made again at 2 ps, while at 2.5 ps they finish at every corner, and added_pp_ps moved by 0.041 ps at tt and 0.004 ps at slow from the 3 ps runs and by 0.392 ps at fast from the 2 ps runs, each within a tenth of its margin (signoff sim of the ripple bench on commit d3ce9b4 with the cap changed, against the spec run of d3ce9b4, schematic, outside CI). The ten-cycle runs stay at 2 ps, because at 3 ps the run without the step drifted 12.6 ps in ten cycles at fast against 1.90 ps (`benches/model.py --loop --ten-step-check` on commit fd9bf46, outside CI, recorded in doc/failures.rst). Static control bits that never switch in a run come from their source through 1 kOhm in place of a kit buffer. In the loop decks at tt that moved the correction from 66.24 to 66.22%, the drift from 2.166 to 2.181 ps and the model error from 2.972 to 2.935% (commit f693539 against its parent, outside CI). The settling deck now takes every logic bit that way, the pfd enable and the preset bits included, and the model and loop benches run the pump bench's pfd deck over its three zero-skew cycles and the divider deck over 8 periods, which is all they read. At tt that left every loop figure as it was except settle_spread_ps (0.03379 to 0.03381 ps), settle_trend_ps (-0.4792 to -0.4797 ps, against the judge's 0.5) and settle_vctrl_move_mv (0.001881 to 0.001885), and the loop bench took 47.1 CPU minutes against 51.6. Every model bench figure at tt stayed as it was, at 10.2 CPU minutes against 11.0 (both benches in signoff sim of commit 6a928d7 against e30dc84, outside CI, on a machine shared with other runs). The spacing bench's ten seed runs take a 3 ps cap, which moved the worst spacing at slow from 2.213 to 2.339 ps and left the run without mismatch, which keeps 2 ps, as it was (e30dc84 against the cut, schematic, outside CI).
 
 ## CPU time of the benches
 
-Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes, and every bench makes all of its runs itself. Every ngspice run holds one slot of the machine's pool of eight while it simulates, the loop bench's runs first. The first column below is the CI run of commit 9a197f8 (.ci/run on a clean clone with an empty HOME, SIGNOFF OPEN). The second is commit e30dc84, before the cuts, run on the same machine through `signoff sim` one bench and corner at a time in its own clone, six bench corners at once on the same pool. The benches that no cut touched moved between the two runs as well (divider +5% to +14%, power -19%), so a change of a few minutes in one bench is within the spread of the machine.
+Each bench prints its own CPU minutes (the script and every ngspice run it waited for) as BENCH.cpu_minutes, and every bench makes all of its runs itself. Every ngspice run holds one slot of the machine's pool of eight while it simulates, the loop bench's runs first. The first column below is the CI run of commit 84a820a (.ci/run on a clean clone with an empty HOME, SIGNOFF OPEN). The second is commit e30dc84, before the cuts, run on the same machine through `signoff sim` one bench and corner at a time in its own clone, six bench corners at once on the same pool. The benches that no cut touched moved between the two runs as well (divider up to +3% and preset -6% to +12% in this run), so a change of a few minutes in one bench is within the spread of the machine. Eight copies of one ring staircase at once took 44.5 CPU seconds each against 41.7 for one alone (2, 4 and 6 at once: 39.0, 38.3 and 43.3; the loop bench's band 4 fit at tt, outside CI), so a run in a full pool costs about 7% more CPU than alone.
 
-| Bench | Corners | CPU minutes tt, slow, fast (CI of 9a197f8) | CPU minutes tt, slow, fast (signoff sim of e30dc84) | What changed |
+| Bench | Corners | CPU minutes tt, slow, fast (CI of 84a820a) | CPU minutes tt, slow, fast (signoff sim of e30dc84) | What changed |
 |---|---|---|---|---|
-| loop | all | 41.8, 44.9, 38.7 | 51.6, 53.0, 45.6 | the settling deck's logic bits through 1 kOhm, the pfd run cut to its zero-skew cycles and the divider run to 8 periods |
-| spacing | slow | 63.4 | 89.5 | the ten seed runs at a 3 ps cap, and a binary band search |
-| ripple | all | 12.2, 11.4, 24.8 | 12.9, 12.6, 12.9 (fast failed) | at fast the three runs are made again at 2 ps after the vdda run stops at 3 ps |
-| selector | all | 10.3, 9.83, 10.8 | 13.6, 13.9, 12.7 | a binary band search, and the timing runs started from a start run of ring and bias (en at 1.5 ns in place of 3 ns) |
-| model | all | 9.91, 8.13, 9.67 | 11.0, 10.1, 12.2 | the pfd and divider runs as in the loop bench |
-| ring | all | 6.31, 5.63, 7.36 | 7.97, 7.20, 9.14 | the eight tuning staircases cut from 21 to 15 ns, the supply runs kept |
-| power | tt | 7.31 | 8.98 | none |
-| pump | all | 0.112, 0.114, 0.111 | 3.30, 3.45, 3.09 | trim 7 alone, the one run that pump_mismatch reads |
-| divider | all | 1.96, 1.73, 1.89 | 1.72, 1.53, 1.80 | none |
-| preset | all | 0.147, 0.214, 0.280 | 0.137, 0.141, 0.142 | none |
+| loop | all | 40.2, 42.0, 35.1 | 51.6, 53.0, 45.6 | the settling deck's logic bits through 1 kOhm, the pfd run cut to its zero-skew cycles and the divider run to 8 periods |
+| spacing | slow | 57.1 | 89.5 | the ten seed runs at a 3 ps cap, and a binary band search |
+| ripple | all | 12.8, 12.6, 13.5 | 12.9, 12.6, 12.9 (fast failed) | the three runs at a 2.5 ps cap, which at fast finish at the first cap, and the band from staircases of the two bands that bracket the target |
+| selector | all | 10.5, 10.8, 11.3 | 13.6, 13.9, 12.7 | a binary band search, and the timing runs started from a start run of ring and bias (en at 1.5 ns in place of 3 ns) |
+| model | all | 9.41, 8.82, 10.4 | 11.0, 10.1, 12.2 | the pfd and divider runs as in the loop bench |
+| ring | all | 6.66, 5.75, 7.42 | 7.97, 7.20, 9.14 | the eight tuning staircases cut from 21 to 15 ns, the supply runs kept |
+| power | tt | 6.77 | 8.98 | the band as in the ripple bench |
+| pump | all | 0.162, 0.131, 0.148 | 3.30, 3.45, 3.09 | trim 7 alone, the one run that pump_mismatch reads |
+| divider | all | 1.72, 1.57, 1.82 | 1.72, 1.53, 1.80 | none |
+| preset | all | 0.142, 0.158, 0.134 | 0.137, 0.141, 0.142 | none |
 | logic | one run | 0.062 | not run | none |
 | reset | one run | 0.003 | not run | none |
-| faults | their rows | model 11.2, 10.2, 12.2; logic 0.069 | not run | none |
+| faults | their rows | model 10.5, 9.80, 11.3; logic 0.061 | not run | none |
 
-The spec benches took 329 CPU minutes in the CI run against 400 before, 18% less, short of the third that the plan asks for. In that run the tests passed (762), the spec check took 43 minutes (2608 s), the faults check 5.4 minutes (322 s) and the whole run 50 minutes, with 365 CPU minutes in all (the time command's user and system time). The load average stayed at or under 8.6 through the spec check (sampled once a minute). The loop's corners ended 22 to 32 minutes into the spec check and the ripple bench's fast corner last among the long benches, at 40 minutes. Every figure with a row stayed within a tenth of its margin of the e30dc84 runs, and ripple_jitter is now met at fast (2.264 ps). The cuts that failed are listed in doc/failures.rst. The period and word-change benches still need about 155 CPU minutes on the scale of the CI run of 953b238. On eight cores at this run's load that is an estimated 20 more minutes of wall time, or about 70 in all, if the loop's chain stays the longest. Every bench's time-out is about twice its wall time in this run and at most 75 minutes.
+The spec benches took 307 CPU minutes in the CI run against 400 before, 23% less, short of the third (267) that the plan asks for. In that run the tests passed (759), the spec check took 41 minutes (2445 s), the faults check 4.7 minutes (283 s) and the whole run 47 minutes, with 341 CPU minutes in all (the time command's user and system time). The load average stayed at or under 8.5 through the run (sampled once a minute). The loop's corners ended 21 to 29 minutes into the spec check, the spacing bench at 30 and the ripple bench's fast corner last, at 34. Every figure with a row stayed within a tenth of its margin of the e30dc84 runs and of the CI run of d3ce9b4. The cuts that failed are listed in doc/failures.rst. The period and word-change benches still need about 155 CPU minutes on the scale of the CI run of 953b238. On eight cores at this run's load that is an estimated 20 more minutes of wall time, or about 67 in all, if the loop's chain stays the longest. Every bench's time-out is about twice its wall time in the CI run of 9a197f8 and at most 75 minutes.
+
+### Where the CPU goes
+
+A `signoff run --only spec` of commit d3ce9b4 outside CI, with nothing else on the machine, took every ngspice run's CPU with /usr/bin/time (a wrapper kept outside the repository): 308 CPU minutes by the benches' own figures, 275 of them in ngspice runs and about 32 in the loop's settling runs, which run in a child of the bench. By kind of run:
+
+| Runs | CPU minutes | What sets their length |
+|---|---|---|
+| loop: the ten-cycle runs with and without the step, two a corner | 61.3 | ten reference cycles at the 2 ps cap that the plan keeps, from a divider edge 4.0 to 4.1 ns after the ring's kick |
+| spacing: ten seeds at 3 ps and the run without mismatch at 2 ps | 55.3 | 17 output periods through all 16 phases, after the 3 ns wait that the run without mismatch needs |
+| ripple: clean, vdda and vddd runs | 37.6 | eight periods, about one cycle of the ripple; at fast 9.7 of it was the 3 ps attempt, since cut |
+| loop: settling runs | about 32 | the judge's two 40-cycle windows after settling, at a 3 ps cap (a 6 ps cap after acquisition failed) |
+| model bench | 27.5 | eight band staircases (13.2), two impulse runs (8.1) and the block runs the model reads |
+| selector: fraction and events runs | 23.1 | the two cases' periods and events |
+| ring bench | 18.0 | eight tuning staircases and four supply runs |
+| loop: lock runs | 11.9 | the ring within 1e-5 of its frequency 4 ns after its kick, measured to 6 ns |
+| loop: band fits | 8.5 | five-point staircases of the bands the search tries, and of the kept band at the other end of the temperature range |
+| the rest: power, divider, band searches, pump, preset and the loop's block runs | about 33 | |
+
+The first four kinds and the selector's runs, 209 of the 308 minutes (9.7 of them since cut), are runs whose simulated time is set by the rows they feed, at step caps that the plan or a failed trial holds, by the spacing row's 16 phases and ten seeds, and by one cycle of the ripple. A third below e30dc84 would need the spec check at 267 CPU minutes in CI, 40 below the CI run of 84a820a. No cut of those runs has yet been shown by a run to keep every figure within a tenth of its margin: the ten-cycle runs at 3 ps drifted 12.6 ps at fast, the settling run with a 6 ps cap after acquisition moved its static offset by 3.4 ps, and the spacing bench's start run moved its period error by more than a tenth of its margin (doc/failures.rst).
 
 ## Layout of the repository
 
