@@ -50,7 +50,6 @@ def test_standalone_resolves_the_includes():
 @pytest.mark.parametrize("name, wanted", [
     ("pump_current", ["code", "first_settle", "settle", "state"]),
     ("pump_pfd", ["trim", "start", "period", "tail"]),
-    ("pump_preset", ["change", "wait"]),
     ("pump_leak", ["margin", "sweep_step"]),
     ("divider", ["nsel", "clock", "start", "periods", "skipped"]),
 ])

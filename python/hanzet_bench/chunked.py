@@ -59,9 +59,6 @@ class ChunkError(Exception):
     pass
 
 
-PACKAGE_ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
 def child_command(deck_path, log_path, vectors, urgent):
     command = slot.wrap([sys.executable, "-m", "hanzet_bench.chunked", deck_path, log_path] + list(vectors), loop=urgent)
     return command if urgent else ["nice", "-n", str(spice.BACKGROUND_NICE)] + command
@@ -73,11 +70,10 @@ class Child:
     def __init__(self, folder, deck_path, log_path, vectors, urgent):
         self.vectors = list(vectors)
         self.log_path = log_path
-        path = os.pathsep.join(filter(None, [PACKAGE_ROOT, os.environ.get("PYTHONPATH")]))
         with open(log_path, "w") as log:
             self.process = subprocess.Popen(child_command(deck_path, log_path, vectors, urgent), cwd=folder,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=log,
-                                            env=dict(os.environ, PYTHONPATH=path))
+                                            env=spice.package_environment())
 
     def ask(self, line):
         try:
