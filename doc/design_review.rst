@@ -708,7 +708,9 @@ signoff/pending.
      - The CI run of commit 84a820a: every figure with a row within a
        tenth of its margin of the e30dc84 runs and of the CI run of
        d3ce9b4, and 307 CPU minutes in the spec benches against 400, 23%
-       less (329 in the CI run of 9a197f8). The third is not reached: the
+       less (329 in the CI run of 9a197f8, and 345 in that of 46fbc9d,
+       whose runs and figures are the same as 84a820a's, so one CI run
+       reads the CPU to about 12%). The third is not reached: the
        README (Where the CPU goes) puts 209 of the 308 CPU minutes of a
        spec run of d3ce9b4 in runs whose length their rows and the plan's
        step caps set.

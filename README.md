@@ -101,7 +101,7 @@ Each bench prints its own CPU minutes (the script and every ngspice run it waite
 | reset | one run | 0.003 | not run | none |
 | faults | their rows | model 10.5, 9.80, 11.3; logic 0.061 | not run | none |
 
-The spec benches took 307 CPU minutes in the CI run against 400 before, 23% less, short of the third (267) that the plan asks for. In that run the tests passed (759), the spec check took 41 minutes (2445 s), the faults check 4.7 minutes (283 s) and the whole run 47 minutes, with 341 CPU minutes in all (the time command's user and system time). The load average stayed at or under 8.5 through the run (sampled once a minute). The loop's corners ended 21 to 29 minutes into the spec check, the spacing bench at 30 and the ripple bench's fast corner last, at 34. Every figure with a row stayed within a tenth of its margin of the e30dc84 runs and of the CI run of d3ce9b4. The cuts that failed are listed in doc/failures.rst. The period and word-change benches still need about 155 CPU minutes on the scale of the CI run of 953b238. On eight cores at this run's load that is an estimated 20 more minutes of wall time, or about 67 in all, if the loop's chain stays the longest. Every bench's time-out is about twice its wall time in the CI run of 9a197f8 and at most 75 minutes.
+The spec benches took 307 CPU minutes in the CI run against 400 before, 23% less, short of the third (267) that the plan asks for. In that run the tests passed (759), the spec check took 41 minutes (2445 s), the faults check 4.7 minutes (283 s) and the whole run 47 minutes, with 341 CPU minutes in all (the time command's user and system time). The load average stayed at or under 8.5 through the run (sampled once a minute). The loop's corners ended 21 to 29 minutes into the spec check, the spacing bench at 30 and the ripple bench's fast corner last, at 34. Every figure with a row stayed within a tenth of its margin of the e30dc84 runs and of the CI run of d3ce9b4. The cuts that failed are listed in doc/failures.rst. The period and word-change benches still need about 155 CPU minutes on the scale of the CI run of 953b238. On eight cores at this run's load that is an estimated 20 more minutes of wall time, or about 67 in all, if the loop's chain stays the longest. The CI run of commit 46fbc9d, whose runs differ from 84a820a's only in the environment of the settling run's child, printed every figure of every bench the same, yet its spec benches took 345 CPU minutes, 14% less than 400 (loop 46.5, 48.4 and 44.7, spacing 67.6, model at tt 11.9), and the whole run 50 minutes at a load of at most 8.6. The same runs on the same machine moved by -10% to +27% a bench between the two CI runs, so one CI run reads the spec check's CPU to about 12%. Every bench's time-out is about twice its wall time in the CI run of 9a197f8 and at most 75 minutes.
 
 ### Where the CPU goes
 
