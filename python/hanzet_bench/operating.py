@@ -101,14 +101,7 @@ def ring_lock_point(corner, kit, target):
     and the staircase's own estimate.
     """
     bench = spice.bench_module("ring")
-    middle = MIDDLE * corner.vdd
-
-    def at_middle(band):
-        folder, deck, tstop = search_runs(corner, kit, f"search{band}", band, middle, FIXED_STEP)
-        spice.run(folder, deck, "ring")
-        return search_frequency(corner, folder, tstop)
-
-    _, found = binary_band(at_middle, target)
+    _, found = binary_band(lambda band: middle_frequency(corner, kit, band, FIXED_STEP), target)
     rows = bench.run_bands(corner, bracket(found, target),
                            lambda band: 1 / (50 * bench.expected_frequency(corner, band)), "_fit")
     band, fitted = lock_point({band: [(row["vctrl"], row["frequency"]) for row in rows[band]] for band in rows},
@@ -138,6 +131,13 @@ def search_frequency(corner, folder, tstop):
     return waves.frequency(data["time"], data["p0"], corner.vdd / 2, RAIL_SETTLE, tstop, edges=2)
 
 
+def middle_frequency(corner, kit, band, max_step):
+    """The ring's frequency in band with vctrl at the middle of the window, from one band_search run."""
+    folder, deck, tstop = search_runs(corner, kit, f"search{band}", band, MIDDLE * corner.vdd, max_step)
+    spice.run(folder, deck, "ring")
+    return search_frequency(corner, folder, tstop)
+
+
 def binary_band(measure, target, bits=SEARCH_BITS):
     """Band nearest target from a binary search over the band code, as hanzet_seq makes it.
 
@@ -161,8 +161,8 @@ def binary_band(measure, target, bits=SEARCH_BITS):
     if any(found[slower] >= found[faster] for faster, slower in zip(ordered, ordered[1:])):
         listed = ", ".join(f"band {band} {found[band] / 1e9:.4f} GHz" for band in ordered)
         raise OperatingError(f"the ring's frequency does not fall with the band code: {listed}")
-    bracket = [band for band in (code, code + 1) if band in found]
-    return min(bracket, key=lambda band: abs(found[band] - target)), found
+    candidates = [band for band in bracket(found, target) if band in found]
+    return min(candidates, key=lambda band: abs(found[band] - target)), found
 
 
 def bracket(found, target, bands=BANDS):
@@ -188,13 +188,7 @@ def middle_search(corner, kit, target, max_step=FIXED_STEP):
     frequency that the chord expects there.
     """
     vctrl = MIDDLE * corner.vdd
-
-    def measure(band):
-        folder, deck, tstop = search_runs(corner, kit, f"search{band}", band, vctrl, max_step)
-        spice.run(folder, deck, "ring")
-        return search_frequency(corner, folder, tstop)
-
-    band, found = binary_band(measure, target)
+    band, found = binary_band(lambda band: middle_frequency(corner, kit, band, max_step), target)
     frequency = found[band]
 
     other = vctrl + (SLOPE_STEP if frequency < target else -SLOPE_STEP)
