@@ -744,3 +744,23 @@ signoff/pending.
        take a 2.5 ps cap (S1, cuts), and in the CI run of commit 84a820a
        all three finished at it at every corner, reading 3.430, 5.476 and
        2.656 ps at tt, slow and fast.
+
+Open findings
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - serious
+     - Slow transistors with the passives 20% low keep every band above
+       2.8 GHz across the window, so N = 7 cannot calibrate.
+     - None yet. iref is a diode voltage over rb, which scales with the
+       passives.
+     - signoff/pending, crossings

@@ -50,7 +50,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 953b
 | selector_capture (the project's own), missed, extra or mistimed edges over stops, restarts and word changes | 0 | 0 | 0 | 0 | selector bench, events run (schematic) |
 | selector high and low times (the project's own) | at least 500 ps | 636.7, 2683 | 641.9, 2682 | 634.2, 2687 | selector bench (schematic), K = 170 + 2/3 |
 
-The period, word-change and flow rows are not built yet. The phase spacing is met at slow with 1.8 ps of margin: every ring device is five times its first size and the phase paths are widened (doc/datasheet.rst has the sensitivity table before and after), so the ring adds 0.55 ps and each path 0.37 ps of sigma per spacing, and the spacing bench measured 0.66 ps rms per spacing over the ten seeds, with the worst, 2.213 ps, on seed 5 between p1 and p2. Without mismatch the 16 spacings lie within 0.15 ps. The selector's events run stops the output in a high pulse, restarts it, and writes words of 181, 110, 76 and 64 steps, among them an edge on sel 5 followed by 110 steps and 64 steps from sel 15 to sel 15, the earliest terminal-count sample there is. The logic (doc/logic.rst) is unit-tested in Icarus around a counting stand-in for the loop, runs as Verilated RTL inside the loop model in the logic bench, and its reset test runs as the reset bench. The cold start misses its stretch row, because the two Kvco counts of 600 reference cycles alone take 3 us. The ripple bench ripples each rail alone by 100 MHz, fits a sinusoid to each run's added periods and adds the two peak-to-peak amplitudes, which is the worst over every relative phase of the rails. The ring is fed from current sources on a decoupled rail, so it moves 0.13 to 0.15% per 10 mV of vdda. Its bias carries its reference at 1.27 mA and a vbp diode of 6144 fins, 1.6 times the ring's sources, so the ring draws about 1.2 mW at tt and the bias refers 29 to 35 nV per root hertz to vctrl at 10 MHz. The lock voltage moves 1 to 13 mV between 0 and 100 C in the model bench's second staircase, so the sequencer's band rule keeps a band at every corner. The settling run settles in 590, 776 and 300 ns at tt, slow and fast to a static offset of -1.35, -2.84 and -1.73 ps, and its judge decided at 892, 1052 and 522 ns, with the last two 40-cycle means 0.48, 0.49 and 0.43 ps apart.
+The period, word-change and flow rows are not built yet. The phase spacing is met at slow with 1.8 ps of margin: every ring device is five times its first size and the phase paths are widened (doc/datasheet.rst has the sensitivity table before and after), so the ring adds 0.55 ps and each path 0.37 ps of sigma per spacing, and the spacing bench measured 0.66 ps rms per spacing over the ten seeds, with the worst, 2.213 ps, on seed 5 between p1 and p2. Without mismatch the 16 spacings lie within 0.15 ps. The selector's events run stops the output in a high pulse, restarts it, and writes words of 181, 110, 76 and 64 steps, among them an edge on sel 5 followed by 110 steps and 64 steps from sel 15 to sel 15, the earliest terminal-count sample there is. The logic (doc/logic.rst) is unit-tested in Icarus around a counting stand-in for the loop, runs as Verilated RTL inside the loop model in the logic bench, and its reset test runs as the reset bench. The cold start misses its stretch row, because the two Kvco counts of 600 reference cycles alone take 3 us. The ripple bench ripples each rail alone by 100 MHz, fits a sinusoid to each run's added periods and adds the two peak-to-peak amplitudes, which is the worst over every relative phase of the rails. At slow transistors with the passives 20% low, a crossing that is not a sign-off corner and is listed in signoff/pending, the ring misses ring_low because its lowest band stays above 2.8 GHz across the control window, and N = 7 cannot calibrate there. The ring is fed from current sources on a decoupled rail, so it moves 0.13 to 0.15% per 10 mV of vdda. Its bias carries its reference at 1.27 mA and a vbp diode of 6144 fins, 1.6 times the ring's sources, so the ring draws about 1.2 mW at tt and the bias refers 29 to 35 nV per root hertz to vctrl at 10 MHz. The lock voltage moves 1 to 13 mV between 0 and 100 C in the model bench's second staircase, so the sequencer's band rule keeps a band at every corner. The settling run settles in 590, 776 and 300 ns at tt, slow and fast to a static offset of -1.35, -2.84 and -1.73 ps, and its judge decided at 892, 1052 and 522 ns, with the last two 40-cycle means 0.48, 0.49 and 0.43 ps apart.
 
 The settling run uses the transistor pfd, pump, filter and bias around a behavioural ring and divider fitted at the corner. It starts from the band, trim and preset level that the sequencer would choose, with 0.45 of a reference period of phase error, at a 3 ps step cap (made again at 2 ps if ngspice gives up on the step, which loop.settle_step_ps prints). It goes on in chunks of four reference cycles and is judged after each, and ends once the judge holds lock, at a cycle slip, or at a cap of 150 ns plus eight R C1 (loop.settle_stop_ns, settle_cap_ns and settle_stop_reason). It counts as holding lock when no cycle slips after acquisition, the last 40 phase errors lie within 2 ps of their mean, that mean is under 10 ps, vctrl moves less than 0.5 mV across them, and the means of the last two 40-cycle windows agree within 0.5 ps (loop.settle_trend_ps), so a loop still on the zero's tail is not passed. loop.settled is 1 only when the sequencer's band rule also keeps a band, that is when the lock voltage stays inside the window 0.15 V to vdd - 0.15 V from 0 to 100 C. The ten-cycle runs have every block on transistors, selector and accumulator included, with and without a 20 ps reference step. Both start in lock: vctrl and vint at the lock voltage that two fixed-vctrl runs of the transistor ring at the 2 ps step give, and the bias, pump, pfd and filter at the node voltages that a short run of those blocks held at that voltage ends with. Every step figure comes from their cycle-by-cycle difference, and loop.drift_ps is the drift of the run without the step.
 
